@@ -1,0 +1,64 @@
+* sparam: small-signal S-parameters of the whole driver, both ranges
+* Three 50-ohm ports: inp (1) and inn (2) form the 100-ohm differential input, out (3) the 50-ohm
+* output. Mixed-mode from the single-ended matrix: d = (1 - 2)/sqrt2, c = (1 + 2)/sqrt2. Since the
+* ports are the real terminations, the transducer gain of the specification is |Ssd|^2.
+* Prints gain_hi_db, gain_lo_db, step_db (gain_hi, gain_step), s11_db (worst Sdd11, 2.40-2.50 GHz,
+* both ranges: s11), mu_hi, mu_lo (least Edwards-Sinsky mu, 0.1-10 GHz, of the differential-in,
+* single-ended-out two-port: stab_hi, stab_lo), mu_cm_hi, mu_cm_lo (the same for the common-mode
+* input, information) and peak_ghz_hi (where the RANGE=hi gain peaks: finding R1).
+.param range_on=1
+vdd   vdd   0 {vdd}
+vddhv vddhv 0 {vddhv}
+* static pins through 1 kohm
+ven   en_s  0 {vdd}
+ren   en_s  en 1k
+vrng  rng_s 0 {vdd*range_on}
+rrng  rng_s range 1k
+vp1 inp 0 dc 0 ac 1 portnum 1 z0 50
+vp2 inn 0 dc 0 ac 1 portnum 2 z0 50
+vp3 out 0 dc 0 ac 1 portnum 3 z0 50
+xdut inp inn out en range vdd vddhv 0 haydrive
+
+.control
+foreach r 1 0
+  alterparam range_on = $r
+  reset
+  * 2.0 to 3.0 GHz in 10 MHz steps: the band 2.40-2.50 GHz is indices 40 to 50, 2.44 GHz is 44
+  sp lin 101 2.0e9 3.0e9
+  let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
+  let ssd = (s_3_1 - s_3_2)/sqrt(2)
+  let gain_{$r} = db(ssd[44])
+  let s11_{$r} = vecmax(db(sdd11[40,50]))
+  * where the gain peaks: the index whose |Ssd| is the largest
+  let ispeak = mag(ssd) ge vecmax(mag(ssd))
+  let peak_{$r} = mean(ispeak*frequency)*length(ispeak)/1e9
+  * 0.1 to 10 GHz for mu
+  sp dec 40 0.1e9 10e9
+  let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
+  let sds = (s_1_3 - s_2_3)/sqrt(2)
+  let ssd = (s_3_1 - s_3_2)/sqrt(2)
+  let scc11 = (s_1_1 + s_1_2 + s_2_1 + s_2_2)/2
+  let scs = (s_1_3 + s_2_3)/sqrt(2)
+  let ssc = (s_3_1 + s_3_2)/sqrt(2)
+  * Edwards-Sinsky: mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21
+  let dd = sdd11*s_3_3 - sds*ssd
+  let mu = (1 - mag(sdd11)^2) / (mag(s_3_3 - dd*(real(sdd11) - j(imag(sdd11)))) + mag(sds*ssd))
+  let mu_{$r} = vecmin(mu)
+  let dc = scc11*s_3_3 - scs*ssc
+  let mucm = (1 - mag(scc11)^2) / (mag(s_3_3 - dc*(real(scc11) - j(imag(scc11)))) + mag(scs*ssc))
+  let mucm_{$r} = vecmin(mucm)
+end
+let step = gain_1 - gain_0
+* the worse of the two ranges: max(a, b) = (a + b + |a - b|)/2
+let s11w = (s11_1 + s11_0 + abs(s11_1 - s11_0))/2
+echo "gain_hi_db = $&gain_1"
+echo "gain_lo_db = $&gain_0"
+echo "step_db = $&step"
+echo "s11_db = $&s11w"
+echo "mu_hi = $&mu_1"
+echo "mu_lo = $&mu_0"
+echo "mu_cm_hi = $&mucm_1"
+echo "mu_cm_lo = $&mucm_0"
+echo "peak_ghz_hi = $&peak_1"
+.endc
+.end

@@ -1,0 +1,55 @@
+* startup: bias settling after the enable edge, from a settled EN=0 state (transient)
+* EN stays low for 1 us (the supply current there is the EN=0 leakage), then rises in 1 ns through
+* 1 kohm; the run goes on 3 us after the edge. Watched: the output-stage gate bias v(gpa), the
+* cascode bias v(vcas) and the output-stage supply current (the two drain feed coils). The final
+* value of each is its mean over the last 0.5 us; settle_us is the last time after the edge at which
+* any of them is more than 1% away from it (row startup).
+* Finding R9: a reference stuck at zero current would look settled at once. So unless the final state
+* is the operating state (output-stage current 5 to 20 mA, vcas above 1 V) and steady (each signal
+* within 0.1% over the last 1 us), and the EN=0 supply current is below 50 uA, settle_us is printed
+* as the whole run after the edge, 3 us, which fails.
+vdd   vdd   0 {vdd}
+vddhv vddhv 0 {vddhv}
+ven   en_s  0 pwl(0 0 1u 0 1.001u {vdd})
+ren   en_s  en 1k
+vrng  rng_s 0 {vdd}
+rrng  rng_s range 1k
+rsp   inp 0 50
+rsn   inn 0 50
+rload out 0 50
+xdut inp inn out en range vdd vddhv 0 haydrive
+
+.control
+save v(xdut.gpa) v(xdut.vcas) i(vdd) i(vddhv) l.xdut.xbal.xlfp.l1#branch l.xdut.xbal.xlfn.l1#branch
+tran 1n 4u 0 1n
+let tedge = 1u
+let iout = l.xdut.xbal.xlfp.l1#branch + l.xdut.xbal.xlfn.l1#branch
+let vg = v(xdut.gpa)
+let vc = v(xdut.vcas)
+meas tran ioutf avg iout from=3.5u to=4u
+meas tran vgf avg vg from=3.5u to=4u
+meas tran vcf avg vc from=3.5u to=4u
+meas tran ileak find i(vddhv) at=0.95u
+meas tran ileaklv find i(vdd) at=0.95u
+let after = time gt tedge
+* last time each signal is more than 1% away from its final value
+let t_i = vecmax(after*time*(abs(iout - ioutf) gt 0.01*abs(ioutf)))
+let t_g = vecmax(after*time*(abs(vg - vgf) gt 0.01*abs(vgf)))
+let t_c = vecmax(after*time*(abs(vc - vcf) gt 0.01*abs(vcf)))
+let t_ig = (t_i + t_g + abs(t_i - t_g))/2
+let t_last = (t_ig + t_c + abs(t_ig - t_c))/2
+* steady over the last 1 us: each signal within 0.1% of its final value from 3 us on
+let late = time ge 3u
+let wander = vecmax(late*abs(iout - ioutf))/abs(ioutf) + vecmax(late*abs(vg - vgf))/abs(vgf) + vecmax(late*abs(vc - vcf))/abs(vcf)
+let ok = (ioutf ge 5m)*(ioutf le 20m)*(vcf ge 1)*(wander lt 1m)*(abs(ileak) + abs(ileaklv) lt 50u)
+let settle = ok*(t_last - tedge) + (1 - ok)*3u
+let settle_us = settle*1e6
+let iout_ma = ioutf*1e3
+let ioff_ua = (abs(ileak) + abs(ileaklv))*1e6
+echo "settle_us = $&settle_us"
+echo "iout_ma = $&iout_ma"
+echo "vgate_v = $&vgf"
+echo "vcas_v = $&vcf"
+echo "ioff_ua = $&ioff_ua"
+.endc
+.end

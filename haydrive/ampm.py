@@ -1,0 +1,220 @@
+"""Gain compression, AM-PM and second harmonic from a stepped-drive transient.
+
+    python3 -m haydrive.ampm RAW --in P[,N] --out P[,N] [--f0 2.44e9] [--rsource 100]
+                             [--rload 50] [--step-node step] [--cycles 4]
+
+RAW is an ngspice raw file (binary or ASCII) of the `sweep` bench. "P,N" reads v(P) - v(N); a node
+may be saved as `v(out)` or `out`, and "0" is ground. --in is the source's open-circuit EMF behind
+--rsource, so the available power is |V1in|^2 / (8 Rs); --out is the voltage across --rload, so the
+output power is |V1out|^2 / (2 RL) (peak phasors). The step node holds the drive step's index
+0, 1, 2, ... (rounded to the nearest integer); a step ends at its last time point within 1 mV of
+the integer, so the drive must hold its amplitude until the step node leaves it.
+
+At the end of each step two consecutive windows of --cycles carrier cycles are fitted, by weighted
+least squares on the simulator's own (uneven) time points, to dc + fundamental + second harmonic.
+The last window gives the step's values; a step whose two windows differ by more than 0.02 dB in gain
+or 0.05 degrees in phase is unsettled and fails the run.
+
+It prints a row per step, then gain_db (the first step's gain), op1db_dbm (output power at 1 dB
+compression), ampm_deg (largest |phase change| from -20 dBm output to op1db - 3 dB) and hd2_dbc (second
+harmonic at op1db - 3 dB), each as "name = number". Errors exit non-zero with one line on stderr;
+when the steps were measured but the figures can't be read from them, the rows are printed first.
+"""
+import argparse
+import sys
+
+import numpy as np
+
+from haydrive import rawfile
+
+SETTLE_DB = 0.02      # largest gain change between a step's last two windows (design review R6)
+SETTLE_DEG = 0.05     # largest phase change between them
+FLAT = 1e-3           # the step node counts as held while within this of its integer (1 mV)
+AMPM_FROM_DBM = -20.0  # AM-PM is read from this output power up to op1db - 3 dB
+MIN_POINTS_PER_CYCLE = 5  # the fit resolves 2 f0: fewer points per cycle than this is too sparse
+
+
+class AmpmError(ValueError):
+    """A sweep that can't give the figures: the message says why."""
+
+
+def voltage(vectors, spec):
+    """v(P) - v(N) for spec "P,N" (or v(P) for "P"); a node is found as `v(name)` or `name`."""
+    nodes = [n.strip().lower() for n in spec.split(",")]
+    if len(nodes) > 2 or not all(nodes):
+        raise AmpmError(f"node spec {spec!r} is not P or P,N")
+    p = _node(vectors, nodes[0])
+    return p - _node(vectors, nodes[1]) if len(nodes) == 2 else p
+
+
+def _node(vectors, name):
+    if name in ("0", "gnd"):
+        return np.zeros_like(vectors["time"])
+    for key in (name, f"v({name})"):
+        if key in vectors:
+            return vectors[key]
+    raise AmpmError(f"node {name!r} is not in the raw file (saved: {', '.join(sorted(vectors))})")
+
+
+def steps(t, node):
+    """(index, start, end) of each drive step: the span over which the step node holds its integer."""
+    k = np.rint(node).astype(int)
+    change = np.nonzero(np.diff(k))[0] + 1
+    found = []
+    for first, last in zip(np.r_[0, change], np.r_[change, len(t)]):
+        index = k[first]
+        flat = np.nonzero(np.abs(node[first:last] - index) <= FLAT)[0]
+        if not len(flat):
+            raise AmpmError(f"step {index} never holds its level on the step node")
+        found.append((index, t[first + flat[0]], t[first + flat[-1]]))
+    indices = [s[0] for s in found]
+    if indices != list(range(len(found))):
+        shown = ", ".join(map(str, indices[:8])) + (", ..." if len(indices) > 8 else "")
+        raise AmpmError(f"the step node reads {shown}: expected 0, 1, 2, ...")
+    return found
+
+
+def window(t, v, ta, tb):
+    """The time points in [ta, tb], their values, and the time each stands for (its share of [ta, tb])."""
+    inside = (t >= ta) & (t <= tb)
+    tw = t[inside]
+    edges = np.r_[ta, (tw[1:] + tw[:-1]) / 2, tb]
+    return tw, v[inside], np.diff(edges)
+
+
+def fit(t, v, f0, weight=None):
+    """dc, V1, V2 with v(t) = dc + Re(V1 exp(j w t)) + Re(V2 exp(j 2 w t)), w = 2 pi f0.
+
+    Least squares on the given time points: exact for any weights when v holds only these terms.
+    Weighted by the time each point stands for, the sum approaches the integral over the window, so
+    that over whole cycles the fit becomes the Fourier projection and harmonics above the second
+    don't leak into it however unevenly the points fall.
+    """
+    w = 2 * np.pi * f0
+    basis = np.column_stack([np.ones_like(t), np.cos(w * t), np.sin(w * t), np.cos(2 * w * t), np.sin(2 * w * t)])
+    root = np.sqrt(np.ones_like(t) if weight is None else weight)
+    (dc, a1, b1, a2, b2), *_ = np.linalg.lstsq(basis * root[:, None], v * root, rcond=None)
+    # a cos(wt) + b sin(wt) = Re((a - j b) exp(j w t))
+    return dc, a1 - 1j * b1, a2 - 1j * b2
+
+
+def dbm(watts):
+    return 10 * np.log10(watts / 1e-3)
+
+
+def measure(t, vin, vout, ta, tb, f0, rsource, rload):
+    """(pin_dbm, pout_dbm, gain_db, phase_deg, hd2_dbc) of one window [ta, tb]."""
+    tw, vinw, weight = window(t, vin, ta, tb)
+    _, vin1, _ = fit(tw, vinw, f0, weight)
+    _, voutw, _ = window(t, vout, ta, tb)
+    _, vout1, vout2 = fit(tw, voutw, f0, weight)
+    if vin1 == 0 or vout1 == 0:
+        side = "input" if vin1 == 0 else "output"
+        raise AmpmError(f"no carrier at the {side} in the window ending at {tb:.4g} s")
+    pin = dbm(abs(vin1) ** 2 / (8 * rsource))
+    pout = dbm(abs(vout1) ** 2 / (2 * rload))
+    phase = np.degrees(np.angle(vout1 / vin1))
+    hd2 = 20 * np.log10(max(abs(vout2), 1e-15 * abs(vout1)) / abs(vout1))
+    return pin, pout, pout - pin, phase, hd2
+
+
+def sweep(t, vin, vout, node, f0=2.44e9, rsource=100.0, rload=50.0, cycles=4):
+    """Per step (pin_dbm, pout_dbm, gain_db, phase_deg, hd2_dbc) as rows of an array, phase unwrapped.
+
+    Each step's values come from its last window of `cycles` carrier cycles, which ends at the step's
+    end; the window before it must agree within SETTLE_DB and SETTLE_DEG.
+    """
+    if np.any(np.diff(t) < 0):
+        raise AmpmError("time does not increase from point to point (garbled raw file)")
+    span = cycles / f0
+    rows = []
+    for index, start, end in steps(t, node):
+        if end - 2 * span < start:
+            raise AmpmError(f"step {index} holds {(end - start) * f0:.1f} cycles: "
+                            f"too short for two windows of {cycles}")
+        n = np.count_nonzero((t > end - 2 * span) & (t < end))
+        if n < 2 * cycles * MIN_POINTS_PER_CYCLE:
+            raise AmpmError(f"step {index} has {n / (2 * cycles):.1f} time points per cycle: "
+                            f"fewer than {MIN_POINTS_PER_CYCLE}")
+        before = measure(t, vin, vout, end - 2 * span, end - span, f0, rsource, rload)
+        last = measure(t, vin, vout, end - span, end, f0, rsource, rload)
+        dgain = last[2] - before[2]
+        dphase = (last[3] - before[3] + 180) % 360 - 180
+        if abs(dgain) > SETTLE_DB or abs(dphase) > SETTLE_DEG:
+            raise AmpmError(f"step {index} is unsettled: its last two windows differ by {dgain:+.3f} dB and "
+                            f"{dphase:+.3f} deg (limits {SETTLE_DB} dB, {SETTLE_DEG} deg); hold it longer")
+        rows.append(last)
+    rows = np.array(rows)
+    if len(rows) < 2:
+        raise AmpmError(f"{len(rows)} drive step found: a sweep needs at least two")
+    rows[:, 3] = np.degrees(np.unwrap(np.radians(rows[:, 3])))
+    return rows
+
+
+def figures(rows):
+    """gain_db, op1db_dbm, ampm_deg, hd2_dbc from the per-step rows of sweep()."""
+    pout, gain, phase, hd2 = rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4]
+    if pout[0] > AMPM_FROM_DBM:
+        raise AmpmError(f"the sweep starts too high: the first step's output is {pout[0]:.2f} dBm, "
+                        f"above {AMPM_FROM_DBM:g} dBm")
+    compression = gain[0] - gain
+    past = np.nonzero(compression >= 1.0)[0]
+    if not len(past):
+        raise AmpmError(f"the sweep never reaches 1 dB compression (at most {compression.max():.2f} dB, "
+                        f"at {pout[np.argmax(compression)]:.2f} dBm output)")
+    i = past[0]
+    if np.any(np.diff(pout[:i + 1]) <= 0):
+        raise AmpmError("the output power does not rise from step to step below 1 dB compression")
+    f = (1.0 - compression[i - 1]) / (compression[i] - compression[i - 1])
+    op1db = pout[i - 1] + f * (pout[i] - pout[i - 1])
+    lo, hi = AMPM_FROM_DBM, op1db - 3.0
+    if hi <= lo:
+        raise AmpmError(f"op1db - 3 dB = {hi:.2f} dBm is not above {lo:g} dBm: no AM-PM range")
+    below = slice(0, i + 1)  # the steps up to compression, where pout rises
+    at = lambda x, y: np.interp(x, pout[below], y[below])
+    inside = (pout > lo) & (pout < hi)
+    drift = np.r_[at(hi, phase), phase[inside]] - at(lo, phase)
+    return {"gain_db": gain[0], "op1db_dbm": op1db, "ampm_deg": np.max(np.abs(drift)), "hd2_dbc": at(hi, hd2)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m haydrive.ampm", description=__doc__.split("\n\n")[0])
+    parser.add_argument("raw", help="ngspice raw file of the sweep transient")
+    parser.add_argument("--in", dest="inp", required=True, help="source EMF, P[,N]")
+    parser.add_argument("--out", required=True, help="voltage across the load, P[,N]")
+    parser.add_argument("--f0", type=float, default=2.44e9, help="carrier in Hz")
+    parser.add_argument("--rsource", type=float, default=100.0, help="source resistance in ohms")
+    parser.add_argument("--rload", type=float, default=50.0, help="load resistance in ohms")
+    parser.add_argument("--step-node", default="step", help="node holding the step index")
+    parser.add_argument("--cycles", type=int, default=4, help="carrier cycles per window")
+    args = parser.parse_args(argv)
+    if args.f0 <= 0 or args.rsource <= 0 or args.rload <= 0 or args.cycles < 1:
+        parser.error("--f0, --rsource, --rload and --cycles must be positive")
+    try:
+        vectors = rawfile.read(args.raw)
+        vin, vout = voltage(vectors, args.inp), voltage(vectors, args.out)
+        rows = sweep(vectors["time"], vin, vout, _step_node(vectors, args.step_node),
+                     args.f0, args.rsource, args.rload, args.cycles)
+        # the rows come first, so that a sweep that can't give the figures still shows where it went
+        print("step  pin_dBm  pout_dBm  gain_dB  phase_deg  hd2_dBc")
+        for index, (pin, pout, gain, phase, hd2) in enumerate(rows):
+            print(f"{index:4d} {pin:8.3f} {pout:9.3f} {gain:8.3f} {phase:10.3f} {hd2:8.2f}")
+        result = figures(rows)
+    except (rawfile.RawFileError, AmpmError, OSError) as error:
+        print(f"ampm: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+def _step_node(vectors, name):
+    try:
+        return _node(vectors, name.lower())
+    except AmpmError:
+        raise AmpmError(f"step node {name!r} is not in the raw file: "
+                        "save it in the bench (or name it with --step-node)") from None
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,292 @@
+"""Tests of haydrive.ampm on sines and on synthetic sweeps written as ngspice raw files (conftest.py).
+
+Powers: the available power of an EMF of amplitude A behind 100 ohms is A^2 / 800; the output power
+of an amplitude B across 50 ohms is B^2 / 100. The sweeps are built from those powers in dBm, so every
+expected value below is worked out from the table or law beside it.
+"""
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from haydrive import ampm, rawfile
+
+ROOT = Path(__file__).resolve().parents[1]
+F0 = 2.44e9
+W = 2 * np.pi * F0
+
+
+def uneven_times(cycles, per_cycle, seed):
+    """Time points from 0.2 to 1.8 times the mean spacing, at random."""
+    rng = np.random.default_rng(seed)
+    return np.cumsum(rng.uniform(0.2, 1.8, cycles * per_cycle)) / (per_cycle * F0)
+
+
+def figures_of(path, inp="inp,inn", out="outp,outn", **options):
+    vectors = rawfile.read(path)
+    rows = ampm.sweep(vectors["time"], ampm.voltage(vectors, inp), ampm.voltage(vectors, out),
+                      vectors["step"], **options)
+    return rows, ampm.figures(rows)
+
+
+# Law sweep: gain 20 dB below an input knee of -10 dBm; above it the gain falls by ((pin + 10)/3)^2 dB.
+# Output phase 37 deg - 5 deg * Pin / (0.1 mW), a phase lag growing with input power (Saleh-like AM-PM).
+# Second harmonic pin + 10 - 30 dBc (a square law: 1 dB per dB).
+LAW_PINS = [-43, -40, -34, -28, -22, -16, -13, -11, -10, -8.5, -7, -5.5]
+
+
+def law(pins=LAW_PINS):
+    rows = []
+    for pin in pins:
+        compression = ((pin + 10) / 3) ** 2 if pin > -10 else 0.0
+        rows.append((pin, pin + 20 - compression, 37 - 5 * 10 ** ((pin + 10) / 10), pin + 10 - 30))
+    return rows
+
+
+# ---- the fit ----
+
+def test_fit_sine_known_amplitude_and_phase():
+    t = uneven_times(4, 32, seed=1)
+    # 0.1 V + 0.5 V sin(wt + 30 deg) = 0.1 + 0.5 cos(wt - 60 deg); 0.05 V second harmonic at -45 deg
+    v = 0.1 + 0.5 * np.sin(W * t + np.radians(30)) + 0.05 * np.cos(2 * W * t - np.radians(45))
+    tw, vw, weight = ampm.window(t, v, t[-1] - 4 / F0, t[-1])
+    dc, v1, v2 = ampm.fit(tw, vw, F0, weight)
+    assert dc == pytest.approx(0.1, abs=1e-12)
+    assert abs(v1) == pytest.approx(0.5, rel=1e-12)
+    assert np.degrees(np.angle(v1)) == pytest.approx(-60.0, abs=1e-9)
+    assert abs(v2) == pytest.approx(0.05, rel=1e-10)
+    assert np.degrees(np.angle(v2)) == pytest.approx(-45.0, abs=1e-8)
+
+
+def test_fit_exact_on_uneven_points_with_or_without_weights():
+    t = uneven_times(8, 12, seed=2)  # 12 points a cycle on average, spacings 0.2 to 1.8 of that
+    v = -0.3 + 1.2 * np.cos(W * t + 2.0) + 0.4 * np.cos(2 * W * t - 1.0)
+    for weight in (None, ampm.window(t, v, t[0], t[-1])[2]):
+        dc, v1, v2 = ampm.fit(t, v, F0, weight)
+        assert dc == pytest.approx(-0.3, abs=1e-12)
+        assert v1 == pytest.approx(1.2 * np.exp(2.0j), abs=1e-12)
+        assert v2 == pytest.approx(0.4 * np.exp(-1.0j), abs=1e-12)
+
+
+def test_weighted_fit_keeps_third_harmonic_out_on_uneven_points():
+    t = uneven_times(12, 64, seed=3)
+    v = np.cos(W * t + 0.3) + 0.1 * np.cos(3 * W * t + 1.0)  # third harmonic at -20 dBc
+    tw, vw, weight = ampm.window(t, v, t[-1] - 4 / F0, t[-1])
+    _, v1, _ = ampm.fit(tw, vw, F0, weight)
+    # the time-weighted sum is the Fourier integral to O(spacing^2): measured leakage is below 4e-4
+    assert abs(v1) == pytest.approx(1.0, abs=1e-3)
+    assert np.degrees(np.angle(v1)) == pytest.approx(np.degrees(0.3), abs=0.06)
+
+
+def test_window_weights_cover_the_window():
+    t = np.array([0.0, 1.0, 1.5, 3.0, 4.0, 7.0])
+    tw, vw, weight = ampm.window(t, t * 2, 0.5, 4.0)
+    assert list(tw) == [1.0, 1.5, 3.0, 4.0]
+    # each point stands for the span to the midpoints beside it, clipped to [0.5, 4.0]
+    assert list(weight) == [0.75, 1.0, 1.25, 0.5]
+
+
+# ---- steps ----
+
+def test_steps_end_before_their_edges():
+    t = np.arange(12.0)
+    # step 0 holds to t = 3, its edge passes 0.01 (already moving) at t = 4; step 1 holds from t = 6 to 8;
+    # step 2 from t = 10 to the end
+    node = np.array([0, 0, 0, 0, 0.01, 0.6, 1, 1, 1, 1.4, 2, 2])
+    assert ampm.steps(t, node) == [(0, 0.0, 3.0), (1, 6.0, 8.0), (2, 10.0, 11.0)]
+
+
+def test_steps_out_of_order_fail():
+    with pytest.raises(ampm.AmpmError, match="reads 0, 2, 1: expected 0, 1, 2"):
+        ampm.steps(np.arange(6.0), np.array([0, 0, 2, 2, 1, 1]))
+
+
+# ---- sweeps ----
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_law_sweep_figures(raw, binary):
+    rows, got = figures_of(raw(law(), binary=binary))
+    assert got["gain_db"] == pytest.approx(20.0, abs=1e-4)       # first step -43 dBm is below the knee
+    assert got["op1db_dbm"] == pytest.approx(12.0, abs=1e-4)     # ((pin+10)/3)^2 = 1 at pin -7: -7 + 20 - 1
+    # -20 dBm output is pin -40; op1db - 3 = 9 dBm is pin -11 (no compression there):
+    # 5 * (10^(-0.1) - 10^(-3.0)) = 5 * (0.794328 - 0.001) = 3.966641
+    assert got["ampm_deg"] == pytest.approx(3.966641, abs=1e-4)
+    assert got["hd2_dbc"] == pytest.approx(-31.0, abs=1e-4)      # -11 + 10 - 30
+
+
+def test_law_sweep_with_third_harmonic_on_uneven_points(raw):
+    # a -20 dBc third harmonic, which the fit does not model, on 64 uneven points a cycle: the time
+    # weights keep its leakage to a few mdB and hundredths of a degree (unweighted: about 0.5 deg)
+    _, got = figures_of(raw(law(), hd3_dbc=-20.0, per_cycle=64))
+    assert got["gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert got["op1db_dbm"] == pytest.approx(12.0, abs=0.01)
+    assert got["ampm_deg"] == pytest.approx(3.966641, abs=0.05)
+    assert got["hd2_dbc"] == pytest.approx(-31.0, abs=0.1)
+
+
+def test_law_sweep_rows(raw):
+    rows, _ = figures_of(raw(law()))
+    pin, pout, gain, phase, hd2 = rows[9]  # pin -8.5 dBm: compression (1.5/3)^2 = 0.25 dB
+    assert pin == pytest.approx(-8.5, abs=1e-4)
+    assert pout == pytest.approx(11.25, abs=1e-4)  # -8.5 + 20 - 0.25
+    assert gain == pytest.approx(19.75, abs=1e-4)
+    assert phase == pytest.approx(29.937315, abs=1e-4)  # 37 - 5 * 10^0.15 = 37 - 7.062685
+    assert hd2 == pytest.approx(-28.5, abs=1e-4)
+
+
+def test_source_and_load_resistances_scale_the_powers(raw):
+    path = raw(law())
+    _, got = figures_of(path, rload=100.0)
+    assert got["gain_db"] == pytest.approx(16.9897, abs=1e-3)    # 20 - 10 log10(2)
+    assert got["op1db_dbm"] == pytest.approx(8.9897, abs=1e-3)   # 12 - 10 log10(2)
+    _, got = figures_of(path, rsource=50.0)
+    assert got["gain_db"] == pytest.approx(16.9897, abs=1e-3)    # available power up by 3.0103 dB
+    assert got["op1db_dbm"] == pytest.approx(12.0, abs=1e-3)     # the output is untouched
+
+
+def test_swapped_output_pair_flips_the_phase_only(raw):
+    path = raw(law())
+    rows, got = figures_of(path)
+    swapped_rows, swapped = figures_of(path, out="outn,outp")
+    assert swapped_rows[:, 2] == pytest.approx(rows[:, 2], abs=1e-9)  # gain stays
+    turn = (swapped_rows[:, 3] - rows[:, 3]) % 360
+    assert turn == pytest.approx(np.full(len(rows), 180.0), abs=1e-9)
+    assert swapped_rows[0, 3] == pytest.approx(37 - 0.002506 - 180, abs=1e-4)  # 37 - 5 * 10^(-3.3) - 180
+    for name in got:
+        assert swapped[name] == pytest.approx(got[name], abs=1e-9)
+
+
+# Table sweep for the order of the AM-PM extremes: (pin, pout, phase, hd2). Gain 15 dB, then 0.5 dB and
+# 1 dB compression at steps 5 and 6, so op1db = 2.0 dBm and the AM-PM range is -20 to -1 dBm. The phase at
+# -20 dBm lies between steps 1 and 2 (both 0); steps 2, 3, 4 are inside; -1 dBm lies 2/3.5 of the way from
+# step 4 (-3 dBm) to step 5 (0.5 dBm), where the phase is ph4 * 3/7.
+def order_table(ph3, ph4):
+    return [(-39, -24, 0, -40), (-36, -21, 0, -40), (-30, -15, 0, -40), (-24, -9, ph3, -40),
+            (-18, -3, ph4, -40), (-14, 0.5, 0, -40), (-12, 2.0, 0, -40), (-10, 3.0, 0, -40)]
+
+
+@pytest.mark.parametrize("ph3, ph4", [(1, -3), (-3, 1), (-1, 3), (3, -1)])
+def test_worst_phase_step_found_in_either_order(raw, ph3, ph4):
+    _, got = figures_of(raw(order_table(ph3, ph4)))
+    assert got["op1db_dbm"] == pytest.approx(2.0, abs=1e-4)
+    assert got["ampm_deg"] == pytest.approx(3.0, abs=1e-4)  # max(|ph3|, |ph4|, |ph4| * 3/7)
+
+
+# Table sweep whose AM-PM ends both fall between steps: (pin, pout, phase, hd2).
+BETWEEN = [(-32, -22.0, 0.0, -50), (-28, -18.0, 1.0, -46), (-24, -14.0, 2.0, -42), (-20, -10.2, 3.0, -38),
+           (-16, -6.5, 4.5, -34), (-12, -2.8, 6.0, -30), (-10, -1.4, 7.0, -28), (-8, -0.5, 8.0, -26)]
+
+
+def test_window_ends_between_steps(raw):
+    _, got = figures_of(raw(BETWEEN))
+    assert got["gain_db"] == pytest.approx(10.0, abs=1e-4)
+    # compression 0.8 dB at step 5 (-2.8 dBm), 1.4 dB at step 6 (-1.4 dBm): -2.8 + (0.2/0.6) * 1.4
+    assert got["op1db_dbm"] == pytest.approx(-2.333333, abs=1e-4)
+    # -20 dBm is halfway from step 0 to 1: phase 0.5. op1db - 3 = -5.333333 is 1.166667/3.7 = 0.315315 of
+    # the way from step 4 to 5: phase 4.5 + 0.315315 * 1.5 = 4.972973; 4.972973 - 0.5 = 4.472973
+    assert got["ampm_deg"] == pytest.approx(4.472973, abs=1e-4)
+    assert got["hd2_dbc"] == pytest.approx(-32.738739, abs=1e-4)  # -34 + 0.315315 * 4
+
+
+# ---- failures ----
+
+def test_sweep_starting_above_minus_20_dbm_fails(raw):
+    path = raw(law([-39.5] + LAW_PINS[2:]))  # first step -39.5 dBm in, -19.5 dBm out (the law sweep starts at -23)
+    with pytest.raises(ampm.AmpmError, match="starts too high.*-19.50 dBm"):
+        figures_of(path)
+
+
+def test_sweep_never_reaching_compression_fails(raw):
+    path = raw(law(LAW_PINS[:10]))  # stops at pin -8.5, 0.25 dB compressed
+    with pytest.raises(ampm.AmpmError, match="never reaches 1 dB compression.*0.25 dB"):
+        figures_of(path)
+
+
+@pytest.mark.parametrize("drift, settled", [
+    ((5, 0.03, 0.0), False), ((5, 0.0, 0.08), False),   # 0.03 dB or 0.08 deg between the windows: unsettled
+    ((5, -0.03, 0.0), False), ((5, 0.0, -0.08), False),
+    ((5, 0.01, 0.0), True), ((5, 0.0, 0.03), True),     # within 0.02 dB and 0.05 deg: settled
+])
+def test_unsettled_step_fails(raw, drift, settled):
+    path = raw(law(), drift=drift)
+    if settled:
+        figures_of(path)
+    else:
+        with pytest.raises(ampm.AmpmError, match="step 5 is unsettled"):
+            figures_of(path)
+
+
+def test_step_too_short_fails():
+    t = np.arange(0, 14 / F0, 1 / (32 * F0))
+    step = (t > 7.2 / F0).astype(float)  # step 0 holds 7.2 cycles: two 4-cycle windows need 8
+    vectors = {"time": t, "v(in)": np.cos(W * t), "v(out)": np.cos(W * t), "step": step}
+    with pytest.raises(ampm.AmpmError, match="step 0 holds 7.2 cycles: too short"):
+        ampm.sweep(t, vectors["v(in)"], vectors["v(out)"], step)
+
+
+def test_single_step_fails():
+    t = np.arange(0, 20 / F0, 1 / (32 * F0))
+    with pytest.raises(ampm.AmpmError, match="at least two"):
+        ampm.sweep(t, np.cos(W * t), np.cos(W * t), np.zeros_like(t))
+
+
+def test_missing_nodes_fail(raw):
+    vectors = rawfile.read(raw(law()))
+    with pytest.raises(ampm.AmpmError, match="'outq' is not in the raw file"):
+        ampm.voltage(vectors, "outp,outq")
+    assert ampm.voltage(vectors, "OUTP,v(outn)") == pytest.approx(vectors["v(outp)"] - vectors["v(outn)"])
+    assert ampm.voltage(vectors, "step,0") == pytest.approx(vectors["step"])
+
+
+# ---- the command ----
+
+def run(*args):
+    return subprocess.run([sys.executable, "-m", "haydrive.ampm", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_command_prints_rows_then_the_four_figures(raw):
+    done = run(raw(BETWEEN), "--in", "inp,inn", "--out", "outp,outn")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    figures = [line for line in lines if "=" in line]
+    assert [f.split(" = ")[0] for f in figures] == ["gain_db", "op1db_dbm", "ampm_deg", "hd2_dbc"]
+    values = [float(f.split(" = ")[1]) for f in figures]
+    assert values == pytest.approx([10.0, -2.3333, 4.4730, -32.7387], abs=2e-4)
+    assert len(lines) == 1 + len(BETWEEN) + 4  # a title line, a row per step, the figures
+
+
+def cut(path, keep):
+    data = path.read_bytes()
+    path.write_bytes(data[:keep(len(data))])
+    return path
+
+
+def garble(path, old, new):
+    path.write_bytes(path.read_bytes().replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("case, args, message", [
+    ("truncated binary", lambda raw: [cut(raw(law()), lambda n: n - 1000)], "truncated"),
+    ("truncated ascii", lambda raw: [cut(raw(law(), binary=False), lambda n: n * 2 // 3)], "truncated"),
+    ("garbled header", lambda raw: [garble(raw(law()), b"No. Points: ", b"No. Points: x")], "no valid 'no. points'"),
+    ("garbled variables", lambda raw: [garble(raw(law()), b"\t2\tv(inn)", b"\t7 v(inn)")], "garbled variable line 2"),
+    ("missing node", lambda raw: [raw(law()), "--out", "outp,outx"], "'outx' is not in the raw file"),
+    ("missing step node", lambda raw: [raw(law()), "--step-node", "stp"], "step node 'stp' is not in the raw file"),
+    ("starts high", lambda raw: [raw(law([-39.5] + LAW_PINS[2:]))], "starts too high"),
+    ("no compression", lambda raw: [raw(law(LAW_PINS[:10]))], "never reaches 1 dB compression"),
+    ("unsettled", lambda raw: [raw(law(), drift=(3, 0.05, 0.0))], "step 3 is unsettled"),
+    ("no file", lambda raw: ["/nonexistent/sweep.raw"], "No such file"),
+])
+def test_command_fails_with_one_line(raw, case, args, message):
+    given = args(raw)
+    if "--out" not in given:
+        given += ["--out", "outp,outn"]
+    done = run(*given, "--in", "inp,inn")
+    assert done.returncode == 1, case
+    assert "=" not in done.stdout  # rows at most, never a figure
+    assert len(done.stderr.splitlines()) == 1 and done.stderr.startswith("ampm: "), done.stderr
+    assert message in done.stderr

@@ -11,7 +11,8 @@ output power is |V1out|^2 / (2 RL) (peak phasors). The step node holds the drive
 the integer, so the drive must hold its amplitude until the step node leaves it.
 
 At the end of each step two consecutive windows of --cycles carrier cycles are fitted, by weighted
-least squares on the simulator's own (uneven) time points, to dc + fundamental + second harmonic.
+least squares on the simulator's own (uneven) time points, to dc and the first five harmonics
+(the third to fifth are fitted so that they don't leak into the first two, and not reported).
 The last window gives the step's values; a step whose two windows differ by more than 0.02 dB in gain
 or 0.05 degrees in phase is unsettled and fails the run.
 
@@ -31,7 +32,8 @@ SETTLE_DB = 0.02      # largest gain change between a step's last two windows (d
 SETTLE_DEG = 0.05     # largest phase change between them
 FLAT = 1e-3           # the step node counts as held while within this of its integer (1 mV)
 AMPM_FROM_DBM = -20.0  # AM-PM is read from this output power up to op1db - 3 dB
-MIN_POINTS_PER_CYCLE = 5  # the fit resolves 2 f0: fewer points per cycle than this is too sparse
+HARMONICS = 5         # harmonics fitted; only the first two are reported
+MIN_POINTS_PER_CYCLE = 12  # the fit resolves 5 f0: fewer points per cycle than this is too sparse
 
 
 class AmpmError(ValueError):
@@ -83,17 +85,21 @@ def window(t, v, ta, tb):
 
 
 def fit(t, v, f0, weight=None):
-    """dc, V1, V2 with v(t) = dc + Re(V1 exp(j w t)) + Re(V2 exp(j 2 w t)), w = 2 pi f0.
+    """dc, V1, V2 with v(t) = dc + Re(V1 exp(j w t)) + Re(V2 exp(j 2 w t)) + ..., w = 2 pi f0.
 
-    Least squares on the given time points: exact for any weights when v holds only these terms.
+    Least squares on the given time points to dc and harmonics 1 to HARMONICS; the third and higher
+    are fitted only so that they don't leak into the first two on uneven points, and are not reported.
     Weighted by the time each point stands for, the sum approaches the integral over the window, so
-    that over whole cycles the fit becomes the Fourier projection and harmonics above the second
-    don't leak into it however unevenly the points fall.
+    that over whole cycles the fit becomes the Fourier projection for harmonics above those fitted too.
     """
     w = 2 * np.pi * f0
-    basis = np.column_stack([np.ones_like(t), np.cos(w * t), np.sin(w * t), np.cos(2 * w * t), np.sin(2 * w * t)])
+    columns = [np.ones_like(t)]
+    for k in range(1, HARMONICS + 1):
+        columns += [np.cos(k * w * t), np.sin(k * w * t)]
+    basis = np.column_stack(columns)
     root = np.sqrt(np.ones_like(t) if weight is None else weight)
-    (dc, a1, b1, a2, b2), *_ = np.linalg.lstsq(basis * root[:, None], v * root, rcond=None)
+    coef, *_ = np.linalg.lstsq(basis * root[:, None], v * root, rcond=None)
+    dc, a1, b1, a2, b2 = coef[:5]
     # a cos(wt) + b sin(wt) = Re((a - j b) exp(j w t))
     return dc, a1 - 1j * b1, a2 - 1j * b2
 

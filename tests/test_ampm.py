@@ -80,6 +80,26 @@ def test_weighted_fit_keeps_third_harmonic_out_on_uneven_points():
     assert np.degrees(np.angle(v1)) == pytest.approx(np.degrees(0.3), abs=0.06)
 
 
+def test_fit_exact_with_third_to_fifth_harmonics_on_uneven_points():
+    # harmonics 3 to 5 are fitted (and not reported), so on uneven points they leave the first two exact
+    t = uneven_times(8, 32, seed=5)
+    v = 0.2 + np.cos(W * t + 0.3) + 0.05 * np.cos(2 * W * t - 0.4) + 0.1 * np.cos(3 * W * t + 1.0) \
+        + 0.03 * np.cos(4 * W * t) + 0.02 * np.cos(5 * W * t - 2.0)
+    tw, vw, weight = ampm.window(t, v, t[-1] - 4 / F0, t[-1])
+    dc, v1, v2 = ampm.fit(tw, vw, F0, weight)
+    assert dc == pytest.approx(0.2, abs=1e-9)
+    assert v1 == pytest.approx(np.exp(0.3j), abs=1e-9)
+    assert v2 == pytest.approx(0.05 * np.exp(-0.4j), abs=1e-9)
+
+
+def test_too_few_points_per_cycle_fail():
+    # 8 points a cycle cannot resolve the fifth harmonic that the fit takes out: the step is refused
+    t = np.arange(0, 40 * 8) / (8 * F0)
+    v = np.cos(W * t)
+    with pytest.raises(ampm.AmpmError, match="time points per cycle"):
+        ampm.sweep(t, v, v, np.zeros_like(t))
+
+
 def test_window_weights_cover_the_window():
     t = np.array([0.0, 1.0, 1.5, 3.0, 4.0, 7.0])
     tw, vw, weight = ampm.window(t, t * 2, 0.5, 4.0)

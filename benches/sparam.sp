@@ -27,11 +27,15 @@ foreach r 1 0
   sp lin 101 2.0e9 3.0e9
   let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
   let ssd = (s_3_1 - s_3_2)/sqrt(2)
-  let gain_{$r} = db(ssd[44])
-  let s11_{$r} = vecmax(db(sdd11[40,50]))
+  * results go into control variables: the vectors of one plot are gone once the next analysis runs
+  let val = db(ssd[44])
+  set gain_{$r} = "$&val"
+  let val = vecmax(db(sdd11[40,50]))
+  set s11_{$r} = "$&val"
   * where the gain peaks: the index whose |Ssd| is the largest
   let ispeak = mag(ssd) ge vecmax(mag(ssd))
-  let peak_{$r} = mean(ispeak*frequency)*length(ispeak)/1e9
+  let val = mean(ispeak*real(frequency))*length(ispeak)/1e9
+  set peak_{$r} = "$&val"
   * 0.1 to 10 GHz for mu
   sp dec 40 0.1e9 10e9
   let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
@@ -43,22 +47,24 @@ foreach r 1 0
   * Edwards-Sinsky: mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21
   let dd = sdd11*s_3_3 - sds*ssd
   let mu = (1 - mag(sdd11)^2) / (mag(s_3_3 - dd*(real(sdd11) - j(imag(sdd11)))) + mag(sds*ssd))
-  let mu_{$r} = vecmin(mu)
+  let val = vecmin(mu)
+  set mu_{$r} = "$&val"
   let dc = scc11*s_3_3 - scs*ssc
   let mucm = (1 - mag(scc11)^2) / (mag(s_3_3 - dc*(real(scc11) - j(imag(scc11)))) + mag(scs*ssc))
-  let mucm_{$r} = vecmin(mucm)
+  let val = vecmin(mucm)
+  set mucm_{$r} = "$&val"
 end
-let step = gain_1 - gain_0
+let step = $gain_1 - $gain_0
 * the worse of the two ranges: max(a, b) = (a + b + |a - b|)/2
-let s11w = (s11_1 + s11_0 + abs(s11_1 - s11_0))/2
-echo "gain_hi_db = $&gain_1"
-echo "gain_lo_db = $&gain_0"
+let s11w = ($s11_1 + $s11_0 + abs($s11_1 - $s11_0))/2
+echo "gain_hi_db = $gain_1"
+echo "gain_lo_db = $gain_0"
 echo "step_db = $&step"
 echo "s11_db = $&s11w"
-echo "mu_hi = $&mu_1"
-echo "mu_lo = $&mu_0"
-echo "mu_cm_hi = $&mucm_1"
-echo "mu_cm_lo = $&mucm_0"
-echo "peak_ghz_hi = $&peak_1"
+echo "mu_hi = $mu_1"
+echo "mu_lo = $mu_0"
+echo "mu_cm_hi = $mucm_1"
+echo "mu_cm_lo = $mucm_0"
+echo "peak_ghz_hi = $peak_1"
 .endc
 .end

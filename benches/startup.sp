@@ -23,7 +23,8 @@ xdut inp inn out en range vdd vddhv 0 haydrive
 save v(xdut.gpa) v(xdut.vcas) i(vdd) i(vddhv) l.xdut.xbal.xlfp.l1#branch l.xdut.xbal.xlfn.l1#branch
 tran 1n 4u 0 1n
 let tedge = 1u
-let iout = l.xdut.xbal.xlfp.l1#branch + l.xdut.xbal.xlfn.l1#branch
+* a coil's branch current counts from its first node (the drain) to vddhv: the supply current is minus it
+let iout = -(l.xdut.xbal.xlfp.l1#branch + l.xdut.xbal.xlfn.l1#branch)
 let vg = v(xdut.gpa)
 let vc = v(xdut.vcas)
 meas tran ioutf avg iout from=3.5u to=4u

@@ -2,6 +2,7 @@
 * EN rises at 100 ns through 1 kohm; the supplies are averaged over 1.8-2.0 us, well after the
 * bias has settled (the startup bench shows it). Prints pdc_mw (rows pdc_idle and
 * pdc_idle_mismatch) and, for information, the vdd and vddhv currents in mA.
+.include ../cells/haydrive.sp
 vdd   vdd   0 {vdd}
 vddhv vddhv 0 {vddhv}
 ven   en_s  0 pwl(0 0 100n 0 101n {vdd})

@@ -7,6 +7,7 @@
 * single-ended-out two-port: stab_hi, stab_lo), mu_cm_hi, mu_cm_lo (the same for the common-mode
 * input, information) and peak_ghz_hi (where the RANGE=hi gain peaks: finding R1).
 .param range_on=1
+.include ../cells/haydrive.sp
 vdd   vdd   0 {vdd}
 vddhv vddhv 0 {vddhv}
 * static pins through 1 kohm

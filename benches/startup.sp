@@ -8,6 +8,7 @@
 * is the operating state (output-stage current 5 to 20 mA, vcas above 1 V) and steady (each signal
 * within 0.1% over the last 1 us), and the EN=0 supply current is below 50 uA, settle_us is printed
 * as the whole run after the edge, 3 us, which fails.
+.include ../cells/haydrive.sp
 vdd   vdd   0 {vdd}
 vddhv vddhv 0 {vddhv}
 ven   en_s  0 pwl(0 0 1u 0 1.001u {vdd})

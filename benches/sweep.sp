@@ -9,6 +9,7 @@
 * sweep.raw and prints gain_db, op1db_dbm, ampm_deg and hd2_dbc (rows op1db_hi, ampm_hi, ampm_lo
 * and the stretch rows). Parameter range_hi: 1 for RANGE=hi, 0 for RANGE=lo.
 .param tdrive=40n nsteps=53
+.include ../cells/haydrive.sp
 vdd   vdd   0 {vdd}
 vddhv vddhv 0 {vddhv}
 ven   en_s  0 {vdd}

@@ -3,6 +3,7 @@
 * 50-ohm load. The fundamental of v(out) and of the source EMF is taken by a DFT over the last
 * 16 whole cycles, after 56 cycles (23 ns, more than 3 gate-bias time constants) of settling from
 * the operating point. Prints gain_db = 10 log(Pout / Pavail) (rows function_typ and function).
+.include ../cells/haydrive.sp
 vdd   vdd   0 {vdd}
 vddhv vddhv 0 {vddhv}
 ven   en_s  0 {vdd}

@@ -6,7 +6,7 @@ SIM     := signoff sim $(CONFIG) -j $(CORES)
 CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON  ?= python3
 
-.PHONY: typ corners mc gmid test pytest signoff layout model clean
+.PHONY: typ corners mc gmid stack trapcap plots test pytest signoff layout model clean
 
 # gain, P1dB and AM-PM in both ranges, S-parameters, at the typical corner (schematic)
 typ:
@@ -22,6 +22,18 @@ corners:
 mc:
 	$(SIM) sparam idle --corner typ --samples 20 --out build/mc
 	@cat build/mc/spec/table.md
+
+# studies that feed no row: the output stack's DC sweep to 5x idle at every corner (finding R5), and
+# the sweep with each trap replaced by a capacitor of equal carrier reactance, at slow_cold
+stack:
+	$(SIM) stack --corner $(CORNERS) --samples 0 --out build/stack
+
+trapcap:
+	$(SIM) trapcap sweep --corner slow_cold --at range_hi=1 --samples 0 --out build/trapcap
+
+# the datasheet's PNG plots (docs/*.png) from the runs of the last signoff run (make signoff)
+plots:
+	$(PYTHON) -m haydrive.plots build/signoff/haydrive docs
 
 # gm/ID tables of the kit's lv and hv MOS (built, not committed)
 gmid:

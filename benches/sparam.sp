@@ -21,6 +21,8 @@ vp3 out 0 dc 0 ac 1 portnum 3 z0 50
 xdut inp inn out en range vdd vddhv 0 haydrive
 
 .control
+set wr_singlescale
+set wr_vecnames
 foreach r 1 0
   alterparam range_on = $r
   reset
@@ -34,6 +36,10 @@ foreach r 1 0
   let val = vecmax(db(sdd11[40,50]))
   set s11_{$r} = "$&val"
   * where the gain peaks: the index whose |Ssd| is the largest
+  * for the datasheet's plot (make plots): frequency, gain |Ssd| and Sdd11 in dB
+  let gain_db = db(ssd)
+  let s11_db = db(sdd11)
+  wrdata sparam_{$r}.dat gain_db s11_db
   let ispeak = mag(ssd) ge vecmax(mag(ssd))
   let val = mean(ispeak*real(frequency))*length(ispeak)/1e9
   set peak_{$r} = "$&val"
@@ -50,6 +56,8 @@ foreach r 1 0
   let mu = (1 - mag(sdd11)^2) / (mag(s_3_3 - dd*(real(sdd11) - j(imag(sdd11)))) + mag(sds*ssd))
   let val = vecmin(mu)
   set mu_{$r} = "$&val"
+  * for the datasheet's plot: frequency and mu
+  wrdata mu_{$r}.dat mu
   let dc = scc11*s_3_3 - scs*ssc
   let mucm = (1 - mag(scc11)^2) / (mag(s_3_3 - dc*(real(scc11) - j(imag(scc11)))) + mag(scs*ssc))
   let val = vecmin(mucm)

@@ -5,10 +5,11 @@
 * wiring) at 2.44 GHz and carry the DC from vddhv. All coils are hd_coil (Q = 10).
 .include hd_coil.sp
 .subckt hd_balun dp dn out vddhv vss
-* feed coils: 1/(w0^2 * C_drain) with C_drain about 1.07 pF per side (0.31 pF of devices and wiring, 0.71 pF of trap, 0.05 pF from the DC block) (tuned in the sparam bench
-* so that the gain peaks at 2.44 GHz: finding R1)
-xlfp  dp  vddhv  hd_coil l=3.9n
-xlfn  dn  vddhv  hd_coil l=3.9n
+* feed coils: 1/(w0^2 * C_drain) with C_drain about 1.15 pF per side (0.31 pF of devices and wiring,
+* 0.71 pF of trap, 0.05 pF from the DC block, the lattice's own): 3.7 nH puts the RANGE=hi gain
+* peak at 2.45 GHz at typical in the sparam bench (finding R1)
+xlfp  dp  vddhv  hd_coil l=3.7n
+xlfn  dn  vddhv  hd_coil l=3.7n
 * cold end of the feeds: 10 pF to vss (6.5 ohm at f0), 81.5 um square
 xcdec vddhv vss cap_cmim w=81.5u l=81.5u
 * DC blocks into the lattice: 4 pF each (-16 ohm at f0, in series with the 150-ohm half load),

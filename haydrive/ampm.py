@@ -1,7 +1,7 @@
 """Gain compression, AM-PM and second harmonic from a stepped-drive transient.
 
     python3 -m haydrive.ampm RAW --in P[,N] --out P[,N] [--f0 2.44e9] [--rsource 100]
-                             [--rload 50] [--step-node step] [--cycles 4]
+                             [--rload 50] [--step-node step] [--cycles 4] [--probe NAME=P[,N] ...]
 
 RAW is an ngspice raw file (binary or ASCII) of the `sweep` bench. "P,N" reads v(P) - v(N); a node
 may be saved as `v(out)` or `out`, and "0" is ground. --in is the source's open-circuit EMF behind
@@ -18,7 +18,8 @@ or 0.05 degrees in phase is unsettled and fails the run.
 
 It prints a row per step, then gain_db (the first step's gain), op1db_dbm (output power at 1 dB
 compression), ampm_deg (largest |phase change| from -20 dBm output to op1db - 3 dB) and hd2_dbc (second
-harmonic at op1db - 3 dB), each as "name = number". Errors exit non-zero with one line on stderr;
+harmonic at op1db - 3 dB), each as "name = number", and for each --probe NAME=P[,N] the fundamental
+amplitude of that voltage at op1db as "NAME = volts". Errors exit non-zero with one line on stderr;
 when the steps were measured but the figures can't be read from them, the rows are printed first.
 """
 import argparse
@@ -157,8 +158,18 @@ def sweep(t, vin, vout, node, f0=2.44e9, rsource=100.0, rload=50.0, cycles=4):
     return rows
 
 
-def figures(rows):
-    """gain_db, op1db_dbm, ampm_deg, hd2_dbc from the per-step rows of sweep()."""
+def probe(t, v, node, f0=2.44e9, cycles=4):
+    """Fundamental amplitude |V1| of v in the last window of each step (a swing inside the circuit)."""
+    amplitudes = []
+    for _, _, end in steps(t, node):
+        tw, vw, weight = window(t, v, end - cycles / f0, end)
+        amplitudes.append(abs(fit(tw, vw, f0, weight)[1]))
+    return np.array(amplitudes)
+
+
+def figures(rows, probes=None):
+    """gain_db, op1db_dbm, ampm_deg, hd2_dbc from the per-step rows of sweep(), and each probe's
+    amplitude (one a step, from probe()) at op1db, under the probe's name."""
     pout, gain, phase, hd2 = rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4]
     if pout[0] > AMPM_FROM_DBM:
         raise AmpmError(f"the sweep starts too high: the first step's output is {pout[0]:.2f} dBm, "
@@ -180,7 +191,10 @@ def figures(rows):
     at = lambda x, y: np.interp(x, pout[below], y[below])
     inside = (pout > lo) & (pout < hi)
     drift = np.r_[at(hi, phase), phase[inside]] - at(lo, phase)
-    return {"gain_db": gain[0], "op1db_dbm": op1db, "ampm_deg": np.max(np.abs(drift)), "hd2_dbc": at(hi, hd2)}
+    result = {"gain_db": gain[0], "op1db_dbm": op1db, "ampm_deg": np.max(np.abs(drift)), "hd2_dbc": at(hi, hd2)}
+    # each probed swing at op1db, interpolated like the figures above
+    result.update({name: at(op1db, amplitude) for name, amplitude in (probes or {}).items()})
+    return result
 
 
 def main(argv=None):
@@ -193,25 +207,36 @@ def main(argv=None):
     parser.add_argument("--rload", type=float, default=50.0, help="load resistance in ohms")
     parser.add_argument("--step-node", default="step", help="node holding the step index")
     parser.add_argument("--cycles", type=int, default=4, help="carrier cycles per window")
+    parser.add_argument("--probe", action="append", default=[], metavar="NAME=P[,N]",
+                        help="also print NAME = the fundamental amplitude of P[,N] at op1db (volts, peak)")
     args = parser.parse_args(argv)
     if args.f0 <= 0 or args.rsource <= 0 or args.rload <= 0 or args.cycles < 1:
         parser.error("--f0, --rsource, --rload and --cycles must be positive")
     try:
         vectors = rawfile.read(args.raw)
         vin, vout = voltage(vectors, args.inp), voltage(vectors, args.out)
-        rows = sweep(vectors["time"], vin, vout, _step_node(vectors, args.step_node),
-                     args.f0, args.rsource, args.rload, args.cycles)
+        node = _step_node(vectors, args.step_node)
+        rows = sweep(vectors["time"], vin, vout, node, args.f0, args.rsource, args.rload, args.cycles)
+        probes = {name: probe(vectors["time"], voltage(vectors, spec), node, args.f0, args.cycles)
+                  for name, spec in map(_probe_spec, args.probe)}
         # the rows come first, so that a sweep that can't give the figures still shows where it went
         print("step  pin_dBm  pout_dBm  gain_dB  phase_deg  hd2_dBc")
         for index, (pin, pout, gain, phase, hd2) in enumerate(rows):
             print(f"{index:4d} {pin:8.3f} {pout:9.3f} {gain:8.3f} {phase:10.3f} {hd2:8.2f}")
-        result = figures(rows)
+        result = figures(rows, probes)
     except (rawfile.RawFileError, AmpmError, OSError) as error:
         print(f"ampm: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     return 0
+
+
+def _probe_spec(text):
+    name, _, spec = text.partition("=")
+    if not name.isidentifier() or not spec:
+        raise AmpmError(f"probe {text!r} is not NAME=P[,N]")
+    return name, spec
 
 
 def _step_node(vectors, name):

@@ -310,3 +310,32 @@ def test_command_fails_with_one_line(raw, case, args, message):
     assert "=" not in done.stdout  # rows at most, never a figure
     assert len(done.stderr.splitlines()) == 1 and done.stderr.startswith("ampm: "), done.stderr
     assert message in done.stderr
+
+
+# ---- probes: a swing inside the circuit at op1db ----
+
+def test_probe_reads_a_swing_at_op1db(raw):
+    path = raw(law())
+    vectors = rawfile.read(path)
+    rows, _ = figures_of(path)
+    # one side of the output pair carries half the differential load voltage; at op1db = 12 dBm
+    # the load amplitude is sqrt(2 * 50 * 1e-3 * 10^1.2) = 1.258925 V, so one side swings 0.629463 V
+    amplitude = ampm.probe(vectors["time"], ampm.voltage(vectors, "outp"), vectors["step"])
+    got = ampm.figures(rows, {"swing_v": amplitude})
+    assert got["swing_v"] == pytest.approx(0.629463, abs=1e-4)
+    assert got["op1db_dbm"] == pytest.approx(12.0, abs=1e-4)
+
+
+def test_probe_through_the_command(raw, capsys):
+    path = raw(law())
+    assert ampm.main([str(path), "--in", "inp,inn", "--out", "outp,outn", "--probe", "swing_v=outp"]) == 0
+    assert "swing_v = 0.6295" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("spec, message", [("swing_v", "not NAME=P"), ("2x=outp", "not NAME=P"),
+                                           ("swing_v=nowhere", "'nowhere' is not in the raw file")])
+def test_bad_probe_fails(raw, capsys, spec, message):
+    path = raw(law())
+    assert ampm.main([str(path), "--in", "inp,inn", "--out", "outp,outn", "--probe", spec]) == 1
+    captured = capsys.readouterr()
+    assert message in captured.err and "swing_v =" not in captured.out

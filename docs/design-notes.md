@@ -43,12 +43,55 @@ estimated wire loads, from the runs named.
   fast_cold (`startup` bench).
 
 ## Output tuning: gain peak below the band at the slow corners (finding R1)
-- Failed: the RANGE=hi gain peaks at 2.41 GHz at typical but at 2.30 GHz at slow_hot and slow_cold,
-  and at 2.54 GHz at fast_cold (`sparam`, `peak_ghz_hi`).
+- Failed: with 3.9 nH feed coils (sized from 1.07 pF of drain capacitance) the RANGE=hi gain peaked
+  at 2.41 GHz at typical and at 2.30 GHz at both slow corners (`sparam`, `peak_ghz_hi`, before run S1).
+  With 3.7 nH (1.15 pF: the lattice's own share counted) it peaks at 2.45 GHz at typical, 2.34 GHz at
+  slow_hot, 2.35 GHz at slow_cold and 2.58 GHz at fast_cold (run S1).
 - Why: every capacitance that the feed coils and the lattice resonate is mostly cap_cmim (the trap's
   0.71 pF, the lattice's 0.53 pF, the DC blocks), and the kit's cap_wcs is 1.1 times the typical MIM
-  capacitance: about -5% in every resonance, -0.12 GHz at 2.44 GHz. The response is broad (the Q = 10
-  coils and the 300-ohm load), so gain in the band holds (15.3 dB at slow_cold), but the peak moves.
-- Standing: open in the review table. Centring typical at 2.45 GHz still leaves the slow corners near
-  2.33 GHz; a peak inside 2.40-2.50 GHz at both MIM extremes needs less MIM in the resonance (device
-  and metal capacitance) or a trim, which the specification excludes.
+  capacitance: about -5% in every resonance, -0.12 GHz at 2.44 GHz. The response is broad (Q = 10 coils
+  and the 300-ohm load), so the gain in band holds (15.39 dB at slow_cold), but the peak moves.
+- Standing: open in the review table. A peak inside 2.40-2.50 GHz at typical and both slow corners
+  needs a typical peak above 2.51 GHz and below 2.50 GHz at once with this share of MIM; it needs less
+  MIM in the resonance (device and metal capacitance) or a trim, which the specification excludes.
+
+## HD2 stretch row missed at slow_cold (and slow_hot, RANGE=lo)
+- Failed: HD2 at P1dB - 3 dB is -36.9 dBc (hi) and -36.5 dBc (lo) at slow_cold, against the -40 dBc
+  stretch row; -45.6 / -45.1 dBc at typ (run S1).
+- Why: the trap's 0.53 pF is a MIM too, so at cap_wcs its resonance falls from 4.88 to about 4.65 GHz
+  and it no longer shorts 2f0 as well; S3 shows how much the trap does: with a capacitor in its place
+  HD2 at slow_cold is worse still (review table, R5).
+- Standing: a stretch row, printed and gating nothing.
+
+## hv stress at fast_cold under 6 dB overdrive (finding R8)
+- Failed: the project's own stress rule allows 4.5 V of RF peak Vds on an hv device; at fast_cold
+  (vddhv = 3.6 V), 6 dB past P1dB, a cascode sees 5.05 V (run S1, `vds_hv_peak_v`), below BVdss min
+  (5.3 V) but above the rule. Typical reaches 4.24 V; the slow corners 3.69 V at most.
+- Why: the inductor-fed drain swings about vddhv above and below itself, so under overdrive it peaks
+  near 2 vddhv less the knee, while the inner node x stays near 0.65 V.
+- Standing: open. The plan's lever is a second stacked hv cascode (a second cascode bias from
+  hd_bias); it changes the drawn core, so it comes with the layout.
+
+## Section 4.1 hand calculation beside the measured AM-PM (finding R4)
+Eq. 4.11 of "Identifying Mechanisms of AM-PM Distortion in Large Signal Amplifiers" (section 4.1), with
+the step C-V of its Fig. 4.3: phi(Vs) = atan(Rs w0 (Cmin + (Cmax - Cmin)/(2 pi) (alpha - sin(alpha/2)/2)))
+for Vs > VB - Vt0, alpha = 2 arccos((Vt0 - VB)/Vs); phi = atan(Rs w0 Cmax) below.
+- Cmin and Cmax of one segment (72 um / 0.13 um), from the gm/ID sweep's Cgg with overlaps (`make gmid`,
+  typical): 91.5 fF at Vgs = 0.2 V and 119.5 fF at 0.65 V, so dC = 28 fF a segment (56 fF a side in
+  RANGE=hi, 28 fF in RANGE=lo, where segment B sits off at vss and does not swing across threshold).
+- VB - Vt0 (the segment's Vov at idle, operating point of the whole driver): 0.648 - 0.442 = 0.207 V at
+  typ, 0.690 - 0.504 = 0.186 V at slow_cold.
+- Vs, the gate swing at P1dB - 3 dB: S1's `swing_gate_v` at P1dB (0.339 V typ hi, 0.359 V typ lo,
+  0.339 / 0.367 V slow_cold hi / lo) scaled by the 3.8 dB less drive (3 dB and the 0.8 dB less
+  compression): 0.219 V typ hi, 0.232 V typ lo.
+- Rs, the interstage source resistance: the input stage's output, RL || rds || (RF + 50)/(1 + gm 50)
+  = 82 || 280 || 75 ohm, about 35 ohm.
+- Result: the section 4.1 term over the AM-PM window is 0.22 deg (typ, hi), 0.16 deg (typ, lo),
+  0.37 deg (slow_cold, hi), 0.22 deg (slow_cold, lo). Measured total AM-PM (S1): 0.29, 0.93, 1.00 and
+  1.85 deg. So in RANGE=hi at typical the gate-capacitance term is most of it, as planned; in RANGE=lo,
+  and at slow_cold, another mechanism dominates. The likeliest, not yet split out: the pole at the
+  inner node x (the cascode's source, near the hv device's fT, 6 to 8 GHz), whose phase at 2.44 GHz
+  moves with the cascode current (about -22 deg at idle and -16 deg at twice idle in a block bench of
+  hd_core run while designing it, not kept in the project), and which RANGE=lo drives harder a
+  segment. The model's four-mechanism split, when built,
+  will say.

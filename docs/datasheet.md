@@ -43,6 +43,8 @@ The mismatch of idle power comes mostly from the small replica CS (one finger, 1
 
 ## Curves
 
+Both plots are generated files: `make plots` (`haydrive/plots.py`) writes them from run S1's folders.
+
 ![AM-AM and AM-PM](ampm.png)
 
 Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S1, `sweep`

@@ -72,9 +72,9 @@ estimated wire loads, from the runs named.
 - Standing: open. The plan's lever is a second stacked hv cascode (a second cascode bias from
   hd_bias); it changes the drawn core, so it comes with the layout.
 
-## Section 4.1 hand calculation beside the measured AM-PM (finding R4)
-Eq. 4.11 of "Identifying Mechanisms of AM-PM Distortion in Large Signal Amplifiers" (section 4.1), with
-the step C-V of its Fig. 4.3: phi(Vs) = atan(Rs w0 (Cmin + (Cmax - Cmin)/(2 pi) (alpha - sin(alpha/2)/2)))
+## Section 4.1 estimate beside the measured AM-PM (finding R4)
+A closed-form evaluation, with the numbers listed (no simulation of its own), of eq. 4.11 of "Identifying Mechanisms of AM-PM Distortion in Large Signal Amplifiers" (section 4.1),
+with the step C-V of its Fig. 4.3: phi(Vs) = atan(Rs w0 (Cmin + (Cmax - Cmin)/(2 pi) (alpha - sin(alpha/2)/2)))
 for Vs > VB - Vt0, alpha = 2 arccos((Vt0 - VB)/Vs); phi = atan(Rs w0 Cmax) below.
 - Cmin and Cmax of one segment (72 um / 0.13 um), from the gm/ID sweep's Cgg with overlaps (`make gmid`,
   typical): 91.5 fF at Vgs = 0.2 V and 119.5 fF at 0.65 V, so dC = 28 fF a segment (56 fF a side in

@@ -61,8 +61,8 @@ fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed samples at typ.
 RANGE=lo at typ, same run: gain 11.07 dB, output P1dB +5.58 dBm. mu's least value sits at 0.1 GHz,
 where it is 1/|S22| of the nearly lossless output network; from 0.3 to 10 GHz it is at least 1.07,
 least near 4.5 to 5 GHz, by the traps (run S1, both ranges, four corners). The
-datasheet (`docs/datasheet.md`) has the curves; `docs/review.md` shows how each design-review finding
-was checked; `docs/design-notes.md` keeps the failures met on the way.
+datasheet (in docs/) has the curves; the review table shows how each design-review finding was
+checked; the design notes keep the failures met on the way.
 
 ## Not built yet
 

@@ -78,4 +78,4 @@ above the knee at P1dB - 3 dB (finding R5).
 The split of the transistor AM-PM among its four mechanisms (gate capacitance with source resistance,
 drain-gate feedback, load mistuning, harmonics) comes from the Verilog-A model, which is not built yet;
 so do the model's two-tone and modulated-envelope records. The section 4.1 term alone, from its closed form, is in
-`docs/design-notes.md`. Layout figures come with the drawn core.
+the design notes. Layout figures come with the drawn core.

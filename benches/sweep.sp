@@ -1,8 +1,9 @@
 * sweep: drive steps through the whole driver for gain, P1dB, AM-PM and HD2 (transient)
 * The 100-ohm differential source steps its available power: 2 dB steps from -44 dBm (at least 3 dB
-* below -20 dBm output at the highest-gain corner), 0.5 dB steps from -24 to -8 dBm (the top 12 dB
-* below the input P1dB of about -8 dBm, and 4 dB more), then 1 dB steps to +2 dBm (past P1dB by
-* 6 dB or more: the device-stress reading). Each step lasts tdrive = 40 ns: more than 5 gate-bias
+* below -20 dBm output at the highest-gain corner), 0.5 dB steps from -24 to -2 dBm (the top 12 dB
+* below the input P1dB, which lies between -7.3 and -3.7 dBm over corners and ranges, and more),
+* then 1 dB steps to +4 dBm (at least 7.7 dB past P1dB: the device-stress reading at 6 dB of
+* overdrive). 61 steps of tdrive = 40 ns: each is held more than 5 gate-bias
 * time constants (Rfeed*(Cc+Cg), under 7 ns) before the two 4-cycle windows at its end.
 * The node `step` holds the step index (0, 1, ...), with 0.5 ns edges, for the extractor; the
 * EMF amplitude follows it with the same edges. The post script (python3 -m haydrive.ampm) reads

@@ -1,7 +1,7 @@
 * sweep_drive.inc: the drive, load and read-out of the sweep benches (sweep, trapcap), included by
 * each after it instantiates its driver as xdut (ports inp inn out en range vdd vddhv vss).
 * See benches/sweep.sp for what the steps are and what is printed.
-.param tdrive=40n nsteps=53
+.param tdrive=40n nsteps=61
 vdd   vdd   0 {vdd}
 vddhv vddhv 0 {vddhv}
 ven   en_s  0 {vdd}
@@ -12,7 +12,7 @@ rrng  rng_s range 1k
 bstep step 0 v = min(floor(time/tdrive) + max(0, (time - floor(time/tdrive)*tdrive - tdrive + 0.5n)/0.5n), nsteps - 1)
 * available power in dBm against the index, and the differential EMF amplitude
 * sqrt(8*100 ohm*P) = sqrt(0.8)*10^(P/20) for P in dBm
-bpav pav 0 v = pwl(v(step), 0,-44, 9,-26, 10,-24, 42,-8, 43,-7, 52,2)
+bpav pav 0 v = pwl(v(step), 0,-44, 9,-26, 10,-24, 54,-2, 55,-1, 60,4)
 bsp   sp 0 v =  0.5*sqrt(0.8)*pow(10, v(pav)/20)*sin(2*pi*2.44e9*time)
 bsn   sn 0 v = -0.5*sqrt(0.8)*pow(10, v(pav)/20)*sin(2*pi*2.44e9*time)
 rsp   sp inp 50
@@ -21,13 +21,13 @@ rload out 0 50
 
 .control
 save v(sp) v(sn) v(out) v(step) v(xdut.gpa) v(xdut.xin.dp) v(xdut.dp) v(xdut.dn) v(xdut.xcore.xpa) v(xdut.xcore.xpb) v(xdut.xcore.xna) v(xdut.xcore.xnb) v(xdut.xin.dn)
-* 64 points a cycle over nsteps*tdrive = 2.12 us: 331k points
+* 64 points a cycle over nsteps*tdrive = 2.44 us: 381k points
 let ts = 1/(64*2.44e9)
-tran $&ts 2.12u 0 $&ts
+tran $&ts 2.44u 0 $&ts
 * for the post script: drive, load, step index, and the input-stage drain and segment-A gate of
 * side p, whose swings at P1dB it prints (finding R3)
 write sweep.raw v(sp) v(sn) v(out) v(step) v(xdut.gpa) v(xdut.xin.dp)
-* device stress over the whole sweep, to 10 dB past the input P1dB (finding R8, information):
+* device stress over the whole sweep, to 7.7 dB or more past the input P1dB (finding R8, information):
 * peak Vds of the hv cascodes (drain - x) and of the lv devices (x; the input-stage drains)
 let hv_pa = vecmax(v(xdut.dp) - v(xdut.xcore.xpa))
 let hv_pb = vecmax(v(xdut.dp) - v(xdut.xcore.xpb))

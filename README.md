@@ -35,8 +35,8 @@ The IP has no clocked logic, so it has no RTL, no OpenROAD flow and no logic fau
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), from one
-run: **run S1**, `make signoff` (`signoff run signoff/haydrive.toml`) on commit b395b3b, 2026-12-21,
-which ended SIGNOFF OPEN (all rows met but the model row, which has no bench yet). Corners: typ (tt,
+run: **run S1**, `.ci/run` (its `make test`, so `signoff run signoff/haydrive.toml`) on a fresh clone of
+commit 1a1e6c3, 2026-12-21, which ended SIGNOFF OPEN (all rows met but the model row, which has no bench yet). Corners: typ (tt,
 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_cold (ss, 1.08/3.0 V, -20 C, wcs),
 fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed samples at typ.
 
@@ -44,9 +44,9 @@ fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed samples at typ.
 |---|---|---|---|---|
 | gain at 2.44 GHz, RANGE=hi | >= 12 dB | 16.95 dB | 15.39 dB (slow_cold) | met, schematic |
 | gain step hi to lo | 6 +- 1.5 dB | 5.88 dB | 5.84 dB (slow_hot) | met, schematic |
-| output P1dB, RANGE=hi | >= +5 dBm | +10.89 dBm | +7.24 dBm (slow_hot) | met, schematic |
-| AM-PM to P1dB - 3 dB, RANGE=hi | <= 4 deg | 0.29 deg | 1.00 deg (slow_cold) | met, schematic |
-| AM-PM to P1dB - 3 dB, RANGE=lo | <= 4 deg | 0.93 deg | 1.85 deg (slow_cold) | met, schematic |
+| output P1dB, RANGE=hi | >= +5 dBm | +11.06 dBm | +7.32 dBm (slow_hot) | met, schematic |
+| AM-PM to P1dB - 3 dB, RANGE=hi | <= 4 deg | 0.30 deg | 1.12 deg (slow_cold) | met, schematic |
+| AM-PM to P1dB - 3 dB, RANGE=lo | <= 4 deg | 0.95 deg | 1.91 deg (slow_cold) | met, schematic |
 | differential S11, 2.40-2.50 GHz, both ranges | <= -9 dB | -12.58 dB | -11.75 dB (slow_hot) | met, schematic |
 | supply power, no drive, RANGE=hi | <= 75 mW (typ) | 53.87 mW | - | met, schematic |
 | mu 0.1-10 GHz, RANGE=hi and lo | > 1 | 1.014 | 1.011 (fast_cold) | met, schematic |
@@ -55,10 +55,10 @@ fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed samples at typ.
 | gain, RANGE=hi, 20 mismatch samples | >= 12 dB | 16.22 to 17.83 dB | - | met, schematic |
 | supply power, 20 mismatch samples | <= 75 mW | 49.7 to 59.8 mW | - | met, schematic |
 | model AM-PM against transistors | <= 1 deg | - | - | pending: no model yet |
-| stretch: AM-PM both ranges | <= 2 deg | 0.29 / 0.93 deg | 1.85 deg (slow_cold, lo) | met, schematic |
-| stretch: HD2 at P1dB - 3 dB | <= -40 dBc | -45.6 / -45.1 dBc | -36.5 dBc (slow_cold, lo) | missed at slow_cold and slow_hot lo |
+| stretch: AM-PM both ranges | <= 2 deg | 0.30 / 0.95 deg | 1.91 deg (slow_cold, lo) | met, schematic |
+| stretch: HD2 at P1dB - 3 dB | <= -40 dBc | -45.5 / -45.0 dBc | -36.4 dBc (slow_cold, lo) | missed at slow_cold and slow_hot lo |
 
-RANGE=lo at typ, same run: gain 11.07 dB, output P1dB +5.58 dBm. mu's least value sits at 0.1 GHz,
+RANGE=lo at typ, same run: gain 11.07 dB, output P1dB +5.70 dBm. mu's least value sits at 0.1 GHz,
 where it is 1/|S22| of the nearly lossless output network; from 0.3 to 10 GHz it is at least 1.07,
 least near 4.5 to 5 GHz, by the traps (run S1, both ranges, four corners). The
 datasheet (in docs/) has the curves; the review table shows how each design-review finding was

@@ -1,8 +1,8 @@
 # haydrive datasheet (preliminary: schematic)
 
 2.44 GHz differential class-AB linear pre-driver, IHP SG13G2. Every figure and curve on this page is
-from the **schematic with estimated wire loads**, from run **S1**: `make signoff` (`signoff run
-signoff/haydrive.toml`) on commit b395b3b, 2026-12-21, unless a line names another run. No figure is
+from the **schematic with estimated wire loads**, from run **S1**: `.ci/run` (its `make test`, so `signoff run
+signoff/haydrive.toml`) on a fresh clone of commit 1a1e6c3, 2026-12-21, unless a line names another run. No figure is
 yet from an extracted layout or from the model.
 
 ## Pins
@@ -26,12 +26,12 @@ Temperature -20 to 85 C. No pin is trimmed.
 | gain at 2.44 GHz (dB) | hi | 16.95 | 15.62 | 15.39 | 17.69 | >= 12 |
 | gain step hi - lo (dB) | | 5.88 | 5.84 | 5.85 | 5.91 | 4.5 to 7.5 |
 | tone gain, -30 dBm available (dB) | hi | 16.94 | 15.56 | 15.33 | 17.71 | >= 12 |
-| output P1dB (dBm) | hi | 10.89 | 7.24 | 9.47 | 13.02 | >= 5 |
-| output P1dB (dBm) | lo | 5.58 | 1.70 | 4.48 | 7.68 | (none) |
-| AM-PM, -20 dBm to P1dB - 3 dB (deg) | hi | 0.29 | 0.08 | 1.00 | 0.22 | <= 4 (stretch 2) |
-| AM-PM, -20 dBm to P1dB - 3 dB (deg) | lo | 0.93 | 0.32 | 1.85 | 1.16 | <= 4 (stretch 2) |
-| HD2 at P1dB - 3 dB (dBc) | hi | -45.6 | -40.3 | -36.9 | -40.6 | stretch -40 |
-| HD2 at P1dB - 3 dB (dBc) | lo | -45.1 | -39.8 | -36.5 | -40.6 | stretch -40 |
+| output P1dB (dBm) | hi | 11.06 | 7.32 | 9.94 | 13.19 | >= 5 |
+| output P1dB (dBm) | lo | 5.70 | 1.74 | 4.63 | 7.77 | (none) |
+| AM-PM, -20 dBm to P1dB - 3 dB (deg) | hi | 0.30 | 0.08 | 1.12 | 0.23 | <= 4 (stretch 2) |
+| AM-PM, -20 dBm to P1dB - 3 dB (deg) | lo | 0.95 | 0.32 | 1.91 | 1.19 | <= 4 (stretch 2) |
+| HD2 at P1dB - 3 dB (dBc) | hi | -45.5 | -40.3 | -36.7 | -40.5 | stretch -40 |
+| HD2 at P1dB - 3 dB (dBc) | lo | -45.0 | -39.7 | -36.4 | -40.5 | stretch -40 |
 | worst differential S11, 2.40-2.50 GHz (dB) | both | -12.58 | -11.75 | -12.09 | -12.71 | <= -9 |
 | least mu, 0.1-10 GHz | both | 1.014 | 1.017 | 1.017 | 1.011 | > 1 |
 | start-up after EN, within 1% (us) | hi | 0.42 | 0.57 | 0.62 | 0.31 | <= 1 |
@@ -64,10 +64,10 @@ carrier reactance on each drain:
 
 | at slow_cold, RANGE=hi | with the traps | with capacitors |
 |---|---|---|
-| HD2 at P1dB - 3 dB (dBc) | -36.9 | -26.1 |
-| AM-PM to P1dB - 3 dB (deg) | 1.00 | 0.98 |
+| HD2 at P1dB - 3 dB (dBc) | -36.7 | -25.8 |
+| AM-PM to P1dB - 3 dB (deg) | 1.12 | 1.10 |
 | gain (dB) | 15.34 | 15.81 |
-| output P1dB (dBm) | 9.47 | 9.70 |
+| output P1dB (dBm) | 9.94 | 10.17 |
 
 The trap sets HD2; the AM-PM of this pseudo-differential
 stage hardly moves with it, because the 2f0 at the outer drains is common-mode and the drains are far

@@ -1,7 +1,9 @@
 # Design notes: failures met on the way, their causes and fixes
 
 Each note: what failed, why, what fixed it (or why it stands). Figures are from the schematic with
-estimated wire loads, from the runs named.
+estimated wire loads, from the runs named: run S1 is `.ci/run` on a fresh clone of commit 1a1e6c3
+(2026-12-21), as in the README; "block bench" means a short bench of one block with stand-ins for its
+neighbours, run while designing that block and not kept in the project.
 
 ## Input stage: gain to the segment gates short of the budget
 - Failed: the budget asks about 4 (12 dB) from the input-stage input to each segment gate; the first
@@ -12,9 +14,8 @@ estimated wire loads, from the runs named.
   so RL stays at 82 ohm, and the CS's own output conductance (gm/gds about 19) and about 0.3 pF of
   segment gates load the drain further. gm*RL does not depend on the current, so more current does
   not help; sweeps of W, L, RL, RF and Cin found at most 2.9 with S11 at -10 dB or better.
-- Standing: the whole driver still has 3.3 dB of margin on gain_hi at its worst corner (15.28 dB at
-  slow_cold against 12 dB, `signoff sim ... sparam` at the four corners), so the first cut keeps the
-  plan's topology. The lever, measured in the block bench only and not adopted: a 15 nH coil with
+- Standing: the whole driver still has 3.4 dB of margin on gain_hi at its worst corner (15.39 dB at
+  slow_cold against 12 dB, run S1), so the first cut keeps the plan's topology. The lever, measured in the block bench only and not adopted: a 15 nH coil with
   30 ohm from drain to vdd beside RL = 180 ohm (gain 4.2 to 4.8), at the cost of a coil in the input
   stage and a 1.77 V drain peak at fast_cold under overdrive, over the 1.65 V lv stress rule.
 
@@ -26,13 +27,14 @@ estimated wire loads, from the runs named.
 
 ## Input stage: slow bias settling after enable
 - Failed: with a 3 kohm gate feed and a 4 pF DC block in RF, the CS drains took 0.6 to 0.8 us to settle
-  after `ibi` arrived, and through the 2 pF couplings their slow ramp pulled the output-stage gates off
-  their bias (the whole driver's output current settled 1.1 us after EN at typical).
+  after `ibi` arrived (block bench). Through the 2 pF couplings such a slow drain ramp pulls the
+  output-stage gates off their bias: in a whole-driver run with a stand-in input stage of the same
+  kind (10 kohm feed, 4 pF DC block), the output current settled 1.1 us after EN at typical.
 - Why: the RF DC block charges through the gate feed with the stage's low-frequency gain behind it
   (Miller), so the gate's time constant is the feed resistance times about (1 + gm*RL) times Cf; a
   drain ramp dV/dt shifts each coupled gate by Rfeed*Cc*dV/dt.
 - Fix: gate feed 1 kohm and Cf 3 pF (22 ohm at f0 beside RF = 280 ohm). The drains settle in 0.28 to
-  0.40 us, and the whole driver's start-up is 0.31 to 0.62 us over the corners.
+  0.40 us (block bench), and the whole driver's start-up is 0.31 to 0.62 us over the corners (run S1).
 
 ## Bias: every hv path cascoded for EN=0 at 3.6 V
 - Failed (in the block's first sizing): with EN=0 at vddhv = 3.6 V, single hv devices from vddhv to a
@@ -40,7 +42,7 @@ estimated wire loads, from the runs named.
 - Fix: a 5 uA rppd string gives 0.45 and 0.25 of vddhv as cascode gate biases; every path from vddhv to
   vss in `hd_bias` is cascoded on them. Peak static Vds at EN=0 is 2.44 V on an hv device and 1.32 V on
   an lv one (block bench, four corners); in the whole driver the core's cascode holds 2.41 V at
-  fast_cold (`startup` bench).
+  fast_cold (`startup` bench, run S1).
 
 ## Output tuning: gain peak below the band at the slow corners (finding R1)
 - Failed: with 3.9 nH feed coils (sized from 1.07 pF of drain capacitance) the RANGE=hi gain peaked
@@ -56,8 +58,8 @@ estimated wire loads, from the runs named.
   MIM in the resonance (device and metal capacitance) or a trim, which the specification excludes.
 
 ## HD2 stretch row missed at slow_cold (and slow_hot, RANGE=lo)
-- Failed: HD2 at P1dB - 3 dB is -36.9 dBc (hi) and -36.5 dBc (lo) at slow_cold, against the -40 dBc
-  stretch row; -45.6 / -45.1 dBc at typ (run S1).
+- Failed: HD2 at P1dB - 3 dB is -36.7 dBc (hi) and -36.4 dBc (lo) at slow_cold, against the -40 dBc
+  stretch row; -45.5 / -45.0 dBc at typ (run S1).
 - Why: the trap's 0.53 pF is a MIM too, so at cap_wcs its resonance falls from 4.88 to about 4.65 GHz
   and it no longer shorts 2f0 as well; S3 shows how much the trap does: with a capacitor in its place
   HD2 at slow_cold is worse still (review table, R5).
@@ -65,8 +67,8 @@ estimated wire loads, from the runs named.
 
 ## hv stress at fast_cold under 6 dB overdrive (finding R8)
 - Failed: the project's own stress rule allows 4.5 V of RF peak Vds on an hv device; at fast_cold
-  (vddhv = 3.6 V), 6 dB past P1dB, a cascode sees 5.05 V (run S1, `vds_hv_peak_v`), below BVdss min
-  (5.3 V) but above the rule. Typical reaches 4.24 V; the slow corners 3.69 V at most.
+  (vddhv = 3.6 V), driven to 7.7 dB past P1dB, a cascode sees 5.11 V (run S1, `vds_hv_peak_v`), below
+  BVdss min (5.3 V) but above the rule. Typical reaches 4.28 V; the slow corners 3.72 V at most.
 - Why: the inductor-fed drain swings about vddhv above and below itself, so under overdrive it peaks
   near 2 vddhv less the knee, while the inner node x stays near 0.65 V.
 - Standing: open. The plan's lever is a second stacked hv cascode (a second cascode bias from
@@ -81,14 +83,14 @@ for Vs > VB - Vt0, alpha = 2 arccos((Vt0 - VB)/Vs); phi = atan(Rs w0 Cmax) below
   RANGE=hi, 28 fF in RANGE=lo, where segment B sits off at vss and does not swing across threshold).
 - VB - Vt0 (the segment's Vov at idle, operating point of the whole driver): 0.648 - 0.442 = 0.207 V at
   typ, 0.690 - 0.504 = 0.186 V at slow_cold.
-- Vs, the gate swing at P1dB - 3 dB: S1's `swing_gate_v` at P1dB (0.339 V typ hi, 0.359 V typ lo,
-  0.339 / 0.367 V slow_cold hi / lo) scaled by the 3.8 dB less drive (3 dB and the 0.8 dB less
-  compression): 0.219 V typ hi, 0.232 V typ lo.
+- Vs, the gate swing at P1dB - 3 dB: S1's `swing_gate_v` at P1dB (0.344 V typ hi, 0.363 V typ lo,
+  0.352 / 0.371 V slow_cold hi / lo) scaled by the 3.8 dB less drive (3 dB and the 0.8 dB less
+  compression): 0.222 V typ hi, 0.234 V typ lo, 0.228 / 0.239 V slow_cold.
 - Rs, the interstage source resistance: the input stage's output, RL || rds || (RF + 50)/(1 + gm 50)
   = 82 || 280 || 75 ohm, about 35 ohm.
-- Result: the section 4.1 term over the AM-PM window is 0.22 deg (typ, hi), 0.16 deg (typ, lo),
-  0.37 deg (slow_cold, hi), 0.22 deg (slow_cold, lo). Measured total AM-PM (S1): 0.29, 0.93, 1.00 and
-  1.85 deg. So in RANGE=hi at typical the gate-capacitance term is most of it, as planned; in RANGE=lo,
+- Result: the section 4.1 term over the AM-PM window is 0.25 deg (typ, hi), 0.17 deg (typ, lo),
+  0.41 deg (slow_cold, hi), 0.23 deg (slow_cold, lo). Measured total AM-PM (S1): 0.30, 0.95, 1.12 and
+  1.91 deg. So in RANGE=hi at typical the gate-capacitance term is most of it, as planned; in RANGE=lo,
   and at slow_cold, another mechanism dominates. The likeliest, not yet split out: the pole at the
   inner node x (the cascode's source, near the hv device's fT, 6 to 8 GHz), whose phase at 2.44 GHz
   moves with the cascode current (about -22 deg at idle and -16 deg at twice idle in a block bench of

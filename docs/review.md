@@ -10,7 +10,7 @@ loads. "Open" means the fix does not yet hold in full; the cause is given.
 |---|---|---|---|
 | R1 | trap reactance and coil losses: gain peak in band | S1, `sparam` prints `peak_ghz_hi` (RANGE=hi gain peak) | typ 2.45 GHz, in band; slow_hot 2.34 GHz and slow_cold 2.35 GHz, **open**: below 2.40 GHz (fast_cold 2.58 GHz). Cause: the resonating capacitance is mostly cap_cmim, 1.1x typical at wcs, so every resonance falls about 5%; the in-band gain holds (15.39 dB worst, slow_cold). See the design notes. |
 | R2 | self-biased input stage fails over corners | S1, `sparam` at the four corners | gain_hi 16.95 dB typ, 15.39 to 17.69 dB over corners (within 1.6 dB of typ, limit 3 dB); S11 -12.58 dB typ, -11.75 dB worst (slow_hot), limit -10 dB: **met** |
-| R3 | input stage swing and gate swing at P1dB | S1, `sweep` post prints `swing_input_v` (input-stage drain, side p) and `swing_gate_v` (segment A gate) at P1dB, RANGE=hi; `op1db_hi` at slow_cold | input stage 0.28 to 0.45 V peak, gate 0.26 to 0.42 V peak over corners and ranges (typ, hi: 0.37 / 0.34 V); op1db_hi at slow_cold +9.94 dBm. **Open** in part: the plan's gate swing of at most 0.25 V at P1dB holds at no corner, since the output stage's large-signal gain is about 3.3, not 4.5; the input stage still carries it, and P1dB holds with 2.3 dB of margin (slow_hot). |
+| R3 | input stage swing and gate swing at P1dB | S1, `sweep` post prints `swing_input_v` (input-stage drain, side p) and `swing_gate_v` (segment A gate) at P1dB, both ranges; `op1db_hi` at slow_cold | input stage 0.28 to 0.45 V peak, gate 0.26 to 0.42 V peak over corners and ranges (typ, hi: 0.37 / 0.34 V); op1db_hi at slow_cold +9.94 dBm. **Open** in part: the plan's gate swing of at most 0.25 V at P1dB holds at no corner, since the output stage's large-signal gain is about 3.3, not 4.5; the input stage still carries it, and P1dB holds with 2.3 dB of margin (slow_hot). |
 | R4 | gate-capacitance AM-PM budget | the section 4.1 closed-form estimate in the design notes, beside S1's `sweep` AM-PM at typ | section 4.1 term 0.25 deg (RANGE=hi) and 0.17 deg (RANGE=lo) at typ; measured AM-PM 0.30 and 0.95 deg. The term is small, as planned (Vov 0.21 V against a 0.22 V gate swing at P1dB - 3 dB); in RANGE=lo another mechanism dominates (see the notes). |
 | R5 | the node near triode is x inside the cascode; the trap's effect | S2: DC sweep of one stack to 5x idle; S3: `trapcap` against `sweep` at slow_cold, RANGE=hi | x - Vdsat at 4x idle (above the P1dB peak of about 3.6x): 0.146 V typ, 0.126 V slow_hot, 0.260 V slow_cold, 0.142 V fast_cold (at least 0.1 V: **met**); at 5x 0.04 to 0.20 V. S3, slow_cold, RANGE=hi: with the traps HD2 -36.7 dBc, AM-PM 1.12 deg, gain 15.34 dB; with 0.71 pF capacitors in their place HD2 -25.8 dBc, AM-PM 1.10 deg, gain 15.81 dB. The trap takes 10.9 dB off HD2 and moves AM-PM by 0.01 deg, as the finding expects of a pseudo-differential stage whose outer drains are far above the knee; it costs 0.47 dB of gain (its Q = 10 coil). |
 | R6 | drive steps shorter than the gate-bias constant | extractor test `test_unsettled_step_fails` (both signs, 0.03 dB or 0.08 deg fails, 0.01 dB or 0.03 deg passes) and the settling check in every S1 `sweep` run; step length 40 ns against Rfeed*(Cc+Cg) of about 6.4 ns | every S1 sweep passed the 0.02 dB / 0.05 deg settling check at every step (8 runs); the unsettled-step tests fail as they must: **met** |

@@ -28,7 +28,7 @@ xcc_pa  dp   vcas xpa  vss  sg13_hv_nmos w=400u l=0.45u ng=40
 xcs_pb  xpb  gpb  vss  vss  sg13_lv_nmos w=72u l=0.13u ng=20
 xcc_pb  dp   vcas xpb  vss  sg13_hv_nmos w=400u l=0.45u ng=40
 
-* ---- side n -----------------------------------------------------------------------------------
+* ---- side n: the mirror image of side p, device for device (same sizes, same reasons) --------
 xcs_na  xna  gna  vss  vss  sg13_lv_nmos w=72u l=0.13u ng=20
 xcc_na  dn   vcas xna  vss  sg13_hv_nmos w=400u l=0.45u ng=40
 xcs_nb  xnb  gnb  vss  vss  sg13_lv_nmos w=72u l=0.13u ng=20

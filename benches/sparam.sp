@@ -35,11 +35,11 @@ foreach r 1 0
   set gain_{$r} = "$&val"
   let val = vecmax(db(sdd11[40,50]))
   set s11_{$r} = "$&val"
-  * where the gain peaks: the index whose |Ssd| is the largest
   * for the datasheet's plot (make plots): frequency, gain |Ssd| and Sdd11 in dB
   let gain_db = db(ssd)
   let s11_db = db(sdd11)
   wrdata sparam_{$r}.dat gain_db s11_db
+  * where the gain peaks: the index whose |Ssd| is the largest
   let ispeak = mag(ssd) ge vecmax(mag(ssd))
   let val = mean(ispeak*real(frequency))*length(ispeak)/1e9
   set peak_{$r} = "$&val"

@@ -22,7 +22,7 @@ rload out 0 50
 xdut inp inn out en range vdd vddhv 0 haydrive
 
 .control
-save v(xdut.gpa) v(xdut.vcas) i(vdd) i(vddhv) v(xdut.dp) v(xdut.xcore.xpa) v(xdut.xcore.xpb) l.xdut.xbal.xlfp.l1#branch l.xdut.xbal.xlfn.l1#branch
+save v(xdut.gpa) v(xdut.vcas) i(vdd) i(vddhv) v(xdut.dp) v(xdut.xcore.xpa) l.xdut.xbal.xlfp.l1#branch l.xdut.xbal.xlfn.l1#branch
 tran 1n 4u 0 1n
 let tedge = 1u
 * a coil's branch current counts from its first node (the drain) to vddhv: the supply current is minus it

@@ -20,7 +20,7 @@ rsn   sn inn 50
 rload out 0 50
 
 .control
-save v(sp) v(sn) v(out) v(step) v(xdut.gpa) v(xdut.xin.dp) v(xdut.dp) v(xdut.dn) v(xdut.xcore.xpa) v(xdut.xcore.xpb) v(xdut.xcore.xna) v(xdut.xcore.xnb) v(xdut.xin.dn)
+save v(sp) v(sn) v(out) v(step) v(xdut.gpa) v(xdut.xin.dp) v(xdut.dp) v(xdut.dn) v(xdut.xcore.xpa) v(xdut.xcore.xpb) v(xdut.xcore.xna) v(xdut.xcore.xnb)
 * 64 points a cycle over nsteps*tdrive = 2.44 us: 381k points
 let ts = 1/(64*2.44e9)
 tran $&ts 2.44u 0 $&ts

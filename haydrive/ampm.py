@@ -2,13 +2,23 @@
 
     python3 -m haydrive.ampm RAW --in P[,N] --out P[,N] [--f0 2.44e9] [--rsource 100]
                              [--rload 50] [--step-node step] [--cycles 4] [--probe NAME=P[,N] ...]
+                             [--peak NAME=P[,N] ...]
 
 RAW is an ngspice raw file (binary or ASCII) of the `sweep` bench. "P,N" reads v(P) - v(N); a node
 may be saved as `v(out)` or `out`, and "0" is ground. --in is the source's open-circuit EMF behind
 --rsource, so the available power is |V1in|^2 / (8 Rs); --out is the voltage across --rload, so the
-output power is |V1out|^2 / (2 RL) (peak phasors). The step node holds the drive step's index
-0, 1, 2, ... (rounded to the nearest integer); a step ends at its last time point within 1 mV of
-the integer, so the drive must hold its amplitude until the step node leaves it.
+output power is |V1out|^2 / (2 RL) (peak phasors).
+
+The drive steps are read from the step node when the file holds one (`step`, or the node named by
+--step-node, which must then be there). The step node holds the drive step's index 0, 1, 2, ...
+(rounded to the nearest integer); a step ends at its last time point within 1 mV of the integer, so
+the drive must hold its amplitude until the step node leaves it. Without a step node the steps are
+found from the input's own envelope. The carrier phasor of --in is fitted cycle by cycle, and two or
+more equal cycles in a row make a step. Each step then spans the time points at which the input still
+matches the sine fitted over it, to 1e-5 of its amplitude, and ends where the carrier is at least a
+quarter of its amplitude (nearer its zero crossings an edge barely shows). An edge between steps must
+take less than two carrier cycles, because a longer one could hide a step too short to find. An input
+of one level or without a carrier fails.
 
 At the end of each step two consecutive windows of --cycles carrier cycles are fitted, by weighted
 least squares on the simulator's own (uneven) time points, to dc and the first five harmonics
@@ -21,6 +31,12 @@ compression), ampm_deg (largest |phase change| from -20 dBm output to op1db - 3 
 harmonic at op1db - 3 dB), each as "name = number", and for each --probe NAME=P[,N] the fundamental
 amplitude of that voltage at op1db as "NAME = volts". Errors exit non-zero with one line on stderr;
 when the steps were measured but the figures can't be read from them, the rows are printed first.
+
+Each --peak NAME=P[,N] prints NAME = the largest v(P) - v(N) over the first step whose available
+input power is at least 6 dB above the input P1dB (the input power at op1db, interpolated alike). The
+step's own span counts, without its edges. A NAME given more than once gets the largest of its
+voltages. overdrive_db then tells how far that step is past the input P1dB. A sweep that stops short
+of 6 dB past the input P1dB fails, and no figure is printed.
 """
 import argparse
 import sys
@@ -32,9 +48,13 @@ from haydrive import rawfile
 SETTLE_DB = 0.02      # largest gain change between a step's last two windows (design review R6)
 SETTLE_DEG = 0.05     # largest phase change between them
 FLAT = 1e-3           # the step node counts as held while within this of its integer (1 mV)
+HOLD = 1e-5           # the input holds a step while it matches its sine to this share of the amplitude
+MAX_EDGE_CYCLES = 2.0  # longest edge between steps found from the input (the bench's take 1.2 cycles)
+NO_CARRIER = 1e-6     # an input whose carrier stays below this share of its peak has none
 AMPM_FROM_DBM = -20.0  # AM-PM is read from this output power up to op1db - 3 dB
 HARMONICS = 5         # harmonics fitted; only the first two are reported
 MIN_POINTS_PER_CYCLE = 12  # the fit resolves 5 f0: fewer points per cycle than this is too sparse
+OVERDRIVE_DB = 6.0    # the peaks are read this far past the input P1dB, or more (finding R8)
 
 
 class AmpmError(ValueError):
@@ -77,6 +97,89 @@ def steps(t, node):
     return found
 
 
+def envelope_node(t, vin, f0=2.44e9):
+    """A step node found from the input's own envelope, for a raw file that saves none.
+
+    It reads each step's index over the span that held_spans() finds, and halfway to the next index
+    (never within FLAT of an integer) over the edge that follows.
+    """
+    spans = held_spans(t, vin, f0)
+    if len(spans) < 2:
+        raise AmpmError("the input holds a single level: no sweep of drive steps")
+    starts, ends = np.array(spans).T
+    gaps = (starts - np.r_[t[0], ends[:-1]]) * f0
+    for index, gap in enumerate(gaps):
+        if gap > MAX_EDGE_CYCLES:
+            raise AmpmError(f"the input changes for {gap:.1f} cycles before step {index}, longer than an "
+                            f"edge ({MAX_EDGE_CYCLES:g} at most): a step too short to find may lie there")
+    index = np.maximum(np.searchsorted(starts, t, side="right") - 1, 0)
+    held = (t >= starts[index]) & (t <= ends[index])
+    return np.where(held, index, index + 0.5)
+
+
+def held_spans(t, v, f0=2.44e9):
+    """(start, end) of each span over which v holds one carrier level, in time order.
+
+    Two or more whole cycles in a row with equal phasors (to HOLD) make a level. The sine fitted over
+    the level's inner cycles is then followed point by point, either way, as far as v matches it to
+    HOLD of its amplitude.
+    """
+    period = 1 / f0
+    count = int((t[-1] - t[0]) / period)
+    if count < 2:
+        raise AmpmError(f"the record holds {count} carrier cycles: no sweep of drive steps")
+    density = (len(t) - 1) / ((t[-1] - t[0]) * f0)
+    if density < MIN_POINTS_PER_CYCLE:
+        raise AmpmError(f"the input has {density:.1f} time points per cycle: "
+                        f"fewer than {MIN_POINTS_PER_CYCLE} to find the steps")
+    starts = t[0] + period * np.arange(count)
+    phasors = []
+    for start in starts:
+        tw, vw, weight = _segment(t, v, start, start + period)
+        phasors.append(fit(tw, vw, f0, weight)[1])
+    phasors = np.array(phasors)
+    if np.abs(phasors).max() <= NO_CARRIER * np.abs(v).max():
+        raise AmpmError(f"the input has no carrier at {f0:g} Hz: no sweep of drive steps")
+    same = np.abs(np.diff(phasors)) <= HOLD * np.abs(phasors[:-1])
+    marks = np.diff(np.r_[0, same.astype(int), 0])
+    runs = zip(np.nonzero(marks == 1)[0], np.nonzero(marks == -1)[0])  # cycles first to last, inclusive
+    spans = [_follow(t, v, f0, starts[0], first, last) for first, last in runs]
+    if not spans:
+        raise AmpmError("the input holds no level for two cycles: no sweep of drive steps "
+                        "(is --f0 the carrier?)")
+    return spans
+
+
+def _follow(t, v, f0, origin, first, last):
+    """(start, end) of the level over cycles first to last, as far as v matches its sine."""
+    period = 1 / f0
+    # an edge may graze the run's end cycles, so the sine is fitted without them
+    inner = (first + 1, last) if last - first >= 2 else (first, last + 1)
+    ta, tb = origin + period * np.array(inner)
+    tw, vw, weight = _segment(t, v, ta, tb)
+    coef = _coefficients(tw, vw, f0, weight)
+    lo, hi = np.searchsorted(t, [origin + (first - 1) * period, origin + (last + 2) * period])
+    near, basis = t[lo:hi], _basis(t[lo:hi], f0)
+    amplitude = np.hypot(coef[1], coef[2])
+    off = np.abs(v[lo:hi] - basis @ coef) > HOLD * amplitude
+    inside = np.nonzero((near >= ta) & (near <= tb))[0]
+    before = np.nonzero(off[:inside[0]])[0]
+    after = np.nonzero(off[inside[-1]:])[0]
+    first_held = before[-1] + 1 if len(before) else 0
+    last_held = inside[-1] + after[0] - 1 if len(after) else len(near) - 1
+    # near a zero crossing of the carrier an edge has barely begun to show, so the span starts and
+    # ends at points where the carrier is at least a quarter of its amplitude
+    telling = np.abs(basis[:, 1:3] @ coef[1:3]) >= amplitude / 4
+    counted = first_held + np.nonzero(telling[first_held:last_held + 1])[0]
+    return near[counted[0]], near[counted[-1]]
+
+
+def _segment(t, v, ta, tb):
+    """window() on a long record, cut down by bisection first."""
+    lo, hi = np.searchsorted(t, ta, side="left"), np.searchsorted(t, tb, side="right")
+    return window(t[lo:hi], v[lo:hi], ta, tb)
+
+
 def window(t, v, ta, tb):
     """The time points in [ta, tb], their values, and the time each stands for (its share of [ta, tb])."""
     inside = (t >= ta) & (t <= tb)
@@ -93,16 +196,24 @@ def fit(t, v, f0, weight=None):
     Weighted by the time each point stands for, the sum approaches the integral over the window, so
     that over whole cycles the fit becomes the Fourier projection for harmonics above those fitted too.
     """
+    dc, a1, b1, a2, b2 = _coefficients(t, v, f0, weight)[:5]
+    # a cos(wt) + b sin(wt) = Re((a - j b) exp(j w t))
+    return dc, a1 - 1j * b1, a2 - 1j * b2
+
+
+def _coefficients(t, v, f0, weight=None):
+    root = np.sqrt(np.ones_like(t) if weight is None else weight)
+    coef, *_ = np.linalg.lstsq(_basis(t, f0) * root[:, None], v * root, rcond=None)
+    return coef
+
+
+def _basis(t, f0):
+    """Columns 1, cos(w t), sin(w t), cos(2 w t), sin(2 w t), ... up to HARMONICS."""
     w = 2 * np.pi * f0
     columns = [np.ones_like(t)]
     for k in range(1, HARMONICS + 1):
         columns += [np.cos(k * w * t), np.sin(k * w * t)]
-    basis = np.column_stack(columns)
-    root = np.sqrt(np.ones_like(t) if weight is None else weight)
-    coef, *_ = np.linalg.lstsq(basis * root[:, None], v * root, rcond=None)
-    dc, a1, b1, a2, b2 = coef[:5]
-    # a cos(wt) + b sin(wt) = Re((a - j b) exp(j w t))
-    return dc, a1 - 1j * b1, a2 - 1j * b2
+    return np.column_stack(columns)
 
 
 def dbm(watts):
@@ -174,15 +285,7 @@ def figures(rows, probes=None):
     if pout[0] > AMPM_FROM_DBM:
         raise AmpmError(f"the sweep starts too high: the first step's output is {pout[0]:.2f} dBm, "
                         f"above {AMPM_FROM_DBM:g} dBm")
-    compression = gain[0] - gain
-    past = np.nonzero(compression >= 1.0)[0]
-    if not len(past):
-        raise AmpmError(f"the sweep never reaches 1 dB compression (at most {compression.max():.2f} dB, "
-                        f"at {pout[np.argmax(compression)]:.2f} dBm output)")
-    i = past[0]
-    if np.any(np.diff(pout[:i + 1]) <= 0):
-        raise AmpmError("the output power does not rise from step to step below 1 dB compression")
-    f = (1.0 - compression[i - 1]) / (compression[i] - compression[i - 1])
+    i, f = compression_point(rows)
     op1db = pout[i - 1] + f * (pout[i] - pout[i - 1])
     lo, hi = AMPM_FROM_DBM, op1db - 3.0
     if hi <= lo:
@@ -197,6 +300,39 @@ def figures(rows, probes=None):
     return result
 
 
+def compression_point(rows):
+    """(i, f): 1 dB compression lies the fraction f of the way from step i - 1 to step i."""
+    pout, gain = rows[:, 1], rows[:, 2]
+    compression = gain[0] - gain
+    past = np.nonzero(compression >= 1.0)[0]
+    if not len(past):
+        raise AmpmError(f"the sweep never reaches 1 dB compression (at most {compression.max():.2f} dB, "
+                        f"at {pout[np.argmax(compression)]:.2f} dBm output)")
+    i = past[0]
+    if np.any(np.diff(pout[:i + 1]) <= 0):
+        raise AmpmError("the output power does not rise from step to step below 1 dB compression")
+    return i, (1.0 - compression[i - 1]) / (compression[i] - compression[i - 1])
+
+
+def overdrive_step(rows, past=OVERDRIVE_DB):
+    """(index, dB) of the first step whose available input power is at least `past` dB above the
+    input P1dB, and how far above it that step is."""
+    pin = rows[:, 0]
+    i, f = compression_point(rows)
+    ip1db = pin[i - 1] + f * (pin[i] - pin[i - 1])
+    beyond = np.nonzero(pin >= ip1db + past)[0]
+    if not len(beyond):
+        raise AmpmError(f"the sweep stops {pin.max() - ip1db:.2f} dB past the input P1dB of {ip1db:.2f} dBm: "
+                        f"the peaks need a step {past:g} dB past it")
+    return beyond[0], pin[beyond[0]] - ip1db
+
+
+def peak(t, v, node, index):
+    """Largest value of v over step `index`, within the span that steps() gives it (edges left out)."""
+    _, start, end = steps(t, node)[index]
+    return v[(t >= start) & (t <= end)].max()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m haydrive.ampm", description=__doc__.split("\n\n")[0])
     parser.add_argument("raw", help="ngspice raw file of the sweep transient")
@@ -205,25 +341,37 @@ def main(argv=None):
     parser.add_argument("--f0", type=float, default=2.44e9, help="carrier in Hz")
     parser.add_argument("--rsource", type=float, default=100.0, help="source resistance in ohms")
     parser.add_argument("--rload", type=float, default=50.0, help="load resistance in ohms")
-    parser.add_argument("--step-node", default="step", help="node holding the step index")
+    parser.add_argument("--step-node", help="node holding the step index (default: step, when saved; "
+                                             "without one the steps are found from the input)")
     parser.add_argument("--cycles", type=int, default=4, help="carrier cycles per window")
     parser.add_argument("--probe", action="append", default=[], metavar="NAME=P[,N]",
                         help="also print NAME = the fundamental amplitude of P[,N] at op1db (volts, peak)")
+    parser.add_argument("--peak", action="append", default=[], metavar="NAME=P[,N]",
+                        help="also print NAME = the largest P[,N] over the first step 6 dB past the input "
+                             "P1dB (volts; a NAME given again takes the larger), and overdrive_db")
     args = parser.parse_args(argv)
     if args.f0 <= 0 or args.rsource <= 0 or args.rload <= 0 or args.cycles < 1:
         parser.error("--f0, --rsource, --rload and --cycles must be positive")
     try:
         vectors = rawfile.read(args.raw)
+        t = vectors["time"]
         vin, vout = voltage(vectors, args.inp), voltage(vectors, args.out)
-        node = _step_node(vectors, args.step_node)
-        rows = sweep(vectors["time"], vin, vout, node, args.f0, args.rsource, args.rload, args.cycles)
-        probes = {name: probe(vectors["time"], voltage(vectors, spec), node, args.f0, args.cycles)
-                  for name, spec in map(_probe_spec, args.probe)}
+        if args.step_node is None and not {"step", "v(step)"} & set(vectors):
+            node = envelope_node(t, vin, args.f0)
+        else:
+            node = _step_node(vectors, args.step_node or "step")
+        rows = sweep(t, vin, vout, node, args.f0, args.rsource, args.rload, args.cycles)
+        probes = {name: probe(t, voltage(vectors, spec), node, args.f0, args.cycles)
+                  for name, spec in (_named_spec(text, "probe") for text in args.probe)}
+        stresses = [(name, voltage(vectors, spec))
+                    for name, spec in (_named_spec(text, "peak") for text in args.peak)]
         # the rows come first, so that a sweep that can't give the figures still shows where it went
         print("step  pin_dBm  pout_dBm  gain_dB  phase_deg  hd2_dBc")
         for index, (pin, pout, gain, phase, hd2) in enumerate(rows):
             print(f"{index:4d} {pin:8.3f} {pout:9.3f} {gain:8.3f} {phase:10.3f} {hd2:8.2f}")
         result = figures(rows, probes)
+        if stresses:
+            result.update(_peaks(t, node, rows, stresses, taken=set(result)))
     except (rawfile.RawFileError, AmpmError, OSError) as error:
         print(f"ampm: {error}", file=sys.stderr)
         return 1
@@ -232,10 +380,24 @@ def main(argv=None):
     return 0
 
 
-def _probe_spec(text):
+def _peaks(t, node, rows, stresses, taken):
+    """{NAME: largest voltage at the overdrive step, ..., "overdrive_db": dB past the input P1dB}."""
+    index, past = overdrive_step(rows)
+    peaks = {}
+    for name, v in stresses:
+        value = peak(t, v, node, index)
+        peaks[name] = max(value, peaks.get(name, value))
+    peaks["overdrive_db"] = past
+    clash = sorted(taken & set(peaks))
+    if clash:
+        raise AmpmError(f"peak name {clash[0]!r} is already a figure or a probe")
+    return peaks
+
+
+def _named_spec(text, option):
     name, _, spec = text.partition("=")
     if not name.isidentifier() or not spec:
-        raise AmpmError(f"probe {text!r} is not NAME=P[,N]")
+        raise AmpmError(f"{option} {text!r} is not NAME=P[,N]")
     return name, spec
 
 
@@ -243,8 +405,8 @@ def _step_node(vectors, name):
     try:
         return _node(vectors, name.lower())
     except AmpmError:
-        raise AmpmError(f"step node {name!r} is not in the raw file: "
-                        "save it in the bench (or name it with --step-node)") from None
+        raise AmpmError(f"step node {name!r} is not in the raw file: save it in the bench, "
+                        "or leave out --step-node to find the steps from the input") from None
 
 
 if __name__ == "__main__":

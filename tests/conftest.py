@@ -34,17 +34,21 @@ def write_raw(path, vectors, binary=True, plotname="Transient Analysis"):
     return path
 
 
-def sweep_waves(table, rsource=100.0, rload=50.0, f0=F0, drift=None, hd3_dbc=None, per_cycle=32, seed=7):
+def sweep_waves(table, rsource=100.0, rload=50.0, f0=F0, drift=None, hd3_dbc=None, per_cycle=32, seed=7,
+                edge=50e-12, hold=None, step_node=True):
     """Vectors of a stepped sweep; table rows are (pin_dbm, pout_dbm, phase_deg, hd2_dbc).
 
     drift = (step, dB per window, degrees per window): that step's output gain and phase still move
     at that rate (a window is 4 cycles), ending at the table's values at the step's end.
     hd3_dbc adds a third harmonic, which the fit leaves out. per_cycle is the mean number of time
-    points a cycle.
+    points a cycle. hold gives each step's length in cycles (edges not counted), and step_node=False
+    leaves the step vector out, as a bench that saves none.
     """
     rng = np.random.default_rng(seed)
-    period, edge = 1 / f0, 50e-12
-    lengths = [(11.3 + 1.7 * (k % 3)) * period for k in range(len(table))]  # unequal, not whole cycles
+    period = 1 / f0
+    if hold is None:
+        hold = [11.3 + 1.7 * (k % 3) for k in range(len(table))]  # unequal, not whole cycles
+    lengths = [cycles * period for cycles in hold]
     ends = np.cumsum(lengths) + edge * np.arange(len(table))
     # uneven time points, spaced 0.25 to 1.75 of period / per_cycle, plus the edges' corners as
     # ngspice's breakpoints
@@ -76,8 +80,11 @@ def sweep_waves(table, rsource=100.0, rload=50.0, f0=F0, drift=None, hd3_dbc=Non
             + blend(a2) * np.cos(2 * w * t + 2 * out_phase + 0.7) + 0.02)
     if hd3_dbc is not None:
         vout += blend(aout) * 10 ** (hd3_dbc / 20) * np.cos(3 * w * t + 3 * out_phase - 1.1)
-    return {"time": t, "v(inp)": 0.6 + vin / 2, "v(inn)": 0.6 - vin / 2,
-            "v(outp)": 1.5 + vout / 2, "v(outn)": 1.5 - vout / 2, "step": step}
+    vectors = {"time": t, "v(inp)": 0.6 + vin / 2, "v(inn)": 0.6 - vin / 2,
+               "v(outp)": 1.5 + vout / 2, "v(outn)": 1.5 - vout / 2}
+    if step_node:
+        vectors["step"] = step
+    return vectors
 
 
 @pytest.fixture

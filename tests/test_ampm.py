@@ -339,3 +339,213 @@ def test_bad_probe_fails(raw, capsys, spec, message):
     assert ampm.main([str(path), "--in", "inp,inn", "--out", "outp,outn", "--probe", spec]) == 1
     captured = capsys.readouterr()
     assert message in captured.err and "swing_v =" not in captured.out
+
+
+# ---- steps found from the input's own envelope (no step node saved) ----
+
+def envelope_rows(vectors, inp="inp,inn", out="outp,outn"):
+    t, vin = vectors["time"], ampm.voltage(vectors, inp)
+    node = ampm.envelope_node(t, vin)
+    return ampm.steps(t, node), ampm.sweep(t, vin, ampm.voltage(vectors, out), node)
+
+
+def assert_same_spans(found, given, edge):
+    assert [s[0] for s in found] == [s[0] for s in given]
+    for (_, start, end), (_, given_start, given_end) in zip(found, given):
+        assert abs(start - given_start) <= edge and abs(end - given_end) <= edge
+
+
+@pytest.mark.parametrize("binary, edge", [(True, 50e-12), (False, 50e-12), (True, 0.5e-9)])
+def test_envelope_steps_give_the_step_node_figures(raw, binary, edge):
+    vectors = rawfile.read(raw(law(), binary=binary, edge=edge))
+    found, rows = envelope_rows(vectors)
+    given_rows, given = figures_of(raw(law(), binary=binary, edge=edge))
+    assert_same_spans(found, ampm.steps(vectors["time"], vectors["step"]), edge)
+    assert rows == pytest.approx(given_rows, abs=1e-9)
+    got = ampm.figures(rows)
+    for name in ("gain_db", "op1db_dbm", "ampm_deg", "hd2_dbc"):
+        assert got[name] == pytest.approx(given[name], abs=1e-9)
+    # the law sweep's figures, as in test_law_sweep_figures
+    assert [got["gain_db"], got["op1db_dbm"], got["ampm_deg"], got["hd2_dbc"]] == \
+        pytest.approx([20.0, 12.0, 3.966641, -31.0], abs=1e-4)
+
+
+def test_command_without_a_step_node_prints_the_same(raw):
+    options = ["--in", "inp,inn", "--out", "outp,outn", "--probe", "swing_v=outp"]
+    with_node = run(raw(law()), *options)
+    without = run(raw(law(), step_node=False), *options)
+    assert without.returncode == 0, without.stderr
+    assert without.stdout == with_node.stdout
+    figures = dict(line.split(" = ") for line in without.stdout.splitlines() if " = " in line)
+    assert [float(figures[name]) for name in ("gain_db", "op1db_dbm", "ampm_deg", "hd2_dbc", "swing_v")] == \
+        pytest.approx([20.0, 12.0, 3.9666, -31.0, 0.6295], abs=2e-4)
+
+
+# 2 dB and 0.5 dB steps in turn, either first: gain 20 dB, phase 10 deg, HD2 -40 dBc throughout
+UNEQUAL = {"2 dB first": [-30, -28, -27.5, -25.5, -25, -23],
+           "0.5 dB first": [-30, -29.5, -27.5, -27, -25, -24.5]}
+
+
+@pytest.mark.parametrize("order", UNEQUAL)
+@pytest.mark.parametrize("edge", [50e-12, 0.5e-9])
+def test_unequal_steps_found_in_either_order(raw, order, edge):
+    pins = UNEQUAL[order]
+    vectors = rawfile.read(raw([(pin, pin + 20, 10.0, -40) for pin in pins], edge=edge))
+    found, rows = envelope_rows(vectors)
+    assert_same_spans(found, ampm.steps(vectors["time"], vectors["step"]), edge)
+    assert rows[:, 0] == pytest.approx(pins, abs=1e-9)
+    assert rows[:, 2] == pytest.approx(np.full(len(pins), 20.0), abs=1e-9)
+    assert rows[:, 3] == pytest.approx(np.full(len(pins), 10.0), abs=1e-9)
+
+
+def test_envelope_steps_end_before_their_edges():
+    # 32 even points a cycle; the amplitude steps from 1 to 1.2 V at once after point 240 (7.5 cycles, at
+    # the carrier's trough), so step 0 ends there and step 1 starts at the next point
+    t = np.arange(0, 20 * 32) / (32 * F0)
+    vin = np.where(t < 7.51 / F0, 1.0, 1.2) * np.cos(W * t)
+    found = ampm.steps(t, ampm.envelope_node(t, vin))
+    assert [index for index, _, _ in found] == [0, 1]
+    points = [(start * F0 * 32, end * F0 * 32) for _, start, end in found]
+    assert np.ravel(points) == pytest.approx([0, 240, 241, 639], abs=1e-9)
+
+
+def test_envelope_step_ends_before_an_edge_that_starts_at_a_zero_crossing():
+    # the amplitude ramps from 1 to 1.2 V over 1.2 cycles from 8.249 cycles. Point 264 (8.25 cycles) is
+    # on the ramp but at the carrier's zero crossing, where it still matches the sine, so step 0 ends at
+    # point 262 (8.1875 cycles, carrier at 0.38 of its amplitude; point 263 is at 0.195, under a quarter).
+    # Step 1 starts at point 303 (9.46875 cycles), the first after the ramp.
+    t = np.arange(0, 24 * 32) / (32 * F0)
+    vin = (1 + 0.2 * np.clip((t * F0 - 8.249) / 1.2, 0, 1)) * np.cos(W * t)
+    found = ampm.steps(t, ampm.envelope_node(t, vin))
+    points = [(start * F0 * 32, end * F0 * 32) for _, start, end in found]
+    assert np.ravel(points) == pytest.approx([0, 262, 303, 767], abs=1e-9)
+
+
+@pytest.mark.parametrize("hold, message", [
+    ([12, 7.2, 12, 12], r"step 1 holds 7\.\d cycles: too short for two windows"),
+    ([12, 3.5, 12, 12], r"step 1 holds 3\.\d cycles: too short for two windows"),
+    # 1.9 cycles hold no two whole cycles, so the step is not found: 1.9 + 2 edges of 0.12 = 2.1 cycles
+    ([12, 1.9, 12, 12], r"changes for 2\.1 cycles before step 1"),
+])
+def test_envelope_steps_too_short_fail(raw, hold, message):
+    vectors = rawfile.read(raw([(pin, pin + 20, 0.0, -40) for pin in (-30, -28, -26, -24)], hold=hold))
+    with pytest.raises(ampm.AmpmError, match=message):
+        envelope_rows(vectors)
+
+
+def test_envelope_steps_need_points_enough():
+    t = np.arange(0, 40 * 8) / (8 * F0)  # 8 points a cycle, as in test_too_few_points_per_cycle_fail
+    with pytest.raises(ampm.AmpmError, match="8.0 time points per cycle"):
+        ampm.envelope_node(t, np.cos(W * t))
+
+
+def test_envelope_steps_unsettled_fail(raw):
+    vectors = rawfile.read(raw(law(), drift=(5, 0.03, 0.0), step_node=False))
+    with pytest.raises(ampm.AmpmError, match="step 5 is unsettled"):
+        envelope_rows(vectors)
+
+
+def test_single_level_is_no_sweep(raw):
+    vectors = rawfile.read(raw([(-30, -10, 0.0, -40)] * 3, step_node=False))
+    with pytest.raises(ampm.AmpmError, match="single level: no sweep"):
+        envelope_rows(vectors)
+
+
+@pytest.mark.parametrize("case, args, message", [
+    ("one level", lambda raw: [raw([(-30, -10, 0.0, -40)] * 3, step_node=False)], "no sweep"),
+    ("no carrier", lambda raw: [raw(law(), step_node=False), "--in", "inp,inp"], "no carrier"),
+    ("unsettled", lambda raw: [raw(law(), drift=(3, 0.05, 0.0), step_node=False)], "step 3 is unsettled"),
+    ("too short", lambda raw: [raw(law(LAW_PINS[:4]), hold=[12, 7.2, 12, 12], step_node=False)],
+     "step 1 holds 7."),
+    ("named step node", lambda raw: [raw(law(), step_node=False), "--step-node", "step"],
+     "step node 'step' is not in the raw file"),
+])
+def test_command_without_a_step_node_fails_with_one_line(raw, case, args, message):
+    given = args(raw)
+    if "--in" not in given:
+        given += ["--in", "inp,inn"]
+    done = run(*given, "--out", "outp,outn")
+    assert done.returncode == 1, case
+    assert "=" not in done.stdout
+    assert len(done.stderr.splitlines()) == 1 and done.stderr.startswith("ampm: "), done.stderr
+    assert message in done.stderr
+
+
+# ---- peaks at the overdrive step ----
+
+# The law sweep, then four steps more at -3, -1.5, 0.5 and 2 dBm available, where the output creeps up
+# (so the figures stay the law sweep's). The input P1dB is -7 dBm (1 dB compression exactly at that
+# step), so the first step at least 6 dB past it is the one at 0.5 dBm (index 14), 7.5 dB past.
+OVERDRIVE = law() + [(-3, 12.6, 30.0, -20), (-1.5, 12.8, 28.0, -18), (0.5, 13.0, 26.0, -16),
+                     (2, 13.1, 24.0, -14)]
+
+
+def stress_vectors(path):
+    """The sweep's vectors with probe nodes: da and db carry 1 V + 0.5 V cos(wt) (1.5 V at most) and one
+    spike in the middle of some steps; da also spikes to 5.5 V across the edge into step 14. xa is 0.4 V."""
+    vectors = rawfile.read(path)
+    t, step = vectors["time"], vectors["step"]
+    da, db = 1.0 + 0.5 * np.cos(W * t), 1.0 + 0.5 * np.cos(W * t)
+    middle = lambda k: np.nonzero(step == k)[0][np.count_nonzero(step == k) // 2]
+    for k, value in ((13, 3.9), (14, 4.2), (15, 4.9)):
+        da[middle(k)] = value
+    for k, value in ((14, 4.4), (15, 6.0)):
+        db[middle(k)] = value
+    edge = (step > 13.1) & (step < 13.9)
+    assert np.any(edge)
+    da[edge] = 5.5
+    vectors.update({"v(da)": da, "v(db)": db, "v(xa)": np.full_like(t, 0.4)})
+    return vectors
+
+
+def test_overdrive_step_and_its_peak(raw):
+    vectors = stress_vectors(raw(OVERDRIVE))
+    t = vectors["time"]
+    rows, got = figures_of(raw(OVERDRIVE))
+    assert got["op1db_dbm"] == pytest.approx(12.0, abs=1e-4)
+    index, past = ampm.overdrive_step(rows)
+    assert index == 14
+    assert past == pytest.approx(7.5, abs=1e-6)
+    found = ampm.envelope_node(t, ampm.voltage(vectors, "inp,inn"))
+    for node in (vectors["step"], found):
+        assert ampm.peak(t, vectors["v(da)"], node, 14) == pytest.approx(4.2, abs=1e-12)
+        assert ampm.peak(t, vectors["v(db)"], node, 15) == pytest.approx(6.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("step_node", [True, False])
+def test_peaks_through_the_command(raw, writer, tmp_path, step_node):
+    vectors = stress_vectors(raw(OVERDRIVE))
+    if not step_node:
+        del vectors["step"]
+    path = writer(tmp_path / "stress.raw", vectors)
+    done = run(path, "--in", "inp,inn", "--out", "outp,outn", "--peak", "a=da", "--peak", "hv=da,xa")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert list(figures) == ["gain_db", "op1db_dbm", "ampm_deg", "hd2_dbc", "a", "hv", "overdrive_db"]
+    assert float(figures["a"]) == pytest.approx(4.2, abs=1e-9)   # not 3.9 before, 4.9 after, 5.5 on the edge
+    assert float(figures["hv"]) == pytest.approx(3.8, abs=1e-9)  # 4.2 - 0.4
+    assert float(figures["overdrive_db"]) == pytest.approx(7.5, abs=1e-4)  # 0.5 dBm - (-7 dBm)
+    assert float(figures["op1db_dbm"]) == pytest.approx(12.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [("vds=da", "vds=db"), ("vds=db", "vds=da")])
+def test_repeated_peak_name_takes_the_larger(raw, writer, tmp_path, order):
+    path = writer(tmp_path / "stress.raw", stress_vectors(raw(OVERDRIVE)))
+    done = run(path, "--in", "inp,inn", "--out", "outp,outn", "--peak", order[0], "--peak", order[1])
+    assert done.returncode == 0, done.stderr
+    lines = [line for line in done.stdout.splitlines() if line.startswith("vds = ")]
+    assert lines == ["vds = 4.4000"]  # db's 4.4 V over da's 4.2 V at step 14
+
+
+@pytest.mark.parametrize("extra, message", [
+    # the sweep stops at -1.5 dBm, 5.5 dB past the input P1dB
+    ((), "stops 5.50 dB past the input P1dB of -7.00 dBm"),
+    (("--peak", "gain_db=outn"), "peak name 'gain_db' is already a figure"),
+    (("--peak", "2x=outn"), "not NAME=P"),
+])
+def test_peaks_fail_with_one_line(raw, extra, message):
+    path = raw(OVERDRIVE if extra else OVERDRIVE[:-2])
+    done = run(path, "--in", "inp,inn", "--out", "outp,outn", "--peak", "a=outp", *extra)
+    assert done.returncode == 1
+    assert "=" not in done.stdout  # rows at most, never a figure
+    assert len(done.stderr.splitlines()) == 1 and message in done.stderr, done.stderr

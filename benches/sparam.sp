@@ -1,11 +1,7 @@
-* sparam: small-signal S-parameters of the whole driver, both ranges
-* Three 50-ohm ports: inp (1) and inn (2) form the 100-ohm differential input, out (3) the 50-ohm
-* output. Mixed-mode from the single-ended matrix: d = (1 - 2)/sqrt2, c = (1 + 2)/sqrt2. Since the
-* ports are the real terminations, the transducer gain of the specification is |Ssd|^2.
-* Prints gain_hi_db, gain_lo_db, step_db (gain_hi, gain_step), s11_db (worst Sdd11, 2.40-2.50 GHz,
-* both ranges: s11), mu_hi, mu_lo (least Edwards-Sinsky mu, 0.1-10 GHz, of the differential-in,
-* single-ended-out two-port: stab_hi, stab_lo), mu_cm_hi, mu_cm_lo (the same for the common-mode
-* input, information) and peak_ghz_hi (where the RANGE=hi gain peaks: finding R1).
+* sparam: gain, gain step, differential S11 and mu of the whole driver, both ranges
+* Ports 1 (inp) and 2 (inn) form the 100-ohm differential input, port 3 (out) the 50-ohm output;
+* mixed-mode from the single-ended matrix, d = (1 - 2)/sqrt2 and c = (1 + 2)/sqrt2, so the transducer
+* gain is |Ssd|^2.
 .param range_on=1
 .include ../cells/haydrive.sp
 vdd   vdd   0 {vdd}
@@ -33,6 +29,8 @@ foreach r 1 0
   * results go into control variables: the vectors of one plot are gone once the next analysis runs
   let val = db(ssd[44])
   set gain_{$r} = "$&val"
+  let val = vecmin(db(ssd[40,50]))
+  set band_{$r} = "$&val"
   let val = vecmax(db(sdd11[40,50]))
   set s11_{$r} = "$&val"
   * for the datasheet's plot (make plots): frequency, gain |Ssd| and Sdd11 in dB
@@ -68,6 +66,7 @@ let step = $gain_1 - $gain_0
 let s11w = ($s11_1 + $s11_0 + abs($s11_1 - $s11_0))/2
 echo "gain_hi_db = $gain_1"
 echo "gain_lo_db = $gain_0"
+echo "gain_band_hi_db = $band_1"
 echo "step_db = $&step"
 echo "s11_db = $&s11w"
 echo "mu_hi = $mu_1"

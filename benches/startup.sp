@@ -1,14 +1,11 @@
 * startup: bias settling after the enable edge, from a settled EN=0 state (transient)
-* EN stays low for 1 us (the supply current there is the EN=0 leakage), then rises in 1 ns through
-* 1 kohm; the run goes on 3 us after the edge. Watched: the output-stage gate bias v(gpa), the
-* cascode bias v(vcas) and the output-stage supply current (the two drain feed coils). The final
-* value of each is its mean over the last 0.5 us; settle_us is the last time after the edge at which
-* any of them is more than 1% away from it (row startup).
-* Finding R9: a reference stuck at zero current would look settled at once. So unless the final state
-* is the operating state (output-stage current 5 to 20 mA, vcas above 1 V) and steady (each signal
-* within 0.1% over the last 1 us), and the EN=0 supply current is below 50 uA, settle_us is printed
-* as the whole run after the edge, 3 us, which fails. It also prints the EN=0 static Vds of the core
-* devices (finding R8).
+* EN is low for 1 us, where the supply current is the EN=0 leakage, then rises in 1 ns through
+* 1 kohm, and the run goes on 3 us. Watched are the output-stage gate bias, the cascode bias and the
+* output-stage supply current; the final value of each is its mean over the last 0.5 us.
+* A reference stuck at zero current would look settled at once (design review R9). So unless the
+* final state is the operating state (output-stage current 5 to 20 mA, vcas above 1 V) and steady
+* (each signal within 0.1% over the last 1 us), and the EN=0 supply current is under 50 uA,
+* settle_us is printed as the whole 3 us after the edge, which fails.
 .include ../cells/haydrive.sp
 vdd   vdd   0 {vdd}
 vddhv vddhv 0 {vddhv}
@@ -22,7 +19,7 @@ rload out 0 50
 xdut inp inn out en range vdd vddhv 0 haydrive
 
 .control
-save v(xdut.gpa) v(xdut.vcas) i(vdd) i(vddhv) v(xdut.dp) v(xdut.xcore.xpa) l.xdut.xbal.xlfp.l1#branch l.xdut.xbal.xlfn.l1#branch
+save v(xdut.gpa) v(xdut.vcas) i(vdd) i(vddhv) l.xdut.xbal.xlfp.l1#branch l.xdut.xbal.xlfn.l1#branch
 tran 1n 4u 0 1n
 let tedge = 1u
 * a coil's branch current counts from its first node (the drain) to vddhv: the supply current is minus it
@@ -54,10 +51,5 @@ echo "iout_ma = $&iout_ma"
 echo "vgate_v = $&vgf"
 echo "vcas_v = $&vcf"
 echo "ioff_ua = $&ioff_ua"
-* static stress at EN=0 (finding R8, information): the cascode and CS Vds of side p at 0.95 us
-let vds_hv = v(xdut.dp) - v(xdut.xcore.xpa)
-let vds_lv = v(xdut.xcore.xpa)
-meas tran vds_hv_off_v find vds_hv at=0.95u
-meas tran vds_lv_off_v find vds_lv at=0.95u
 .endc
 .end

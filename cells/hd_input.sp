@@ -1,49 +1,32 @@
-* hd_input: resistive-feedback common-source input stage, one per side (p, n).
-* 100-ohm differential input; drives the gates of the two output-stage segments A and B per side.
-* Current-biased: the bias current ibi (200 uA at typical, from hd_bias's constant-gm reference)
-* feeds a diode-connected lv nmos, and each CS gate takes its DC from that diode through an rppd,
-* so the CS current is a fixed ratio (34) of ibi and gm*RL, gm*RF and the input resistance
-* (RF+RL')/(1+gm*RL') hold as resistor ratios over corners. RF is DC-blocked, so no DC flows in it and
-* the gate sits exactly at the diode's voltage. With ibi = 0 (EN=0) both CS are off.
-* The drain's DC is vdd - I*RL: RL is as large as the 0.45 V drain floor at vdd = 1.08 V, res wcs allows.
-* That floor and the CS's own output conductance (gm/gds about 19) hold gm*(RL || rds) near 4, so with
-* the input matched the gain to each segment gate is 2.6-3.0 (8.3-9.4 dB over corners), not more.
-* The segment gates' DC is hd_bias's (0.62 V replica through about 3 kohm); here they are only AC-coupled.
-* Estimated wire loads (not extracted: this block stays schematic): cparasitic of 15 fF on each CS drain
-* and gate, 10 fF on each coupled segment-gate node (the run from this block to the core).
 .subckt hd_input inp inn gpa gna gpb gnb ibi vdd vss
 
-* bias: the mirror's diode, 2 fingers of the CS's 4.2 um finger: ratio 68/2 = 34, 6.9 mA at ibi = 200 uA
-* (6.3 mA at the slow corners, where the CS drain sits 0.12-0.15 V below the diode's Vds; 7.5 mA fast)
+* bias
+* Each cs takes its gate dc from this diode through an rppd and rf is dc-blocked, so the cs current
+* is 34 x ibi and gm*rl, gm*rf and the input resistance hold as resistor ratios over corners.
+* 2 fingers of the cs's 4.2 um: 6.9 mA at ibi = 200 uA (6.3 mA slow, 7.5 mA fast)
 xmb   ibi ibi vss vss sg13_lv_nmos w=8.4u l=0.13u ng=2
-* 2 pF: decouples the mirror node (33 ohm at 2.44 GHz) so neither side nor hd_bias's pmos
-* couples into the gates; it charges from ibi in 6 ns
+* 2 pF: 33 ohm at 2.44 GHz, so neither side nor hd_bias's pmos couples into the gates
 xcb   ibi vss cap_cmim w=36.46u l=36.46u
 
-* ---- side p ----
-* input coupling 12 pF (two 6 pF devices, the kit's MIM is at most 75 um square): 5.4 ohm at 2.44 GHz
-* in series with the 50-ohm input
+* side p
+* 12 pF input coupling as two 6 pF, the kit's mim stops at 75 um: 5.4 ohm at 2.44 GHz
 xcinp1 inp gp cap_cmim w=63.19u l=63.19u
 xcinp2 inp gp cap_cmim w=63.19u l=63.19u
-* CS: 68 fingers x 4.2 um, L = 0.13 um (fT 25-35 GHz): gm 68 mS at 6.9 mA (gm/ID 10); gm/gds 19
+* 68 x 4.2 um at l = 0.13 um: gm 68 mS at 6.9 mA (gm/id 10), gm/gds 19
 xmp   dp gip vss vss sg13_lv_nmos w=285.6u l=0.13u ng=68
-* RL 82 ohm (12 um wide for the 6.9 mA DC, 0.6 mA/um against the kit's 1.2 mA/um): at 1.08 V, res wcs
-* (91 ohm at 85 C) and 6.4 mA the drain sits at 0.505 V
+* 82 ohm, 12 um wide for 6.9 mA: the drain sits at 0.505 V at 1.08 V and res wcs, 85 C
 xrlp  vdd dp vss rppd w=12u l=3.52u
-* RF 280 ohm: the drain gain is 1 - RF/Rin; larger RF raises Rin and S11 (-11.8 dB worst here)
+* 280 ohm: the drain gain is 1 - rf/rin, and a larger rf costs s11
 xrfp  dp fp vss rppd w=4u l=4.04u
-* 3 pF DC block in RF (22 ohm at 2.44 GHz beside 280 ohm); at start-up the gate charges it
-* through the stage's low-frequency gain, so it is no larger than S11 needs
+* 3 pF dc block, 22 ohm at 2.44 GHz beside rf
+* The gate charges it through the stage's low-frequency gain at start-up, so it is no larger than
+* s11 needs.
 xcfp  fp gp cap_cmim w=44.67u l=44.67u
-* 1 kohm gate feed from the mirror: 20x the 50-ohm input; no DC flows. It is small so that the gates
-* (Cin plus the Miller-multiplied Cf) charge from ibi quickly: each CS drain settles within 1%
-* 0.28-0.40 us after ibi arrives
+* 1 kohm gate feed, 20x the input: small, so the drains settle within 0.4 us of ibi
 xrbp  ibi gp vss rppd w=1u l=3.6u
-* 10 ohm in series with the CS gate: loss above 8 GHz, where the CS still has gain and RF feeds back;
-* it lifts mu of the stage with its load from 0.92 to 1.03 (1 MHz-40 GHz) and costs 0.05 of gain
+* 10 ohm in series with the gate: loss above 8 GHz, where rf still feeds back gain (mu 0.92 to 1.03)
 xrgp  gp gip vss rppd w=20u l=0.5u
-* 2 pF coupling to each segment gate (about 150 fF each): 13x, 95% of the drain swing reaches the gate;
-* with hd_bias's 3 kohm feed the gate-bias constant is 6.5 ns
+* 2 pF to each segment gate (0.15 pF): 95% of the drain swing reaches it, 6.5 ns with the 3 kohm feed
 xccpa dp gpa cap_cmim w=36.46u l=36.46u
 xccpb dp gpb cap_cmim w=36.46u l=36.46u
 * estimated wire loads
@@ -52,7 +35,7 @@ xwgp  gp vss cparasitic c=15f
 xwap  gpa vss cparasitic c=10f
 xwbp  gpb vss cparasitic c=10f
 
-* ---- side n (mirror image of side p) ----
+* side n, as side p
 xcinn1 inn gn cap_cmim w=63.19u l=63.19u
 xcinn2 inn gn cap_cmim w=63.19u l=63.19u
 xmn   dn gin vss vss sg13_lv_nmos w=285.6u l=0.13u ng=68

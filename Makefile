@@ -5,35 +5,60 @@ CORES   ?= $(shell nproc)
 SIM     := signoff sim $(CONFIG) -j $(CORES)
 CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON  ?= python3
+GDS     := build/gds/hd_core.gds
 
-.PHONY: typ corners mc gmid stack trapcap plots test pytest signoff layout model clean
+.PHONY: typ corners mc gmid stack trapcap vcas-shift crossings plots test pytest signoff layout model clean
 
-# gain, P1dB and AM-PM in both ranges, S-parameters, at the typical corner (schematic)
-typ:
+# the drawn core, which every whole-driver bench simulates extracted
+$(GDS): layout/hd_core.py
+	$(PYTHON) layout/hd_core.py
+
+# gain, P1dB and AM-PM in both ranges, S-parameters, at the typical corner
+typ: $(GDS)
 	$(SIM) sparam sweep --corner typ --samples 0 --out build/typ
 	@cat build/typ/spec/table.md
 
 # every bench at the four corners, and a table of the rows
-corners:
+corners: $(GDS)
 	$(SIM) sparam sweep idle startup tone --corner $(CORNERS) --samples 0 --out build/corners
 	@cat build/corners/spec/table.md
 
 # the mismatch rows: 20 fixed-seed samples at typical
-mc:
+mc: $(GDS)
 	$(SIM) sparam idle --corner typ --samples 20 --out build/mc
 	@cat build/mc/spec/table.md
 
 # studies that feed no row: the output stack's DC sweep to 5x idle at every corner (finding R5), and
 # the sweep with each trap replaced by a capacitor of equal carrier reactance, at slow_cold
-stack:
+stack: $(GDS)
 	$(SIM) stack --corner $(CORNERS) --samples 0 --out build/stack
 
-trapcap:
+trapcap: $(GDS)
 	$(SIM) trapcap sweep --corner slow_cold --at range_hi=1 --samples 0 --out build/trapcap
 
-# the datasheet's PNG plots (docs/*.png) from the runs of the last signoff run (make signoff)
+# replica tracking with the cascode bias moved 0.15 V either way against the replica's (finding R11)
+vcas-shift: $(GDS)
+	signoff sim signoff/hd_core.toml core_idle -j $(CORES) --corner $(CORNERS) --at vshift=-0.15,0.15 --out build/vcas-shift
+	@cat build/vcas-shift/spec/table.md
+
+# the crossings that the specification's ranges allow, once and outside CI: fast and hot at low
+# supply, and passives against transistors; the configuration is written under build/, so CI never
+# runs it
+crossings: $(GDS)
+	mkdir -p build/crossings
+	printf '%s\n' 'include = "signoff/haydrive.toml"' \
+	  '[[corner]]' 'name = "fast_hot_lowv"' 'process = "ff"' 'vdd = 1.08' 'temp = 85' 'params = {vddhv = 3.0}' \
+	  '[[corner]]' 'name = "slow_bcs"' 'process = "ss"' 'vdd = 1.08' 'temp = -20' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {vddhv = 3.0}' \
+	  '[[corner]]' 'name = "fast_wcs"' 'process = "ff"' 'vdd = 1.32' 'temp = -20' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vddhv = 3.6}' > build/crossings/crossings.toml
+	signoff sim build/crossings/crossings.toml sparam tone idle startup \
+	  --corner fast_hot_lowv,slow_bcs,fast_wcs --samples 0 -j $(CORES) --out build/crossings/run
+	@cat build/crossings/run/spec/table.md
+
+# the datasheet's PNG plots (doc/*.png) from the runs of the last signoff run (make signoff)
 plots:
-	$(PYTHON) -m haydrive.plots build/signoff/haydrive docs
+	$(PYTHON) -m haydrive.plots build/signoff/haydrive doc
 
 # gm/ID tables of the kit's lv and hv MOS (built, not committed)
 gmid:
@@ -50,12 +75,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(GDS)
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; signoff run $$config -j $(CORES); done
 
-# not built yet: both stand in signoff/pending
-layout model:
+# the drawn core: its GDS, its own sign-off, then the whole driver on the extracted core
+layout:
+	$(PYTHON) layout/hd_core.py
+	signoff run signoff/hd_core.toml -j $(CORES)
+	signoff run $(CONFIG) -j $(CORES)
+
+# not built yet: stands in signoff/pending
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -28,10 +28,11 @@ mc: $(GDS)
 	$(SIM) sparam idle --corner typ --samples 20 --out build/mc
 	@cat build/mc/spec/table.md
 
-# studies that feed no row: the output stack's DC sweep to 5x idle at every corner (finding R5), and
+# studies that feed no row: the output stack's DC sweep to 5x idle at every corner (finding R5), on
+# the schematic because it reads device currents by name and extraction renumbers the devices; and
 # the sweep with each trap replaced by a capacitor of equal carrier reactance, at slow_cold
 stack: $(GDS)
-	$(SIM) stack --corner $(CORNERS) --samples 0 --out build/stack
+	$(SIM) stack --corner $(CORNERS) --samples 0 --schematic --out build/stack
 
 trapcap: $(GDS)
 	$(SIM) trapcap sweep --corner slow_cold --at range_hi=1 --samples 0 --out build/trapcap

@@ -5,7 +5,7 @@
 Writes OUT/ampm.png (gain and output phase against output power, both ranges, each corner, from the
 sweep bench's per-step rows) and OUT/sparam.png (transducer gain and differential S11 against
 frequency, both ranges, each corner, and mu from 0.1 to 10 GHz, from the sparam bench's data files). Every curve is from the
-schematic with estimated wire loads, and the plots say so.
+extracted hd_core with every other block schematic, and the plots say so.
 """
 import sys
 from pathlib import Path
@@ -49,7 +49,7 @@ def plot_ampm(runs, out):
     bottom.set_xlabel("output power into 50 ohm (dBm)")
     bottom.axhspan(-4, 4, color="0.92", zorder=0)
     top.legend(fontsize=7, ncol=2)
-    top.set_title("haydrive AM-AM and AM-PM at 2.44 GHz (schematic, estimated wire loads)", fontsize=9)
+    top.set_title("haydrive AM-AM and AM-PM at 2.44 GHz (extracted hd_core, other blocks schematic)", fontsize=9)
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
     fig.tight_layout()
@@ -78,7 +78,7 @@ def plot_sparam(runs, out):
         axis.axvspan(2.40, 2.50, color="0.92", zorder=0)
         axis.grid(True, alpha=0.3)
     top.legend(fontsize=7, ncol=2)
-    top.set_title("haydrive small-signal response (schematic, estimated wire loads)", fontsize=9)
+    top.set_title("haydrive small-signal response (extracted hd_core, other blocks schematic)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "sparam.png", dpi=90, metadata=METADATA)
 

@@ -65,14 +65,63 @@ neighbours, run while designing that block and not kept in the project.
   HD2 at slow_cold is worse still (review table, R5).
 - Standing: a stretch row, printed and gating nothing.
 
-## hv stress at fast_cold under 6 dB overdrive (finding R8)
-- Failed: the project's own stress rule allows 4.5 V of RF peak Vds on an hv device; at fast_cold
-  (vddhv = 3.6 V), driven to 7.7 dB past P1dB, a cascode sees 5.11 V (run S1, `vds_hv_peak_v`), below
-  BVdss min (5.3 V) but above the rule. Typical reaches 4.28 V; the slow corners 3.72 V at most.
-- Why: the inductor-fed drain swings about vddhv above and below itself, so under overdrive it peaks
-  near 2 vddhv less the knee, while the inner node x stays near 0.65 V.
-- Standing: open. The plan's lever is a second stacked hv cascode (a second cascode bias from
-  hd_bias); it changes the drawn core, so it comes with the layout.
+## hv stress at fast_cold under overdrive (finding R8): three attempts, then a stacked cascode
+- Failed: the project's stress rule allows 4.5 V of RF peak Vds on an hv device at the first drive
+  step 6 dB past the corner's input P1dB, 1.65 V on an lv device, and 5.0 V on any device over the
+  whole sweep. In the first cut a single hv cascode saw 5.11 V at fast_cold (vddhv = 3.6 V, 7.7 dB
+  past P1dB, run S1).
+- Attempt 1, raise the cascode bias by 0.55 V (x at 1.15 to 1.3 V, replica kept at the output cs's
+  vds): the hv peak stayed at 4.85 V at 5.6 dB past P1dB and 5.11 V over the sweep, and the lv cs
+  reached 1.79 V, because with x higher the cs no longer went into triode first, P1dB at fast_cold
+  rose from 13.2 to 16.1 dBm and the drain swung from 0.77 to 6.33 V (a fixed-drive study deck and
+  the sweep at fast_cold, schematic).
+- Attempt 2, bleeders of 30 to 50 kohm from each x node, for the static side of the raise: at
+  RANGE=0 the off segment's x node still sat at 1.54 to 1.56 V at slow_hot, over the 1.5 V static
+  rating (operating point, schematic), since a 400 um cascode at tens of uA is still in weak
+  inversion.
+- Why no single cascode can meet it: under overdrive the inductor-fed drain runs from the knee
+  (0.8 V) to nearly 2 vddhv less the knee (6.3 V at 3.6 V), and one hv device and the lv cs can hold
+  at most 4.5 V + 1.65 V = 6.15 V between them.
+- Attempt 3, the fix: a second hv cascode a side (400 um) above the two segments' cascodes, its
+  gate at the drain's dc through 20 kohm and taking 0.3 of the drain swing through 0.4 pF / 1.6 pF
+  of MIM, so the two hv devices share the crest and the lower one keeps its vds at the trough. The
+  cascode bias raise is kept at about 0.25 V, in RANGE=hi only, for the cs's headroom. At the
+  overdrive step the worst peaks are then 2.5 V (hv) and 1.2 V (lv) at typical (sweep, schematic,
+  while designing); the final figures at every corner, on the extracted core, are in the README.
+
+## The stack's first cut lost 2.3 dB of gain and 2.8 dB of P1dB at slow_hot
+- Failed: with an 800 um upper cascode, 400 um lower cascodes and 1 pF / 0.5 pF in the gate divider,
+  the RANGE=hi gain fell from 16.95 to 14.7 dB at typical and OP1dB at slow_hot to 4.5 dBm, under the
+  +5 dBm limit (sparam and a fixed-drive study deck, schematic).
+- Why: the upper device's gate was no ac ground (its 1.1 pF of cgs against the divider's 1 pF), its
+  source node y carried 1.5 pF of drain junctions, and with 0.43 of the drain swing on its gate the
+  lower cascodes went into triode at the trough at 3.0 V.
+- Fix: lower cascodes 200 um, upper 400 um, divider 0.4 pF / 1.6 pF (0.3 of the swing), feed coils
+  retuned from 3.7 to 2.95 nH for the drain's added capacitance, and the segment current raised from
+  2.75 to 3.4 mA (replica feed 30 x I_REF): typical gain 17.5 dB, slow_hot OP1dB 7.0 dBm, idle
+  power 64.5 mW at typical (schematic, while designing).
+
+## The raise's side effects in the bias block
+- Off segment at RANGE=0: with the raise on, the off segment's x node floats up to about
+  vcas - 0.5 V, 1.6 to 1.84 V. Fix: the raise's 50 uA sink is steered by RANGE, from rg in RANGE=hi
+  and from rc in RANGE=lo, where the x nodes idle at the gate bias as in the first cut; the replica cs
+  carries the same 700 uA in both ranges.
+- vcas pass switch: an hv nmos with its gate at vddhv no longer passed rc at 3.0 V (vcas settled
+  0.2 to 0.4 V below rc at the slow corners, operating point). Fix: an hv pmos switch. At EN=0 its
+  gate, at vddhv, then saw 3.35 V against rc floating near 0.25 V; a small hv nmos diode from vcas to
+  rc carries the hold current down the replica at EN=0, so rc stays near 0.5 V, and is off at EN=1.
+- Replica cascode fingers of 5 um idled x 30 to 50 mV below the output cascodes' 10 um fingers
+  (narrow-width threshold shift); fingers of 10 um, as in the output stack, bring it within 10 mV.
+
+## EN level shifter: hv gates at the whole vddhv
+- Failed: the `stress` bench found the cross-coupled hv pmos of the EN level shifter with
+  |Vgs| = vddhv (3.6 V at fast_cold) at EN=0, over the 3.3 V static rule: their gates came from the
+  shifter's rail-to-rail outputs.
+- First fix, gates from the pmos cascodes' sources with those cascodes on vpc2: the shifter did not
+  flip at slow_cold (the low source level, vpc2 + |Vt| = 2.15 V, left the cross-coupled pmos 0.56 V
+  of drive; en_hv stayed at 0 V).
+- Fix: the pmos cascodes on vpc1 (0.25 vddhv). The low level is then about 1.7 V, 1.3 V of drive at
+  slow_cold, and no hv gate sees more than 3.08 V at fast_cold (stress bench, schematic).
 
 ## Section 4.1 estimate beside the measured AM-PM (finding R4)
 A closed-form evaluation, with the numbers listed (no simulation of its own), of eq. 4.11 of "Identifying Mechanisms of AM-PM Distortion in Large Signal Amplifiers" (section 4.1),

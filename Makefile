@@ -6,25 +6,30 @@ SIM     := signoff sim $(CONFIG) -j $(CORES)
 CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON  ?= python3
 GDS     := build/gds/hd_core.gds
+NETLIST := build/extracted/hd_core_merged.spice
 
 .PHONY: typ corners mc gmid stack trapcap vcas-shift crossings plots test pytest signoff layout model clean
 
-# the drawn core, which every whole-driver bench simulates extracted
+# the drawn core, which every whole-driver bench simulates extracted, with its fingers merged
 $(GDS): layout/hd_core.py
 	$(PYTHON) layout/hd_core.py
 
+$(NETLIST): $(GDS) layout/merge_fingers.py
+	signoff extract signoff/hd_core.toml hd_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/hd_core.spice $@
+
 # gain, P1dB and AM-PM in both ranges, S-parameters, at the typical corner
-typ: $(GDS)
+typ: $(NETLIST)
 	$(SIM) sparam sweep --corner typ --samples 0 --out build/typ
 	@cat build/typ/spec/table.md
 
 # every bench at the four corners, and a table of the rows
-corners: $(GDS)
+corners: $(NETLIST)
 	$(SIM) sparam sweep idle startup tone --corner $(CORNERS) --samples 0 --out build/corners
 	@cat build/corners/spec/table.md
 
 # the mismatch rows: 20 fixed-seed samples at typical
-mc: $(GDS)
+mc: $(NETLIST)
 	$(SIM) sparam idle --corner typ --samples 20 --out build/mc
 	@cat build/mc/spec/table.md
 
@@ -34,7 +39,7 @@ mc: $(GDS)
 stack: $(GDS)
 	$(SIM) stack --corner $(CORNERS) --samples 0 --schematic --out build/stack
 
-trapcap: $(GDS)
+trapcap: $(NETLIST)
 	$(SIM) trapcap sweep --corner slow_cold --at range_hi=1 --samples 0 --out build/trapcap
 
 # replica tracking with the cascode bias moved 0.15 V either way against the replica's (finding R11)
@@ -45,7 +50,7 @@ vcas-shift: $(GDS)
 # the crossings that the specification's ranges allow, once and outside CI: fast and hot at low
 # supply, and passives against transistors; the configuration is written under build/, so CI never
 # runs it
-crossings: $(GDS)
+crossings: $(NETLIST)
 	mkdir -p build/crossings
 	printf '%s\n' 'include = "signoff/haydrive.toml"' \
 	  '[[corner]]' 'name = "fast_hot_lowv"' 'process = "ff"' 'vdd = 1.08' 'temp = 85' 'params = {vddhv = 3.0}' \
@@ -76,7 +81,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(GDS)
+signoff: $(NETLIST)
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; signoff run $$config -j $(CORES); done
 
@@ -84,6 +89,8 @@ signoff: $(GDS)
 layout:
 	$(PYTHON) layout/hd_core.py
 	signoff run signoff/hd_core.toml -j $(CORES)
+	signoff extract signoff/hd_core.toml hd_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/hd_core.spice $(NETLIST)
 	signoff run $(CONFIG) -j $(CORES)
 
 # not built yet: stands in signoff/pending

@@ -47,13 +47,15 @@ xref_p1  ref_a1 pg     vddhv vddhv sg13_hv_pmos w=40u l=1u ng=4
 xref_p1c ng     vpc1   ref_a1 vddhv sg13_hv_pmos w=20u l=0.45u ng=2
 xref_p2  pg     pg     vddhv vddhv sg13_hv_pmos w=40u l=1u ng=4
 xref_p2c ref_m2 vpc1   pg    vddhv sg13_hv_pmos w=20u l=0.45u ng=2
-* 26 um / 1 um (gm/id 12, gm/gds 125) and 4x
-xref_n1  ng     ng     vss   vss sg13_hv_nmos w=26u l=1u ng=4
-xref_n2  ref_n2 ng     ref_s vss sg13_hv_nmos w=104u l=1u ng=16
+* 52 um / 2 um (gm/id 12) and 4x
+* The pair's offset sets i_ref's spread, and with it the output stage's idle current, so the pair
+* and every mirror from ng are drawn at l = 2 um, four times the area of l = 1 um at the same density.
+xref_n1  ng     ng     vss   vss sg13_hv_nmos w=52u l=2u ng=8
+xref_n2  ref_n2 ng     ref_s vss sg13_hv_nmos w=208u l=2u ng=32
 * cascode on vpc2: matches xref_n2's vds to ng's and keeps it in ratings at EN=0
 xref_n2c ref_m2 vpc2   ref_n2 vss sg13_hv_nmos w=20u l=0.45u ng=2
-* 2.89 kohm: 25 uA at typical
-xref_rs  ref_s  vss    vss   rppd w=1u l=10.98u
+* about 3 kohm, 4 um wide so that its own spread is small beside the pair's: 25 uA at typical
+xref_rs  ref_s  vss    vss   rppd w=4u l=46.5u
 * EN=0: ng to vss, so the reference and its mirrors carry only leakage
 xref_off ng     enb_lv vss   vss sg13_lv_nmos w=1u l=0.13u
 
@@ -79,15 +81,15 @@ xrc_pc  rc     vpc3   rc_a  vddhv sg13_hv_pmos w=240u l=0.45u ng=24
 * and the cs stays out of triode at the current peak. RANGE=0: from rc, so the raise is gone and
 * the off segment's x node, which floats up to about vcas - 0.5 V, stays inside the lv rating; the
 * replica cs carries 700 uA in both ranges.
-xsk_hi  rg     ng     sk_hi vss sg13_hv_nmos w=52u l=1u ng=8
+xsk_hi  rg     ng     sk_hi vss sg13_hv_nmos w=104u l=2u ng=16
 xsk_his sk_hi  range_lv  vss vss sg13_lv_nmos w=10u l=0.13u
-xsk_lo  rc     ng     sk_lo vss sg13_hv_nmos w=52u l=1u ng=8
+xsk_lo  rc     ng     sk_lo vss sg13_hv_nmos w=104u l=2u ng=16
 xsk_los sk_lo  rangeb_lv vss vss sg13_lv_nmos w=10u l=0.13u
 
 * ibi: 200 uA from vdd for the input stage
 * 2x xref_n1 (50 uA) into an lv pmos diode, 1:4 to ibi; l = 0.5 um keeps vdsat near 0.15 V, so the
 * pmos stays saturated with ibi at 0.7 V and vdd at 1.08 V
-xibi_n  pbi    ng     vss   vss sg13_hv_nmos w=52u l=1u ng=8
+xibi_n  pbi    ng     vss   vss sg13_hv_nmos w=104u l=2u ng=16
 xibi_pd pbi    pbi    vdd   vdd sg13_lv_pmos w=30u l=0.5u ng=2
 xibi_p  ibi    pbi    vdd   vdd sg13_lv_pmos w=120u l=0.5u ng=8
 xibi_off pbi   en_lv  vdd   vdd sg13_lv_pmos w=1u l=0.13u

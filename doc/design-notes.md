@@ -1,9 +1,10 @@
 # Design notes: failures met on the way, their causes and fixes
 
-Each note: what failed, why, what fixed it (or why it stands). Figures are from the schematic with
-estimated wire loads, from the runs named: run S1 is `.ci/run` on a fresh clone of commit 1a1e6c3
-(2026-12-21), as in the README; "block bench" means a short bench of one block with stand-ins for its
-neighbours, run while designing that block and not kept in the project.
+Each note: what failed, why, what fixed it (or why it stands). Run S1 is `.ci/run` on a fresh clone
+of commit 1a1e6c3, the first cut, schematic with estimated wire loads. Later notes name the bench and
+say "while designing" where a figure comes from a `signoff sim` of the working tree, schematic, before
+the layout; the final figures, with the core extracted, are in the README. A "block bench" or "study
+deck" is a short deck run while designing and not kept in the project.
 
 ## Input stage: gain to the segment gates short of the budget
 - Failed: the budget asks about 4 (12 dB) from the input-stage input to each segment gate; the first
@@ -53,9 +54,11 @@ neighbours, run while designing that block and not kept in the project.
   0.71 pF, the lattice's 0.53 pF, the DC blocks), and the kit's cap_wcs is 1.1 times the typical MIM
   capacitance: about -5% in every resonance, -0.12 GHz at 2.44 GHz. The response is broad (Q = 10 coils
   and the 300-ohm load), so the gain in band holds (15.39 dB at slow_cold), but the peak moves.
-- Standing: open in the review table. A peak inside 2.40-2.50 GHz at typical and both slow corners
-  needs a typical peak above 2.51 GHz and below 2.50 GHz at once with this share of MIM; it needs less
-  MIM in the resonance (device and metal capacitance) or a trim, which the specification excludes.
+- Standing: a peak inside 2.40-2.50 GHz at typical and both slow corners needs a typical peak above
+  2.51 GHz and below 2.50 GHz at once with this share of MIM, so the peak check was replaced by what
+  the band needs (design review R15): the RANGE=hi gain is at least 12 dB over all of 2.40-2.50 GHz
+  at every corner, a row of the project's configuration (`gain_band_hi`). With the stack and its
+  2.95 nH feeds the peak sits at 2.52 GHz at typical and 2.40 GHz at the slow corners.
 
 ## HD2 stretch row missed at slow_cold (and slow_hot, RANGE=lo)
 - Failed: HD2 at P1dB - 3 dB is -36.7 dBc (hi) and -36.4 dBc (lo) at slow_cold, against the -40 dBc

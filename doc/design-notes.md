@@ -126,6 +126,25 @@ deck" is a short deck run while designing and not kept in the project.
 - Fix: the pmos cascodes on vpc1 (0.25 vddhv). The low level is then about 1.7 V, 1.3 V of drive at
   slow_cold, and no hv gate sees more than 3.08 V at fast_cold (stress bench, schematic).
 
+## The extracted core in CI: a sweep past its time limit, and the idle current's spread
+- Failed: the first `.ci/run` with the core extracted (commit adc95a8) ended SIGNOFF FAIL after
+  41 minutes. The slow_cold RANGE=hi sweep had not finished after its 40 minutes, and the project's
+  row on the core current's spread failed, sigma/mean 3.85% against 3.3% (three sigma within 10%),
+  with every sample still within 8.3% of the mean.
+- Why, the sweep: Magic writes each of the core's 256 fingers as a device of its own, and the PSP
+  evaluations made each of the eight sweeps, run side by side, take 35 to 40 minutes against about
+  8 for the schematic. Fix: `layout/merge_fingers.py` joins the fingers that share their nets, gate,
+  length and finger width into the schematic's multi-finger devices, with the drawn junction areas
+  and perimeters summed and every wiring capacitor kept; signoff simulates it through the cell's
+  `extracted` key. A lone sweep then takes 8 minutes, and at typical, RANGE=hi, it agrees with the
+  per-finger netlist within 0.1 dB of gain, 0.15 dB of OP1dB and 0.08 deg of AM-PM (17.80 / 17.71 dB,
+  11.25 / 11.39 dBm, 0.10 / 0.17 deg).
+- Why, the spread: twenty samples of `core_idle` on the extracted core gave a replica ratio spread of
+  1.9% (the 4-finger replica cs) and a replica current spread of 3.2%, so most of it was the
+  reference current. Fix: the reference's nmos pair and every mirror from ng at l = 2 um (four times
+  the area at the same density) and its rppd 4 um wide; sigma/mean 3.15% over the same twenty seeds
+  (`idle`, extracted core, while designing).
+
 ## Section 4.1 estimate beside the measured AM-PM (finding R4)
 A closed-form evaluation, with the numbers listed (no simulation of its own), of eq. 4.11 of "Identifying Mechanisms of AM-PM Distortion in Large Signal Amplifiers" (section 4.1),
 with the step C-V of its Fig. 4.3: phi(Vs) = atan(Rs w0 (Cmin + (Cmax - Cmin)/(2 pi) (alpha - sin(alpha/2)/2)))

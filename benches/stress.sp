@@ -1,9 +1,4 @@
 * stress: worst static Vds and Vgs of every MOS device of the whole driver, in three pin states (transient)
-* Each state is its own transient with no drive: EN=0 (RANGE=1) with EN low throughout, then EN=1
-* with RANGE=0 and with RANGE=1, EN rising at 100 ns through 1 kohm. Only the last 0.2 us of each
-* 2 us run is written (stress_off.raw, stress_lo.raw, stress_hi.raw), with the flattened netlist
-* (stress_listing.txt); haydrive.stress finds the devices there, checks that every state is steady
-* and prints the figures.
 .include ../cells/haydrive.sp
 .param en_on=0 range_on=1
 vdd   vdd   0 {vdd}

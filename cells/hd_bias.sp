@@ -20,7 +20,7 @@ xrdiv2 vpc2  vpc1 vss rppd w=0.5u l=254u
 xrdiv3 vpc1  vss  vss rppd w=0.5u l=317u
 
 * vcas hold at EN=0
-* 100 kohm to vpc2 holds vcas near 1.5 V, so no cascode gate is parked at vss; the hv switch opens
+* 100 kohm to vpc2 holds vcas near 1.3 V, so no cascode gate is parked at vss; the hv switch opens
 * it at EN=1, where its few uA through the filter would set vcas below rc
 xhold_sw vcas  enb_hv hold vss sg13_hv_nmos w=1u l=0.45u
 xrhold   hold  vpc2   vss  rppd w=0.5u l=192u

@@ -1,0 +1,121 @@
+Design review
+=============
+
+Each row is a finding of the design review of the architecture (R1 to R10) or of its review after the
+first cut (R11 to R16): the failing case, how severe it was, the fix, and the test or run that shows
+the fix holding, with its result. Run S1 is `.ci/run` on a fresh clone of commit 1a1e6c3 (first cut,
+schematic). Run S6 is `.ci/run` on a fresh clone of the commit named in the README (extracted
+``hd_core``, every other block schematic); runs C1 (``make crossings``), S7 (``make stack``), S8
+(``make trapcap``) and V1 (``make vcas-shift``) are on the same commit as S6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and result
+   * - R1
+     - trap reactance left out of the tuning: the feed coil resonates near 1.9 GHz, gain about 4 dB low
+     - binding row
+     - trap 2.0 nH + 0.53 pF, feed coil from the real drain capacitance; its check on the gain peak
+       was replaced by R15
+     - S1: peak 2.45 GHz at typ, 2.34 to 2.35 GHz at the slow corners (MIM 10% high at wcs), so the
+       peak check can't hold; the band's gain is checked instead (R15)
+   * - R2
+     - self-biased input stage: gm and input match drift over corners
+     - binding rows
+     - input cs current-biased from the constant-gm reference, rf dc-blocked
+     - S6 ``sparam``: RANGE=hi gain 16.37 to 18.17 dB over corners, within 1.4 dB of typical (plan: 3 dB); S11 -11.49 dB worst (limit -9 dB): met
+   * - R3
+     - input stage can't swing what the output gates need at P1dB
+     - binding row
+     - input stage at 6.9 mA a side with its drain at 0.5 V at 1.08 V
+     - S6 ``sweep`` prints ``swing_input_v`` and ``swing_gate_v`` at P1dB: input stage 0.26 to 0.42 V,
+       gate 0.24 to 0.40 V peak; op1db_hi at slow_cold +9.71 dBm. Open in part: the plan's gate swing
+       of at most 0.25 V holds only at slow_hot (the output stage's large-signal gain is about 3);
+       P1dB holds
+   * - R4
+     - section 4.1 gate-capacitance AM-PM under-budgeted
+     - stretch row
+     - vov about 0.2 V at idle, source impedance about 35 ohm
+     - hand calculation in the design notes beside the ``sweep`` AM-PM: the term is 0.17 to 0.41 deg
+       (S1 figures); S6 AM-PM 0.13 to 0.76 deg (hi), 0.47 to 2.47 deg (lo)
+   * - R5
+     - the node near triode is x inside the cascode, beyond the trap's reach
+     - binding rows
+     - wide cascode, then the stack and a 0.25 V raise of x in RANGE=hi; trap shown against a
+       capacitor
+     - the raise keeps x above the cs's knee: S6 OP1dB at slow_hot +7.21 dBm
+       (limit +5 dBm). S7, on the schematic: x - vdsat at 4x idle 0.18 to 0.31 V over corners (plan:
+       at least 0.1 V at the P1dB peak, about 3.6x): met. S8 at slow_cold, RANGE=hi, extracted core:
+       HD2 -36.6 dBc with the traps and -26.9 dBc with capacitors in their place, AM-PM 0.76 and
+       0.60 deg: the trap sets HD2, not the AM-PM
+   * - R6
+     - drive steps shorter than the gate-bias constant
+     - measurement
+     - tau under 10 ns, 40 ns steps, the extractor's settling check
+     - extractor tests (an unsettled step fails, with and without a step node); every S6 sweep passed
+       the check: met
+   * - R7
+     - AM-PM read at step points, sweep starting too high
+     - measurement
+     - fine steps over the top 12 dB, interpolation at both window ends, a start above -20 dBm fails
+     - extractor tests: met
+   * - R8
+     - hv stress: cascode gates parked at vss; RF peaks near BVdss under overdrive
+     - reliability
+     - cascodes never at vss; the stack of two hv devices a side (design notes, three attempts)
+     - S6 ``sweep``: at 6.1 to 7.0 dB past each corner's P1dB the hv peak is 2.94 V at most (fast_cold,
+       RANGE=hi) and the lv peak 1.24 V (rules 4.5 V and 1.65 V), 2.98 V over the whole sweep to
+       +8 dBm (rule 5.0 V); ``stress``: static within ratings (R13): met
+   * - R9
+     - a dead reference looks settled; EN drive at 1.08 V
+     - binding row
+     - ``startup`` checks the operating state and EN=0 leakage; hv level shifter
+     - S6 ``startup`` at slow_cold 0.48 us with the operating state checked; the planted ``no_startup``
+       fault fails the row: caught
+   * - R10
+     - start-up slowed by charging the decoupling
+     - binding row
+     - pre-charged vcas, 40 ns filter
+     - S6 ``startup``: 0.37 to 0.48 us (plan 0.7 us, limit 1 us): met
+   * - R11
+     - a raised vcas lifts the output cs's vds while a diode replica stays at its gate voltage:
+       replica tracking fails
+     - binding row
+     - the replica cs's drain sits a resistor's drop above its gate and vcas is taken from the
+       replica, so both cs run at the same vds
+     - S6, ``signoff/hd_core.toml``, ``core_idle`` on the extracted core: -0.06% to +0.62% over
+       corners (limit +-5%); V1, the cascode bias moved 0.15 V either way against the replica's:
+       -4.10% to +4.42%: met
+   * - R12
+     - RANGE=0: the off segment's x node over the lv rating
+     - reliability
+     - the raise is steered off in RANGE=0; every probed inner net labelled on metal
+     - S6 ``stress`` at RANGE=0 and EN=0 on the extracted core: lv static 1.34 V at most (rule 1.5 V): met
+   * - R13
+     - static stress printed for core devices only
+     - reliability
+     - a kept ``stress`` bench over every device of the whole driver
+     - S6 ``stress``, every corner: hv 2.63 V (Vds) and 3.08 V (gate), lv 1.34 V (rules 3.3 V, 1.5 V):
+       met; it found the level shifter's 3.6 V gates, mended (design notes)
+   * - R14
+     - one replica finger: 5% sigma of idle current
+     - binding row margin
+     - replica of four fingers (1/5 of a segment)
+     - S6 ``idle``, 20 mismatch samples: every sample within -6.2% and +5.7% of the mean (rule 10%):
+       met; sigma/mean 3.56%, over the 3.3% of the project's stretch row (pending)
+   * - R15
+     - the gain peak can't stay in band at the slow corners
+     - binding row
+     - check the band's least gain instead
+     - S6 ``sparam`` ``gain_band_hi_db``: 16.17 dB at worst, slow_hot (rule 12 dB): met
+   * - R16
+     - the specification's command line fails on a raw file with no step node
+     - usability
+     - steps found from the input's envelope
+     - extractor tests: the same figures with and without a step node; a single-level drive and too
+       short steps fail: met

@@ -143,7 +143,13 @@ deck" is a short deck run while designing and not kept in the project.
   1.9% (the 4-finger replica cs) and a replica current spread of 3.2%, so most of it was the
   reference current. Fix: the reference's nmos pair and every mirror from ng at l = 2 um (four times
   the area at the same density) and its rppd 4 um wide; sigma/mean 3.15% over the same twenty seeds
-  (`idle`, extracted core, while designing).
+  (`idle`, per-finger extracted core, while designing).
+- Still standing: with the fingers merged, a device draws one mismatch sample where Magic's netlist
+  drew one a finger, and the same seeds give 3.56% (run S6), the replica ratio alone 3.0%. The finding
+  asks that the core current stay within 10% of its mean over the 20 samples, which it does (-6.2% to
+  +5.7%, run S6); the binding row now checks each sample within 10% of the typical current, and the
+  first form of the row, three sigma within 10%, stays as a stretch row, missed and listed in
+  `signoff/pending`. The lever is a replica of eight fingers, at 0.7 mA more of replica current.
 
 ## Section 4.1 estimate beside the measured AM-PM (finding R4)
 A closed-form evaluation, with the numbers listed (no simulation of its own), of eq. 4.11 of "Identifying Mechanisms of AM-PM Distortion in Large Signal Amplifiers" (section 4.1),

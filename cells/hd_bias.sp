@@ -29,7 +29,7 @@ xrhold   hold  vpc2   vss  rppd w=0.5u l=192u
 * 1.08 V leaves an hv nmos about 0.26 V of drive at slow_cold, so lv pull-downs switch it; the hv
 * nmos cascodes on vpc2 keep them under 1.0 V. The cross-coupled pmos take their gates from the
 * pmos cascodes' sources, which swing between vpc1 + |vt| and vddhv, so no gate sees the whole
-* 3.6 V and each still gets 1.4 V of drive at slow_cold.
+* 3.6 V and each still gets 1.3 V of drive at slow_cold.
 xls_n1  ls_b1  en_lv  vss   vss sg13_lv_nmos w=4u l=0.13u
 xls_n1c enb_hv vpc2   ls_b1 vss sg13_hv_nmos w=4u l=0.45u
 xls_p1c enb_hv vpc1   ls_a1 vddhv sg13_hv_pmos w=2u l=0.45u

@@ -1,5 +1,5 @@
 # haydrive: every user command. `signoff` (the project's sign-off command) runs the benches;
-# ngspice, python3 (numpy, pytest) are needed on PATH.
+# ngspice, KLayout and python3 (numpy, pytest, gdstk) are needed on PATH.
 CONFIG  := signoff/haydrive.toml
 CORES   ?= $(shell nproc)
 SIM     := signoff sim $(CONFIG) -j $(CORES)
@@ -25,7 +25,7 @@ typ: $(NETLIST)
 
 # every bench at the four corners, and a table of the rows
 corners: $(NETLIST)
-	$(SIM) sparam sweep idle startup tone --corner $(CORNERS) --samples 0 --out build/corners
+	$(SIM) sparam sweep idle startup tone stress --corner $(CORNERS) --samples 0 --out build/corners
 	@cat build/corners/spec/table.md
 
 # the mismatch rows: 20 fixed-seed samples at typical

@@ -119,9 +119,9 @@ CI (`.ci/run`) installs what the project uses, draws the core, runs `make test` 
 
 ## Files
 
-`cells/` blocks · `layout/` the core's gdstk script · `benches/` ngspice decks (sparam, sweep, idle,
-startup, tone, stress, core_idle; stack and trapcap studies) · `haydrive/` the AM-PM extractor, the
-stress read-out, the raw-file reader, the gm/ID table script and the plots · `gmid/` the gm/ID sweep
-deck · `signoff/` the configurations, the locked limits (copies, never edited), the pending list ·
-`tests/` pytest, `tests/cases/` the project's own test inputs, `tests/faults/` planted patches · `doc/`
-datasheet, review table, design notes, plots.
+`cells/` blocks · `layout/` the core's gdstk script and its finger merge · `benches/` ngspice decks
+(sparam, sweep, idle, startup, tone, stress, core_idle; stack and trapcap studies) · `haydrive/` the
+AM-PM extractor, the stress read-out, the raw-file reader, the gm/ID table script and the plots ·
+`gmid/` the gm/ID sweep deck · `signoff/` the configurations, the locked limits (copies, never
+edited), the pending list · `tests/` pytest, `tests/cases/` the project's own test inputs,
+`tests/faults/` planted patches · `doc/` datasheet, review table, design notes, plots.

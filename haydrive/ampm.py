@@ -329,8 +329,13 @@ def overdrive_step(rows, past=OVERDRIVE_DB):
 
 def peak(t, v, node, index):
     """Largest value of v over step `index`, within the span that steps() gives it (edges left out)."""
+    return v[_held(t, node, index)].max()
+
+
+def _held(t, node, index):
+    """The time points of step `index`'s span, edges left out."""
     _, start, end = steps(t, node)[index]
-    return v[(t >= start) & (t <= end)].max()
+    return (t >= start) & (t <= end)
 
 
 def main(argv=None):
@@ -383,9 +388,10 @@ def main(argv=None):
 def _peaks(t, node, rows, stresses, taken):
     """{NAME: largest voltage at the overdrive step, ..., "overdrive_db": dB past the input P1dB}."""
     index, past = overdrive_step(rows)
+    held = _held(t, node, index)
     peaks = {}
     for name, v in stresses:
-        value = peak(t, v, node, index)
+        value = v[held].max()
         peaks[name] = max(value, peaks.get(name, value))
     peaks["overdrive_db"] = past
     clash = sorted(taken & set(peaks))

@@ -22,6 +22,7 @@ xrdiv3 vpc1  vss  vss rppd w=0.5u l=317u
 * vcas hold at EN=0
 * 100 kohm to vpc2 holds vcas near 1.3 V, so no cascode gate is parked at vss; the hv switch opens
 * it at EN=1, where its few uA through the filter would set vcas below rc
+* 1 um: it carries only the hold's few uA
 xhold_sw vcas  enb_hv hold vss sg13_hv_nmos w=1u l=0.45u
 xrhold   hold  vpc2   vss  rppd w=0.5u l=192u
 
@@ -57,6 +58,7 @@ xref_n2c ref_m2 vpc2   ref_n2 vss sg13_hv_nmos w=20u l=0.45u ng=2
 * about 3 kohm, 4 um wide so that its own spread is small beside the pair's: 25 uA at typical
 xref_rs  ref_s  vss    vss   rppd w=4u l=46.5u
 * EN=0: ng to vss, so the reference and its mirrors carry only leakage
+* 1 um: it only holds a node that carries no current at EN=0
 xref_off ng     enb_lv vss   vss sg13_lv_nmos w=1u l=0.13u
 
 * start-up
@@ -81,6 +83,7 @@ xrc_pc  rc     vpc3   rc_a  vddhv sg13_hv_pmos w=240u l=0.45u ng=24
 * and the cs stays out of triode at the current peak. RANGE=0: from rc, so the raise is gone and
 * the off segment's x node, which floats up to about vcas - 0.5 V, stays inside the lv rating; the
 * replica cs carries 700 uA in both ranges.
+* 2x xref_n1 each; a 10 um switch in each source drops about 2 mV, about 2% of the sink current
 xsk_hi  rg     ng     sk_hi vss sg13_hv_nmos w=104u l=2u ng=16
 xsk_his sk_hi  range_lv  vss vss sg13_lv_nmos w=10u l=0.13u
 xsk_lo  rc     ng     sk_lo vss sg13_hv_nmos w=104u l=2u ng=16
@@ -92,19 +95,23 @@ xsk_los sk_lo  rangeb_lv vss vss sg13_lv_nmos w=10u l=0.13u
 xibi_n  pbi    ng     vss   vss sg13_hv_nmos w=104u l=2u ng=16
 xibi_pd pbi    pbi    vdd   vdd sg13_lv_pmos w=30u l=0.5u ng=2
 xibi_p  ibi    pbi    vdd   vdd sg13_lv_pmos w=120u l=0.5u ng=8
+* 1 um: EN=0 pulls pbi to vdd against 50 uA at most while the reference stops
 xibi_off pbi   en_lv  vdd   vdd sg13_lv_pmos w=1u l=0.13u
 
 * rg, the output-stage gate bias
 * 4 pF: 16 ohm at 2.44 GHz beside the 3 kohm feeds
 xc_rg   rg     vss    cap_cmim w=51.6u l=51.6u
+* 2 um: discharges rg's 4 pF at EN=0
 xrg_off rg     enb_lv vss   vss sg13_lv_nmos w=2u l=0.13u
 * 3.0 kohm feeds: tau = 3k x (2 pF coupling + 0.14 pF gate) = 6.4 ns
 xrf_pa  rg     gpa    vss   rppd w=1u l=11.4u
 xrf_na  rg     gna    vss   rppd w=1u l=11.4u
 
 * segment b gate bias, switched by range behind its feeds
+* 4 um transmission gate: no dc current, only rgb's 2 pF and b's gates charge through it
 xrs_n   rgb    range_lv  rg  vss sg13_lv_nmos w=4u l=0.13u
 xrs_p   rgb    rangeb_lv rg  vdd sg13_lv_pmos w=4u l=0.13u
+* 2 um: holds b's feed at vss at RANGE=0
 xrb_off rgb    rangeb_lv vss vss sg13_lv_nmos w=2u l=0.13u
 * 2.0 pF: rgb is an ac ground for b's feeds, as rg is for a's
 xc_rgb  rgb    vss    cap_cmim w=36.5u l=36.5u

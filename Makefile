@@ -1,5 +1,5 @@
 # haydrive: every user command. `signoff` (the project's sign-off command) runs the benches;
-# ngspice, KLayout and python3 (numpy, pytest, gdstk) are needed on PATH.
+# ngspice, OpenVAF, KLayout and python3 (numpy, scipy, pytest, gdstk) are needed on PATH.
 CONFIG  := signoff/haydrive.toml
 CORES   ?= $(shell nproc)
 SIM     := signoff sim $(CONFIG) -j $(CORES)
@@ -7,6 +7,7 @@ CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON  ?= python3
 GDS     := build/gds/hd_core.gds
 NETLIST := build/extracted/hd_core_merged.spice
+OSDI    := build/models/hd_core.osdi
 
 .PHONY: typ corners mc gmid stack trapcap vcas-shift crossings plots test pytest signoff layout model clean
 
@@ -18,10 +19,17 @@ $(NETLIST): $(GDS) layout/merge_fingers.py
 	signoff extract signoff/hd_core.toml hd_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/hd_core.spice $@
 
-# gain, P1dB and AM-PM in both ranges, S-parameters, at the typical corner
+# the output-stage model, compiled for ngspice
+$(OSDI): models/hd_core.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+# gain, P1dB and AM-PM in both ranges, S-parameters, at the typical corner, then a short table
 typ: $(NETLIST)
 	$(SIM) sparam sweep --corner typ --samples 0 --out build/typ
 	@cat build/typ/spec/table.md
+	@echo
+	@$(PYTHON) -m haydrive.table build/typ
 
 # every bench at the four corners, and a table of the rows
 corners: $(NETLIST)
@@ -81,7 +89,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(NETLIST)
+signoff: $(NETLIST) $(OSDI)
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; signoff run $$config -j $(CORES); done
 
@@ -93,9 +101,17 @@ layout:
 	$(PYTHON) layout/merge_fingers.py build/extracted/hd_core.spice $(NETLIST)
 	signoff run $(CONFIG) -j $(CORES)
 
-# not built yet: stands in signoff/pending
-model:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# the output-stage model's records, once and outside CI (build/model/records.md). The model is fitted
+# at typ and slow_cold, and the two-tone, modulated-envelope, trap-against-capacitor and AM-PM split
+# records run in both ranges. A bench that only checks its files gives each corner's header.
+model: $(NETLIST) $(OSDI)
+	mkdir -p build/model
+	printf '%s\n' 'include = "signoff/haydrive.toml"' '[[bench]]' 'name = "corner"' 'cell = "hd_core"' \
+	  'command = "grep -q subckt $$SIGNOFF_NETLIST && grep -q range_hi $$SIGNOFF_HEADER && echo corner_found = 1"' \
+	  > build/model/corners.toml
+	signoff sim build/model/corners.toml corner --corner typ,slow_cold --at range_hi=0,1 --samples 0 \
+	  --out build/model/corners
+	$(PYTHON) -m haydrive.records build/model --corners build/model/corners/spec/corner --osdi $(OSDI) -j $(CORES)
 
 clean:
 	rm -rf build

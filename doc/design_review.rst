@@ -4,9 +4,10 @@ Design review
 Each row is a finding of the design review of the architecture (R1 to R10) or of its review after the
 first cut (R11 to R16): the failing case, how severe it was, the fix, and the test or run that shows
 the fix holding, with its result. Run S1 is `.ci/run` on a fresh clone of commit 1a1e6c3 (first cut,
-schematic). Run S6 is `.ci/run` on a fresh clone of the commit named in the README (extracted
-``hd_core``, every other block schematic); runs C1 (``make crossings``), S7 (``make stack``), S8
-(``make trapcap``) and V1 (``make vcas-shift``) are on the same commit as S6.
+schematic). Run S6 is `.ci/run` on a fresh clone of commit a690a05 (extracted ``hd_core``, every
+other block schematic); runs C1 (``make crossings``), S7 (``make stack``), S8 (``make trapcap``) and V1
+(``make vcas-shift``) are on the same commit as S6. Run S13 is `.ci/run` on a fresh clone of the
+commit named in the README, with the shorter drive grid and the model.
 
 .. list-table::
    :header-rows: 1
@@ -56,9 +57,13 @@ schematic). Run S6 is `.ci/run` on a fresh clone of the commit named in the READ
    * - R6
      - drive steps shorter than the gate-bias constant
      - measurement
-     - tau under 10 ns, 40 ns steps, the extractor's settling check
-     - extractor tests (an unsettled step fails, with and without a step node); every S6 sweep passed
-       the check: met
+     - the extractor's settling check; the drive grid sized to it, with 0.5 dB steps held 36 ns
+       around every corner's P1dB
+     - extractor tests (an unsettled step fails, with and without a step node): met. Open in part:
+       the gate bias's time constant is about 21 ns at RANGE=hi and 12.5 ns at RANGE=lo (fitted to
+       the typical sweep's step responses while sizing the grid), not 10 ns or less, so no step is
+       held five time constants; every sweep of run S13 passed the settling check, and the grid
+       keeps the 40 ns grid's typical figures within 0.03 dB and 0.02 deg (design notes)
    * - R7
      - AM-PM read at step points, sweep starting too high
      - measurement

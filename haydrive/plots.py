@@ -3,9 +3,11 @@
     python3 -m haydrive.plots RUNS OUT      RUNS is a signoff output folder (build/signoff/haydrive)
 
 Writes OUT/ampm.png (gain and output phase against output power, both ranges, each corner, from the
-sweep bench's per-step rows) and OUT/sparam.png (transducer gain and differential S11 against
-frequency, both ranges, each corner, and mu from 0.1 to 10 GHz, from the sparam bench's data files). Every curve is from the
-extracted hd_core with every other block schematic, and the plots say so.
+sweep bench's per-step rows), OUT/sparam.png (transducer gain and differential S11 against
+frequency, both ranges, each corner, and mu from 0.1 to 10 GHz, from the sparam bench's data files)
+and OUT/model.png (the output phase of the model bench's two sweeps, model and transistors). Every
+transistor curve is from the extracted hd_core with every other block schematic, and the plots say
+so.
 """
 import sys
 from pathlib import Path
@@ -83,6 +85,28 @@ def plot_sparam(runs, out):
     fig.savefig(out / "sparam.png", dpi=90, metadata=METADATA)
 
 
+def plot_model(runs, out):
+    """Output phase change against output power, the model beside the transistors, from the model
+    bench's rows (each corner, both ranges)."""
+    fig, axes = plt.subplots(1, 2, figsize=(8.0, 3.6), sharey=True)
+    for axis, (rng, (label, _)) in zip(axes, RANGES.items()):
+        for corner in CORNERS:
+            folder = runs / "spec/model" / f"{corner}_range_hi_{rng}"
+            for kind, colour in (("transistors", "tab:blue"), ("model", "tab:red")):
+                rows = np.loadtxt(folder / kind / "rows.txt")
+                pout, phase = rows[:, 1], rows[:, 3]
+                axis.plot(pout, phase - np.interp(-20.0, pout, phase), STYLE[corner], color=colour,
+                          label=f"{kind} {corner}" if rng == 1 else None)
+        axis.set_title(label, fontsize=9)
+        axis.set_xlabel("output power into 50 ohm (dBm)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("output phase change from -20 dBm (deg)")
+    axes[0].legend(fontsize=6, ncol=2)
+    fig.suptitle("model (red) against the extracted core (blue), the whole driver at 2.44 GHz", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out / "model.png", dpi=90, metadata=METADATA)
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: python3 -m haydrive.plots RUNS OUT")
@@ -90,6 +114,7 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     plot_ampm(runs, out)
     plot_sparam(runs, out)
+    plot_model(runs, out)
     return 0
 
 

@@ -1,0 +1,308 @@
+"""The `model` bench: fit the output-stage model at a corner and hold it against the transistors.
+
+    python3 -m haydrive.model [--dir DIR] [--osdi FILE] [--fit-only]
+
+It runs as signoff's command bench with cell = "hd_core", from the project's root, and reads the
+corner from SIGNOFF_HEADER (whose .param range_hi sets the range), SIGNOFF_NETLIST (hd_core as
+extracted), SIGNOFF_VDDHV, SIGNOFF_TEMP and SIGNOFF_DIR.
+In DIR it runs the DC and C-V sweeps of hd_core and of the model's own passives, fits every device
+(haydrive.fit), then the whole driver's sweep (benches/sweep_drive.inc) once with the model in place
+of hd_core and once with the transistors, each read by haydrive.ampm. It prints ampm_err_deg (the
+magnitude of the model's AM-PM minus the transistors') and the model's and the transistors' gain,
+output P1dB and AM-PM, each as "name = number". Any failed simulation, fit or read exits non-zero.
+"""
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from haydrive import ampm, fit, rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "models" / "hd_core.osdi"
+WRAPPER = ROOT / "models" / "hd_core.sp"
+KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+F0 = 2.44e9
+PORTS = ["gpa", "gna", "gpb", "gnb", "vcas", "dp", "dn", "rg", "rc"]
+INNER = ["xpa", "xpb", "xna", "xnb", "yp", "yn", "gup", "gun", "xr"]
+SIM_MINUTES = 40
+
+
+class ModelError(RuntimeError):
+    """A simulation, fit or read that failed: the message says which and why."""
+
+
+def ref(node):
+    """The node as the bench's top level reaches it: a port, or an inner net of xcore."""
+    return node if node in PORTS else f"xcore.{node}"
+
+
+def idle_bias(vddhv):
+    """Every node of hd_core near its typical idle, the drains and upper gates near vddhv."""
+    bias = {"gpa": 0.665, "gpb": 0.665, "gna": 0.665, "gnb": 0.665, "vcas": 2.0,
+            "xpa": 0.88, "xpb": 0.88, "xna": 0.88, "xnb": 0.88, "yp": 2.0, "yn": 2.0,
+            "rg": 0.665, "rc": 2.0, "xr": 0.87}
+    for node in ("gup", "gun", "dp", "dn"):
+        bias[node] = vddhv - 0.03
+    return bias
+
+
+def dc_deck(header, core):
+    """DC sweeps: each device family in turn, with the others held off.
+
+    The four gates are tied to g, the x nodes to x, the y nodes to y, the upper gates to gu and the
+    drains to d, each through a 0 V meter, so a meter reads one device's current.
+    """
+    meters = "\n".join(f"vm_{n} {tie} {ref(n)} 0" for n, tie in
+                       [("xpa", "x"), ("xpb", "x"), ("xna", "x"), ("xnb", "x"),
+                        ("yp", "y"), ("yn", "y"), ("gup", "gu"), ("gun", "gu")])
+    saved = "v(g) v(x) v(y) v(gu) v(d) v(vcas) " + " ".join(
+        f"i(vm_{n})" for n in ["xpa", "xpb", "xna", "xnb", "yp", "yn"])
+    return f"""* dc sweeps of hd_core for the model fit
+.include {header}
+.include {core}
+xcore g g g g vcas d d rg rc 0 hd_core
+vg g 0 0
+vx x 0 0
+vy y 0 2
+vgu gu 0 0
+vd d 0 2
+vcas vcas 0 0
+vrg rg 0 0
+vrc rc 0 0
+{meters}
+.control
+* cs: cascodes off
+dc vx 0.05 1.5 0.05 vg 0 1.2 0.04
+write dc_cs.raw {saved}
+* lower cascodes: cs and upper cascodes off
+alter vg dc = 0
+dc vcas 0.3 3.3 0.05 vx 0.1 1.5 0.2
+write dc_cc_gate.raw {saved}
+alter vx dc = 0.8
+dc vy 0.05 3.5 0.1 vcas 1.2 3.2 0.25
+write dc_cc_drain.raw {saved}
+* upper cascodes: cs and lower cascodes off
+alter vcas dc = 0
+alter vx dc = 0
+alter vd dc = 3.3
+dc vgu 0.5 5 0.05 vy 0.5 3.3 0.4
+write dc_cu_gate.raw {saved}
+alter vy dc = 2
+dc vd 0.05 5.5 0.1 vgu 2.5 4.5 0.25
+write dc_cu_drain.raw {saved}
+.endc
+.end
+"""
+
+
+def cv_plan(vddhv):
+    """(sweep, bias, excited node) for every AC run of the C-V deck, in order."""
+    base = idle_bias(vddhv)
+    plan = []
+
+    def add(sweep, values, moved, excited):
+        for value in values:
+            bias = dict(base)
+            for node, rule in moved.items():
+                bias[node] = rule(value)
+            for node in excited:
+                plan.append((sweep, bias, node))
+
+    def grid(start, stop, step):
+        count = int(round((stop - start) / step)) + 1
+        return [round(start + k * step, 6) for k in range(count)]
+
+    gates = ["gpa", "gpb", "gna", "gnb"]
+    xs = ["xpa", "xpb", "xna", "xnb"]
+    add("gate", grid(0, 1.2, 0.05), {g: (lambda v: v) for g in gates}, gates)
+    add("vcas", grid(0.6, 3.3, 0.1), {"vcas": lambda v: v}, xs)
+    add("x", grid(0.1, 1.5, 0.1), {**{x: (lambda v: v) for x in xs}, "vcas": lambda v: v + 1.12}, xs)
+    add("y", grid(0.5, 3.3, 0.2), {"yp": lambda v: v, "yn": lambda v: v,
+                                    "gup": lambda v: v + 1.27, "gun": lambda v: v + 1.27}, ["yp", "yn"])
+    add("gup", grid(1.5, 4.5, 0.1), {"gup": lambda v: v, "gun": lambda v: v}, ["yp", "yn"])
+    top = vddhv - 0.03
+    add("dp", grid(0.5, 5.5, 0.25), {"dp": lambda v: v, "dn": lambda v: v,
+                                      "gup": lambda v: top + 0.3 * (v - top),
+                                      "gun": lambda v: top + 0.3 * (v - top)}, ["dp", "dn"])
+    return plan
+
+
+def cv_deck(header, core, plan, out="cv.txt"):
+    """AC runs at f0, one node excited at a time, every node of hd_core forced; each run appends a
+    row of the charge that the excited node moves onto every node, vss too, per volt (on its own
+    node: its total capacitance)."""
+    nodes = PORTS + INNER
+    w = 2 * 3.141592653589793 * F0
+    lines = [f"* c-v sweeps of hd_core at {F0:g} Hz for the model fit", f".include {header}",
+             f".include {core}", "xcore gpa gna gpb gnb vcas dp dn rg rc vss hd_core", "v_vss vss 0 0"]
+    lines += [f"v_{n} {ref(n)} 0 dc 0 ac 0" for n in nodes]
+    lines += [".control", "set wr_singlescale", "set appendwrite"]
+    held = {}
+    for _, bias, excited in plan:
+        for node in nodes:
+            if held.get(node) != bias[node]:
+                lines.append(f"alter v_{node} dc = {bias[node]:.6g}")
+                held[node] = bias[node]
+        lines.append(f"alter @v_{excited}[acmag] = 1")
+        lines.append(f"ac lin 1 {F0:g} {F0:g}")
+        lets = []
+        for node in nodes + ["vss"]:
+            sign = "-" if node == excited else ""
+            lines.append(f"let c_{node} = {sign}imag(i(v_{node}))/{w:.10g}")
+            lets.append(f"c_{node}")
+        lines.append(f"wrdata {out} {' '.join(lets)}")
+        lines.append(f"alter @v_{excited}[acmag] = 0")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_cv(path, plan):
+    """{(sweep, excited): [(bias, {node: capacitance})...]} from the C-V deck's rows."""
+    nodes = PORTS + INNER + ["vss"]
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise ModelError(f"{path}: unreadable row {line!r}")
+        if len(values) != len(nodes) + 1:
+            raise ModelError(f"{path}: a row of {len(values)} columns, expected {len(nodes) + 1}")
+        rows.append(dict(zip(nodes, values[1:])))
+    if len(rows) != len(plan):
+        raise ModelError(f"{path}: {len(rows)} AC runs written, {len(plan)} planned")
+    table = {}
+    for (sweep, bias, excited), row in zip(plan, rows):
+        table.setdefault((sweep, excited), []).append((bias, row))
+    return table
+
+
+def spiceinit(folder, osdi, paths=()):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {kit / name}" for name in KIT_OSDI]
+    if osdi:
+        lines.append(f"osdi {osdi}")
+    found = " ".join(f"'{path}'" for path in [*paths, ROOT])
+    lines.append(f"setcs sourcepath = ( $sourcepath {found} )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, deck, text, osdi=None, paths=(), minutes=SIM_MINUTES):
+    """Run one deck in its own folder; an ngspice error, a time-out or a missing output fails."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder, osdi, paths)
+    (folder / deck).write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        run = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True,
+                             text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{folder / deck}: ngspice ran past {minutes} minutes")
+    log = run.stdout + run.stderr
+    (folder / (Path(deck).stem + ".log")).write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+           or "aborted" in line.lower() or "timestep too small" in line.lower()
+           or "unrecognized parameter" in line.lower() or "errors occurred" in line.lower()]
+    if run.returncode or bad:
+        raise ModelError(f"{folder / deck}: ngspice failed ({bad[0] if bad else 'exit ' + str(run.returncode)})")
+    return log
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--osdi", default=str(OSDI))
+    parser.add_argument("--fit-only", action="store_true")
+    args = parser.parse_args(argv)
+    try:
+        header = Path(_env("SIGNOFF_HEADER"))
+        netlist = Path(_env("SIGNOFF_NETLIST"))
+        vddhv = float(_env("SIGNOFF_VDDHV"))
+        if not args.dir:
+            raise ModelError("no run folder: give --dir or set SIGNOFF_DIR")
+        folder = Path(args.dir).resolve()
+        osdi = Path(args.osdi)
+        if not osdi.is_file():
+            raise ModelError(f"{osdi}: the compiled model is missing (make build/models/hd_core.osdi)")
+        params = run_fit(folder, header, netlist, vddhv, osdi)
+        if args.fit_only:
+            return 0
+        if "range_hi" not in header.read_text():
+            raise ModelError(f"{header}: no .param range_hi, so the sweep has no range")
+        compare(folder, header, netlist, params, osdi)
+    except (ModelError, fit.FitError, ampm.AmpmError, rawfile.RawFileError, OSError) as err:
+        print(f"model: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set: the bench runs under signoff, or set it by hand")
+    return value
+
+
+def run_fit(folder, header, netlist, vddhv, osdi):
+    """DC and C-V sweeps of the extracted core and of the model's passives, then the fit."""
+    plan = cv_plan(vddhv)
+    if (folder / "fit").exists():
+        shutil.rmtree(folder / "fit")
+    ngspice(folder / "fit", "dc.sp", dc_deck(header, netlist))
+    ngspice(folder / "fit", "cv.sp", cv_deck(header, netlist, plan))
+    null = folder / "fit" / "passives.sp"
+    null.write_text(fit.null_models() + f".include {WRAPPER}\n")
+    ngspice(folder / "fit", "cv_passives.sp", cv_deck(header, null, plan, out="cv_passives.txt"), osdi=osdi)
+    sweeps = {name: rawfile.read_plots(folder / "fit" / f"dc_{name}.raw")[0]["vectors"]
+              for name in ("cs", "cc_gate", "cc_drain", "cu_gate", "cu_drain")}
+    core = read_cv(folder / "fit" / "cv.txt", plan)
+    passives = read_cv(folder / "fit" / "cv_passives.txt", plan)
+    params, report = fit.fit_core(sweeps, core, passives, float(_env("SIGNOFF_TEMP")), idle_bias(vddhv))
+    print(report)
+    (folder / "params.inc").write_text(fit.model_cards(params))
+    return folder / "params.inc"
+
+
+def compare(folder, header, netlist, params, osdi):
+    """The whole driver's sweep with the model and with the transistors, and the figures of both."""
+    model = sweep_figures(folder / "model", header, [params, WRAPPER], osdi)
+    transistors = sweep_figures(folder / "transistors", header, [netlist])
+    for key in ("gain_db", "op1db_dbm", "ampm_deg"):
+        print(f"model_{key} = {model[key]:.4f}")
+        print(f"transistor_{key} = {transistors[key]:.4f}")
+    print(f"ampm_err_deg = {abs(model['ampm_deg'] - transistors['ampm_deg']):.4f}")
+
+
+def sweep_figures(run, header, core, osdi=None, drive=ROOT / "benches" / "sweep_drive.inc"):
+    """gain_db, op1db_dbm, ampm_deg, hd2_dbc of the whole driver's sweep, with hd_core taken from
+    the files `core` and every other block from cells/."""
+    cells = run / "cells"
+    if cells.exists():
+        shutil.rmtree(cells)
+    shutil.copytree(ROOT / "cells", cells)
+    (cells / "hd_core.sp").write_text("".join(f".include {path}\n" for path in core))
+    deck = "\n".join([f"* whole-driver sweep, hd_core from {', '.join(str(p) for p in core)}",
+                      f".include {header}", f".include {cells / 'haydrive.sp'}",
+                      "xdut inp inn out en range vdd vddhv 0 haydrive", f".include {drive}", ".end", ""])
+    ngspice(run, "sweep.sp", deck, osdi=osdi, paths=[cells])
+    vectors = rawfile.read(run / "sweep.raw")
+    step = ampm.voltage(vectors, "step")
+    # the last step, the overdrive that only the device peaks need, is left out
+    kept = step < round(step.max()) - 0.5
+    rows = ampm.sweep(vectors["time"][kept], ampm.voltage(vectors, "sp,sn")[kept],
+                      ampm.voltage(vectors, "out")[kept], step[kept])
+    np.savetxt(run / "rows.txt", rows, fmt="%.4f", header="pin_dbm pout_dbm gain_db phase_deg hd2_dbc")
+    return ampm.figures(rows)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

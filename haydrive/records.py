@@ -1,0 +1,882 @@
+"""The records of the output-stage model through the whole driver (make model).
+
+    python3 -m haydrive.records OUT --corners DIR [--osdi FILE] [-j N] [--case NAME ...]
+
+DIR holds a folder for each corner and range, CORNER_range_hi_X, with the header.spice and
+cells.spice (hd_core as extracted) that signoff writes for a bench on hd_core. The model is fitted
+at typ and slow_cold into OUT/CORNER/params.inc, and every record runs at both corners and in both
+ranges, with at most N ngspice runs at a time. The tables go to OUT/records.md, which is also
+printed, and OUT/records.csv, and the curves to CSV files beside them. When a simulation, fit or
+read fails, the other records are still written and the exit status is 1.
+"""
+import argparse
+import csv
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from haydrive import ampm, fit, model, rawfile
+
+ROOT = model.ROOT
+BENCHES = ROOT / "benches"
+F0 = 2.44e9
+OFFSET = 10e6           # each two-tone tone sits this far from f0
+RSOURCE = 100.0
+RLOAD = 50.0
+CORNERS = ("typ", "slow_cold")
+RANGES = (1, 0)
+SPAN = 9                # two-tone products are fitted up to f0 + 9 offsets, in four zones
+ENVELOPE_FLOOR = 0.1    # envelope points below this share of the peak carry no phase
+IM3_SETTLE_DB = 0.1     # two-tone IM3 may move this much between a step's last two periods
+IM3_FLOOR_DBC = -60.0   # below it IM3 is not held to IM3_SETTLE_DB
+RETUNE_DEG = 0.1        # the retuned drain load's phase at P1dB - 3 dB
+RETUNE_TRIES = 8
+RETUNE_CYCLES = 8
+# The sweeps stop at the end of sweep_drive.inc's -3.5 dBm step, the last that the input P1dB falls in
+# at every corner. The steps past it only give the device peaks, and the model without drain-gate
+# capacitance stops converging 8 dB past P1dB (typ, hi).
+SWEEP_STOP = 653.5e-9
+# every device of the model: its card, and its gate and source nodes in the driver
+DEVICES = {
+    "hd_cs_pa": ("xdut.gpa", "0"), "hd_cs_pb": ("xdut.gpb", "0"),
+    "hd_cs_na": ("xdut.gna", "0"), "hd_cs_nb": ("xdut.gnb", "0"),
+    "hd_cc_pa": ("xdut.vcas", "xdut.xcore.xpa"), "hd_cc_pb": ("xdut.vcas", "xdut.xcore.xpb"),
+    "hd_cc_na": ("xdut.vcas", "xdut.xcore.xna"), "hd_cc_nb": ("xdut.vcas", "xdut.xcore.xnb"),
+    "hd_cu_p": ("xdut.xcore.gup", "xdut.xcore.yp"), "hd_cu_n": ("xdut.xcore.gun", "xdut.xcore.yn"),
+    "hd_cs_r": ("xdut.rg", "0"), "hd_cc_r": ("xdut.rc", "xdut.xcore.xr"),
+}
+MECHANISMS = [("cfix", "gate capacitance"), ("cgd0", "drain-gate feedback"), ("retuned", "load mistuning"),
+              ("short", "harmonics")]
+FEED_COIL_NH = 2.95
+
+
+class RecordError(RuntimeError):
+    """A record that can't be made: the message says which and why."""
+
+
+def dbm(watts):
+    return 10 * np.log10(watts / 1e-3)
+
+
+# two-tone
+
+def products():
+    """(zone, k) of every product m f0 + k offset that two tones at f0 +- offset make, zones 0 to 3."""
+    found = []
+    for m in range(4):
+        for k in range(-SPAN, SPAN + 1):
+            if (k - m) % 2 == 0 and (m > 0 or k >= 0):
+                found.append((m, k))
+    return found
+
+
+def tone_fit(t, v, ta, tb, f0=F0, offset=OFFSET):
+    """{k: complex amplitude} of the first zone's products f0 + k offset over [ta, tb].
+
+    Over half the beat period the zones of odd and even order are not orthogonal, so every product
+    of zones 0 to 3 is fitted together, by least squares weighted as in haydrive.ampm.
+    """
+    lo, hi = np.searchsorted(t, ta, side="left"), np.searchsorted(t, tb, side="right")
+    tw, vw, weight = ampm.window(t[lo:hi], v[lo:hi], ta, tb)
+    columns, first = [], {}
+    for m, k in products():
+        f = m * f0 + k * offset
+        if f == 0:
+            columns.append(np.ones_like(tw))
+            continue
+        first[(m, k)] = len(columns)
+        columns += [np.cos(2 * np.pi * f * tw), np.sin(2 * np.pi * f * tw)]
+    basis = np.column_stack(columns)
+    if len(tw) < 2 * basis.shape[1]:
+        raise RecordError(f"{len(tw)} time points in [{ta:.4g}, {tb:.4g}] s: too few for the two-tone fit")
+    root = np.sqrt(weight)
+    coef, *_ = np.linalg.lstsq(basis * root[:, None], vw * root, rcond=None)
+    return {k: coef[i] - 1j * coef[i + 1] for (m, k), i in first.items() if m == 1}
+
+
+def tones(t, vin, vout, ta, tb, f0=F0, offset=OFFSET, rsource=RSOURCE, rload=RLOAD):
+    x = tone_fit(t, vin, ta, tb, f0, offset)
+    y = tone_fit(t, vout, ta, tb, f0, offset)
+    if min(abs(x[-1]), abs(x[1]), abs(y[-1]), abs(y[1])) == 0:
+        raise RecordError(f"a tone is missing in the window ending at {tb:.4g} s")
+    pin = dbm((abs(x[-1]) ** 2 + abs(x[1]) ** 2) / (8 * rsource))
+    pout = dbm((abs(y[-1]) ** 2 + abs(y[1]) ** 2) / (2 * rload))
+    floor = lambda a: max(a, 1e-15)
+    return {"pin_dbm": pin, "pout_dbm": pout, "gain_db": pout - pin,
+            "im3_low_dbc": 20 * np.log10(floor(abs(y[-3])) / abs(y[-1])),
+            "im3_high_dbc": 20 * np.log10(floor(abs(y[3])) / abs(y[1])),
+            "input": x, "output": y}
+
+
+def two_tone(t, vin, vout, node, f0=F0, offset=OFFSET, rsource=RSOURCE, rload=RLOAD):
+    """Per drive step the tones() of its last envelope period, which must agree with the period before."""
+    period = 1 / (2 * offset)
+    found = []
+    for index, start, end in ampm.steps(t, node):
+        if end - 2 * period < start:
+            raise RecordError(f"two-tone step {index} holds {(end - start) / period:.2f} envelope periods: "
+                              "too short for two")
+        before = tones(t, vin, vout, end - 2 * period, end - period, f0, offset, rsource, rload)
+        last = tones(t, vin, vout, end - period, end, f0, offset, rsource, rload)
+        for k in (-1, 1):
+            moved = (last["output"][k] / last["input"][k]) / (before["output"][k] / before["input"][k])
+            db, deg = 20 * np.log10(abs(moved)), np.degrees(np.angle(moved))
+            if abs(db) > ampm.SETTLE_DB or abs(deg) > ampm.SETTLE_DEG:
+                raise RecordError(f"two-tone step {index} is unsettled: the tone at f0 {k:+d} offset moves "
+                                  f"{db:+.3f} dB and {deg:+.3f} deg between its last two envelope periods")
+        for side in ("im3_low_dbc", "im3_high_dbc"):
+            if max(last[side], before[side]) > IM3_FLOOR_DBC and abs(last[side] - before[side]) > IM3_SETTLE_DB:
+                raise RecordError(f"two-tone step {index} is unsettled: {side} moves "
+                                  f"{last[side] - before[side]:+.3f} dB between its last two envelope periods")
+        found.append(last)
+    if len(found) < 2:
+        raise RecordError("a two-tone run needs at least two steps")
+    return found
+
+
+def envelope_curve(step, reference, offset=OFFSET, rsource=RSOURCE, rload=RLOAD, points=400):
+    """(pin_dbm, pout_dbm, phase_deg, rising) over one envelope period of a two-tone step.
+
+    The phase is the output envelope's against the input envelope as the driver's small-signal
+    response `reference` ({k: H} of the tones at f0 + k offset) would pass it. This takes out the
+    small-signal group delay, which turns the two tones 3.6 deg apart (typ, hi). Powers are
+    instantaneous (envelope) powers.
+    """
+    tau = np.arange(points) / (2 * offset * points)
+    beat = {k: np.exp(2j * np.pi * k * offset * tau) for k in step["output"]}
+    x = sum(step["input"][k] * beat[k] for k in (-1, 1))
+    linear = sum(reference[k] * step["input"][k] * beat[k] for k in (-1, 1))
+    y = sum(step["output"][k] * beat[k] for k in step["output"])
+    keep = np.abs(x) >= ENVELOPE_FLOOR * np.abs(x).max()
+    rising = np.gradient(np.abs(x)) > 0
+    return (dbm(np.abs(x[keep]) ** 2 / (8 * rsource)), dbm(np.abs(y[keep]) ** 2 / (2 * rload)),
+            np.degrees(np.angle(y[keep] / linear[keep])), rising[keep])
+
+
+def two_tone_record(steps, offset=OFFSET):
+    """Rows per step (pin, pout, gain, im3 low, im3 high, envelope phase at its peak) and the curves."""
+    first = steps[0]
+    reference = {k: first["output"][k] / first["input"][k] for k in (-1, 1)}
+    rows, curves = [], []
+    for index, step in enumerate(steps):
+        pin, pout, phase, rising = envelope_curve(step, reference, offset)
+        peak = np.argmax(pin)
+        rows.append((step["pin_dbm"], step["pout_dbm"], step["gain_db"], step["im3_low_dbc"],
+                     step["im3_high_dbc"], phase[peak]))
+        curves += [(index, a, b, c, "rising" if r else "falling") for a, b, c, r in zip(pin, pout, phase, rising)]
+    return np.array(rows), curves
+
+
+# modulated envelope
+
+def cycles(t, vin, vout, f0=F0, rsource=RSOURCE, rload=RLOAD):
+    """Per whole carrier cycle (time at its middle, pin_dbm, pout_dbm, phase_deg), phase unwrapped."""
+    count = int((t[-1] - t[0]) * f0 * (1 + 1e-12))
+    if count < 2:
+        raise RecordError(f"the record holds {count} carrier cycles")
+    edges = t[0] + np.arange(count + 1) / f0
+    rows = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        lo, hi = np.searchsorted(t, a, side="left"), np.searchsorted(t, b, side="right")
+        if hi - lo < ampm.MIN_POINTS_PER_CYCLE:
+            raise RecordError(f"the cycle at {a:.4g} s has {hi - lo} time points: fewer than "
+                              f"{ampm.MIN_POINTS_PER_CYCLE}")
+        tw, xw, weight = ampm.window(t[lo:hi], vin[lo:hi], a, b)
+        _, ow, _ = ampm.window(t[lo:hi], vout[lo:hi], a, b)
+        x1 = ampm.fit(tw, xw, f0, weight)[1]
+        y1 = ampm.fit(tw, ow, f0, weight)[1]
+        if x1 == 0 or y1 == 0:
+            raise RecordError(f"no carrier in the cycle at {a:.4g} s")
+        rows.append(((a + b) / 2, dbm(abs(x1) ** 2 / (8 * rsource)), dbm(abs(y1) ** 2 / (2 * rload)),
+                     np.angle(y1 / x1)))
+    rows = np.array(rows)
+    rows[:, 3] = np.degrees(np.unwrap(rows[:, 3]))
+    return rows
+
+
+def envelope_record(rows):
+    """AM-PM of a rising and falling envelope, from cycles(): each cycle's phase change against the
+    rising envelope's phase at -20 dBm output, and the figures over the cycles from -20 dBm output
+    up: each direction's largest change (signed) and the largest difference between them at equal
+    input power (signed, rising minus falling), with the input power where it lies."""
+    pin, pout, phase = rows[:, 1], rows[:, 2], rows[:, 3]
+    apex = int(np.argmax(pin))
+    if apex == 0 or apex == len(pin) - 1:
+        raise RecordError("the envelope does not rise and fall")
+    rising, falling = np.arange(apex + 1), np.arange(apex, len(pin))
+    lo = ampm.AMPM_FROM_DBM
+    if pout[rising].min() > lo or pout[falling].min() > lo:
+        raise RecordError(f"the envelope stays above {lo:g} dBm output in one direction")
+    order = rising[np.argsort(pout[rising])]
+    change = phase - np.interp(lo, pout[order], phase[order])
+    read = pout >= lo
+    biggest = lambda part: change[part][np.argmax(np.abs(change[part]))]
+    up, down = rising[read[rising]], falling[read[falling]]
+    grid = np.linspace(max(pin[up].min(), pin[down].min()), pin[apex], 400)
+    by = lambda part: np.interp(grid, pin[part][np.argsort(pin[part])], change[part][np.argsort(pin[part])])
+    difference = by(up) - by(down)
+    k = int(np.argmax(np.abs(difference)))
+    figures = {"top_pin_dbm": pin[apex], "top_pout_dbm": pout[apex], "ampm_rising_deg": biggest(up),
+               "ampm_falling_deg": biggest(down), "largest_difference_deg": difference[k],
+               "difference_at_pin_dbm": grid[k]}
+    direction = np.where(np.arange(len(pin)) <= apex, "rising", "falling")
+    return figures, change, direction
+
+
+# sweeps
+
+def phase_change(rows):
+    """(curve, op1db, end): the phase change from -20 dBm output up to op1db - 3 dB as (pout, deg)
+    rows, and its signed value at op1db - 3 dB (ampm_deg of haydrive.ampm is the largest magnitude)."""
+    pout, phase = rows[:, 1], rows[:, 3]
+    i, f = ampm.compression_point(rows)
+    op1db = pout[i - 1] + f * (pout[i] - pout[i - 1])
+    lo, hi = ampm.AMPM_FROM_DBM, op1db - 3.0
+    at = lambda x: np.interp(x, pout[:i + 1], phase[:i + 1])
+    inside = (pout[:i + 1] > lo) & (pout[:i + 1] < hi)
+    curve = np.array([(lo, 0.0)] + [(p, at(p) - at(lo)) for p in pout[:i + 1][inside]] + [(hi, at(hi) - at(lo))])
+    return curve, op1db, at(hi) - at(lo)
+
+
+def removed_curve(base, other):
+    """base minus other on base's output powers, up to the lower of their ends."""
+    top = min(base[-1, 0], other[-1, 0])
+    points = np.r_[base[base[:, 0] < top, 0], top]
+    return np.column_stack([points, np.interp(points, base[:, 0], base[:, 1])
+                            - np.interp(points, other[:, 0], other[:, 1])])
+
+
+# model cards
+
+def read_cards(text):
+    """{card: {parameter: value}} of every .model card, '+' lines joined."""
+    cards = {}
+    for line in _logical(text):
+        fields = line.split()
+        if fields and fields[0].lower() == ".model":
+            try:
+                cards[fields[1].lower()] = {k.lower(): float(v) for k, v in (f.split("=") for f in fields[3:])}
+            except ValueError:
+                raise RecordError(f"unreadable model card: {line[:80]!r}")
+    return cards
+
+
+def with_values(text, values):
+    """The cards of `text` with parameters set or added: values = {card: {parameter: value}}."""
+    lines, seen = [], set()
+    for line in _logical(text):
+        fields = line.split()
+        if fields and fields[0].lower() == ".model" and fields[1].lower() in values:
+            name = fields[1].lower()
+            pairs = dict(f.split("=") for f in fields[3:])
+            pairs.update({k: f"{v:.6g}" for k, v in values[name].items()})
+            line = " ".join(fields[:3] + [f"{k}={v}" for k, v in pairs.items()])
+            seen.add(name)
+        lines.append(line)
+    missing = sorted(set(values) - seen)
+    if missing:
+        raise RecordError(f"no model card for {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def _logical(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def feed_coils(text, scale):
+    """hd_balun.sp with both feed coils scaled."""
+    pattern = re.compile(r"^(xlf[pn]\s+\S+\s+\S+\s+hd_coil\s+l=)([0-9.]+)n\b", re.M)
+    found = pattern.findall(text)
+    if len(found) != 2:
+        raise RecordError(f"hd_balun.sp: {len(found)} feed coils found, expected xlfp and xlfn")
+    return pattern.sub(lambda m: f"{m.group(1)}{float(m.group(2)) * scale:.6g}n", text)
+
+
+# runs
+
+class Case:
+    """One corner and range: its header, the extracted core, and the corner's model cards."""
+
+    def __init__(self, out, corner, range_hi, header, netlist, osdi, slots):
+        self.corner, self.range_hi = corner, range_hi
+        self.name = f"{corner}_{'hi' if range_hi else 'lo'}"
+        self.folder = out / self.name
+        self.header, self.netlist, self.osdi, self.slots = header, netlist, osdi, slots
+        self.params = None
+
+    def simulate(self, run, deck, text, with_model=True):
+        with self.slots:
+            return model.ngspice(run, deck, text, self.osdi if with_model else None, [run / "cells"])
+
+    def cells(self, run, core, edits=None):
+        cells = run / "cells"
+        if cells.exists():
+            shutil.rmtree(cells)
+        shutil.copytree(ROOT / "cells", cells)
+        (cells / "hd_core.sp").write_text("".join(f".include {path}\n" for path in core))
+        for name, text in (edits or {}).items():
+            (cells / name).write_text(text)
+        return cells
+
+    def model_core(self, params=None):
+        return [params or self.params, model.WRAPPER]
+
+    def driver_deck(self, title, cells, drive, params=()):
+        return "\n".join([f"* {title}", f".include {self.header}", *params, f".include {cells / 'haydrive.sp'}",
+                          "xdut inp inn out en range vdd vddhv 0 haydrive", f".include {drive}", ".end", ""])
+
+    def sweep(self, name, core=None, edits=None, with_model=True):
+        """The sweep bench's rows, hd_core from `core` (the model by default), cells edited."""
+        run = self.folder / name
+        cells = self.cells(run, core or self.model_core(), edits)
+        (run / "sweep_drive.inc").write_text(sweep_drive())
+        deck = self.driver_deck(f"whole-driver sweep ({name})", cells, run / "sweep_drive.inc")
+        self.simulate(run, "sweep.sp", deck, with_model)
+        vectors = rawfile.read(run / "sweep.raw")
+        return ampm.sweep(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"),
+                          ampm.voltage(vectors, "step"))
+
+    def bench(self, name):
+        """The raw vectors of benches/NAME.sp run with the model."""
+        run = self.folder / name
+        cells = self.cells(run, self.model_core())
+        lines = (BENCHES / f"{name}.sp").read_text().splitlines()
+        include = ".include ../cells/haydrive.sp"
+        if include not in lines:
+            raise RecordError(f"benches/{name}.sp does not include {include[9:]}")
+        lines[lines.index(include)] = f".include {cells / 'haydrive.sp'}"
+        self.simulate(run, f"{name}.sp", "\n".join([lines[0], f".include {self.header}", *lines[1:], ""]))
+        return rawfile.read(run / f"{name}.raw")
+
+    def idle(self):
+        """{card: gate-source voltage} of every model device at the driver's idle."""
+        run = self.folder / "idle"
+        cells = self.cells(run, self.model_core())
+        deck = "\n".join([
+            "* idle operating point of the driver with the model", f".include {self.header}",
+            f".include {cells / 'haydrive.sp'}", "xdut inp inn out en range vdd vddhv 0 haydrive",
+            "vdd   vdd   0 {vdd}", "vddhv vddhv 0 {vddhv}", "ven   en_s  0 {vdd}", "ren   en_s  en 1k",
+            "vrng  rng_s 0 {vdd*range_hi}", "rrng  rng_s range 1k", "rsp   inp 0 50", "rsn   inn 0 50",
+            "rload out 0 50", ".control", "op", "write idle.raw", ".endc", ".end", ""])
+        self.simulate(run, "idle.sp", deck)
+        vectors = rawfile.read_plots(run / "idle.raw")[0]["vectors"]
+        node = lambda name: 0.0 if name == "0" else float(ampm.voltage(vectors, name)[0])
+        return {card: node(gate) - node(source) for card, (gate, source) in DEVICES.items()}
+
+    def trap_reactance(self):
+        """The 2f0 trap's reactance at f0 at this corner, in ohms."""
+        run = self.folder / "trap"
+        cells = self.cells(run, self.model_core())
+        deck = "\n".join([
+            "* the 2f0 trap's impedance at the carrier", f".include {self.header}",
+            f".include {cells / 'hd_trap.sp'}", "xtrap d 0 hd_trap", "vtest d 0 dc 0 ac 1", ".control",
+            f"ac lin 1 {F0:g} {F0:g}", "let z = -1/i(vtest)", "let zr = real(z)", "let zi = imag(z)",
+            'echo "trap_ohm $&zr $&zi"', ".endc", ".end", ""])
+        log = self.simulate(run, "trap.sp", deck, with_model=False)
+        found = re.search(r"^trap_ohm\s+(\S+)\s+(\S+)", log, re.M)
+        if not found:
+            raise RecordError(f"{run / 'trap.sp'}: no trap impedance in the log")
+        return float(found.group(2))
+
+    def drain_angle(self, scale, drive_dbm, tag):
+        """Phase of the load that the upper cascodes' channel current sees, at one drive, in degrees.
+
+        The load is -V1(dp - dn) / I1(channel, p - n), with the channel currents the model devices'
+        own (their lag nodes, drain to source), so the stack's own junction and drain-gate
+        capacitances count as load, as the trap, the coils and the balun do.
+        """
+        run = self.folder / "retune" / tag
+        text = feed_coils((ROOT / "cells" / "hd_balun.sp").read_text(), scale)
+        cells = self.cells(run, self.model_core(), {"hd_balun.sp": text})
+        deck = self.driver_deck(f"drain load at {drive_dbm:.2f} dBm, feed coils x {scale:.4f}", cells,
+                                BENCHES / "retune_drive.inc", [f".param drive_dbm={drive_dbm:.4f}"])
+        self.simulate(run, "retune.sp", deck)
+        vectors = rawfile.read(run / "retune.raw")
+        t = vectors["time"]
+        vd = ampm.voltage(vectors, "xdut.dp,xdut.dn")
+        channel = 1e-3 * ampm.voltage(vectors, "n.xdut.xcore.ncu_p#lag,n.xdut.xcore.ncu_n#lag")
+        angles = []
+        for end in (t[-1] - RETUNE_CYCLES / F0, t[-1]):
+            tw, vw, weight = ampm.window(t, vd, end - RETUNE_CYCLES / F0, end)
+            _, iw, _ = ampm.window(t, channel, end - RETUNE_CYCLES / F0, end)
+            angles.append(np.degrees(np.angle(-ampm.fit(tw, vw, F0, weight)[1] / ampm.fit(tw, iw, F0, weight)[1])))
+        if abs(angles[1] - angles[0]) > ampm.SETTLE_DEG:
+            raise RecordError(f"{run}: the drain load's phase moves {angles[1] - angles[0]:+.3f} deg "
+                              "between the last two windows")
+        return angles[1]
+
+    def retune(self, drive_dbm):
+        """Feed-coil scale that puts the drain load in phase at drive_dbm (secant on 1/scale)."""
+        tried = []
+        x = [1.0]
+        theta = [self.drain_angle(1.0, drive_dbm, "try0")]
+        tried.append((1.0, theta[0]))
+        # an inductive load (positive phase) needs more inductance
+        x.append(0.9 if theta[0] > 0 else 1.1)
+        for n in range(1, RETUNE_TRIES):
+            theta.append(self.drain_angle(1 / x[-1], drive_dbm, f"try{n}"))
+            tried.append((1 / x[-1], theta[-1]))
+            if abs(theta[-1]) <= RETUNE_DEG:
+                return 1 / x[-1], tried
+            if theta[-1] == theta[-2]:
+                break
+            step = theta[-1] * (x[-1] - x[-2]) / (theta[-1] - theta[-2])
+            x.append(float(np.clip(x[-1] - step, 0.5, 2.0)))
+        raise RecordError(f"{self.name}: the feed-coil search did not reach {RETUNE_DEG} deg "
+                          f"(tried {', '.join(f'x{s:.4f}: {a:+.2f} deg' for s, a in tried)})")
+
+
+def sweep_drive():
+    """benches/sweep_drive.inc, stopped at SWEEP_STOP."""
+    text = (BENCHES / "sweep_drive.inc").read_text()
+    pattern = re.compile(r"^tran \$&ts \S+ 0 \$&ts$", re.M)
+    if len(pattern.findall(text)) != 1:
+        raise RecordError("benches/sweep_drive.inc: no single 'tran $&ts STOP 0 $&ts' line to stop early")
+    return pattern.sub(f"tran $&ts {SWEEP_STOP * 1e9:g}n 0 $&ts", text)
+
+
+def header_value(header, pattern):
+    found = re.search(pattern, Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise RecordError(f"{header}: no match for {pattern!r}")
+    return found.group(1)
+
+
+def fit_corner(out, corner, header, netlist, osdi, slots):
+    """The path of the cards fitted at a corner by haydrive.model --fit-only."""
+    folder = out / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_VDDHV=header_value(header, r"^\.param\s+vddhv\s*=\s*(\S+)"),
+               SIGNOFF_TEMP=header_value(header, r"^\.temp\s+(\S+)"))
+    with slots:
+        run = subprocess.run([sys.executable, "-m", "haydrive.model", "--fit-only", "--dir", str(folder),
+                              "--osdi", str(osdi)], cwd=ROOT, env=env, capture_output=True, text=True)
+    (folder / "fit.log").write_text(run.stdout + run.stderr)
+    if run.returncode:
+        raise RecordError(f"the fit at {corner} failed: {(run.stderr.strip() or 'no message').splitlines()[-1]}")
+    return folder / "params.inc"
+
+
+def trap_cap():
+    return (".subckt hd_trap d vss\n"
+            "* 0.709 pF, the trap's carrier reactance, drawn as in benches/trapcap.sp\n"
+            "xc d vss cap_cmim w=21.69u l=21.69u\n"
+            ".ends hd_trap\n")
+
+
+def trap_short(reactance):
+    """A lossless series lc resonant at exactly 2 f0 with the given reactance at f0."""
+    w = 2 * np.pi * F0
+    inductance = -reactance / (3 * w)
+    if inductance <= 0:
+        raise RecordError(f"the trap's reactance at f0 is {reactance:+.2f} ohm: not capacitive")
+    capacitance = 1 / (4 * w ** 2 * inductance)
+    return (".subckt hd_trap d vss\n"
+            f"* lossless, at exactly {2 * F0 / 1e9:g} GHz, {reactance:.2f} ohm at the carrier as the corner's trap\n"
+            f"l1 d t {inductance:.6g}\n"
+            f"c1 t vss {capacitance:.6g}\n"
+            ".ends hd_trap\n")
+
+
+def run_case(case, pool, fitted):
+    """{record: future} of every run of one case, submitted to the pool."""
+    jobs = {}
+
+    def after_fit(work):
+        def job():
+            case.params = fitted.result()
+            return work()
+        return job
+
+    def figures(rows):
+        curve, op1db, end = phase_change(rows)
+        result = ampm.figures(rows)
+        result.update(signed_ampm_deg=end, curve=curve, rows=rows)
+        return result
+
+    def two_tone_job():
+        vectors = case.bench("two_tone")
+        steps = two_tone(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"),
+                         ampm.voltage(vectors, "step"))
+        rows, curves = two_tone_record(steps)
+        return {"rows": rows, "curves": curves}
+
+    def envelope_job():
+        vectors = case.bench("envelope")
+        rows = cycles(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"))
+        figures, change, direction = envelope_record(rows)
+        return {"figures": figures, "cycles": rows, "change": change, "direction": direction}
+
+    jobs["envelope"] = pool.submit(after_fit(envelope_job))
+    jobs["two_tone"] = pool.submit(after_fit(two_tone_job))
+    jobs["transistors"] = pool.submit(lambda: figures(case.sweep("transistors", [case.netlist], with_model=False)))
+    jobs["model"] = pool.submit(after_fit(lambda: figures(case.sweep("model"))))
+    jobs["cap"] = pool.submit(after_fit(lambda: figures(case.sweep("cap", edits={"hd_trap.sp": trap_cap()}))))
+
+    def cgd0():
+        text = case.params.read_text()
+        values = {card: {"cgd": 0.0} for card in read_cards(text)}
+        params = case.folder / "cgd0_params.inc"
+        params.parent.mkdir(parents=True, exist_ok=True)
+        params.write_text(with_values(text, values))
+        return figures(case.sweep("cgd0", case.model_core(params)))
+
+    def cfix():
+        text = case.params.read_text()
+        cards = read_cards(text)
+        if set(cards) != set(DEVICES):
+            raise RecordError(f"{case.params}: cards {sorted(cards)}, expected {sorted(DEVICES)}")
+        vgs = case.idle()
+        values = {card: {"cfix": float(fit.gate_capacitance(vgs[card], cards[card]))} for card in cards}
+        for card, value in values.items():
+            if not value["cfix"] > 0:
+                raise RecordError(f"{card}: gate capacitance at idle is {value['cfix']:g} F")
+        params = case.folder / "cfix_params.inc"
+        params.write_text(with_values(text, values))
+        result = figures(case.sweep("cfix", case.model_core(params)))
+        result["idle"] = {card: (vgs[card], values[card]["cfix"]) for card in cards}
+        return result
+
+    def short():
+        reactance = case.trap_reactance()
+        result = figures(case.sweep("short", edits={"hd_trap.sp": trap_short(reactance)}))
+        result["trap_ohm"] = reactance
+        return result
+
+    def retuned():
+        base = jobs["model"].result()
+        rows = base["rows"]
+        i, _ = ampm.compression_point(rows)
+        target = base["op1db_dbm"] - 3.0
+        drive = float(np.interp(target, rows[:i + 1, 1], rows[:i + 1, 0]))
+        scale, tried = case.retune(drive)
+        text = feed_coils((ROOT / "cells" / "hd_balun.sp").read_text(), scale)
+        result = figures(case.sweep("retuned", edits={"hd_balun.sp": text}))
+        result.update(scale=scale, tried=tried, drive_dbm=drive)
+        return result
+
+    jobs["cfix"] = pool.submit(after_fit(cfix))
+    jobs["cgd0"] = pool.submit(after_fit(cgd0))
+    jobs["short"] = pool.submit(after_fit(short))
+    jobs["retuned"] = pool.submit(after_fit(retuned))
+    return jobs
+
+
+# tables
+
+def _cell(value):
+    return "failed" if value is None else value if isinstance(value, str) else f"{value:.2f}"
+
+
+def signed(value):
+    return None if value is None else f"{value:+.2f}"
+
+
+def table(head, rows):
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lines += ["| " + " | ".join(_cell(v) for v in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def write_records(out, cases, results, errors, params, osdi, command, seconds):
+    """Write records.md, records.csv and the curves, and return the text of records.md."""
+    flat = []
+
+    def get(case, record, key=None):
+        done = results.get(case.name, {}).get(record)
+        return done if done is None or key is None else done.get(key)
+
+    def keep(case, record, name, number):
+        if number is not None:
+            flat.append((case.corner, "hi" if case.range_hi else "lo", record, name, f"{number:.6g}"))
+        return number
+
+    text = ["# Records of the output-stage model", "",
+            f"The Verilog-A model (models/hd_core.va, sha256 {_digest(model.ROOT / 'models' / 'hd_core.va')}, "
+            f"compiled to {_rel(osdi)}) stands in for hd_core in the whole driver, with the cards fitted at "
+            "each corner from the extracted core:", ""]
+    text += [f"- {corner}: {_rel(path)} (sha256 {_digest(path)})" for corner, path in params.items()]
+    text += ["", f"Command: `{command}`, {seconds / 60:.1f} min. Powers are in dBm, available at the input and "
+             "delivered to the 50-ohm load at the output. AM-PM is read from -20 dBm output up to each sweep's "
+             "own P1dB - 3 dB. The signed value is the phase change there, and ampm_deg of haydrive.ampm is "
+             "the largest magnitude of the change over that range. Every sweep is benches/sweep_drive.inc "
+             f"stopped at {SWEEP_STOP * 1e9:g} ns, after its -3.5 dBm step.", ""]
+
+    text += ["## Single-tone sweep", ""]
+    rows, far = [], []
+    for case in cases:
+        for record in ("model", "transistors"):
+            rows.append([case.name, record] + [
+                keep(case, record, key, get(case, record, key)) for key in ("gain_db", "op1db_dbm", "ampm_deg")]
+                + [signed(keep(case, record, "signed_ampm_deg", get(case, record, "signed_ampm_deg"))),
+                   keep(case, record, "hd2_dbc", get(case, record, "hd2_dbc"))])
+        mine, theirs = get(case, "model", "ampm_deg"), get(case, "transistors", "ampm_deg")
+        if mine is not None and theirs is not None and abs(mine - theirs) > 1.0:
+            far.append(f"{case.name} ({mine:.2f} against {theirs:.2f} deg)")
+    text += [table(["case", "core", "gain (dB)", "OP1dB (dBm)", "AM-PM (deg)", "signed AM-PM (deg)",
+                    "HD2 (dBc)"], rows), ""]
+    if far:
+        text += ["The model's AM-PM is more than 1 deg from the transistors' at " + ", ".join(far) + ".", ""]
+
+    text += ["## Two-tone", "",
+             f"Two equal tones at {F0 / 1e9:g} GHz +- {OFFSET / 1e6:g} MHz (benches/two_tone.sp), in steps of "
+             "total available power. Powers are the total of both tones, and each IM3 is the third-order "
+             "product against the tone beside it. The envelope phase is the output envelope's phase at the "
+             "envelope peak, against the input envelope as the small-signal driver passes it (the first step), "
+             "so it shows AM-PM as the two-tone sees it. two_tone_envelope.csv has it along the envelope.", ""]
+    for case in cases:
+        record = get(case, "two_tone")
+        text += [f"{case.name}:", ""]
+        if record is None:
+            text += ["failed", ""]
+            continue
+        rows = []
+        names = ("pin_dbm", "pout_dbm", "gain_db", "im3_low_dbc", "im3_high_dbc", "envelope_phase_deg")
+        for index, row in enumerate(record["rows"]):
+            for name, number in zip(names, row):
+                keep(case, "two_tone", f"step{index}_{name}", number)
+            rows.append([f"{row[0]:.1f}", row[1], row[2], f"{row[3]:.1f}", f"{row[4]:.1f}", signed(row[5])])
+        text += [table(["Pin (dBm)", "Pout (dBm)", "gain (dB)", "IM3 low (dBc)", "IM3 high (dBc)",
+                        "envelope phase (deg)"], rows), ""]
+
+    text += ["## Modulated envelope", "",
+             "A 2.44 GHz carrier whose available power rises linearly in dB from -44 to -9 dBm in 1 us and falls "
+             "back in 1 us (benches/envelope.sp). Each cycle's output phase is taken against its input, less the "
+             "rising envelope's phase at -20 dBm output. AM-PM is the largest change from -20 dBm output up "
+             "in each direction, and the difference is rising less falling at equal input power, largest "
+             "where given.", ""]
+    rows = []
+    for case in cases:
+        figures = (get(case, "envelope") or {}).get("figures", {})
+        numbers = [keep(case, "envelope", name, figures.get(name)) for name in
+                   ("top_pout_dbm", "ampm_rising_deg", "ampm_falling_deg", "largest_difference_deg",
+                    "difference_at_pin_dbm")]
+        rows.append([case.name, numbers[0], signed(numbers[1]), signed(numbers[2]), signed(numbers[3]), numbers[4]])
+    text += [table(["case", "top Pout (dBm)", "AM-PM rising (deg)", "AM-PM falling (deg)",
+                    "largest difference (deg)", "at Pin (dBm)"], rows), ""]
+
+    text += ["## Trap against an equal capacitor", "",
+             "The sweep with the 2f0 traps, and with each trap replaced by 0.709 pF (cap_cmim, the trap's "
+             "reactance at the carrier, as in benches/trapcap.sp), both on the model.", ""]
+    rows = []
+    for case in cases:
+        numbers = {(record, key): keep(case, "trapcap", f"{record}_{key}", get(case, record, key))
+                   for record in ("model", "cap") for key in ("hd2_dbc", "ampm_deg", "signed_ampm_deg")}
+        rows.append([case.name, numbers["model", "hd2_dbc"], numbers["cap", "hd2_dbc"], numbers["model", "ampm_deg"],
+                     numbers["cap", "ampm_deg"], signed(numbers["model", "signed_ampm_deg"]),
+                     signed(numbers["cap", "signed_ampm_deg"])])
+    text += [table(["case", "HD2, traps (dBc)", "HD2, capacitors (dBc)", "AM-PM, traps (deg)",
+                    "AM-PM, capacitors (deg)", "signed, traps (deg)", "signed, capacitors (deg)"], rows), ""]
+
+    text += ["## Mechanisms of AM-PM", "",
+             "Each mechanism of chapter 4 of \"Identifying Mechanisms of AM-PM Distortion in Large Signal "
+             "Amplifiers\" is switched off in turn on the model, and the sweep is run again: the gate "
+             "capacitance is held at each device's own value at idle (section 4.1), the drain-gate capacitance "
+             "is removed (4.2), the feed coils are scaled until the load that the upper cascodes' channel "
+             "current sees is in phase at the model's P1dB - 3 dB drive (4.3), and each trap becomes a lossless "
+             "series LC at exactly 4.88 GHz with the trap's own reactance at the carrier (4.4). What a "
+             "mechanism removes is the model's signed AM-PM less the signed AM-PM without it, so the four "
+             "add up to the model's own when the mechanisms act alone. The transistors' signed AM-PM less "
+             "the sum is what the four leave unexplained. split.csv has the phase-change curves.", ""]
+    rows = []
+    for case in cases:
+        base = get(case, "model", "signed_ampm_deg")
+        removed = []
+        for record, _ in MECHANISMS:
+            off = keep(case, "split", f"{record}_signed_ampm_deg", get(case, record, "signed_ampm_deg"))
+            removed.append(keep(case, "split", f"removed_by_{record}_deg",
+                                None if base is None or off is None else base - off))
+        total = keep(case, "split", "sum_removed_deg", None if None in removed else sum(removed))
+        transistors = get(case, "transistors", "signed_ampm_deg")
+        rows.append([case.name, signed(base)] + [signed(v) for v in removed] + [
+            signed(total), signed(None if total is None or base is None else base - total), signed(transistors),
+            signed(keep(case, "split", "unexplained_deg",
+                        None if total is None or transistors is None else transistors - total))])
+    text += [table(["case", "model (deg)"] + [label for _, label in MECHANISMS]
+                   + ["sum", "model less sum", "transistors (deg)", "unexplained (deg)"], rows), ""]
+    rows = []
+    for case in cases:
+        tried = get(case, "retuned", "tried")
+        scale = keep(case, "split", "feed_coil_scale", get(case, "retuned", "scale"))
+        rows.append([case.name,
+                     signed(keep(case, "split", "drain_load_phase_deg", None if tried is None else tried[0][1])),
+                     keep(case, "split", "retune_pin_dbm", get(case, "retuned", "drive_dbm")),
+                     None if scale is None else f"{scale:.4f}",
+                     None if scale is None else f"{FEED_COIL_NH * scale:.3f}",
+                     None if tried is None else str(len(tried)),
+                     keep(case, "split", "trap_reactance_ohm", get(case, "short", "trap_ohm"))])
+    text += ["The retuning and the ideal shorts:", "",
+             table(["case", "drain load phase (deg)", "at Pin (dBm)", "coil scale", "feed coil (nH)",
+                    "runs", "trap at f0 (ohm)"], rows), ""]
+
+    if errors:
+        text += ["## Failed", ""] + [f"- {name}: {message}" for name, message in errors] + [""]
+    (out / "records.md").write_text("\n".join(text))
+    with open(out / "records.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "range", "record", "name", "value"])
+        writer.writerows(flat)
+    _curves(out, cases, results)
+    return "\n".join(text)
+
+
+def _curves(out, cases, results):
+    tag = lambda case: [case.corner, "hi" if case.range_hi else "lo"]
+    with open(out / "two_tone.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "range", "step", "pin_dbm", "pout_dbm", "gain_db", "im3_low_dbc",
+                         "im3_high_dbc", "envelope_phase_deg"])
+        for case in cases:
+            if "two_tone" in results.get(case.name, {}):
+                for index, row in enumerate(results[case.name]["two_tone"]["rows"]):
+                    writer.writerow(tag(case) + [index] + [f"{v:.5g}" for v in row])
+    with open(out / "two_tone_envelope.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "range", "step", "pin_dbm", "pout_dbm", "phase_deg", "direction"])
+        for case in cases:
+            if "two_tone" in results.get(case.name, {}):
+                for index, pin, pout, phase, direction in results[case.name]["two_tone"]["curves"]:
+                    writer.writerow(tag(case) + [index, f"{pin:.4f}", f"{pout:.4f}", f"{phase:.4f}", direction])
+    with open(out / "envelope.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "range", "time_ns", "direction", "pin_dbm", "pout_dbm", "phase_deg"])
+        for case in cases:
+            if "envelope" in results.get(case.name, {}):
+                record = results[case.name]["envelope"]
+                for row, change, direction in zip(record["cycles"], record["change"], record["direction"]):
+                    writer.writerow(tag(case) + [f"{row[0] * 1e9:.3f}", direction, f"{row[1]:.4f}",
+                                                 f"{row[2]:.4f}", f"{change:.4f}"])
+    sweeps = ["transistors", "model", "cap"] + [record for record, _ in MECHANISMS]
+    with open(out / "sweeps.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "range", "sweep", "step", "pin_dbm", "pout_dbm", "gain_db", "phase_deg",
+                         "hd2_dbc"])
+        for case in cases:
+            for name in sweeps:
+                if name in results.get(case.name, {}):
+                    for index, row in enumerate(results[case.name][name]["rows"]):
+                        writer.writerow(tag(case) + [name, index] + [f"{v:.5g}" for v in row])
+    with open(out / "split.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "range", "sweep", "curve", "pout_dbm", "deg"])
+        for case in cases:
+            done = results.get(case.name, {})
+            for name in ["transistors", "model"] + [record for record, _ in MECHANISMS]:
+                if name in done:
+                    for pout, deg in done[name]["curve"]:
+                        writer.writerow(tag(case) + [name, "phase_change", f"{pout:.4f}", f"{deg:.4f}"])
+                    if name not in ("transistors", "model") and "model" in done:
+                        for pout, deg in removed_curve(done["model"]["curve"], done[name]["curve"]):
+                            writer.writerow(tag(case) + [name, "removed", f"{pout:.4f}", f"{deg:.4f}"])
+
+
+def _rel(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def _digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+
+
+# command
+
+def find_cases(folder):
+    """{(corner, range_hi): (header, netlist)} of the signoff run folder, every one that is needed."""
+    found = {}
+    for corner in CORNERS:
+        for range_hi in RANGES:
+            hits = [d for d in Path(folder).glob(f"{corner}_range_hi_*")
+                    if d.is_dir() and float(d.name.rsplit("_", 1)[1]) == range_hi]
+            if len(hits) != 1:
+                raise RecordError(f"{folder}: {len(hits)} folders for {corner} at range_hi={range_hi}, expected one")
+            header, netlist = hits[0] / "header.spice", hits[0] / "cells.spice"
+            for path in (header, netlist):
+                if not path.is_file():
+                    raise RecordError(f"{path} is missing")
+            if float(header_value(header, r"^\.param\s+range_hi\s*=\s*(\S+)")) != range_hi:
+                raise RecordError(f"{header}: range_hi is not {range_hi}")
+            found[(corner, range_hi)] = (header, netlist)
+    return found
+
+
+def collect(case, jobs, results, errors):
+    done = results.setdefault(case.name, {})
+    for record, job in jobs.items():
+        try:
+            done[record] = job.result()
+        except (RecordError, model.ModelError, ampm.AmpmError, rawfile.RawFileError, fit.FitError, OSError,
+                ValueError) as error:
+            errors.append((f"{case.name} {record}", str(error)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m haydrive.records", description=__doc__.split("\n\n")[0])
+    parser.add_argument("out", help="folder for the runs and the records")
+    parser.add_argument("--corners", required=True, help="signoff's bench folder with CORNER_range_hi_X runs")
+    parser.add_argument("--osdi", default=str(model.OSDI), help="the compiled model")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at a time")
+    parser.add_argument("--case", action="append", default=[], metavar="NAME",
+                        help="only this corner and range, such as typ_hi (may be given again)")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("-j must be at least 1")
+    started = time.monotonic()
+    out = Path(args.out).resolve()
+    osdi = Path(args.osdi).resolve()
+    errors, results = [], {}
+    try:
+        if not osdi.is_file():
+            raise RecordError(f"{osdi}: the compiled model is missing")
+        found = find_cases(args.corners)
+    except RecordError as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    slots = threading.Semaphore(args.jobs)
+    cases = [Case(out, corner, range_hi, header, netlist, osdi, slots)
+             for (corner, range_hi), (header, netlist) in found.items()]
+    unknown = sorted(set(args.case) - {case.name for case in cases})
+    if unknown:
+        parser.error(f"no case {', '.join(unknown)}")
+    cases = [case for case in cases if not args.case or case.name in args.case]
+    corners = sorted({case.corner for case in cases}, key=CORNERS.index)
+    # every job waits on its fit or on a sweep, never on a slot held by a waiting job, so a pool as
+    # large as the number of jobs can't deadlock
+    with ThreadPoolExecutor(max_workers=16 * len(cases)) as pool:
+        fits = {corner: pool.submit(fit_corner, out, corner, *found[(corner, 1)], osdi, slots) for corner in corners}
+        jobs = {case.name: run_case(case, pool, fits[case.corner]) for case in cases}
+        params = {}
+        for corner, job in fits.items():
+            try:
+                params[corner] = job.result()
+            except RecordError as error:
+                errors.append((f"{corner} fit", str(error)))
+        for case in cases:
+            collect(case, jobs[case.name], results, errors)
+    command = "make model" if os.environ.get("MAKELEVEL") else "python3 -m haydrive.records " + " ".join(argv or sys.argv[1:])
+    print(write_records(out, cases, results, errors, params, osdi, command, time.monotonic() - started))
+    if errors:
+        print(f"records: {len(errors)} failed", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

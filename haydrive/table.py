@@ -1,0 +1,109 @@
+"""Gain, output P1dB, AM-PM and HD2 of both ranges, from the sweep runs of a `signoff sim` folder.
+
+    python3 -m haydrive.table OUT [--corner typ]
+"""
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+# column heading, the sweep's printed figure, decimals
+COLUMNS = (
+    ("gain (dB)", "gain_db", 2),
+    ("output P1dB (dBm)", "op1db_dbm", 2),
+    ("AM-PM (deg)", "ampm_deg", 2),
+    ("HD2 (dBc)", "hd2_dbc", 1),
+)
+RANGES = (("RANGE=hi", 1.0), ("RANGE=lo", 0.0))
+FIGURE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
+
+
+class TableError(ValueError):
+    """A run folder that can't give the table: the message says why."""
+
+
+def runs(values_csv, corner):
+    """{range_hi value: run folder name} of the places where values.csv has rows at this corner.
+
+    A place such as "typ range_hi=1.0" is run in the folder typ_range_hi_1.0.
+    """
+    try:
+        with open(values_csv, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise TableError(f"{values_csv}: can't read it ({error.strerror}); run signoff sim first") from None
+    if not rows or "where" not in rows[0]:
+        raise TableError(f"{values_csv}: no rows with a 'where' column")
+    found = {}
+    for row in rows:
+        words = (row["where"] or "").split()
+        if len(words) == 2 and words[0] == corner and words[1].startswith("range_hi="):
+            try:
+                range_hi = float(words[1].split("=", 1)[1])
+            except ValueError:
+                continue
+            found[range_hi] = "_".join([corner] + words[1].split("="))
+    return found
+
+
+def figures(log):
+    """{name: value} of the `name = number` lines of a sweep run's post-processor log."""
+    try:
+        lines = Path(log).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{log}: can't read it ({error.strerror})") from None
+    found = {}
+    for line in lines:
+        match = FIGURE.fullmatch(line)
+        if match:
+            found[match[1]] = match[2]
+    return found
+
+
+def value(found, name, log):
+    if name not in found:
+        raise TableError(f"{log}: no '{name} = ...' line (did the sweep fail?)")
+    try:
+        number = float(found[name])
+    except ValueError:
+        number = math.nan
+    if not math.isfinite(number):
+        raise TableError(f"{log}: {name} = {found[name]} is not a number")
+    return number
+
+
+def table(out, corner="typ"):
+    """The table's lines, for the sweep runs under OUT at this corner."""
+    out = Path(out)
+    folders = runs(out / "spec" / "values.csv", corner)
+    lines = ["| " + " | ".join([corner] + [heading for heading, _, _ in COLUMNS]) + " |",
+             "|---" * (len(COLUMNS) + 1) + "|"]
+    for label, range_hi in RANGES:
+        if range_hi not in folders:
+            raise TableError(f"{out / 'spec' / 'values.csv'}: no row at {corner} range_hi={range_hi:g} "
+                             f"({label}): did its sweep run?")
+        log = out / "spec" / "sweep" / folders[range_hi] / "post.log"
+        found = figures(log)
+        cells = [f"{value(found, name, log):.{decimals}f}" for _, name, decimals in COLUMNS]
+        lines.append("| " + " | ".join([label] + cells) + " |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m haydrive.table", description=__doc__.split("\n\n")[0])
+    parser.add_argument("out", help="the --out folder of signoff sim (holds spec/values.csv)")
+    parser.add_argument("--corner", default="typ", help="corner of the sweep runs")
+    args = parser.parse_args(argv)
+    try:
+        lines = table(args.out, args.corner)
+    except TableError as error:
+        print(f"table: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

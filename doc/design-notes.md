@@ -174,3 +174,72 @@ for Vs > VB - Vt0, alpha = 2 arccos((Vt0 - VB)/Vs); phi = atan(Rs w0 Cmax) below
   hd_core run while designing it, not kept in the project), and which RANGE=lo drives harder a
   segment. The model's four-mechanism split, when built,
   will say.
+
+## The output-stage model: the hv devices' late drain current
+The model (`models/hd_core.va`, fitted by `haydrive/fit.py` in the `model` bench) first had what the
+reference's sections 3, 4.1 and 4.2 name: the EKV forward and reverse currents, a tanh gate charge
+and a constant drain-gate capacitance, with a drain junction added. Every figure below is from
+`signoff sim` of the `model` bench on the working tree while the model was built (runs not kept);
+the transistor side is the extracted core throughout.
+- First cut: at typ, RANGE=hi, the model's AM-PM was 1.29 deg against the transistors' 0.13 deg, and
+  the phases at x and y were 15 to 17 deg off from the small-signal level on. Cause: the kit's hv
+  devices deliver their drain current late. Driving a cascode's source at 2.44 GHz moves a charge of
+  -gm tau onto its drain, with tau about 14 ps for the lower cascodes and 20 to 23 ps for the upper
+  ones at typ (up to 35 ps at -20 C), falling above about 1.5 V of gate-source voltage. The C-V
+  sweeps show it as -315 fF (lower) and -945 fF (upper) from source to drain at idle.
+- Second cut: that charge, tau i_d, moved from source to drain. The whole driver then oscillated at
+  about 24 GHz from its first picoseconds, even undriven: the source node's capacitance turns
+  negative against the device's gm_s. A relaxation of the channel current (an inner node that
+  follows i_d with time constant tau) fixed it: it is stable, and gives the same phase.
+- At -20 C the transient then stopped at its first step. Cause: the relaxation's tau(V) dV/dt became
+  an implicit equation in OpenVAF. Writing it as d(tau V)/dt fixed it. A second failure at -20 C, a
+  DC point that never converged, came from sqrt(ln^2(1 + e^x)) at deep cut-off, whose derivative is
+  0/0 once ln(1 + e^x) rounds to zero; the overdrive is now taken from ln(1 + e^x) directly.
+- tau fitted to the imaginary part of the drain charge: typ RANGE=hi within 0.30 deg, but the model's
+  gain 0.8 dB high and slow_cold RANGE=lo 2.26 deg off (model 0.18, transistors 2.44 deg). A fitted
+  drain-source capacitance (62 fF lower, 186 fF upper, read from the C-V sweeps) made it worse (gain
+  2 dB high, typ RANGE=hi 1.73 deg off) and was taken out.
+- tau fitted to the transistors' phase (so the relaxation's magnitude at 2.44 GHz is a little low),
+  falling as 1/(1 + (q_f/vtau)^2) with the overdrive: slow_cold RANGE=lo 1.53 deg off, typ RANGE=hi
+  0.09 deg.
+- The kit's hv model carries a gate resistance (its rgo is 35 ohm), which the C-V sweeps read as an
+  in-phase gate current: 35 ohm (lower) and 41 ohm (upper) at typ. With it in the model: typ 0.06 deg
+  (hi) and 0.66 deg (lo), slow_cold 0.52 deg (hi) and 1.81 deg (lo), fast_cold RANGE=lo 1.01 deg.
+  Without it, RANGE=lo was 0.50 (typ), 1.53 (slow_cold), 0.93 (fast_cold) and 0.10 deg (slow_hot)
+  off, so it was taken out again.
+- Still standing: at slow_cold, RANGE=lo, the transistors' AM-PM of 2.44 deg is the largest of the
+  corners, and the model gives 0.9 deg. Stage by stage (phase change from small signal at the gate,
+  x, y and drain), the lower cascode's transfer in the model advances about 3 deg less with drive than
+  the transistors', and the upper cascode's about 2 deg more; in RANGE=hi the two cancel, in RANGE=lo,
+  where one segment carries the whole swing, they don't. The kit's quasi-static charges make the
+  source and drain currents of a cascode differ (-gm tau at the drain only); the relaxation delays
+  both alike, so its cascode passes the phase through the node impedance instead. A model that moves
+  the charge to the drain alone oscillates. The row stays open at that corner (signoff/pending).
+
+## make typ took 7 min: the sweep's drive grid
+`make typ` waited 7 min 18 s on one sweep transient (65 steps of 40 ns, 2.6 us). The grid is now 29
+steps over 808 ns (benches/sweep_drive.inc): 4 dB steps of 8 ns up to -24 dBm available, 4 dB steps
+of 20 to 55 ns to -12 dBm, 1 to 1.5 dB steps of about 45 ns around every corner's P1dB - 3 dB, 0.5 dB
+steps of 36 ns over every corner's input P1dB, and 1 dB steps of 16 to 22 ns to +3 dBm and one of
+52 ns at +8 dBm for the device peaks. Side by side at typical (`signoff sim` of the sweep bench on the
+working tree, one run a range, with other simulations sharing the machine):
+
+| grid | RANGE | time | gain (dB) | output P1dB (dBm) | AM-PM (deg) | HD2 (dBc) |
+|---|---|---|---|---|---|---|
+| 65 steps of 40 ns | hi | 507 s | 17.7515 | 11.2549 | 0.1262 | -45.107 |
+| 29 steps, 808 ns | hi | 171 s | 17.7513 | 11.2330 | 0.1111 | -45.123 |
+| 65 steps of 40 ns | lo | 462 s | 11.3850 | 3.6947 | 1.0210 | -45.395 |
+| 29 steps, 808 ns | lo | 164 s | 11.3849 | 3.6815 | 1.0154 | -45.402 |
+
+`make typ` then took 174.6 s with the layout already built, and drawing and extracting the core on a
+fresh clone adds about 29 s, so about 204 s in all under that load (a quiet machine was not measured).
+What failed on the way:
+- 32 points a cycle, tried earlier, moved AM-PM by 2.4 deg, and 48 points raised HD2 by 1.8 dB (typ,
+  RANGE=lo). Cause: gear integration adds a series reactance to the 2f0 trap that grows with the
+  square of the time step (at 64 points already 3.57 ohm at +24 deg against the trap's 3.07 ohm), so
+  a coarser step detunes the trap. The grid keeps 64 points a cycle.
+- 1 dB steps over P1dB cost up to 0.04 dB of P1dB by interpolation alone; 0.5 dB steps stay there.
+- The gate bias moves with drive with a time constant of about 21 ns (RANGE=hi), so shorter holds near
+  P1dB read it lagging and moved AM-PM by up to 0.04 deg; the holds there stay at 36 to 55 ns.
+- A grid whose last step was held 13 ns failed the settling check at slow_cold, RANGE=lo; the holds
+  from -2 dBm up are what that check needs at slow_cold.

@@ -6,8 +6,8 @@ It runs as signoff's command bench with cell = "hd_core", from the project's roo
 corner from SIGNOFF_HEADER (whose .param range_hi sets the range), SIGNOFF_NETLIST (hd_core as
 extracted), SIGNOFF_VDDHV, SIGNOFF_TEMP and SIGNOFF_DIR.
 In DIR it runs the DC and C-V sweeps of hd_core and of the model's own passives, fits every device
-(haydrive.fit), then the whole driver's sweep (benches/sweep_drive.inc) once with the model in place
-of hd_core and once with the transistors, each read by haydrive.ampm. It prints ampm_err_deg (the
+(haydrive.fit), then the whole driver's sweep (benches/sweep_drive.inc, up to -3.5 dBm available)
+once with the model in place of hd_core and once with the transistors, each read by haydrive.ampm. It prints ampm_err_deg (the
 magnitude of the model's AM-PM minus the transistors') and the model's and the transistors' gain,
 output P1dB and AM-PM, each as "name = number". Any failed simulation, fit or read exits non-zero.
 """
@@ -30,6 +30,10 @@ F0 = 2.44e9
 PORTS = ["gpa", "gna", "gpb", "gnb", "vcas", "dp", "dn", "rg", "rc"]
 INNER = ["xpa", "xpb", "xna", "xnb", "yp", "yn", "gup", "gun", "xr"]
 SIM_MINUTES = 40
+# The model's sweeps stop 6 ns into the -2 dBm step: every corner's input P1dB lies below it,
+# and the steps above it only give the device peaks, which the sweep bench reads.
+DRIVE_TRAN = "tran $&ts 808n 0 $&ts"
+SWEEP_STOP = 660e-9
 
 
 class ModelError(RuntimeError):
@@ -282,21 +286,26 @@ def compare(folder, header, netlist, params, osdi):
     print(f"ampm_err_deg = {abs(model['ampm_deg'] - transistors['ampm_deg']):.4f}")
 
 
-def sweep_figures(run, header, core, osdi=None, drive=ROOT / "benches" / "sweep_drive.inc"):
+def sweep_figures(run, header, core, osdi=None, stop=SWEEP_STOP):
     """gain_db, op1db_dbm, ampm_deg, hd2_dbc of the whole driver's sweep, with hd_core taken from
-    the files `core` and every other block from cells/."""
+    the files `core` and every other block from cells/. The transient stops at `stop` seconds."""
     cells = run / "cells"
     if cells.exists():
         shutil.rmtree(cells)
     shutil.copytree(ROOT / "cells", cells)
     (cells / "hd_core.sp").write_text("".join(f".include {path}\n" for path in core))
+    drive = (ROOT / "benches" / "sweep_drive.inc").read_text()
+    if drive.count(DRIVE_TRAN) != 1:
+        raise ModelError(f"benches/sweep_drive.inc has no line {DRIVE_TRAN!r} to stop early")
+    (run / "drive.inc").write_text(drive.replace(DRIVE_TRAN, f"tran $&ts {stop:.6g} 0 $&ts"))
     deck = "\n".join([f"* whole-driver sweep, hd_core from {', '.join(str(p) for p in core)}",
                       f".include {header}", f".include {cells / 'haydrive.sp'}",
-                      "xdut inp inn out en range vdd vddhv 0 haydrive", f".include {drive}", ".end", ""])
+                      "xdut inp inn out en range vdd vddhv 0 haydrive", f".include {run / 'drive.inc'}",
+                      ".end", ""])
     ngspice(run, "sweep.sp", deck, osdi=osdi, paths=[cells])
     vectors = rawfile.read(run / "sweep.raw")
     step = ampm.voltage(vectors, "step")
-    # the last step, the overdrive that only the device peaks need, is left out
+    # the last step, cut short, is left out
     kept = step < round(step.max()) - 0.5
     rows = ampm.sweep(vectors["time"][kept], ampm.voltage(vectors, "sp,sn")[kept],
                       ampm.voltage(vectors, "out")[kept], step[kept])

@@ -44,7 +44,8 @@ RETUNE_CYCLES = 8
 # The sweeps stop at the end of sweep_drive.inc's -3.5 dBm step, the last that the input P1dB falls in
 # at every corner. The steps past it only give the device peaks, and the model without drain-gate
 # capacitance stops converging 8 dB past P1dB (typ, hi).
-SWEEP_STOP = 653.5e-9
+SWEEP_LAST_DBM = -3.5
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 # every device of the model: its card, and its gate and source nodes in the driver
 DEVICES = {
     "hd_cs_pa": ("xdut.gpa", "0"), "hd_cs_pb": ("xdut.gpb", "0"),
@@ -318,6 +319,7 @@ class Case:
         self.folder = out / self.name
         self.header, self.netlist, self.osdi, self.slots = header, netlist, osdi, slots
         self.params = None
+        self.wrapper = model.WRAPPER
 
     def simulate(self, run, deck, text, with_model=True):
         with self.slots:
@@ -334,7 +336,7 @@ class Case:
         return cells
 
     def model_core(self, params=None):
-        return [params or self.params, model.WRAPPER]
+        return [params or self.params, self.wrapper]
 
     def driver_deck(self, title, cells, drive, params=()):
         return "\n".join([f"* {title}", f".include {self.header}", *params, f".include {cells / 'haydrive.sp'}",
@@ -344,7 +346,7 @@ class Case:
         """The sweep bench's rows, hd_core from `core` (the model by default), cells edited."""
         run = self.folder / name
         cells = self.cells(run, core or self.model_core(), edits)
-        (run / "sweep_drive.inc").write_text(sweep_drive())
+        (run / "sweep_drive.inc").write_text(sweep_drive()[0])
         deck = self.driver_deck(f"whole-driver sweep ({name})", cells, run / "sweep_drive.inc")
         self.simulate(run, "sweep.sp", deck, with_model)
         vectors = rawfile.read(run / "sweep.raw")
@@ -442,12 +444,30 @@ class Case:
 
 
 def sweep_drive():
-    """benches/sweep_drive.inc, stopped at SWEEP_STOP."""
+    """(text, stop): benches/sweep_drive.inc stopped at the end of its SWEEP_LAST_DBM step."""
     text = (BENCHES / "sweep_drive.inc").read_text()
-    pattern = re.compile(r"^tran \$&ts \S+ 0 \$&ts$", re.M)
-    if len(pattern.findall(text)) != 1:
-        raise RecordError("benches/sweep_drive.inc: no single 'tran $&ts STOP 0 $&ts' line to stop early")
-    return pattern.sub(f"tran $&ts {SWEEP_STOP * 1e9:g}n 0 $&ts", text)
+    tran = re.compile(r"^tran \$&ts \S+ 0 \$&ts$", re.M)
+    levels = pwl_pairs(text, "bpav pav 0 v = pwl(v(step),")
+    steps = pwl_pairs(text, "bstep step 0 v = pwl(time,")
+    last = [index for index, dbm_ in levels if dbm_ == SWEEP_LAST_DBM]
+    if len(tran.findall(text)) != 1 or len(last) != 1:
+        raise RecordError(f"benches/sweep_drive.inc: no single tran line or {SWEEP_LAST_DBM:g} dBm step to stop at")
+    stop = max(time for time, index in steps if index == last[0])
+    return tran.sub(f"tran $&ts {stop * 1e9:g}n 0 $&ts", text), stop
+
+
+def pwl_pairs(text, opening):
+    """The (x, y) pairs of the pwl that starts with `opening`, '+' lines joined."""
+    joined = " ".join(_logical(text))
+    if opening not in joined:
+        raise RecordError(f"benches/sweep_drive.inc: no {opening!r}")
+    body = joined.split(opening, 1)[1].split(")", 1)[0]
+    values = []
+    for field in body.replace("+", " ").split(","):
+        field = field.strip()
+        scale = UNITS.get(field[-1:], 1.0)
+        values.append(float(field[:-1] if field[-1:] in UNITS else field) * scale)
+    return list(zip(values[::2], values[1::2]))
 
 
 def header_value(header, pattern):
@@ -594,7 +614,7 @@ def table(head, rows):
     return "\n".join(lines)
 
 
-def write_records(out, cases, results, errors, params, osdi, command, seconds):
+def write_records(out, cases, results, errors, params, osdi, source, command, seconds):
     """Write records.md, records.csv and the curves, and return the text of records.md."""
     flat = []
 
@@ -608,15 +628,14 @@ def write_records(out, cases, results, errors, params, osdi, command, seconds):
         return number
 
     text = ["# Records of the output-stage model", "",
-            f"The Verilog-A model (models/hd_core.va, sha256 {_digest(model.ROOT / 'models' / 'hd_core.va')}, "
-            f"compiled to {_rel(osdi)}) stands in for hd_core in the whole driver, with the cards fitted at "
-            "each corner from the extracted core:", ""]
+            f"The Verilog-A model (models/hd_core.va, sha256 {source}, compiled to {_rel(osdi)}) stands in "
+            "for hd_core in the whole driver, with the cards fitted at each corner from the extracted core:", ""]
     text += [f"- {corner}: {_rel(path)} (sha256 {_digest(path)})" for corner, path in params.items()]
     text += ["", f"Command: `{command}`, {seconds / 60:.1f} min. Powers are in dBm, available at the input and "
              "delivered to the 50-ohm load at the output. AM-PM is read from -20 dBm output up to each sweep's "
              "own P1dB - 3 dB. The signed value is the phase change there, and ampm_deg of haydrive.ampm is "
              "the largest magnitude of the change over that range. Every sweep is benches/sweep_drive.inc "
-             f"stopped at {SWEEP_STOP * 1e9:g} ns, after its -3.5 dBm step.", ""]
+             f"stopped at {sweep_drive()[1] * 1e9:g} ns, after its {SWEEP_LAST_DBM:g} dBm step.", ""]
 
     text += ["## Single-tone sweep", ""]
     rows, far = [], []
@@ -849,9 +868,16 @@ def main(argv=None):
         print(f"records: {error}", file=sys.stderr)
         return 1
     out.mkdir(parents=True, exist_ok=True)
+    # the model is copied once, so that a rebuild or an edit while the records run can't mix versions
+    source = _digest(ROOT / "models" / "hd_core.va")
+    shutil.copy(osdi, out / "hd_core.osdi")
+    shutil.copy(model.WRAPPER, out / "hd_core.sp")
+    osdi = out / "hd_core.osdi"
     slots = threading.Semaphore(args.jobs)
     cases = [Case(out, corner, range_hi, header, netlist, osdi, slots)
              for (corner, range_hi), (header, netlist) in found.items()]
+    for case in cases:
+        case.wrapper = out / "hd_core.sp"
     unknown = sorted(set(args.case) - {case.name for case in cases})
     if unknown:
         parser.error(f"no case {', '.join(unknown)}")
@@ -871,7 +897,7 @@ def main(argv=None):
         for case in cases:
             collect(case, jobs[case.name], results, errors)
     command = "make model" if os.environ.get("MAKELEVEL") else "python3 -m haydrive.records " + " ".join(argv or sys.argv[1:])
-    print(write_records(out, cases, results, errors, params, osdi, command, time.monotonic() - started))
+    print(write_records(out, cases, results, errors, params, osdi, source, command, time.monotonic() - started))
     if errors:
         print(f"records: {len(errors)} failed", file=sys.stderr)
         return 1

@@ -40,21 +40,24 @@ traps, balun, bias and input stage stay schematic with estimated wire loads.
 
 ## Results
 
-Every figure below is from **run S6**: `.ci/run` (its `make test`, so `signoff run` of
-`signoff/hd_core.toml` and `signoff/haydrive.toml`) on a fresh clone of commit a690a05, 2026-12-21,
-with an empty HOME, in 9 min 31 s on 8 cores: exit 0, `hd_core` SIGNOFF PASS and `haydrive` SIGNOFF
-OPEN, every row met but the model row, which has no bench yet (pending). The core is the extracted
-layout, every other block the schematic. Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V,
-85 C, wcs), slow_cold (ss, 1.08/3.0 V, -20 C, wcs), fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch:
-20 fixed-seed samples at typ.
+Every figure below is from **run S13**: `.ci/run` (its `make test`, so `signoff run` of each
+configuration) on a fresh clone of commit ccee39e, 2026-12-22, with an empty HOME, on 8 cores shared
+with other simulations (28 min 25 s). The transistor figures are from the extracted `hd_core` with
+every other block schematic, and the model figures from the model (`models/hd_core.va`) fitted at the
+same corner. Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_cold (ss,
+1.08/3.0 V, -20 C, wcs), fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed samples at
+typ. Run S13 ended SIGNOFF FAIL for `haydrive`: every transistor row was met, model_ampm missed at
+slow_cold RANGE=lo (pending), and the planted model fault could not be judged while that row misses,
+which signoff counts as a failure until it stands in `signoff/pending` (it now does); `hd_core` was
+not reached in that run, since the loop stops at the first failing configuration.
 
 | row | limit | typ | worst over corners (where) | status |
 |---|---|---|---|---|
 | gain at 2.44 GHz, RANGE=hi | >= 12 dB | 17.74 dB | 16.37 dB (slow_hot) | met, extracted core |
 | gain step hi to lo | 6 +- 1.5 dB | 6.37 dB | 6.34 to 6.39 dB | met, extracted core |
-| output P1dB, RANGE=hi | >= +5 dBm | +11.25 dBm | +7.21 dBm (slow_hot) | met, extracted core |
-| AM-PM to P1dB - 3 dB, RANGE=hi | <= 4 deg | 0.13 deg | 0.76 deg (slow_cold) | met, extracted core |
-| AM-PM to P1dB - 3 dB, RANGE=lo | <= 4 deg | 1.02 deg | 2.47 deg (slow_cold) | met, extracted core |
+| output P1dB, RANGE=hi | >= +5 dBm | +11.23 dBm | +7.15 dBm (slow_hot) | met, extracted core |
+| AM-PM to P1dB - 3 dB, RANGE=hi | <= 4 deg | 0.11 deg | 0.69 deg (slow_cold) | met, extracted core |
+| AM-PM to P1dB - 3 dB, RANGE=lo | <= 4 deg | 1.02 deg | 2.44 deg (slow_cold) | met, extracted core |
 | differential S11, 2.40-2.50 GHz, both ranges | <= -9 dB | -12.24 dB | -11.49 dB (slow_hot) | met, extracted core |
 | supply power, no drive, RANGE=hi | <= 75 mW (typ) | 64.1 mW | - | met, extracted core |
 | mu 0.1-10 GHz, RANGE=hi and lo | > 1 | 1.013 | 1.011 (fast_cold) | met, extracted core |
@@ -62,46 +65,48 @@ layout, every other block the schematic. Corners: typ (tt, 1.2/3.3 V, 25 C), slo
 | tone gain, -30 dBm, RANGE=hi (function) | >= 12 dB | 17.75 dB | 16.33 dB (slow_hot) | met, extracted core |
 | gain, RANGE=hi, 20 mismatch samples | >= 12 dB | 17.33 to 18.19 dB | - | met, extracted core |
 | supply power, 20 mismatch samples | <= 75 mW | 61.2 to 67.7 mW | - | met, extracted core |
-| model AM-PM against transistors | <= 1 deg | - | - | pending: no model yet |
+| model AM-PM against transistors, both ranges | <= 1 deg | 0.09 / 0.50 deg | 1.53 deg (slow_cold, lo) | missed at slow_cold RANGE=lo (pending), met at the other seven points |
 | project: least gain over 2.40-2.50 GHz, RANGE=hi | >= 12 dB | 17.54 dB | 16.17 dB (slow_hot) | met, extracted core |
 | project: static device voltages, hv / lv | <= 3.3 / 1.5 V | 2.78 / 1.25 V | 3.08 V (fast_cold) / 1.34 V (slow_hot) | met, extracted core |
-| project: RF peak 6 dB past P1dB, hv / lv, both ranges | <= 4.5 / 1.65 V | 2.56 / 1.19 V | 2.94 V (fast_cold) / 1.24 V (slow_hot) | met, extracted core |
-| project: hv peak over the whole sweep, both ranges | < 5.0 V | 2.58 V | 2.98 V (fast_cold) | met, extracted core |
+| project: RF peak 6 dB past P1dB, hv / lv, both ranges | <= 4.5 / 1.65 V | 2.55 / 1.19 V | 2.94 V (fast_cold) / 1.24 V (slow_hot) | met, extracted core |
+| project: hv peak over the whole sweep, both ranges | < 5.0 V | 2.57 V | 2.98 V (fast_cold) | met, extracted core |
 | project: core idle current, 20 samples, within 10% of typical | 12.19 to 14.90 mA | 12.81 to 14.45 mA | - | met, extracted core |
-| stretch: AM-PM both ranges | <= 2 deg | 0.13 / 1.02 deg | 2.47 deg (slow_cold, lo) | missed at slow_cold lo |
+| stretch: AM-PM both ranges | <= 2 deg | 0.11 / 1.02 deg | 2.44 deg (slow_cold, lo) | missed at slow_cold lo |
 | stretch: HD2 at P1dB - 3 dB | <= -40 dBc | -45.1 / -45.4 dBc | -36.1 dBc (slow_cold, lo) | missed at slow_cold, slow_hot lo and fast_cold hi |
 | stretch (project): core idle current sigma/mean, 20 samples | <= 3.3% | 3.56% | - | missed |
 
-RANGE=lo at typ, same run: gain 11.37 dB, output P1dB +3.69 dBm. mu's least value sits at 0.1 GHz,
-where it is 1/|S22| of the nearly lossless output network. The hv figures are the worst of both hv
-devices of each stack (the bootstrapped upper cascode and the segments' lower cascodes).
+RANGE=lo at typ, same run: gain 11.37 dB, output P1dB +3.68 dBm, HD2 -45.4 dBc. mu's least value
+sits at 0.1 GHz, where it is 1/|S22| of the nearly lossless output network. The hv figures are the
+worst of both hv devices of each stack (the bootstrapped upper cascode and the segments' lower
+cascodes). The drawn core's own figures (DRC, LVS, extraction and replica tracking, -0.06% to +0.62%
+against +-5%) are from run S6 on commit a690a05, whose core is unchanged.
 
 The rows marked "project" are the project's own (not locked): the band's least gain (design review
 R15), the device stress rules (R8, R12, R13) and the core current's spread (R14). The crossings
 (`make crossings`, run C1 on commit a690a05: ff at 85 C and 1.08/3.0 V, ss with bcs passives, ff with
 wcs passives) met every row of the four short benches: gain 16.88 dB and band gain 16.53 dB at
 worst, step 6.35 to 6.42 dB, S11 -11.59 dB, mu 1.011, idle power 64.8 mW, start-up 0.50 us, tone
-gain 16.92 dB (extracted core). The datasheet (in `doc/`) has the curves, the review table
-(`doc/design_review.rst`) shows how each design-review finding was checked, and the design notes keep
-the failures met on the way.
+gain 16.92 dB (extracted core). The datasheet (in `doc/`) has the curves, the model's agreement and
+its records, the review table (`doc/design_review.rst`) shows how each design-review finding was
+checked, and the design notes keep the failures met on the way.
 
-## Not built yet
+## Open items
 
-Listed in `signoff/pending`, which CI prints: the Verilog-A model of the output stage with its fit and
-the `model` bench (row model_ampm), and the planted circuit fault that comes with it. `make model` says
-so and fails. The stretch rows missed are listed there too, with their best figures.
+`signoff/pending`, which CI prints, lists what is not met: the model row at slow_cold RANGE=lo, with
+its attempts, the planted model fault that can't be judged while that row misses, the missed stretch
+rows with their best figures, and the parts of design-review findings R3 and R6 that stay open.
 
 ## Use
 
-Needs: ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy and gdstk
-(and matplotlib for `make plots`), and `signoff`, the project's sign-off command, which draws no
+Needs: ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy,
+scipy and gdstk (and matplotlib for `make plots`), and `signoff`, the project's sign-off command, which draws no
 layout and writes no bench but runs the benches at the corners of the locked limits, checks the drawn
 core (DRC, LVS, extraction) and judges every row. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every miss is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make typ` | gain, P1dB and AM-PM for RANGE=hi and RANGE=lo, and the S-parameters, at typical |
+| `make typ` | the S-parameters and the sweep at typical, then a short table of gain, output P1dB, AM-PM and HD2 for RANGE=hi and RANGE=lo (`haydrive/table.py`); about 3 minutes on 8 cores |
 | `make corners` | every bench at the four corners, with a table of the rows |
 | `make mc` | the mismatch rows: 20 fixed-seed samples at typical |
 | `make layout` | draws `hd_core` (build/gds), runs its sign-off (DRC, LVS, extraction, replica tracking), then the whole driver's |
@@ -110,18 +115,24 @@ signed off; SIGNOFF OPEN means that every miss is on the pending list.
 | `make gmid` | gm/ID tables of the kit's lv and hv MOS (from `gmid/gmid.sp`; built, not committed) |
 | `make stack` | the output stack's DC sweep to 5x idle current at every corner (schematic) |
 | `make trapcap` | the sweep with each trap replaced by a capacitor of equal carrier reactance, at slow_cold |
-| `make plots` | the datasheet's PNG plots from the last `make signoff` run |
+| `make model` | fits the output-stage model at typ and slow_cold and runs its records on the whole driver: two-tone, modulated envelope, trap against an equal capacitor, and the four-mechanism AM-PM split (`haydrive/records.py`, build/model/records.md) |
+| `make plots` | the datasheet's PNG plots from the last `make signoff` run and `make model` |
 | `make test` | the test command: pytest (`tests/`), then `signoff run` on each configuration in `signoff/` |
 | `python3 -m haydrive.ampm RAW --in vin --out voutp,voutn` | per drive step (from a `step` node if saved, else from the input's envelope): input and output power, gain, phase and HD2; then gain_db, op1db_dbm, ampm_deg, hd2_dbc; `--peak NAME=P[,N]` adds a voltage's peak 6 dB past the input P1dB |
 
-CI (`.ci/run`) installs what the project uses, draws the core, runs `make test` and prints
-`signoff/pending`.
+The `model` bench (`haydrive/model.py`, a command bench on `hd_core`) fits the model at each corner
+from DC and C-V sweeps of the extracted core (`haydrive/fit.py`), then sweeps the whole driver once
+with the model in place of the core and once with the transistors, and prints the difference of
+their AM-PM. CI (`.ci/run`) installs what the project uses, draws the core, compiles the model with
+OpenVAF, runs `make test` and prints `signoff/pending`.
 
 ## Files
 
-`cells/` blocks · `layout/` the core's gdstk script and its finger merge · `benches/` ngspice decks
-(sparam, sweep, idle, startup, tone, stress, core_idle; stack and trapcap studies) · `haydrive/` the
-AM-PM extractor, the stress read-out, the raw-file reader, the gm/ID table script and the plots ·
+`cells/` blocks · `layout/` the core's gdstk script and its finger merge · `models/` the output
+stage's Verilog-A device and the subcircuit that puts it in place of `hd_core` · `benches/` ngspice
+decks (sparam, sweep, idle, startup, tone, stress, core_idle; stack and trapcap studies; two-tone and
+envelope records) · `haydrive/` the AM-PM extractor, the model's fit, bench and records, the stress
+read-out, the raw-file reader, the short table, the gm/ID table script and the plots ·
 `gmid/` the gm/ID sweep deck · `signoff/` the configurations, the locked limits (copies, never
 edited), the pending list · `tests/` pytest, `tests/cases/` the project's own test inputs,
 `tests/faults/` planted patches · `doc/` datasheet, review table, design notes, plots.

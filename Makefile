@@ -70,9 +70,10 @@ crossings: $(NETLIST)
 	  --corner fast_hot_lowv,slow_bcs,fast_wcs --samples 0 -j $(CORES) --out build/crossings/run
 	@cat build/crossings/run/spec/table.md
 
-# the datasheet's PNG plots (doc/*.png) from the runs of the last signoff run (make signoff)
+# the datasheet's PNG plots (doc/*.png) from the runs of the last signoff run (make signoff) and
+# the records of make model
 plots:
-	$(PYTHON) -m haydrive.plots build/signoff/haydrive doc
+	$(PYTHON) -m haydrive.plots build/signoff/haydrive doc build/model/records.csv
 
 # gm/ID tables of the kit's lv and hv MOS (built, not committed)
 gmid:

@@ -250,13 +250,8 @@ def fit_core(sweeps, table, passives, celsius, idle):
         lines.append(_line(f"cs_{side}", error, gate_error, junction_error, cd, t, transit_error))
 
         # lower cascode: both sweeps of its current, its gate charge against vcas - x
-        cc = [sweeps["cc_gate"], sweeps["cc_drain"]]
-        vg = np.concatenate([_vector(s, "vcas") for s in cc])
-        vs = np.concatenate([_vector(s, "x") for s in cc])
-        vd = np.concatenate([_vector(s, "y") for s in cc])
-        current = -np.concatenate([_vector(s, f"vm_{x}") for s in cc])
-        inside = (vg - vs <= CC_TOP_VGS) & (vd >= vs)
-        p, error = fit_ekv(vg[inside], vs[inside], vd[inside], current[inside], celsius)
+        p, error = _cascode_ekv([sweeps["cc_gate"], sweeps["cc_drain"]], ("vcas", "x", "y"), f"vm_{x}",
+                                CC_TOP_VGS, celsius)
         vgs, cgs = _series(table, passives, "vcas", x, lambda b: b["vcas"] - b[x], ["vcas"])
         g, gate_error = fit_gate(vgs, cgs)
         vgs, cdrain = _series(table, passives, "vcas", x, lambda b: b["vcas"] - b[x], [y])
@@ -271,13 +266,8 @@ def fit_core(sweeps, table, passives, celsius, idle):
         lines.append(_line(f"cc_{side}", error, gate_error, junction_error, cd, t, transit_error))
 
     for side, (gate, y, drain) in UPPER.items():
-        cu = [sweeps["cu_gate"], sweeps["cu_drain"]]
-        vg = np.concatenate([_vector(s, "gu") for s in cu])
-        vs = np.concatenate([_vector(s, "y") for s in cu])
-        vd = np.concatenate([_vector(s, "d") for s in cu])
-        current = -np.concatenate([_vector(s, f"vm_{y}") for s in cu])
-        inside = (vg - vs <= CU_TOP_VGS) & (vd >= vs)
-        p, error = fit_ekv(vg[inside], vs[inside], vd[inside], current[inside], celsius)
+        p, error = _cascode_ekv([sweeps["cu_gate"], sweeps["cu_drain"]], ("gu", "y", "d"), f"vm_{y}",
+                                CU_TOP_VGS, celsius)
         vgs, cgs = _series(table, passives, "gup", y, lambda b: b[gate] - b[y], [gate])
         g, gate_error = fit_gate(vgs, cgs)
         vgs, cdrain = _series(table, passives, "gup", y, lambda b: b[gate] - b[y], [drain])
@@ -295,6 +285,15 @@ def fit_core(sweeps, table, passives, celsius, idle):
         params[name] = scaled(params[unit], REPLICA_SHARE)
     lines.append(f"replica: segment a's devices scaled by {REPLICA_SHARE:g}")
     return params, "\n".join(lines)
+
+
+def _cascode_ekv(runs, terminals, meter, top_vgs, celsius):
+    """A cascode's EKV parameters from its gate and drain sweeps, in forward operation up to
+    top_vgs; `terminals` names the gate, source and drain vectors, `meter` the source's meter."""
+    vg, vs, vd = (np.concatenate([_vector(run, name) for run in runs]) for name in terminals)
+    current = -np.concatenate([_vector(run, meter) for run in runs])
+    inside = (vg - vs <= top_vgs) & (vd >= vs)
+    return fit_ekv(vg[inside], vs[inside], vd[inside], current[inside], celsius)
 
 
 def _line(name, current, gate, junction, cgd, transit, transit_error):

@@ -1,11 +1,14 @@
 """The datasheet's curves, from the run folders that `signoff run` (make test) or `make corners` leaves.
 
-    python3 -m haydrive.plots RUNS OUT      RUNS is a signoff output folder (build/signoff/haydrive)
+    python3 -m haydrive.plots RUNS OUT [RECORDS]
+                                RUNS is a signoff output folder (build/signoff/haydrive), RECORDS
+                                the records.csv of make model (build/model/records.csv)
 
 Writes OUT/ampm.png (gain and output phase against output power, both ranges, each corner, from the
 sweep bench's per-step rows), OUT/sparam.png (transducer gain and differential S11 against
 frequency, both ranges, each corner, and mu from 0.1 to 10 GHz, from the sparam bench's data files)
-and OUT/model.png (the output phase of the model bench's two sweeps, model and transistors). Every
+OUT/model.png (the output phase of the model bench's two sweeps, model and transistors) and, given
+RECORDS, OUT/split.png (the AM-PM that each mechanism removes on the model). Every
 transistor curve is from the extracted hd_core with every other block schematic, and the plots say
 so.
 """
@@ -107,14 +110,45 @@ def plot_model(runs, out):
     fig.savefig(out / "model.png", dpi=90, metadata=METADATA)
 
 
+def plot_split(records, out):
+    """The AM-PM that each mechanism removes on the model, beside the model's and the transistors'
+    signed AM-PM, from make model's records.csv."""
+    values = {}
+    for line in Path(records).read_text().splitlines()[1:]:
+        corner, rng, record, name, value = line.split(",")
+        values[(f"{corner} {rng}", record, name)] = float(value)
+    cases = list(dict.fromkeys(case for case, _, _ in values))
+    bars = [("gate capacitance", "split", "removed_by_cfix_deg"),
+            ("drain-gate feedback", "split", "removed_by_cgd0_deg"),
+            ("load mistuning", "split", "removed_by_retuned_deg"),
+            ("harmonics", "split", "removed_by_short_deg"),
+            ("model total", "model", "signed_ampm_deg"),
+            ("transistors total", "transistors", "signed_ampm_deg")]
+    fig, axis = plt.subplots(figsize=(7.0, 3.6))
+    width = 0.8 / len(bars)
+    for k, (label, record, name) in enumerate(bars):
+        heights = [values[(case, record, name)] for case in cases]
+        axis.bar(np.arange(len(cases)) + (k - len(bars) / 2 + 0.5) * width, heights, width, label=label)
+    axis.axhline(0, color="k", lw=0.8)
+    axis.set_xticks(np.arange(len(cases)), [f"{case.replace(' ', ', RANGE=')}" for case in cases], fontsize=8)
+    axis.set_ylabel("AM-PM at P1dB - 3 dB (deg)")
+    axis.legend(fontsize=7, ncol=3)
+    axis.grid(True, axis="y", alpha=0.3)
+    axis.set_title("AM-PM removed by switching each mechanism off in the model (make model)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out / "split.png", dpi=90, metadata=METADATA)
+
+
 def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: python3 -m haydrive.plots RUNS OUT")
+    if len(argv) not in (2, 3):
+        sys.exit("usage: python3 -m haydrive.plots RUNS OUT [RECORDS]")
     runs, out = Path(argv[0]), Path(argv[1])
     out.mkdir(parents=True, exist_ok=True)
     plot_ampm(runs, out)
     plot_sparam(runs, out)
     plot_model(runs, out)
+    if len(argv) == 3:
+        plot_split(argv[2], out)
     return 0
 
 

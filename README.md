@@ -42,14 +42,16 @@ traps, balun, bias and input stage stay schematic with estimated wire loads.
 
 Every figure below is from **run S13**: `.ci/run` (its `make test`, so `signoff run` of each
 configuration) on a fresh clone of commit ccee39e, 2026-12-22, with an empty HOME, on 8 cores shared
-with other simulations (28 min 25 s). The transistor figures are from the extracted `hd_core` with
-every other block schematic, and the model figures from the model (`models/hd_core.va`) fitted at the
-same corner. Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_cold (ss,
-1.08/3.0 V, -20 C, wcs), fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed samples at
-typ. Run S13 ended SIGNOFF FAIL for `haydrive`: every transistor row was met, model_ampm missed at
-slow_cold RANGE=lo (pending), and the planted model fault could not be judged while that row misses,
-which signoff counts as a failure until it stands in `signoff/pending` (it now does); `hd_core` was
-not reached in that run, since the loop stops at the first failing configuration.
+with other simulations (28 min 25 s), and run **S14**, the same on commit 7df5172 (17 min 50 s, the
+machine shared only in its first minutes), gave every figure again to the last digit. The transistor figures are from
+the extracted `hd_core` with every other block schematic, and the model figures from the model
+(`models/hd_core.va`) fitted at the same corner. Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss,
+1.08/3.0 V, 85 C, wcs), slow_cold (ss, 1.08/3.0 V, -20 C, wcs), fast_cold (ff, 1.32/3.6 V, -20 C, bcs);
+mismatch: 20 fixed-seed samples at typ. Run S14 ended with exit 0: `haydrive` SIGNOFF OPEN (every
+transistor row met; model_ampm missed at slow_cold RANGE=lo, and the planted model fault, which can't
+be judged while that row misses, both listed in `signoff/pending`; the start-up fault caught) and
+`hd_core` SIGNOFF PASS (DRC, LVS, extraction, replica tracking, the layout fault caught). Run S13 had
+ended SIGNOFF FAIL only because the model fault was not yet listed as pending.
 
 | row | limit | typ | worst over corners (where) | status |
 |---|---|---|---|---|
@@ -78,8 +80,7 @@ not reached in that run, since the loop stops at the first failing configuration
 RANGE=lo at typ, same run: gain 11.37 dB, output P1dB +3.68 dBm, HD2 -45.4 dBc. mu's least value
 sits at 0.1 GHz, where it is 1/|S22| of the nearly lossless output network. The hv figures are the
 worst of both hv devices of each stack (the bootstrapped upper cascode and the segments' lower
-cascodes). The drawn core's own figures (DRC, LVS, extraction and replica tracking, -0.06% to +0.62%
-against +-5%) are from run S6 on commit a690a05, whose core is unchanged.
+cascodes). Replica tracking on the extracted core, run S14: -0.06% to +0.62% against +-5%.
 
 The rows marked "project" are the project's own (not locked): the band's least gain (design review
 R15), the device stress rules (R8, R12, R13) and the core current's spread (R14). The crossings
@@ -94,7 +95,8 @@ checked, and the design notes keep the failures met on the way.
 
 `signoff/pending`, which CI prints, lists what is not met: the model row at slow_cold RANGE=lo, with
 its attempts, the planted model fault that can't be judged while that row misses, the missed stretch
-rows with their best figures, and the parts of design-review findings R3 and R6 that stay open.
+rows with their best figures, `make typ`'s time against its 3-minute aim, and the parts of
+design-review findings R3 and R6 that stay open.
 
 ## Use
 
@@ -106,7 +108,7 @@ signed off; SIGNOFF OPEN means that every miss is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make typ` | the S-parameters and the sweep at typical, then a short table of gain, output P1dB, AM-PM and HD2 for RANGE=hi and RANGE=lo (`haydrive/table.py`); about 3 minutes on 8 cores |
+| `make typ` | the S-parameters and the sweep at typical, then a short table of gain, output P1dB, AM-PM and HD2 for RANGE=hi and RANGE=lo (`haydrive/table.py`); 3 min 37 s on a fresh clone, 8 cores (pending: the aim is 3 min) |
 | `make corners` | every bench at the four corners, with a table of the rows |
 | `make mc` | the mismatch rows: 20 fixed-seed samples at typical |
 | `make layout` | draws `hd_core` (build/gds), runs its sign-off (DRC, LVS, extraction, replica tracking), then the whole driver's |

@@ -5,12 +5,13 @@ input stage drives, per side, two equal output segments (an lv common source und
 joined under a second hv cascode whose gate follows 0.3 of the drain swing. A series LC trap at
 4.88 GHz sits on each drain, and a lumped lattice balun turns the 300-ohm differential drain load into
 50 ohms. A replica of one fifth of a segment sets the idle current by ratio, from a constant-gm
-reference.
+reference. A Verilog-A model of the output stage (`models/hd_core.va`), fitted at each corner to the
+drawn core, stands in for it in the records too long for transistors.
 
-Every figure and curve on this page is from run **S6** (`.ci/run`, so `signoff run` of both
-configurations, on a fresh clone of the commit named in the README), with `hd_core` simulated from its
-extracted layout and every other block from its schematic with estimated wire loads, unless a line
-names another run. No figure is from the model yet.
+Every figure and curve on this page is from run **S13** (`.ci/run`, so `signoff run` of the
+configurations, on a fresh clone of commit ccee39e), with `hd_core` simulated from its extracted layout
+and every other block from its schematic with estimated wire loads, unless a line names another run
+or the model.
 
 ## Pins
 
@@ -34,7 +35,7 @@ Temperature -20 to 85 C. No pin is trimmed.
 | 1 | 1 | segments A and B on; every x node raised about 0.25 V above the gate bias by the replica |
 | 1 | 0 | segment B's gates at vss, its cascodes on vcas; the raise is off, so B's idle x node stays within the lv rating |
 
-## Figures (run S6, extracted core)
+## Figures (run S13, extracted core)
 
 | figure | typ | slow_hot | slow_cold | fast_cold | limit |
 |---|---|---|---|---|---|
@@ -43,12 +44,12 @@ Temperature -20 to 85 C. No pin is trimmed.
 | gain step hi - lo (dB) | 6.37 | 6.39 | 6.38 | 6.34 | 4.5 to 7.5 |
 | least gain 2.40-2.50 GHz, RANGE=hi (dB) | 17.54 | 16.17 | 16.35 | 17.81 | >= 12 (project) |
 | tone gain, -30 dBm available, RANGE=hi (dB) | 17.75 | 16.33 | 16.50 | 18.22 | >= 12 |
-| output P1dB, RANGE=hi (dBm) | 11.25 | 7.21 | 9.71 | 13.41 | >= +5 |
-| output P1dB, RANGE=lo (dBm) | 3.69 | 0.65 | 3.35 | 4.92 | |
-| AM-PM to P1dB - 3 dB, RANGE=hi (deg) | 0.13 | 0.54 | 0.76 | 0.41 | <= 4 (stretch 2) |
-| AM-PM to P1dB - 3 dB, RANGE=lo (deg) | 1.02 | 0.47 | 2.47 | 1.15 | <= 4 (stretch 2) |
+| output P1dB, RANGE=hi (dBm) | 11.23 | 7.15 | 9.64 | 13.40 | >= +5 |
+| output P1dB, RANGE=lo (dBm) | 3.68 | 0.63 | 3.32 | 4.91 | |
+| AM-PM to P1dB - 3 dB, RANGE=hi (deg) | 0.11 | 0.59 | 0.69 | 0.41 | <= 4 (stretch 2) |
+| AM-PM to P1dB - 3 dB, RANGE=lo (deg) | 1.02 | 0.46 | 2.44 | 1.14 | <= 4 (stretch 2) |
 | HD2 at P1dB - 3 dB, RANGE=hi (dBc) | -45.1 | -40.5 | -36.6 | -39.9 | stretch -40 |
-| HD2 at P1dB - 3 dB, RANGE=lo (dBc) | -45.4 | -39.6 | -36.1 | -41.0 | stretch -40 |
+| HD2 at P1dB - 3 dB, RANGE=lo (dBc) | -45.4 | -39.7 | -36.1 | -41.0 | stretch -40 |
 | worst differential S11, 2.40-2.50 GHz, both ranges (dB) | -12.24 | -11.49 | -11.86 | -12.34 | <= -9 |
 | least mu, 0.1-10 GHz, both ranges | 1.013 | 1.016 | 1.016 | 1.011 | > 1 |
 | start-up after EN, within 1% (us) | 0.43 | 0.46 | 0.48 | 0.37 | <= 1 |
@@ -56,9 +57,10 @@ Temperature -20 to 85 C. No pin is trimmed.
 | EN=0 supply current (uA) | 5.8 | 5.0 | 4.3 | 7.6 | |
 
 Mismatch, 20 fixed-seed samples at typ: gain 17.33 to 18.19 dB, supply power 61.2 to 67.7 mW,
-output-stage idle current 12.81 to 14.45 mA (13.54 mA without mismatch; sigma over mean 3.56%).
+output-stage idle current 12.81 to 14.45 mA (13.54 mA without mismatch; sigma over mean 3.56%). The
+EN=0 current is from run S6 (commit a690a05), whose circuits are those of S13.
 
-## Device stress (run S6, extracted core)
+## Device stress (run S13, extracted core)
 
 The project's own rules: static Vds, Vgs and Vgd of every device of the whole driver within 3.3 V
 (hv) and 1.5 V (lv) at EN=0 and at EN=1 in both ranges (the `stress` bench); RF peak Vds within
@@ -70,26 +72,69 @@ The project's own rules: static Vds, Vgs and Vgd of every device of the whole dr
 | static hv, worst abs(Vds) | 2.38 | 2.14 | 2.13 | 2.63 | 3.3 |
 | static hv, worst abs(Vgs) or abs(Vgd) | 2.78 | 2.51 | 2.44 | 3.08 | 3.3 |
 | static lv, worst abs(Vds), abs(Vgs) or abs(Vgd) | 1.25 | 1.34 | 1.20 | 1.32 | 1.5 |
-| RF hv peak 6 dB past P1dB, RANGE=hi / lo | 2.56 / 1.77 | 2.13 / 1.57 | 2.35 / 1.71 | 2.94 / 2.10 | 4.5 |
-| RF lv peak 6 dB past P1dB, RANGE=hi / lo | 1.19 / 1.05 | 1.24 / 1.15 | 1.15 / 1.11 | 1.14 / 1.09 | 1.65 |
-| hv peak over the whole sweep, RANGE=hi / lo | 2.58 / 1.87 | 2.18 / 1.61 | 2.36 / 1.71 | 2.98 / 2.22 | 5.0 |
+| RF hv peak 6 dB past P1dB, RANGE=hi / lo | 2.55 / 1.77 | 2.12 / 1.57 | 2.33 / 1.70 | 2.94 / 2.10 | 4.5 |
+| RF lv peak 6 dB past P1dB, RANGE=hi / lo | 1.19 / 1.05 | 1.24 / 1.15 | 1.16 / 1.12 | 1.15 / 1.09 | 1.65 |
+| hv peak over the whole sweep, RANGE=hi / lo | 2.57 / 1.87 | 2.18 / 1.61 | 2.34 / 1.71 | 2.98 / 2.21 | 5.0 |
 
 ## Curves
 
-Both plots are generated files: `make plots` (`haydrive/plots.py`) writes them from run S6's folders.
+The plots are generated files: `make plots` (`haydrive/plots.py`) writes them from run S13's folders
+and from the records of `make model`.
 
 ![AM-AM and AM-PM](ampm.png)
 
-Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S6, `sweep`
+Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S13, `sweep`
 bench, the extractor's per-step rows; extracted core). The grey band is the +-4 degree limit; AM-PM is
 read from -20 dBm output to 3 dB below each curve's own P1dB.
 
 ![S-parameters and stability](sparam.png)
 
 Transducer gain and differential S11 from 2.0 to 3.0 GHz, and mu from 0.1 to 10 GHz, both ranges, four
-corners (run S6, `sparam` bench; extracted core). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
+corners (run S13, `sparam` bench; extracted core). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
 peaks at 2.52 GHz at typical and 2.41 GHz at the slow corners, where the kit's MIM is 10% high; the
 band's least gain is the figure that counts (design review R15).
+
+## The output-stage model
+
+`models/hd_core.va` holds one device, `hd_fet`, written as the equations of "Identifying Mechanisms of
+AM-PM Distortion in Large Signal Amplifiers": the EKV drain current as forward minus reverse current
+(section 3), with a slope factor, mobility reduction, channel-length modulation and drain-induced
+barrier lowering fitted; a gate charge whose capacitance rises from cmin to cmax across threshold as a
+tanh (section 4.1); a constant drain-gate capacitance (section 4.2); a drain-bulk junction; and a
+first-order lag of the channel current, because the kit's hv devices deliver their drain current
+10 to 25 ps late at 2.44 GHz. `models/hd_core.sp` puts one `hd_fet` in the place of each of the core's
+devices, with the bootstrap's and the replica's kit passives, so the whole driver runs with the model
+and every other block as transistors; the load, traps and balun stay as they are and give the load
+and harmonic phase (sections 4.3 and 4.4). The replica's two devices are segment A's, scaled by 4/20.
+
+The `model` bench fits every device at each corner (`haydrive/fit.py`) from DC sweeps of the
+extracted core with its inner nodes forced (each device's current over gate, source and drain
+voltages, the others held off) and from AC runs at 2.44 GHz with one node excited at a time (gate
+charge, drain-gate and junction capacitance, the drain charge that gives the lag), less the charge of
+the model's own passives. Then it sweeps the whole driver once with the model and once with the
+transistors. Run S13:
+
+| corner, RANGE | gain (dB), model / transistors | output P1dB (dBm), model / transistors | AM-PM (deg), model / transistors | difference (deg), limit 1 |
+|---|---|---|---|---|
+| typ, hi | 18.32 / 17.75 | 11.02 / 11.23 | 0.20 / 0.11 | 0.09 |
+| typ, lo | 12.22 / 11.38 | 4.38 / 3.68 | 0.51 / 1.02 | 0.50 |
+| slow_hot, hi | 17.20 / 16.33 | 8.39 / 7.15 | 0.08 / 0.59 | 0.51 |
+| slow_hot, lo | 11.14 / 9.95 | 2.25 / 0.63 | 0.36 / 0.46 | 0.10 |
+| slow_cold, hi | 17.33 / 16.51 | 9.07 / 9.64 | 0.36 / 0.69 | 0.33 |
+| slow_cold, lo | 11.27 / 10.12 | 3.30 / 3.32 | 0.91 / 2.44 | 1.53 (missed) |
+| fast_cold, hi | 18.62 / 18.22 | 11.16 / 13.40 | 0.27 / 0.41 | 0.13 |
+| fast_cold, lo | 12.47 / 11.88 | 4.44 / 4.91 | 0.21 / 1.14 | 0.93 |
+
+The model's gain is 0.4 to 1.2 dB high, its P1dB up to 2.2 dB off, and its AM-PM within 1 degree of the
+transistors' except at slow_cold in RANGE=lo, where it gives 0.9 of the transistors' 2.4 degrees. Its
+RANGE=lo AM-PM is low at every corner: one segment then carries the whole swing, and the model's
+lower and upper cascodes shift the phase with drive differently from the kit's devices (design
+notes). The row is pending at that corner.
+
+![model against transistors](model.png)
+
+Output phase against output power, the model's and the transistors' sweeps of the `model` bench,
+each corner, both ranges (run S13).
 
 ## Layout
 
@@ -101,7 +146,7 @@ a dummy beside it; the lower and upper cascode rows above their cs; the bootstra
 resistors above the rows; a substrate tie ring. It passes the kit's KLayout DRC and netgen LVS, and its
 Magic extraction (514 fF of wiring) is what every bench simulates, with its fingers merged into the
 schematic's multi-finger devices (`layout/merge_fingers.py`). Replica tracking on the extracted core:
--0.06% to +0.62% over the corners (run S6, `signoff/hd_core.toml`, limit +-5%), and -4.10% to
+-0.06% to +0.62% over the corners (run S14, `signoff/hd_core.toml`, limit +-5%), and -4.10% to
 +4.42% with the cascode bias moved 0.15 V either way against the replica's (run V1, `make vcas-shift`).
 
 ## The trap
@@ -122,9 +167,67 @@ pseudo-differential stage hardly depends on it, 0.16 degree more with the traps 
 review R5). The trap's own MIM is 10% high at this corner, so its null sits near 4.65 GHz; that is
 why HD2 misses the -40 dBc stretch row here.
 
-## Not on this page yet
+## Records of the model
 
-The split of the transistor AM-PM among its four mechanisms (gate capacitance with source resistance,
-drain-gate feedback, load mistuning, harmonics) comes from the Verilog-A model, which is not built yet,
-and so do the model's two-tone and modulated-envelope records. The section 4.1 term alone, from its
-closed form, is in the design notes.
+Run M1 is `make model` (34.6 min with three ngspice runs at a time, sharing the machine) with the
+model and fit of commit 7df5172, fitted at typ and slow_cold from the extracted core; its tables and
+curves are in build/model/ (records.md, records.csv). Every figure in this section is from the model,
+except the transistor columns.
+
+The four mechanisms of AM-PM ("Identifying Mechanisms of AM-PM Distortion in Large Signal
+Amplifiers", sections 4.1 to 4.4) are switched off in the model in turn: every device's gate
+capacitance held at its own idle value, the drain-gate capacitance removed, the feed coils scaled
+until the load that the upper cascodes' channel current sees is in phase at P1dB - 3 dB (by 1.17 at
+typ, 1.02 at slow_cold), and each trap made a lossless series LC at exactly 4.88 GHz. Each column is
+the AM-PM that the mechanism removes, the model's signed AM-PM at P1dB - 3 dB less that without it.
+
+| corner, RANGE | gate capacitance | drain-gate feedback | load mistuning | harmonics | sum | model | transistors | transistors less sum |
+|---|---|---|---|---|---|---|---|---|
+| typ, hi | +0.20 | -0.08 | -0.22 | +0.00 | -0.09 | +0.20 | +0.11 | +0.20 |
+| typ, lo | +0.11 | +0.25 | -0.23 | -0.00 | +0.12 | +0.51 | +1.02 | +0.89 |
+| slow_cold, hi | +0.26 | -0.01 | -0.02 | +0.01 | +0.23 | +0.36 | +0.69 | +0.46 |
+| slow_cold, lo | +0.12 | +0.40 | -0.06 | +0.02 | +0.48 | +0.91 | +2.44 | +1.96 |
+
+![AM-PM split](split.png)
+
+In RANGE=hi the gate capacitance with the input stage's source resistance is the largest share, as
+planned; in RANGE=lo the drain-gate feedback overtakes it. The traps leave almost no harmonic AM-PM
+to remove: an ideal 2f0 short changes less than 0.03 degree. Retuning the load adds AM-PM (a negative
+share): the tank's detuning at large signal partly cancels the other mechanisms. The four do not add up to the
+model's own AM-PM (0.13 to 0.43 degree is left), so they interact. Against the transistors the sum
+leaves 0.2 to 0.5 degree unexplained in RANGE=hi and 0.9 to 2.0 degrees in RANGE=lo, most of it the
+model's own shortfall in RANGE=lo (the model's agreement, above).
+
+| corner, RANGE | IM3 at -20 dBm total available (dBc) | IM3 at -10 dBm (dBc) | output power at -10 dBm (dBm) | envelope phase at -10 / -6 dBm (deg) |
+|---|---|---|---|---|
+| typ, hi | -45.2 | -26.8 | 7.46 | +0.54 / +0.64 |
+| typ, lo | -44.7 | -26.6 | 1.33 | +1.39 / +2.61 |
+| slow_cold, hi | -41.5 | -24.1 | 6.26 | +1.16 / +1.13 |
+| slow_cold, lo | -41.1 | -23.9 | 0.21 | +1.93 / +2.99 |
+
+Two tones at 2.44 GHz +- 10 MHz (`benches/two_tone.sp`), total available power in steps from -34 to
+-4 dBm: the worse of the two IM3 products against the tone beside it, and the output envelope's
+phase at its peak against the input envelope as the small-signal driver passes it (two-tone AM-PM).
+IM3 relative to the tones rises 2 dB per dB of drive up to about -16 dBm.
+
+| corner, RANGE | top output power (dBm) | AM-PM rising (deg) | AM-PM falling (deg) | largest rising less falling (deg) |
+|---|---|---|---|---|
+| typ, hi | 8.58 | +0.27 | +0.31 | -0.25 |
+| typ, lo | 2.46 | +0.82 | +0.86 | -0.19 |
+| slow_cold, hi | 7.37 | +0.74 | +0.77 | -0.43 |
+| slow_cold, lo | 1.35 | +1.34 | +1.36 | -0.31 |
+
+A carrier whose available power rises linearly in dB from -44 to -9 dBm in 1 us and falls back
+(`benches/envelope.sp`): AM-PM cycle by cycle against the envelope, from -20 dBm output up, in each
+direction. The two directions differ by less than half a degree, so the model shows little memory
+over a 1 us envelope.
+
+| corner, RANGE | HD2, traps / capacitors (dBc) | AM-PM, traps / capacitors (deg) |
+|---|---|---|
+| typ, hi | -44.8 / -27.1 | 0.20 / 0.14 |
+| typ, lo | -44.5 / -26.8 | 0.51 / 0.38 |
+| slow_cold, hi | -37.0 / -27.4 | 0.36 / 0.17 |
+| slow_cold, lo | -36.3 / -26.6 | 0.91 / 0.66 |
+
+The trap against a 0.709 pF capacitor of equal carrier reactance on each drain, on the model: as on
+the transistors (run S8), the trap takes 10 to 18 dB off HD2 and adds 0.06 to 0.25 degree of AM-PM.

@@ -231,8 +231,12 @@ working tree, one run a range, with other simulations sharing the machine):
 | 65 steps of 40 ns | lo | 462 s | 11.3850 | 3.6947 | 1.0210 | -45.395 |
 | 29 steps, 808 ns | lo | 164 s | 11.3849 | 3.6815 | 1.0154 | -45.402 |
 
-`make typ` then took 174.6 s with the layout already built, and drawing and extracting the core on a
-fresh clone adds about 29 s, so about 204 s in all under that load (a quiet machine was not measured).
+`make typ` then took 174.6 s with the layout already built, under that load. On a fresh clone of
+commit 7df5172 with the machine otherwise idle it took 3 min 37 s (3 min 13 s again with the layout
+built), so it misses its 3-minute aim: one sweep transient alone takes 2 min 55 s. ngspice's KLU
+solver gave the same figures to the last digit and saved 10 s of it, too little to count. What is
+left to cut is the time in the overdrive steps, which only the device peaks need and which cost a
+third of the run.
 What failed on the way:
 - 32 points a cycle, tried earlier, moved AM-PM by 2.4 deg, and 48 points raised HD2 by 1.8 dB (typ,
   RANGE=lo). Cause: gear integration adds a series reactance to the 2f0 trap that grows with the
@@ -243,3 +247,15 @@ What failed on the way:
   P1dB read it lagging and moved AM-PM by up to 0.04 deg; the holds there stay at 36 to 55 ns.
 - A grid whose last step was held 13 ns failed the settling check at slow_cold, RANGE=lo; the holds
   from -2 dBm up are what that check needs at slow_cold.
+
+## make model: the records' first runs
+- The two-tone steps first failed their settling check (0.021 dB between the last two envelope
+  periods at slow_cold, RANGE=hi): the gate bias follows the envelope's mean slowly, so the top steps
+  are now held 250 ns.
+- With the drain-gate capacitance removed (the split's second case) the model stopped converging 8 dB
+  past P1dB (typ, RANGE=hi), so every record's sweep stops after the -3.5 dBm step, past every
+  corner's P1dB; the steps before it are unchanged, and so are gain, P1dB, AM-PM and HD2. The `model`
+  bench's sweeps stop there too, which also shortens CI.
+- One full run failed in 23 of its records with "unrecognized parameter (rg)": the model's source and
+  compiled file were replaced while it ran, under cards fitted with a gate resistance that the new
+  model no longer had. `make model` now copies the compiled model and its subcircuit once at the start.

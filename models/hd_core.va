@@ -1,6 +1,6 @@
 // Sections cited are those of "Identifying Mechanisms of AM-PM Distortion in Large Signal Amplifiers".
-// Only continuous-time constructs are used: cross, timer, transition, idtmod and absdelay compile
-// under OpenVAF but run wrong in ngspice.
+// Only continuous-time constructs are used (no cross, timer, transition, idtmod or absdelay), since
+// those are not reliable under OpenVAF and ngspice.
 
 `include "constants.vams"
 `include "disciplines.vams"

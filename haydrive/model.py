@@ -13,6 +13,7 @@ output P1dB and AM-PM, each as "name = number". Any failed simulation, fit or re
 """
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -30,10 +31,10 @@ F0 = 2.44e9
 PORTS = ["gpa", "gna", "gpb", "gnb", "vcas", "dp", "dn", "rg", "rc"]
 INNER = ["xpa", "xpb", "xna", "xnb", "yp", "yn", "gup", "gun", "xr"]
 SIM_MINUTES = 40
-# The model's sweeps stop 6 ns into the -2 dBm step: every corner's input P1dB lies below it,
+# The model's sweeps stop at the end of the -3.5 dBm step: every corner's input P1dB lies below it,
 # and the steps above it only give the device peaks, which the sweep bench reads.
-DRIVE_TRAN = "tran $&ts 808n 0 $&ts"
-SWEEP_STOP = 660e-9
+SWEEP_LAST_DBM = -3.5
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class ModelError(RuntimeError):
@@ -286,29 +287,70 @@ def compare(folder, header, netlist, params, osdi):
     print(f"ampm_err_deg = {abs(model['ampm_deg'] - transistors['ampm_deg']):.4f}")
 
 
-def sweep_figures(run, header, core, osdi=None, stop=SWEEP_STOP):
-    """gain_db, op1db_dbm, ampm_deg, hd2_dbc of the whole driver's sweep, with hd_core taken from
-    the files `core` and every other block from cells/. The transient stops at `stop` seconds."""
+def driver_cells(run, core, edits=None):
+    """A copy of cells/ in run/cells whose hd_core.sp includes the files `core`, with the files of
+    `edits` ({name: text}) replaced."""
     cells = run / "cells"
     if cells.exists():
         shutil.rmtree(cells)
     shutil.copytree(ROOT / "cells", cells)
     (cells / "hd_core.sp").write_text("".join(f".include {path}\n" for path in core))
-    drive = (ROOT / "benches" / "sweep_drive.inc").read_text()
-    if drive.count(DRIVE_TRAN) != 1:
-        raise ModelError(f"benches/sweep_drive.inc has no line {DRIVE_TRAN!r} to stop early")
-    (run / "drive.inc").write_text(drive.replace(DRIVE_TRAN, f"tran $&ts {stop:.6g} 0 $&ts"))
+    for name, text in (edits or {}).items():
+        (cells / name).write_text(text)
+    return cells
+
+
+def sweep_drive(last_dbm=SWEEP_LAST_DBM):
+    """(text, stop): benches/sweep_drive.inc stopped at the end of its last_dbm step."""
+    text = (ROOT / "benches" / "sweep_drive.inc").read_text()
+    tran = re.compile(r"^tran \$&ts \S+ 0 \$&ts$", re.M)
+    levels = pwl_pairs(text, "bpav pav 0 v = pwl(v(step),")
+    steps = pwl_pairs(text, "bstep step 0 v = pwl(time,")
+    last = [index for index, dbm in levels if dbm == last_dbm]
+    if len(tran.findall(text)) != 1 or len(last) != 1:
+        raise ModelError(f"benches/sweep_drive.inc: no single tran line or {last_dbm:g} dBm step to stop at")
+    stop = max(time for time, index in steps if index == last[0])
+    return tran.sub(f"tran $&ts {stop * 1e9:g}n 0 $&ts", text), stop
+
+
+def pwl_pairs(text, opening):
+    """The (x, y) pairs of the pwl that starts with `opening`, '+' lines joined."""
+    joined = " ".join(logical_lines(text))
+    if opening not in joined:
+        raise ModelError(f"benches/sweep_drive.inc: no {opening!r}")
+    body = joined.split(opening, 1)[1].split(")", 1)[0]
+    values = []
+    for field in body.replace("+", " ").split(","):
+        field = field.strip()
+        scale = UNITS.get(field[-1:], 1.0)
+        values.append(float(field[:-1] if field[-1:] in UNITS else field) * scale)
+    return list(zip(values[::2], values[1::2]))
+
+
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def sweep_figures(run, header, core, osdi=None):
+    """gain_db, op1db_dbm, ampm_deg, hd2_dbc of the whole driver's sweep, stopped by sweep_drive(),
+    with hd_core taken from the files `core` and every other block from cells/."""
+    cells = driver_cells(run, core)
+    (run / "drive.inc").write_text(sweep_drive()[0])
     deck = "\n".join([f"* whole-driver sweep, hd_core from {', '.join(str(p) for p in core)}",
                       f".include {header}", f".include {cells / 'haydrive.sp'}",
                       "xdut inp inn out en range vdd vddhv 0 haydrive", f".include {run / 'drive.inc'}",
                       ".end", ""])
     ngspice(run, "sweep.sp", deck, osdi=osdi, paths=[cells])
     vectors = rawfile.read(run / "sweep.raw")
-    step = ampm.voltage(vectors, "step")
-    # the last step, cut short, is left out
-    kept = step < round(step.max()) - 0.5
-    rows = ampm.sweep(vectors["time"][kept], ampm.voltage(vectors, "sp,sn")[kept],
-                      ampm.voltage(vectors, "out")[kept], step[kept])
+    rows = ampm.sweep(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"),
+                      ampm.voltage(vectors, "step"))
     np.savetxt(run / "rows.txt", rows, fmt="%.4f", header="pin_dbm pout_dbm gain_db phase_deg hd2_dbc")
     return ampm.figures(rows)
 

@@ -44,8 +44,7 @@ RETUNE_CYCLES = 8
 # The sweeps stop at the end of sweep_drive.inc's -3.5 dBm step, the last that the input P1dB falls in
 # at every corner. The steps past it only give the device peaks, and the model without drain-gate
 # capacitance stops converging 8 dB past P1dB (typ, hi).
-SWEEP_LAST_DBM = -3.5
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SWEEP_LAST_DBM = model.SWEEP_LAST_DBM
 # every device of the model: its card, and its gate and source nodes in the driver
 DEVICES = {
     "hd_cs_pa": ("xdut.gpa", "0"), "hd_cs_pb": ("xdut.gpb", "0"),
@@ -261,7 +260,7 @@ def removed_curve(base, other):
 def read_cards(text):
     """{card: {parameter: value}} of every .model card, '+' lines joined."""
     cards = {}
-    for line in _logical(text):
+    for line in model.logical_lines(text):
         fields = line.split()
         if fields and fields[0].lower() == ".model":
             try:
@@ -274,7 +273,7 @@ def read_cards(text):
 def with_values(text, values):
     """The cards of `text` with parameters set or added: values = {card: {parameter: value}}."""
     lines, seen = [], set()
-    for line in _logical(text):
+    for line in model.logical_lines(text):
         fields = line.split()
         if fields and fields[0].lower() == ".model" and fields[1].lower() in values:
             name = fields[1].lower()
@@ -287,16 +286,6 @@ def with_values(text, values):
     if missing:
         raise RecordError(f"no model card for {', '.join(missing)}")
     return "\n".join(lines) + "\n"
-
-
-def _logical(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def feed_coils(text, scale):
@@ -326,14 +315,7 @@ class Case:
             return model.ngspice(run, deck, text, self.osdi if with_model else None, [run / "cells"])
 
     def cells(self, run, core, edits=None):
-        cells = run / "cells"
-        if cells.exists():
-            shutil.rmtree(cells)
-        shutil.copytree(ROOT / "cells", cells)
-        (cells / "hd_core.sp").write_text("".join(f".include {path}\n" for path in core))
-        for name, text in (edits or {}).items():
-            (cells / name).write_text(text)
-        return cells
+        return model.driver_cells(run, core, edits)
 
     def model_core(self, params=None):
         return [params or self.params, self.wrapper]
@@ -346,7 +328,7 @@ class Case:
         """The sweep bench's rows, hd_core from `core` (the model by default), cells edited."""
         run = self.folder / name
         cells = self.cells(run, core or self.model_core(), edits)
-        (run / "sweep_drive.inc").write_text(sweep_drive()[0])
+        (run / "sweep_drive.inc").write_text(model.sweep_drive()[0])
         deck = self.driver_deck(f"whole-driver sweep ({name})", cells, run / "sweep_drive.inc")
         self.simulate(run, "sweep.sp", deck, with_model)
         vectors = rawfile.read(run / "sweep.raw")
@@ -441,33 +423,6 @@ class Case:
             x.append(float(np.clip(x[-1] - step, 0.5, 2.0)))
         raise RecordError(f"{self.name}: the feed-coil search did not reach {RETUNE_DEG} deg "
                           f"(tried {', '.join(f'x{s:.4f}: {a:+.2f} deg' for s, a in tried)})")
-
-
-def sweep_drive():
-    """(text, stop): benches/sweep_drive.inc stopped at the end of its SWEEP_LAST_DBM step."""
-    text = (BENCHES / "sweep_drive.inc").read_text()
-    tran = re.compile(r"^tran \$&ts \S+ 0 \$&ts$", re.M)
-    levels = pwl_pairs(text, "bpav pav 0 v = pwl(v(step),")
-    steps = pwl_pairs(text, "bstep step 0 v = pwl(time,")
-    last = [index for index, dbm_ in levels if dbm_ == SWEEP_LAST_DBM]
-    if len(tran.findall(text)) != 1 or len(last) != 1:
-        raise RecordError(f"benches/sweep_drive.inc: no single tran line or {SWEEP_LAST_DBM:g} dBm step to stop at")
-    stop = max(time for time, index in steps if index == last[0])
-    return tran.sub(f"tran $&ts {stop * 1e9:g}n 0 $&ts", text), stop
-
-
-def pwl_pairs(text, opening):
-    """The (x, y) pairs of the pwl that starts with `opening`, '+' lines joined."""
-    joined = " ".join(_logical(text))
-    if opening not in joined:
-        raise RecordError(f"benches/sweep_drive.inc: no {opening!r}")
-    body = joined.split(opening, 1)[1].split(")", 1)[0]
-    values = []
-    for field in body.replace("+", " ").split(","):
-        field = field.strip()
-        scale = UNITS.get(field[-1:], 1.0)
-        values.append(float(field[:-1] if field[-1:] in UNITS else field) * scale)
-    return list(zip(values[::2], values[1::2]))
 
 
 def header_value(header, pattern):
@@ -635,7 +590,7 @@ def write_records(out, cases, results, errors, params, osdi, source, command, se
              "delivered to the 50-ohm load at the output. AM-PM is read from -20 dBm output up to each sweep's "
              "own P1dB - 3 dB. The signed value is the phase change there, and ampm_deg of haydrive.ampm is "
              "the largest magnitude of the change over that range. Every sweep is benches/sweep_drive.inc "
-             f"stopped at {sweep_drive()[1] * 1e9:g} ns, after its {SWEEP_LAST_DBM:g} dBm step.", ""]
+             f"stopped at {model.sweep_drive()[1] * 1e9:g} ns, after its {SWEEP_LAST_DBM:g} dBm step.", ""]
 
     text += ["## Single-tone sweep", ""]
     rows, far = [], []

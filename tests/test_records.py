@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haydrive import records
+from haydrive import model, records
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 2.44e9
@@ -216,6 +216,6 @@ def test_ideal_short_keeps_the_carrier_reactance():
 
 def test_pwl_pairs_read_units_and_continuation_lines():
     text = "bstep step 0 v = pwl(time, 0,0,\n+ 7.5n,0, 8n,1,\n+ 15.5n,1)\nbpav pav 0 v = pwl(v(step), 0,-44, 1,-3.5)\n"
-    pairs = records.pwl_pairs(text, "bstep step 0 v = pwl(time,")
+    pairs = model.pwl_pairs(text, "bstep step 0 v = pwl(time,")
     assert np.ravel(pairs) == pytest.approx([0, 0, 7.5e-9, 0, 8e-9, 1, 15.5e-9, 1])
-    assert records.pwl_pairs(text, "bpav pav 0 v = pwl(v(step),") == [(0, -44), (1, -3.5)]
+    assert model.pwl_pairs(text, "bpav pav 0 v = pwl(v(step),") == [(0, -44), (1, -3.5)]

@@ -259,3 +259,11 @@ What failed on the way:
 - One full run failed in 23 of its records with "unrecognized parameter (rg)": the model's source and
   compiled file were replaced while it ran, under cards fitted with a gate resistance that the new
   model no longer had. `make model` now copies the compiled model and its subcircuit once at the start.
+
+## The planted model fault in CI
+Run S13 ended SIGNOFF FAIL: signoff runs a planted fault only against a row that passes without it,
+and model_ampm misses at slow_cold RANGE=lo, so the model fault "can catch nothing". The fault stays
+in place, unchanged, and is listed in `signoff/pending` (haydrive:faults:model_replica_card) until the
+row is met; run S14 then ended SIGNOFF OPEN. With the model's sweeps stopped at -3.5 dBm, the faulty
+model (a fifth of its idle current) no longer reaches 1 dB compression, so the model bench fails at
+every point under the fault rather than printing an AM-PM.

@@ -14,9 +14,9 @@ rsn   sn inn 50
 rload out 0 50
 
 .control
-* the upper cascodes' channel currents are their lag nodes, 1 V per mA
-save v(sp) v(sn) v(out) v(xdut.dp) v(xdut.dn) v(n.xdut.xcore.ncu_p#lag) v(n.xdut.xcore.ncu_n#lag)
+* the upper cascodes' channel currents are their ich probe nodes, 1 V per mA
+save v(sp) v(sn) v(out) v(xdut.dp) v(xdut.dn) v(n.xdut.xcore.ncu_p#ich) v(n.xdut.xcore.ncu_n#ich)
 let ts = 1/(64*2.44e9)
 tran $&ts 160n 0 $&ts
-write retune.raw v(sp) v(sn) v(out) v(xdut.dp) v(xdut.dn) v(n.xdut.xcore.ncu_p#lag) v(n.xdut.xcore.ncu_n#lag)
+write retune.raw v(sp) v(sn) v(out) v(xdut.dp) v(xdut.dn) v(n.xdut.xcore.ncu_p#ich) v(n.xdut.xcore.ncu_n#ich)
 .endc

@@ -9,12 +9,13 @@ of AM-PM Distortion in Large Signal Amplifiers", with voltages referred to the b
     id  = (i_f - i_r) (1 + lambda |vds|) / (1 + theta q_f),     q_f = 2 ut ln(1 + exp((vp - vs) / 2 ut))
     cgs = cmin + (cmax - cmin) (1 + tanh((vgs - vc) / vw)) / 2
     cdb = cj (1 + vdb / pb)^-mj
-    d(tau_q i_d) / dt + i_d = ids,  tau_q = tau / (1 + (q_f / vtau)^2)    the drain current, relaxed
+    q_d = -cp q_f, its opposite on the source                  the drain's share of the channel charge
+with vg the inner gate, behind the gate resistance rg.
 """
 import math
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, nnls
 
 K_OVER_Q = 8.617333262e-5      # V/K
 EKV = ("vt0", "n", "beta", "theta", "lambda", "sigma")
@@ -103,42 +104,25 @@ def fit_ekv(vg, vs, vd, current, celsius):
     return params, float(np.sqrt(np.mean(error ** 2)))
 
 
-def relaxation_time(vg, vs, vd, p, ut):
-    vp = (np.asarray(vg) - p["vt0"] + p["sigma"] * np.abs(np.asarray(vd) - vs)) / p["n"]
-    q_f = 2 * ut * _ln_1p_exp((vp - vs) / (2 * ut))
-    return p["tau"] / (1 + (q_f / p["vtau"]) ** 2)
-
-
-def fit_transit(vg, vs, vd, c, p, ut, driven, f0=2.44e9, step=5e-3):
-    """tau and vtau of the drain current's lag, from the charge moved onto the drain per volt on the
-    driven terminal ("gate" or "source") at f0. The kit's devices show it as gm tau_q + id dtau_q, with
-    gm and dtau_q the slopes of the drain current and of tau_q on that terminal: a current whose phase
-    trails its drive by w tau_q. The lag gives that phase, at a magnitude 1 / (1 + (w tau_q)^2) lower,
-    where a lead term of that size alone would make the circuit unstable. Returns (params, rms error
-    / largest |c|)."""
-    vg, vs, vd, c = (np.asarray(a, dtype=float) for a in (vg, vs, vd, c))
-    if len(c) < 5 or np.max(np.abs(c)) <= 0:
-        raise FitError(f"a drain charge sweep of {len(c)} points: too few to fit the relaxation time")
-    top = np.max(np.abs(c))
-    dg, ds = (step, 0.0) if driven == "gate" else (0.0, step)
-    gm = (drain_current(vg + dg, vs + ds, vd, p, ut) - drain_current(vg - dg, vs - ds, vd, p, ut)) / (2 * step)
-    w = 2 * math.pi * f0
-
-    def unpack(x):
-        return {**p, "tau": math.exp(x[0]), "vtau": math.exp(x[1])}
-
-    current = drain_current(vg, vs, vd, p, ut)
-
-    def residual(x):
-        q = unpack(x)
-        tau = relaxation_time(vg, vs, vd, q, ut)
-        slope = (relaxation_time(vg + dg, vs + ds, vd, q, ut) - relaxation_time(vg - dg, vs - ds, vd, q, ut)) / (2 * step)
-        return (gm * tau + current * slope - c) / top
-
-    result = least_squares(residual, [math.log(10e-12), math.log(1.0)],
-                           bounds=([math.log(1e-15), math.log(0.01)], [math.log(1e-9), math.log(100)]))
-    fitted = unpack(result.x)
-    return {"tau": fitted["tau"], "vtau": fitted["vtau"]}, float(np.sqrt(np.mean(residual(result.x) ** 2)))
+def fit_delay(c, g, cgg, share):
+    """rg and cp from the drain's response to its driven terminal where the device conducts: the
+    charge c and in-phase current g moved onto the drain per volt at f0. The inner gate trails the
+    drive by one pole, rg cgg (cgg the inner gate's whole capacitance there), and the drain's share
+    of the channel charge adds share * cp (share -1 for a driven source, 1 / n for a driven gate),
+    so that c = -g rg cgg + share cp at each point, exactly. Each point is weighed as the delay
+    c / g, the phase of the drain current there. Returns (params, rms error of the delay / largest
+    delay)."""
+    c, g, cgg = (np.asarray(a, dtype=float) for a in (c, g, cgg))
+    if len(c) < 5:
+        raise FitError(f"a drain response of {len(c)} points: too few to fit the gate resistance")
+    scale = np.abs(g)
+    a = np.column_stack([-g * cgg / scale, share / scale])
+    x, _ = nnls(a, c / scale)
+    if x[0] <= 0:
+        raise FitError("the drain's response gives no delay to fit the gate resistance to")
+    delay = np.abs(c / scale)
+    error = float(np.sqrt(np.mean((a @ x - c / scale) ** 2)) / np.max(delay))
+    return {"rg": float(x[0]), "cp": float(x[1])}, error
 
 
 def fit_gate(vgs, c):
@@ -195,9 +179,10 @@ SATURATION = 0.25              # V: junctions are read with the cascode above th
 CC_TOP_VGS = 2.0               # V: the cascodes are fitted in forward operation, up to about
                                # three times their peak current
 CU_TOP_VGS = 2.2
-CS_TRANSIT = 0.3               # V: each transit time is read above this gate-source voltage
-CC_TRANSIT = 0.6
-CU_TRANSIT = 0.7
+CS_ON = 0.3                    # V: each delay is read above this gate-source voltage, and where
+CC_ON = 0.6                    # the drain's in-phase current is above GM_FLOOR of its largest
+CU_ON = 0.7
+GM_FLOOR = 0.1
 DRAIN_TOP = 4.5                # V: above it the upper cascode's drain charge no longer reads as a junction
 
 
@@ -221,11 +206,11 @@ def _series(table, passives, sweep, excited, axis, reads, less=()):
     return np.array(axis_values), np.array(capacitance)
 
 
-def fit_core(sweeps, table, passives, celsius, idle):
+def fit_core(sweeps, table, passives, celsius, idle, real, real_passives):
     """Every device of hd_core from the DC sweeps ({name: vectors}) and the C-V tables of the core
-    and of the model's passives; returns ({model name: params}, a report of the fit)."""
+    and of the model's passives, charge (table, passives) and in-phase current (real,
+    real_passives); returns ({model name: params}, a report of the fit)."""
     params, lines = {}, [f"fit at {celsius:g} C: rms error of each part"]
-    ut = thermal_voltage(celsius)
 
     def at(values, capacitance, where):
         order = np.argsort(values)
@@ -242,44 +227,47 @@ def fit_core(sweeps, table, passives, celsius, idle):
         vg, cgg = _series(table, passives, "gate", gate, lambda b: b[gate], [gate])
         g, gate_error = fit_gate(vg, cgg - cd)
         vg, cdrain = _series(table, passives, "gate", gate, lambda b: b[gate], [x])
-        on = vg >= CS_TRANSIT
-        t, transit_error = fit_transit(vg[on], 0.0, idle[x], cdrain[on] - cd, p, ut, "gate")
+        _, gdrain = _series(real, real_passives, "gate", gate, lambda b: b[gate], [x])
+        on = (vg >= CS_ON) & (np.abs(gdrain) > GM_FLOOR * np.max(np.abs(gdrain)))
+        t, delay_error = fit_delay(cdrain[on] - cd, gdrain[on], cgg[on], 1 / p["n"])
         vx, cx = _series(table, passives, "x", x, lambda b: b[x], ["vss"])
         j, junction_error = fit_junction(vx, cx)
         params[f"hd_cs_{side}"] = {**p, **t, **g, "cgd": cd, **j}
-        lines.append(_line(f"cs_{side}", error, gate_error, junction_error, cd, t, transit_error))
+        lines.append(_line(f"cs_{side}", error, gate_error, junction_error, cd, t, delay_error))
 
         # lower cascode: both sweeps of its current, its gate charge against vcas - x
         p, error = _cascode_ekv([sweeps["cc_gate"], sweeps["cc_drain"]], ("vcas", "x", "y"), f"vm_{x}",
                                 CC_TOP_VGS, celsius)
         vgs, cgs = _series(table, passives, "vcas", x, lambda b: b["vcas"] - b[x], ["vcas"])
         g, gate_error = fit_gate(vgs, cgs)
-        vgs, cdrain = _series(table, passives, "vcas", x, lambda b: b["vcas"] - b[x], [y])
-        on = vgs >= CC_TRANSIT
-        t, transit_error = fit_transit(idle[x] + vgs[on], idle[x], idle[y], cdrain[on], p, ut, "source")
         vy, cgd = _series(table, passives, "y", y, lambda b: b[y], ["vcas"])
+        cd = at(vy, cgd, idle[y]) / 2
+        vgs, cdrain = _series(table, passives, "vcas", x, lambda b: b["vcas"] - b[x], [y])
+        _, gdrain = _series(real, real_passives, "vcas", x, lambda b: b["vcas"] - b[x], [y])
+        on = (vgs >= CC_ON) & (np.abs(gdrain) > GM_FLOOR * np.max(np.abs(gdrain)))
+        t, delay_error = fit_delay(cdrain[on], gdrain[on], cgs[on] + cd, -1)
         vy, cy = _series(table, passives, "y", y, lambda b: b[y], ["vss"])
         saturated = vy <= idle["dp"] - SATURATION
         j, junction_error = fit_junction(vy[saturated], cy[saturated] / 2)
-        cd = at(vy, cgd, idle[y]) / 2
         params[f"hd_cc_{side}"] = {**p, **t, **g, "cgd": cd, **j}
-        lines.append(_line(f"cc_{side}", error, gate_error, junction_error, cd, t, transit_error))
+        lines.append(_line(f"cc_{side}", error, gate_error, junction_error, cd, t, delay_error))
 
     for side, (gate, y, drain) in UPPER.items():
         p, error = _cascode_ekv([sweeps["cu_gate"], sweeps["cu_drain"]], ("gu", "y", "d"), f"vm_{y}",
                                 CU_TOP_VGS, celsius)
         vgs, cgs = _series(table, passives, "gup", y, lambda b: b[gate] - b[y], [gate])
         g, gate_error = fit_gate(vgs, cgs)
-        vgs, cdrain = _series(table, passives, "gup", y, lambda b: b[gate] - b[y], [drain])
-        on = vgs >= CU_TRANSIT
-        t, transit_error = fit_transit(idle[y] + vgs[on], idle[y], idle[drain], cdrain[on], p, ut, "source")
         vdp, cgd = _series(table, passives, "dp", drain, lambda b: b[drain], [gate])
+        cd = at(vdp, cgd, idle[drain])
+        vgs, cdrain = _series(table, passives, "gup", y, lambda b: b[gate] - b[y], [drain])
+        _, gdrain = _series(real, real_passives, "gup", y, lambda b: b[gate] - b[y], [drain])
+        on = (vgs >= CU_ON) & (np.abs(gdrain) > GM_FLOOR * np.max(np.abs(gdrain)))
+        t, delay_error = fit_delay(cdrain[on], gdrain[on], cgs[on] + cd, -1)
         vdp, cdp = _series(table, passives, "dp", drain, lambda b: b[drain], ["vss"])
         saturated = (vdp >= idle[y] + SATURATION) & (vdp <= DRAIN_TOP)
         j, junction_error = fit_junction(vdp[saturated], cdp[saturated])
-        cd = at(vdp, cgd, idle[drain])
         params[f"hd_cu_{side}"] = {**p, **t, **g, "cgd": cd, **j}
-        lines.append(_line(f"cu_{side}", error, gate_error, junction_error, cd, t, transit_error))
+        lines.append(_line(f"cu_{side}", error, gate_error, junction_error, cd, t, delay_error))
 
     for name, unit in (("hd_cs_r", "hd_cs_pa"), ("hd_cc_r", "hd_cc_pa")):
         params[name] = scaled(params[unit], REPLICA_SHARE)
@@ -296,15 +284,17 @@ def _cascode_ekv(runs, terminals, meter, top_vgs, celsius):
     return fit_ekv(vg[inside], vs[inside], vd[inside], current[inside], celsius)
 
 
-def _line(name, current, gate, junction, cgd, transit, transit_error):
+def _line(name, current, gate, junction, cgd, delay, delay_error):
     return (f"{name}: current {100 * current:.2f}%, gate charge {100 * gate:.2f}%, junction "
-            f"{100 * junction:.2f}%, transit {100 * transit_error:.2f}%, cgd {cgd * 1e15:.1f} fF, "
-            f"tau {transit['tau'] * 1e12:.2f} ps, vtau {transit['vtau']:.3g} V")
+            f"{100 * junction:.2f}%, delay {100 * delay_error:.2f}%, cgd {cgd * 1e15:.1f} fF, "
+            f"rg {delay['rg']:.1f} ohm, cp {delay['cp'] * 1e15:.1f} fF")
 
 
 def scaled(p, share):
-    """A device of `share` times the fingers: current and capacitances scale, voltages don't."""
-    return {k: v * share if k in ("beta", "cmin", "cmax", "cgd", "cj") else v for k, v in p.items()}
+    """A device of `share` times the fingers: current and capacitances scale, the gate resistance
+    scales inversely, voltages don't."""
+    scale = {**{k: share for k in ("beta", "cmin", "cmax", "cgd", "cj", "cp")}, "rg": 1 / share}
+    return {k: v * scale.get(k, 1) for k, v in p.items()}
 
 
 MODELS = ["hd_cs_pa", "hd_cs_pb", "hd_cs_na", "hd_cs_nb", "hd_cc_pa", "hd_cc_pb", "hd_cc_na",

@@ -137,10 +137,10 @@ def cv_plan(vddhv):
     return plan
 
 
-def cv_deck(header, core, plan, out="cv.txt"):
+def cv_deck(header, core, plan, out="cv.txt", real="gv.txt"):
     """AC runs at f0, one node excited at a time, every node of hd_core forced; each run appends a
     row of the charge that the excited node moves onto every node, vss too, per volt (on its own
-    node: its total capacitance)."""
+    node: its total capacitance) to `out`, and the in-phase current per volt to `real`."""
     nodes = PORTS + INNER
     w = 2 * 3.141592653589793 * F0
     lines = [f"* c-v sweeps of hd_core at {F0:g} Hz for the model fit", f".include {header}",
@@ -155,12 +155,15 @@ def cv_deck(header, core, plan, out="cv.txt"):
                 held[node] = bias[node]
         lines.append(f"alter @v_{excited}[acmag] = 1")
         lines.append(f"ac lin 1 {F0:g} {F0:g}")
-        lets = []
+        lets, reals = [], []
         for node in nodes + ["vss"]:
             sign = "-" if node == excited else ""
             lines.append(f"let c_{node} = {sign}imag(i(v_{node}))/{w:.10g}")
+            lines.append(f"let g_{node} = {sign}real(i(v_{node}))")
             lets.append(f"c_{node}")
+            reals.append(f"g_{node}")
         lines.append(f"wrdata {out} {' '.join(lets)}")
+        lines.append(f"wrdata {real} {' '.join(reals)}")
         lines.append(f"alter @v_{excited}[acmag] = 0")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -266,12 +269,16 @@ def run_fit(folder, header, netlist, vddhv, osdi):
     ngspice(folder / "fit", "cv.sp", cv_deck(header, netlist, plan))
     null = folder / "fit" / "passives.sp"
     null.write_text(fit.null_models() + f".include {WRAPPER}\n")
-    ngspice(folder / "fit", "cv_passives.sp", cv_deck(header, null, plan, out="cv_passives.txt"), osdi=osdi)
+    ngspice(folder / "fit", "cv_passives.sp",
+            cv_deck(header, null, plan, out="cv_passives.txt", real="gv_passives.txt"), osdi=osdi)
     sweeps = {name: rawfile.read_plots(folder / "fit" / f"dc_{name}.raw")[0]["vectors"]
               for name in ("cs", "cc_gate", "cc_drain", "cu_gate", "cu_drain")}
     core = read_cv(folder / "fit" / "cv.txt", plan)
     passives = read_cv(folder / "fit" / "cv_passives.txt", plan)
-    params, report = fit.fit_core(sweeps, core, passives, float(_env("SIGNOFF_TEMP")), idle_bias(vddhv))
+    real = read_cv(folder / "fit" / "gv.txt", plan)
+    real_passives = read_cv(folder / "fit" / "gv_passives.txt", plan)
+    params, report = fit.fit_core(sweeps, core, passives, float(_env("SIGNOFF_TEMP")), idle_bias(vddhv),
+                                  real, real_passives)
     print(report)
     (folder / "params.inc").write_text(fit.model_cards(params))
     return folder / "params.inc"

@@ -381,8 +381,9 @@ class Case:
         """Phase of the load that the upper cascodes' channel current sees, at one drive, in degrees.
 
         The load is -V1(dp - dn) / I1(channel, p - n), with the channel currents the model devices'
-        own (their lag nodes, drain to source), so the stack's own junction and drain-gate
-        capacitances count as load, as the trap, the coils and the balun do.
+        own (their ich probe nodes: the drain current and the drain's share of the channel charge),
+        so the stack's own junction and drain-gate capacitances count as load, as the trap, the
+        coils and the balun do.
         """
         run = self.folder / "retune" / tag
         text = feed_coils((ROOT / "cells" / "hd_balun.sp").read_text(), scale)
@@ -393,7 +394,7 @@ class Case:
         vectors = rawfile.read(run / "retune.raw")
         t = vectors["time"]
         vd = ampm.voltage(vectors, "xdut.dp,xdut.dn")
-        channel = 1e-3 * ampm.voltage(vectors, "n.xdut.xcore.ncu_p#lag,n.xdut.xcore.ncu_n#lag")
+        channel = 1e-3 * ampm.voltage(vectors, "n.xdut.xcore.ncu_p#ich,n.xdut.xcore.ncu_n#ich")
         angles = []
         for end in (t[-1] - RETUNE_CYCLES / F0, t[-1]):
             tw, vw, weight = ampm.window(t, vd, end - RETUNE_CYCLES / F0, end)

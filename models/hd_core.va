@@ -8,7 +8,8 @@
 module hd_fet(d, g, s, b);
     inout d, g, s, b;
     electrical d, g, s, b;
-    electrical lag;                                // the channel current, relaxed (1 V per mA)
+    electrical gi;                                 // the gate inside its resistance
+    electrical ich;                                // the channel's drain current (1 V per mA), a probe
 
     // voltages are referred to the bulk
 
@@ -19,12 +20,12 @@ module hd_fet(d, g, s, b);
     parameter real theta = 0 from [0:inf);         // mobility reduction by the overdrive (1/V)
     parameter real lambda = 0 from [0:inf);        // channel-length modulation (1/V)
     parameter real sigma = 0 from [0:1);           // drain-induced barrier lowering
-    // The kit's hv devices pass their drain current 10 to 25 ps late at 2.44 GHz. A first-order lag
-    // of the channel current gives that phase; a lead term of the same size at the drain made the
-    // driver oscillate near 24 GHz.
-    parameter real tau = 0 from [0:1e-9);          // relaxation time at low overdrive (s)
-    parameter real vtau = 1 from (0:inf);          // overdrive that halves it (V)
-    localparam real rlag = 1e3;
+
+    // The kit's hv devices pass their drain current 10 to 25 ps late at 2.44 GHz: their gate
+    // resistance delays the inner gate by rg times its capacitance, and the drain's share of the
+    // channel charge follows the source.
+    parameter real rg = 0 from [0:inf);            // gate resistance (ohm)
+    parameter real cp = 0 from [0:inf);            // drain's share of the channel charge per volt (F)
 
     // gate charge (section 4.1): capacitance from cmin below threshold to cmax above it
     parameter real cmin = 0 from [0:inf);          // F
@@ -41,7 +42,7 @@ module hd_fet(d, g, s, b);
     parameter real pb = 0.8 from (0:inf);          // built-in potential (V)
     parameter real mj = 0.4 from [0:0.95];         // grading coefficient
 
-    real ut, vp, f, r, i_f, i_r, q_f, i_ds, tau_q, v_gs, q_g, v_db, q_j;
+    real ut, vp, f, r, i_f, i_r, q_f, i_ds, v_gs, q_g, v_db, q_j;
 
     analog function real ln_1p_exp;                // ln(1 + e^x), kept finite for large x
         input x;
@@ -65,29 +66,37 @@ module hd_fet(d, g, s, b);
     analog begin
         ut = $vt;
 
+        // gate resistance, to the inner gate that every charge and current below sees
+        if (rg > 0)
+            I(g, gi) <+ V(g, gi) / rg;
+        else
+            V(g, gi) <+ 0;
+
         // pinch-off voltage, forward and reverse currents (3.2, 3.3)
-        vp = (V(g, b) - vt0 + sigma * abs(V(d, s))) / n;
+        vp = (V(gi, b) - vt0 + sigma * abs(V(d, s))) / n;
         f = ln_1p_exp((vp - V(s, b)) / (2 * ut));
         r = ln_1p_exp((vp - V(d, b)) / (2 * ut));
         i_f = 2 * n * beta * ut * ut * f * f;
         i_r = 2 * n * beta * ut * ut * r * r;
         q_f = 2 * ut * f;
         i_ds = (i_f - i_r) * (1 + lambda * abs(V(d, s))) / (1 + theta * q_f);
-        tau_q = tau / (1 + pow(q_f / vtau, 2));
-        I(lag) <+ V(lag) / rlag - i_ds;
-        I(lag) <+ ddt(tau_q * V(lag)) / rlag;
-        I(d, s) <+ V(lag) / rlag;
+        I(d, s) <+ i_ds;
+
+        // drain's share of the channel charge: -cp q_f on the drain, its opposite on the source
+        I(d, s) <+ ddt(-cp * q_f);
+        I(ich) <+ V(ich) / 1e3 - i_ds;
+        I(ich) <+ ddt(cp * q_f);
 
         // gate charge (4.1): C = cmin + (cmax - cmin) (1 + tanh((v_gs - vc) / vw)) / 2
-        v_gs = V(g, s);
+        v_gs = V(gi, s);
         if (cfix > 0)
             q_g = cfix * v_gs;
         else
             q_g = cmin * v_gs + (cmax - cmin) / 2 * (v_gs + vw * ln_cosh((v_gs - vc) / vw));
-        I(g, s) <+ ddt(q_g);
+        I(gi, s) <+ ddt(q_g);
 
         // drain-gate capacitance (4.2)
-        I(g, d) <+ ddt(cgd * V(g, d));
+        I(gi, d) <+ ddt(cgd * V(gi, d));
 
         // drain junction, held linear below -pb/2
         v_db = V(d, b);

@@ -80,12 +80,53 @@ def test_a_short_junction_sweep_fails():
         fit.fit_junction([1.0, 1.1, 1.2], [50e-15, 49e-15, 48e-15])
 
 
+def drain_response(rg, cp, share, gm, cgg, f0=2.44e9):
+    """The drain's charge and in-phase current per volt, one pole rg cgg behind the drive plus the
+    partition charge share * cp, as an AC analysis at f0 reads them."""
+    w = 2 * np.pi * f0
+    y = gm / (1 + 1j * w * rg * cgg) + 1j * w * share * cp
+    return y.imag / w, y.real
+
+
+def test_gate_resistance_and_partition_are_recovered_from_a_driven_source():
+    gm = np.linspace(5e-3, 90e-3, 12)             # signs as the C-V deck reads a driven source
+    cgg = np.linspace(450e-15, 650e-15, 12)
+    c, g = drain_response(35.0, 120e-15, -1, gm, cgg)
+    params, error = fit.fit_delay(c, g, cgg, -1)
+    assert error < 1e-9
+    assert params["rg"] == pytest.approx(35.0, rel=1e-6)
+    assert params["cp"] == pytest.approx(120e-15, rel=1e-6)
+
+
+def test_gate_resistance_is_recovered_from_a_driven_gate():
+    gm = -np.linspace(5e-3, 60e-3, 10)            # and a driven gate
+    cgg = np.linspace(60e-15, 85e-15, 10)
+    c, g = drain_response(4.0, 3e-15, 1 / 1.3, gm, cgg)
+    params, _ = fit.fit_delay(c, g, cgg, 1 / 1.3)
+    assert params["rg"] == pytest.approx(4.0, rel=1e-6)
+    assert params["cp"] == pytest.approx(3e-15, rel=1e-6)
+
+
+def test_a_drain_response_of_few_points_fails():
+    c, g = drain_response(35.0, 120e-15, -1, np.array([0.01, 0.02, 0.03]), np.full(3, 500e-15))
+    with pytest.raises(fit.FitError, match="too few"):
+        fit.fit_delay(c, g, np.full(3, 500e-15), -1)
+
+
+def test_a_drain_response_that_leads_its_drive_fails():
+    gm = np.linspace(5e-3, 90e-3, 8)
+    with pytest.raises(fit.FitError, match="no delay"):
+        fit.fit_delay(np.full(8, 50e-15), gm, np.full(8, 500e-15), -1)
+
+
 def test_replica_scales_current_and_charge_but_not_voltages():
     p = {**DEVICE, "cmin": 40e-15, "cmax": 80e-15, "vc": 0.5, "vw": 0.1, "cgd": 20e-15,
-         "cj": 100e-15, "pb": 0.8, "mj": 0.4}
+         "cj": 100e-15, "pb": 0.8, "mj": 0.4, "rg": 35.0, "cp": 100e-15}
     small = fit.scaled(p, 0.2)
     assert small["beta"] == pytest.approx(0.024)
     assert small["cgd"] == pytest.approx(4e-15)
+    assert small["cp"] == pytest.approx(20e-15)
+    assert small["rg"] == pytest.approx(175.0)
     assert small["vt0"] == 0.45 and small["pb"] == 0.8
 
 

@@ -30,6 +30,15 @@ def test_cv_plan_moves_the_upper_gates_with_the_drain():
     assert bias["gup"] == pytest.approx(2.97 + 0.3 * (5.5 - 2.97))
 
 
+def test_cv_deck_writes_the_charge_and_the_in_phase_current_of_every_run():
+    plan = model.cv_plan(3.3)[:3]
+    deck = model.cv_deck("header.spice", "core.spice", plan, out="c.txt", real="g.txt")
+    assert deck.count("wrdata c.txt ") == 3
+    assert deck.count("wrdata g.txt ") == 3
+    assert "let g_gpa = -real(i(v_gpa))" in deck
+    assert "let g_xpa = real(i(v_xpa))" in deck
+
+
 def test_read_cv_groups_rows_by_sweep_and_excited_node(tmp_path):
     plan = [("gate", {"gpa": 0.0}, "gpa"), ("gate", {"gpa": 0.05}, "gpa")]
     columns = len(model.PORTS + model.INNER) + 1

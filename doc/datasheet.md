@@ -100,9 +100,12 @@ band's least gain is the figure that counts (design review R15).
 AM-PM Distortion in Large Signal Amplifiers": the EKV drain current as forward minus reverse current
 (section 3), with a slope factor, mobility reduction, channel-length modulation and drain-induced
 barrier lowering fitted; a gate charge whose capacitance rises from cmin to cmax across threshold as a
-tanh (section 4.1); a constant drain-gate capacitance (section 4.2); a drain-bulk junction; and a
-first-order lag of the channel current, because the kit's hv devices deliver their drain current
-10 to 25 ps late at 2.44 GHz. `models/hd_core.sp` puts one `hd_fet` in the place of each of the core's
+tanh (section 4.1); a constant drain-gate capacitance (section 4.2); a drain-bulk junction; a gate
+resistance in front of all of them; and the drain's share of the channel charge, -cp q_f on the
+drain and its opposite on the source. The last two are why the kit's hv devices deliver their drain
+current 10 to 25 ps late at 2.44 GHz: the inner gate trails its drive by rg times its capacitance
+(rg is fitted at 33 to 38 ohm; the kit's hv devices carry an rgo of 35 ohm), and the partition
+charge adds a delay cp / gm. `models/hd_core.sp` puts one `hd_fet` in the place of each of the core's
 devices, with the bootstrap's and the replica's kit passives, so the whole driver runs with the model
 and every other block as transistors; the load, traps and balun stay as they are and give the load
 and harmonic phase (sections 4.3 and 4.4). The replica's two devices are segment A's, scaled by 4/20.
@@ -110,8 +113,8 @@ and harmonic phase (sections 4.3 and 4.4). The replica's two devices are segment
 The `model` bench fits every device at each corner (`haydrive/fit.py`) from DC sweeps of the
 extracted core with its inner nodes forced (each device's current over gate, source and drain
 voltages, the others held off) and from AC runs at 2.44 GHz with one node excited at a time (gate
-charge, drain-gate and junction capacitance, the drain charge that gives the lag), less the charge of
-the model's own passives. Then it sweeps the whole driver once with the model and once with the
+charge, drain-gate and junction capacitance, and from the drain's charge and in-phase current the
+delay that gives rg and cp), less the model's own passives. Then it sweeps the whole driver once with the model and once with the
 transistors. Run S13:
 
 | corner, RANGE | gain (dB), model / transistors | output P1dB (dBm), model / transistors | AM-PM (deg), model / transistors | difference (deg), limit 1 |

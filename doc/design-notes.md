@@ -203,18 +203,42 @@ the transistor side is the extracted core throughout.
   falling as 1/(1 + (q_f/vtau)^2) with the overdrive: slow_cold RANGE=lo 1.53 deg off, typ RANGE=hi
   0.09 deg.
 - The kit's hv model carries a gate resistance (its rgo is 35 ohm), which the C-V sweeps read as an
-  in-phase gate current: 35 ohm (lower) and 41 ohm (upper) at typ. With it in the model: typ 0.06 deg
-  (hi) and 0.66 deg (lo), slow_cold 0.52 deg (hi) and 1.81 deg (lo), fast_cold RANGE=lo 1.01 deg.
-  Without it, RANGE=lo was 0.50 (typ), 1.53 (slow_cold), 0.93 (fast_cold) and 0.10 deg (slow_hot)
-  off, so it was taken out again.
-- Still standing: at slow_cold, RANGE=lo, the transistors' AM-PM of 2.44 deg is the largest of the
-  corners, and the model gives 0.9 deg. Stage by stage (phase change from small signal at the gate,
-  x, y and drain), the lower cascode's transfer in the model advances about 3 deg less with drive than
-  the transistors', and the upper cascode's about 2 deg more; in RANGE=hi the two cancel, in RANGE=lo,
-  where one segment carries the whole swing, they don't. The kit's quasi-static charges make the
-  source and drain currents of a cascode differ (-gm tau at the drain only); the relaxation delays
-  both alike, so its cascode passes the phase through the node impedance instead. A model that moves
-  the charge to the drain alone oscillates. The row stays open at that corner (signoff/pending).
+  in-phase gate current: 35 ohm (lower) and 41 ohm (upper) at typ. Added beside the relaxation: typ
+  0.06 deg (hi) and 0.66 deg (lo), slow_cold 0.52 deg (hi) and 1.81 deg (lo), fast_cold RANGE=lo
+  1.01 deg. Without it, RANGE=lo was 0.50 (typ), 1.53 (slow_cold), 0.93 (fast_cold) and 0.10 deg
+  (slow_hot) off, so it was taken out again.
+- After those six attempts slow_cold, RANGE=lo stood at 1.53 deg off (model 0.91, transistors 2.44
+  deg). Stage by stage (phase change from small signal at the gate, x, y and drain), the lower
+  cascode's transfer in the model advanced about 3 deg less with drive than the transistors', and
+  the upper cascode's about 2 deg more; in RANGE=hi the two cancel, in RANGE=lo, where one segment
+  carries the whole swing, they don't. The kit's charges make the source and drain currents of a
+  cascode differ (-gm tau at the drain only, the source's own capacitance lower by as much); the
+  relaxation delays both alike.
+- Seventh attempt, the model as it stands: the C-V deck also writes the in-phase current, so the
+  drain's delay -c/g is read at each bias without the fitted EKV gm, which overshoots the kit's by up
+  to 25% above 2 V of gate-source voltage and had made the delay look as if it fell with overdrive.
+  Read so, the upper cascodes' delay is flat, 23 to 24.5 ps from 0.4 V above threshold up at typ,
+  while their gate capacitance rises by a quarter. It is rg cgg + cp / g within 2 to 3%: the gate
+  resistance (fitted 33 to 38 ohm for the hv devices, against the kit's rgo of 35 ohm) delays the
+  inner gate, and the drain's share of the channel charge (cp, 44 to 105 fF) adds a delay that falls
+  as gm rises. Both
+  are in the model in place of the relaxation: the gate resistance leads to an inner gate node that
+  every charge and current sees, and the partition charge -cp q_f sits on the drain with its opposite
+  on the source, as the kit's charges show. It is stable, and the fit weighs each point as a delay.
+  Variants tried on the way, each with an own script that runs the model bench's fit and the
+  model's sweep on the working tree against the transistor sweeps of run S16:
+  - the gate resistance alone, fitted to the drain charge with the EKV gm (28 to 32 ohm): slow_cold
+    RANGE=lo 0.39 deg, but typ RANGE=hi 0.98 deg;
+  - with the in-phase current (36 to 42 ohm): slow_cold RANGE=lo 0.42, typ RANGE=hi 0.95 deg;
+  - gate resistance and partition fitted to the drain charge rather than the delay: slow_cold
+    RANGE=lo 0.98, typ RANGE=hi 0.58 deg;
+  - a velocity-saturation term 1 / (1 + ec |q_f - q_r|) in the current: current error 4.2% -> 3.3%
+    at typ, but slow_cold RANGE=lo 0.88 to 1.08 deg, so it was left out;
+  - the extraction's wiring capacitors (31.7 fF from drain to source of each upper cascode, 14.6 fF
+    across each lower one) added to the model's subcircuit: at fast_cold RANGE=hi the model no longer
+    reached 1 dB compression by -3.5 dBm, so they were left out.
+  With the model as it stands, `signoff sim` of the model bench at slow_cold, RANGE=lo gives
+  0.778 deg (model 1.66, transistors 2.44 deg); CI's figures at every point are in the datasheet.
 
 ## make typ took 7 min: the sweep's drive grid
 `make typ` waited 7 min 18 s on one sweep transient (65 steps of 40 ns, 2.6 us). The grid is now 29
@@ -262,8 +286,14 @@ What failed on the way:
 
 ## The planted model fault in CI
 Run S13 ended SIGNOFF FAIL: signoff runs a planted fault only against a row that passes without it,
-and model_ampm misses at slow_cold RANGE=lo, so the model fault "can catch nothing". The fault stays
-in place, unchanged, and is listed in `signoff/pending` (haydrive:faults:model_replica_card) until the
-row is met; run S14 then ended SIGNOFF OPEN. With the model's sweeps stopped at -3.5 dBm, the faulty
-model (a fifth of its idle current) no longer reaches 1 dB compression, so the model bench fails at
-every point under the fault rather than printing an AM-PM.
+and model_ampm missed at slow_cold RANGE=lo, so the model fault "can catch nothing". The fault was
+listed in `signoff/pending` until the row was met; run S14 then ended SIGNOFF OPEN. With the model's
+sweeps stopped at -3.5 dBm, that fault (the replica's common-source device given the segment's card,
+so the segments idle at a fifth of their current) no longer reached 1 dB compression, so the model
+bench failed at every point under it, and a crash is no catch. It was replaced by the replica's
+cascode given the segment's card (tests/faults/model_replica_cascode_card.patch): with the model as
+it stands, the model bench completes at all eight points under it and misses at slow_cold RANGE=lo
+(1.37 deg against 1), by the own script above. Two other slips were tried there: the bootstrap's
+lower capacitor drawn at the upper one's size on one side (a step failed the settling check at
+slow_cold RANGE=lo), and the replica's resistor ten times long (the model's segments lost their bias
+at typ RANGE=hi).

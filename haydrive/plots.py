@@ -122,6 +122,7 @@ def plot_split(records, out):
             ("drain-gate feedback", "split", "removed_by_cgd0_deg"),
             ("load mistuning", "split", "removed_by_retuned_deg"),
             ("harmonics", "split", "removed_by_short_deg"),
+            ("channel-charge partition (outside the four)", "split", "removed_by_cp0_deg"),
             ("model total", "model", "signed_ampm_deg"),
             ("transistors total", "transistors", "signed_ampm_deg")]
     fig, axis = plt.subplots(figsize=(7.0, 3.6))

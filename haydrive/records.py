@@ -56,6 +56,8 @@ DEVICES = {
 }
 MECHANISMS = [("cfix", "gate capacitance"), ("cgd0", "drain-gate feedback"), ("retuned", "load mistuning"),
               ("short", "harmonics")]
+# outside the four: the drain's share of the channel charge, switched off the same way
+PARTITION = ("cp0", "channel-charge partition")
 FEED_COIL_NH = 2.95
 
 
@@ -505,13 +507,14 @@ def run_case(case, pool, fitted):
     jobs["model"] = pool.submit(after_fit(lambda: figures(case.sweep("model"))))
     jobs["cap"] = pool.submit(after_fit(lambda: figures(case.sweep("cap", edits={"hd_trap.sp": trap_cap()}))))
 
-    def cgd0():
+    def zeroed(record, name):
+        """The model's sweep with `name` set to 0 in every card."""
         text = case.params.read_text()
-        values = {card: {"cgd": 0.0} for card in read_cards(text)}
-        params = case.folder / "cgd0_params.inc"
+        values = {card: {name: 0.0} for card in read_cards(text)}
+        params = case.folder / f"{record}_params.inc"
         params.parent.mkdir(parents=True, exist_ok=True)
         params.write_text(with_values(text, values))
-        return figures(case.sweep("cgd0", case.model_core(params)))
+        return figures(case.sweep(record, case.model_core(params)))
 
     def cfix():
         text = case.params.read_text()
@@ -548,7 +551,8 @@ def run_case(case, pool, fitted):
         return result
 
     jobs["cfix"] = pool.submit(after_fit(cfix))
-    jobs["cgd0"] = pool.submit(after_fit(cgd0))
+    jobs["cgd0"] = pool.submit(after_fit(lambda: zeroed("cgd0", "cgd")))
+    jobs["cp0"] = pool.submit(after_fit(lambda: zeroed("cp0", "cp")))
     jobs["short"] = pool.submit(after_fit(short))
     jobs["retuned"] = pool.submit(after_fit(retuned))
     return jobs
@@ -687,6 +691,15 @@ def write_records(out, cases, results, errors, params, osdi, source, command, se
                    + ["sum", "model less sum", "transistors (deg)", "unexplained (deg)"], rows), ""]
     rows = []
     for case in cases:
+        base = get(case, "model", "signed_ampm_deg")
+        off = keep(case, "split", "cp0_signed_ampm_deg", get(case, "cp0", "signed_ampm_deg"))
+        removed = keep(case, "split", "removed_by_cp0_deg", None if base is None or off is None else base - off)
+        rows.append([case.name, signed(base), signed(off), signed(removed)])
+    text += ["Outside the four, the drain's share of the channel charge (cp of every card set to 0), which "
+             "the model carries because the kit's hv devices show it:", "",
+             table(["case", "model (deg)", "without it (deg)", PARTITION[1]], rows), ""]
+    rows = []
+    for case in cases:
         tried = get(case, "retuned", "tried")
         scale = keep(case, "split", "feed_coil_scale", get(case, "retuned", "scale"))
         rows.append([case.name,
@@ -737,7 +750,7 @@ def _curves(out, cases, results):
                 for row, change, direction in zip(record["cycles"], record["change"], record["direction"]):
                     writer.writerow(tag(case) + [f"{row[0] * 1e9:.3f}", direction, f"{row[1]:.4f}",
                                                  f"{row[2]:.4f}", f"{change:.4f}"])
-    sweeps = ["transistors", "model", "cap"] + [record for record, _ in MECHANISMS]
+    sweeps = ["transistors", "model", "cap"] + [record for record, _ in MECHANISMS] + [PARTITION[0]]
     with open(out / "sweeps.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "range", "sweep", "step", "pin_dbm", "pout_dbm", "gain_db", "phase_deg",
@@ -752,7 +765,7 @@ def _curves(out, cases, results):
         writer.writerow(["corner", "range", "sweep", "curve", "pout_dbm", "deg"])
         for case in cases:
             done = results.get(case.name, {})
-            for name in ["transistors", "model"] + [record for record, _ in MECHANISMS]:
+            for name in ["transistors", "model"] + [record for record, _ in MECHANISMS] + [PARTITION[0]]:
                 if name in done:
                     for pout, deg in done[name]["curve"]:
                         writer.writerow(tag(case) + [name, "phase_change", f"{pout:.4f}", f"{deg:.4f}"])

@@ -6,8 +6,8 @@ first cut (R11 to R16): the failing case, how severe it was, the fix, and the te
 the fix holding, with its result. Run S1 is `.ci/run` on a fresh clone of commit 1a1e6c3 (first cut,
 schematic). Run S6 is `.ci/run` on a fresh clone of commit a690a05 (extracted ``hd_core``, every
 other block schematic); runs C1 (``make crossings``), S7 (``make stack``), S8 (``make trapcap``) and V1
-(``make vcas-shift``) are on the same commit as S6. Run S13 is `.ci/run` on a fresh clone of the
-commit named in the README, with the shorter drive grid and the model.
+(``make vcas-shift``) are on the same commit as S6. Run S13 is `.ci/run` on a fresh clone of commit
+ccee39e, with the shorter drive grid and the model.
 
 .. list-table::
    :header-rows: 1

@@ -40,18 +40,17 @@ traps, balun, bias and input stage stay schematic with estimated wire loads.
 
 ## Results
 
-Every figure below is from **run S13**: `.ci/run` (its `make test`, so `signoff run` of each
-configuration) on a fresh clone of commit ccee39e, 2026-12-22, with an empty HOME, on 8 cores shared
-with other simulations (28 min 25 s), and run **S14**, the same on commit 7df5172 (17 min 50 s, the
-machine shared only in its first minutes), gave every figure again to the last digit. The transistor figures are from
-the extracted `hd_core` with every other block schematic, and the model figures from the model
-(`models/hd_core.va`) fitted at the same corner. Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss,
-1.08/3.0 V, 85 C, wcs), slow_cold (ss, 1.08/3.0 V, -20 C, wcs), fast_cold (ff, 1.32/3.6 V, -20 C, bcs);
-mismatch: 20 fixed-seed samples at typ. Run S14 ended with exit 0: `haydrive` SIGNOFF OPEN (every
-transistor row met; model_ampm missed at slow_cold RANGE=lo, and the planted model fault, which can't
-be judged while that row misses, both listed in `signoff/pending`; the start-up fault caught) and
-`hd_core` SIGNOFF PASS (DRC, LVS, extraction, replica tracking, the layout fault caught). Run S13 had
-ended SIGNOFF FAIL only because the model fault was not yet listed as pending.
+Every transistor figure below is from **run S13**: `.ci/run` (its `make test`, so `signoff run` of
+each configuration) on a fresh clone of commit ccee39e, 2026-12-22, with an empty HOME, on 8 cores
+shared with other simulations (28 min 25 s). Runs S14 (7df5172), S16 (ceb816b) and **S17** gave every
+transistor figure again to the last digit. The model row is from run S17: `.ci/run` the same way on
+commit d970329, 2026-12-22, 18 min 15 s, exit 0, `haydrive` SIGNOFF PASS (every row met, the
+start-up fault and the model fault caught) and `hd_core` SIGNOFF PASS (DRC, LVS, extraction, replica
+tracking, the layout fault caught). The transistor figures are from the extracted `hd_core` with
+every other block schematic, and the model figures from the model (`models/hd_core.va`) fitted at
+the same corner. Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_cold
+(ss, 1.08/3.0 V, -20 C, wcs), fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed
+samples at typ.
 
 | row | limit | typ | worst over corners (where) | status |
 |---|---|---|---|---|
@@ -67,7 +66,7 @@ ended SIGNOFF FAIL only because the model fault was not yet listed as pending.
 | tone gain, -30 dBm, RANGE=hi (function) | >= 12 dB | 17.75 dB | 16.33 dB (slow_hot) | met, extracted core |
 | gain, RANGE=hi, 20 mismatch samples | >= 12 dB | 17.33 to 18.19 dB | - | met, extracted core |
 | supply power, 20 mismatch samples | <= 75 mW | 61.2 to 67.7 mW | - | met, extracted core |
-| model AM-PM against transistors, both ranges | <= 1 deg | 0.09 / 0.50 deg | 1.53 deg (slow_cold, lo) | missed at slow_cold RANGE=lo (pending), met at the other seven points |
+| model AM-PM against transistors, both ranges | <= 1 deg | 0.70 / 0.01 deg | 0.78 deg (slow_cold, lo) | met, model against extracted core (run S17) |
 | project: least gain over 2.40-2.50 GHz, RANGE=hi | >= 12 dB | 17.54 dB | 16.17 dB (slow_hot) | met, extracted core |
 | project: static device voltages, hv / lv | <= 3.3 / 1.5 V | 2.78 / 1.25 V | 3.08 V (fast_cold) / 1.34 V (slow_hot) | met, extracted core |
 | project: RF peak 6 dB past P1dB, hv / lv, both ranges | <= 4.5 / 1.65 V | 2.55 / 1.19 V | 2.94 V (fast_cold) / 1.24 V (slow_hot) | met, extracted core |
@@ -93,10 +92,10 @@ checked, and the design notes keep the failures met on the way.
 
 ## Open items
 
-`signoff/pending`, which CI prints, lists what is not met: the model row at slow_cold RANGE=lo, with
-its attempts, the planted model fault that can't be judged while that row misses, the missed stretch
-rows with their best figures, `make typ`'s time against its 3-minute aim, and the parts of
-design-review findings R3 and R6 that stay open.
+`signoff/pending`, which CI prints, lists what is not met, none of it a row that gates: the missed
+stretch rows with their best figures, `make typ`'s time against its 3-minute aim, and the parts of
+design-review findings R3, R6 and R7 that stay open (R7: the sweep's drive grid has fine steps over
+fewer than the top 12 dB).
 
 ## Use
 

@@ -8,10 +8,11 @@ joined under a second hv cascode whose gate follows 0.3 of the drain swing. A se
 reference. A Verilog-A model of the output stage (`models/hd_core.va`), fitted at each corner to the
 drawn core, stands in for it in the records too long for transistors.
 
-Every figure and curve on this page is from run **S13** (`.ci/run`, so `signoff run` of the
+Every transistor figure on this page is from run **S13** (`.ci/run`, so `signoff run` of the
 configurations, on a fresh clone of commit ccee39e), with `hd_core` simulated from its extracted layout
 and every other block from its schematic with estimated wire loads, unless a line names another run
-or the model.
+or the model. Run **S17** (the same on commit d970329) gave every transistor figure again to the last
+digit, and gives the model's agreement and the curves.
 
 ## Pins
 
@@ -78,19 +79,19 @@ The project's own rules: static Vds, Vgs and Vgd of every device of the whole dr
 
 ## Curves
 
-The plots are generated files: `make plots` (`haydrive/plots.py`) writes them from run S13's folders
-and from the records of `make model`.
+The plots are generated files: `make plots` (`haydrive/plots.py`) writes them from run S17's folders
+and from the records of `make model` (run M2).
 
 ![AM-AM and AM-PM](ampm.png)
 
-Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S13, `sweep`
+Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S17, `sweep`
 bench, the extractor's per-step rows; extracted core). The grey band is the +-4 degree limit; AM-PM is
 read from -20 dBm output to 3 dB below each curve's own P1dB.
 
 ![S-parameters and stability](sparam.png)
 
 Transducer gain and differential S11 from 2.0 to 3.0 GHz, and mu from 0.1 to 10 GHz, both ranges, four
-corners (run S13, `sparam` bench; extracted core). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
+corners (run S17, `sparam` bench; extracted core). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
 peaks at 2.52 GHz at typical and 2.41 GHz at the slow corners, where the kit's MIM is 10% high; the
 band's least gain is the figure that counts (design review R15).
 
@@ -115,29 +116,31 @@ extracted core with its inner nodes forced (each device's current over gate, sou
 voltages, the others held off) and from AC runs at 2.44 GHz with one node excited at a time (gate
 charge, drain-gate and junction capacitance, and from the drain's charge and in-phase current the
 delay that gives rg and cp), less the model's own passives. Then it sweeps the whole driver once with the model and once with the
-transistors. Run S13:
+transistors. Run S17:
 
 | corner, RANGE | gain (dB), model / transistors | output P1dB (dBm), model / transistors | AM-PM (deg), model / transistors | difference (deg), limit 1 |
 |---|---|---|---|---|
-| typ, hi | 18.32 / 17.75 | 11.02 / 11.23 | 0.20 / 0.11 | 0.09 |
-| typ, lo | 12.22 / 11.38 | 4.38 / 3.68 | 0.51 / 1.02 | 0.50 |
-| slow_hot, hi | 17.20 / 16.33 | 8.39 / 7.15 | 0.08 / 0.59 | 0.51 |
-| slow_hot, lo | 11.14 / 9.95 | 2.25 / 0.63 | 0.36 / 0.46 | 0.10 |
-| slow_cold, hi | 17.33 / 16.51 | 9.07 / 9.64 | 0.36 / 0.69 | 0.33 |
-| slow_cold, lo | 11.27 / 10.12 | 3.30 / 3.32 | 0.91 / 2.44 | 1.53 (missed) |
-| fast_cold, hi | 18.62 / 18.22 | 11.16 / 13.40 | 0.27 / 0.41 | 0.13 |
-| fast_cold, lo | 12.47 / 11.88 | 4.44 / 4.91 | 0.21 / 1.14 | 0.93 |
+| typ, hi | 17.42 / 17.75 | 11.66 / 11.23 | 0.82 / 0.11 | 0.70 |
+| typ, lo | 11.19 / 11.38 | 4.55 / 3.68 | 1.03 / 1.02 | 0.01 |
+| slow_hot, hi | 16.21 / 16.33 | 8.22 / 7.15 | 0.26 / 0.59 | 0.33 |
+| slow_hot, lo | 10.03 / 9.95 | 1.93 / 0.63 | 0.59 / 0.46 | 0.13 |
+| slow_cold, hi | 16.38 / 16.51 | 9.79 / 9.64 | 1.04 / 0.69 | 0.35 |
+| slow_cold, lo | 10.21 / 10.12 | 3.85 / 3.32 | 1.66 / 2.44 | 0.78 |
+| fast_cold, hi | 17.73 / 18.22 | 13.16 / 13.40 | 1.11 / 0.41 | 0.70 |
+| fast_cold, lo | 11.43 / 11.88 | 5.44 / 4.91 | 1.15 / 1.14 | 0.01 |
 
-The model's gain is 0.4 to 1.2 dB high, its P1dB up to 2.2 dB off, and its AM-PM within 1 degree of the
-transistors' except at slow_cold in RANGE=lo, where it gives 0.9 of the transistors' 2.4 degrees. Its
-RANGE=lo AM-PM is low at every corner: one segment then carries the whole swing, and the model's
-lower and upper cascodes shift the phase with drive differently from the kit's devices (design
-notes). The row is pending at that corner.
+The model's AM-PM is within 1 degree of the transistors' at every corner in both ranges (0.78 degree
+at most, slow_cold RANGE=lo). Its gain is within 0.5 dB of the transistors' (0.49 dB low at
+fast_cold RANGE=hi), and its output P1dB from 0.24 dB low to 1.30 dB high (slow_hot RANGE=lo): the
+fitted EKV current's transconductance overshoots the kit's by up to a quarter above about 2 V of
+gate-source voltage, so the model compresses late. In RANGE=hi its AM-PM is the larger (by up to
+0.7 degree), where the transistors' lower and upper cascodes cancel more of each other's phase
+(design notes).
 
 ![model against transistors](model.png)
 
 Output phase against output power, the model's and the transistors' sweeps of the `model` bench,
-each corner, both ranges (run S13).
+each corner, both ranges (run S17).
 
 ## Layout
 
@@ -172,10 +175,10 @@ why HD2 misses the -40 dBc stretch row here.
 
 ## Records of the model
 
-Run M1 is `make model` (34.6 min with three ngspice runs at a time, sharing the machine) with the
-model and fit of commit 7df5172, fitted at typ and slow_cold from the extracted core; its tables and
-curves are in build/model/ (records.md, records.csv). Every figure in this section is from the model,
-except the transistor columns.
+Run M3 is `make model` (13.1 min with eight ngspice runs at a time) on commit 102add0, with the
+model fitted at typ and slow_cold from the extracted core; its tables and curves are in build/model/
+(records.md, records.csv). Every figure in this section is from the model, except the transistor
+columns.
 
 The four mechanisms of AM-PM ("Identifying Mechanisms of AM-PM Distortion in Large Signal
 Amplifiers", sections 4.1 to 4.4) are switched off in the model in turn: every device's gate
@@ -186,27 +189,34 @@ the AM-PM that the mechanism removes, the model's signed AM-PM at P1dB - 3 dB le
 
 | corner, RANGE | gate capacitance | drain-gate feedback | load mistuning | harmonics | sum | model | transistors | transistors less sum |
 |---|---|---|---|---|---|---|---|---|
-| typ, hi | +0.20 | -0.08 | -0.22 | +0.00 | -0.09 | +0.20 | +0.11 | +0.20 |
-| typ, lo | +0.11 | +0.25 | -0.23 | -0.00 | +0.12 | +0.51 | +1.02 | +0.89 |
-| slow_cold, hi | +0.26 | -0.01 | -0.02 | +0.01 | +0.23 | +0.36 | +0.69 | +0.46 |
-| slow_cold, lo | +0.12 | +0.40 | -0.06 | +0.02 | +0.48 | +0.91 | +2.44 | +1.96 |
+| typ, hi | -0.01 | -0.15 | -0.07 | +0.01 | -0.21 | +0.82 | +0.11 | +0.32 |
+| typ, lo | -0.08 | +0.13 | -0.10 | +0.01 | -0.05 | +1.03 | +1.02 | +1.06 |
+| slow_cold, hi | -0.17 | -0.12 | -0.01 | +0.03 | -0.27 | +1.04 | +0.69 | +0.96 |
+| slow_cold, lo | -0.53 | +0.25 | -0.02 | +0.02 | -0.29 | +1.66 | +2.44 | +2.73 |
+
+Outside the four, the model also carries the drain's share of the channel charge, which the kit's hv
+devices show; with it removed (cp = 0 in every card) the model's AM-PM rises by 0.26 (typ, hi), 0.24
+(typ, lo), 0.31 (slow_cold, hi) and 0.38 degree (slow_cold, lo).
 
 ![AM-PM split](split.png)
 
-In RANGE=hi the gate capacitance with the input stage's source resistance is the largest share, as
-planned; in RANGE=lo the drain-gate feedback overtakes it. The traps leave almost no harmonic AM-PM
-to remove: an ideal 2f0 short changes less than 0.03 degree. Retuning the load adds AM-PM (a negative
-share): the tank's detuning at large signal partly cancels the other mechanisms. The four do not add up to the
-model's own AM-PM (0.13 to 0.43 degree is left), so they interact. Against the transistors the sum
-leaves 0.2 to 0.5 degree unexplained in RANGE=hi and 0.9 to 2.0 degrees in RANGE=lo, most of it the
-model's own shortfall in RANGE=lo (the model's agreement, above).
+Switched off alone, none of the four removes much of the model's AM-PM: the drain-gate feedback
+gives +0.13 and +0.25 degree in RANGE=lo, as the reference has it, and at most 0.15 degree against
+it in RANGE=hi; holding the gate capacitance constant raises the model's AM-PM, by up to 0.53 degree
+(slow_cold, RANGE=lo); retuning the load and shorting 2f0 ideally each move it by 0.10 degree or
+less. The four add up to -0.29 to -0.05 degree against the model's +0.82
+to +1.66, so the sum leaves 1.03 to 1.95 degrees of the model's own AM-PM unexplained, and 0.32 to
+2.73 degrees of the transistors'. The split does not switch off the model's other nonlinear parts,
+the drain junctions' capacitance against the drain swing, the class-AB bias that moves with drive,
+and the input stage, which stays as transistors; what is left lies with them or with the
+mechanisms' interaction, and neither was measured here.
 
 | corner, RANGE | IM3 at -20 dBm total available (dBc) | IM3 at -10 dBm (dBc) | output power at -10 dBm (dBm) | envelope phase at -10 / -6 dBm (deg) |
 |---|---|---|---|---|
-| typ, hi | -45.2 | -26.8 | 7.46 | +0.54 / +0.64 |
-| typ, lo | -44.7 | -26.6 | 1.33 | +1.39 / +2.61 |
-| slow_cold, hi | -41.5 | -24.1 | 6.26 | +1.16 / +1.13 |
-| slow_cold, lo | -41.1 | -23.9 | 0.21 | +1.93 / +2.99 |
+| typ, hi | -46.3 | -27.8 | 6.72 | +0.74 / +1.55 |
+| typ, lo | -46.2 | -27.7 | 0.50 | +1.43 / +2.96 |
+| slow_cold, hi | -42.5 | -24.6 | 5.47 | +1.14 / +1.92 |
+| slow_cold, lo | -42.2 | -24.5 | -0.67 | +1.83 / +3.35 |
 
 Two tones at 2.44 GHz +- 10 MHz (`benches/two_tone.sp`), total available power in steps from -34 to
 -4 dBm: the worse of the two IM3 products against the tone beside it, and the output envelope's
@@ -215,10 +225,10 @@ IM3 relative to the tones rises 2 dB per dB of drive up to about -16 dBm.
 
 | corner, RANGE | top output power (dBm) | AM-PM rising (deg) | AM-PM falling (deg) | largest rising less falling (deg) |
 |---|---|---|---|---|
-| typ, hi | 8.58 | +0.27 | +0.31 | -0.25 |
-| typ, lo | 2.46 | +0.82 | +0.86 | -0.19 |
-| slow_cold, hi | 7.37 | +0.74 | +0.77 | -0.43 |
-| slow_cold, lo | 1.35 | +1.34 | +1.36 | -0.31 |
+| typ, hi | 7.83 | +0.51 | +0.55 | -0.22 |
+| typ, lo | 1.62 | +0.97 | +1.00 | -0.17 |
+| slow_cold, hi | 6.58 | +0.81 | +0.84 | -0.37 |
+| slow_cold, lo | 0.47 | +1.35 | +1.37 | -0.26 |
 
 A carrier whose available power rises linearly in dB from -44 to -9 dBm in 1 us and falls back
 (`benches/envelope.sp`): AM-PM cycle by cycle against the envelope, from -20 dBm output up, in each
@@ -227,10 +237,10 @@ over a 1 us envelope.
 
 | corner, RANGE | HD2, traps / capacitors (dBc) | AM-PM, traps / capacitors (deg) |
 |---|---|---|
-| typ, hi | -44.8 / -27.1 | 0.20 / 0.14 |
-| typ, lo | -44.5 / -26.8 | 0.51 / 0.38 |
-| slow_cold, hi | -37.0 / -27.4 | 0.36 / 0.17 |
-| slow_cold, lo | -36.3 / -26.6 | 0.91 / 0.66 |
+| typ, hi | -45.0 / -27.3 | 0.82 / 0.72 |
+| typ, lo | -45.5 / -27.6 | 1.03 / 0.97 |
+| slow_cold, hi | -37.2 / -27.5 | 1.04 / 0.89 |
+| slow_cold, lo | -36.9 / -27.0 | 1.66 / 1.56 |
 
 The trap against a 0.709 pF capacitor of equal carrier reactance on each drain, on the model: as on
-the transistors (run S8), the trap takes 10 to 18 dB off HD2 and adds 0.06 to 0.25 degree of AM-PM.
+the transistors (run S8), the trap takes 10 to 18 dB off HD2 and adds 0.06 to 0.15 degree of AM-PM.

@@ -70,7 +70,7 @@ ccee39e, with the shorter drive grid and the model.
      - interpolation at both window ends, a start above -20 dBm fails; fine steps near P1dB
      - extractor tests: met. Open in part: the 29-step drive grid, sized for ``make typ``, has 4 dB
        steps up to -12 dBm available, then 1.5 and 1 dB steps, and 0.5 dB steps from -8 to -3.5
-       dBm, which start between 0.3 dB above (slow_hot) and 4.2 dB below (fast_cold, RANGE=hi) each
+       dBm, which start from 0.3 dB above (slow_hot) to 4.2 dB below (fast_cold, RANGE=hi) each
        corner's input P1dB of run S13, not 12 dB below it; at typical its figures are within
        0.022 dB and 0.015 deg of the 65-step grid's (design notes)
    * - R8

@@ -44,7 +44,7 @@ Every transistor figure below is from **run S13**: `.ci/run` (its `make test`, s
 each configuration) on a fresh clone of commit ccee39e, 2026-12-22, with an empty HOME, on 8 cores
 shared with other simulations (28 min 25 s). Runs S14 (7df5172), S16 (ceb816b) and **S17** gave every
 transistor figure again to the last digit. The model row is from run S17: `.ci/run` the same way on
-commit d970329, 2026-12-22, 18 min 15 s, exit 0, `haydrive` SIGNOFF PASS (every row met, the
+commit d970329, 2026-12-22, 18 min 15 s, exit 0, `haydrive` SIGNOFF PASS (every gating row met, the
 start-up fault and the model fault caught) and `hd_core` SIGNOFF PASS (DRC, LVS, extraction, replica
 tracking, the layout fault caught). The transistor figures are from the extracted `hd_core` with
 every other block schematic, and the model figures from the model (`models/hd_core.va`) fitted at

@@ -103,10 +103,10 @@ AM-PM Distortion in Large Signal Amplifiers": the EKV drain current as forward m
 barrier lowering fitted; a gate charge whose capacitance rises from cmin to cmax across threshold as a
 tanh (section 4.1); a constant drain-gate capacitance (section 4.2); a drain-bulk junction; a gate
 resistance in front of all of them; and the drain's share of the channel charge, -cp q_f on the
-drain and its opposite on the source. The last two are why the kit's hv devices deliver their drain
-current 10 to 25 ps late at 2.44 GHz: the inner gate trails its drive by rg times its capacitance
-(rg is fitted at 33 to 38 ohm; the kit's hv devices carry an rgo of 35 ohm), and the partition
-charge adds a delay cp / gm. `models/hd_core.sp` puts one `hd_fet` in the place of each of the core's
+drain and its opposite on the source. The last two carry the 10 to 25 ps by which the kit's hv
+devices deliver their drain current late at 2.44 GHz: the inner gate trails its drive by rg times
+its capacitance (rg is fitted at 33 to 38 ohm in run S17; the kit's hv devices carry an rgo of
+35 ohm), and the partition charge adds a delay cp / gm. `models/hd_core.sp` puts one `hd_fet` in the place of each of the core's
 devices, with the bootstrap's and the replica's kit passives, so the whole driver runs with the model
 and every other block as transistors; the load, traps and balun stay as they are and give the load
 and harmonic phase (sections 4.3 and 4.4). The replica's two devices are segment A's, scaled by 4/20.
@@ -115,8 +115,8 @@ The `model` bench fits every device at each corner (`haydrive/fit.py`) from DC s
 extracted core with its inner nodes forced (each device's current over gate, source and drain
 voltages, the others held off) and from AC runs at 2.44 GHz with one node excited at a time (gate
 charge, drain-gate and junction capacitance, and from the drain's charge and in-phase current the
-delay that gives rg and cp), less the model's own passives. Then it sweeps the whole driver once with the model and once with the
-transistors. Run S17:
+delay that gives rg and cp), less the model's own passives. Then it sweeps the whole driver once
+with the model and once with the transistors. Run S17:
 
 | corner, RANGE | gain (dB), model / transistors | output P1dB (dBm), model / transistors | AM-PM (deg), model / transistors | difference (deg), limit 1 |
 |---|---|---|---|---|
@@ -131,11 +131,11 @@ transistors. Run S17:
 
 The model's AM-PM is within 1 degree of the transistors' at every corner in both ranges (0.78 degree
 at most, slow_cold RANGE=lo). Its gain is within 0.5 dB of the transistors' (0.49 dB low at
-fast_cold RANGE=hi), and its output P1dB from 0.24 dB low to 1.30 dB high (slow_hot RANGE=lo): the
+fast_cold RANGE=hi), and its output P1dB from 0.24 dB low to 1.30 dB high (slow_hot RANGE=lo). The
 fitted EKV current's transconductance overshoots the kit's by up to a quarter above about 2 V of
-gate-source voltage, so the model compresses late. In RANGE=hi its AM-PM is the larger (by up to
-0.7 degree), where the transistors' lower and upper cascodes cancel more of each other's phase
-(design notes).
+gate-source voltage (design notes), which would let the model compress late; no run has isolated
+it. In RANGE=hi the model's AM-PM is the larger at three corners of four, by up to 0.70 degree
+(typ).
 
 ![model against transistors](model.png)
 

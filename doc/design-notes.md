@@ -221,10 +221,10 @@ the transistor side is the extracted core throughout.
   while their gate capacitance rises by a quarter. It is rg cgg + cp / g within 2 to 3%: the gate
   resistance (fitted 33 to 38 ohm for the hv devices, against the kit's rgo of 35 ohm) delays the
   inner gate, and the drain's share of the channel charge (cp, 44 to 105 fF) adds a delay that falls
-  as gm rises. Both
-  are in the model in place of the relaxation: the gate resistance leads to an inner gate node that
-  every charge and current sees, and the partition charge -cp q_f sits on the drain with its opposite
-  on the source, as the kit's charges show. It is stable, and the fit weighs each point as a delay.
+  as gm rises. Both are in the model in place of the relaxation: the gate resistance leads to an
+  inner gate node that every charge and current sees, and the partition charge -cp q_f sits on the
+  drain with its opposite on the source, as the C-V sweeps show the kit's. It is stable, and the fit
+  weighs each point as a delay.
   Variants tried on the way, each with an own script that runs the model bench's fit and the
   model's sweep on the working tree against the transistor sweeps of run S16:
   - the gate resistance alone, fitted to the drain charge with the EKV gm (28 to 32 ohm): slow_cold
@@ -238,7 +238,8 @@ the transistor side is the extracted core throughout.
     across each lower one) added to the model's subcircuit: at fast_cold RANGE=hi the model no longer
     reached 1 dB compression by -3.5 dBm, so they were left out.
   With the model as it stands, `signoff sim` of the model bench at slow_cold, RANGE=lo gives
-  0.778 deg (model 1.66, transistors 2.44 deg); CI's figures at every point are in the datasheet.
+  0.778 deg (model 1.66, transistors 2.44 deg); run S17's figures at every point, 0.78 deg at most,
+  are in the datasheet.
 
 ## make typ took 7 min: the sweep's drive grid
 `make typ` waited 7 min 18 s on one sweep transient (65 steps of 40 ns, 2.6 us). The grid is now 29
@@ -293,7 +294,7 @@ so the segments idle at a fifth of their current) no longer reached 1 dB compres
 bench failed at every point under it, and a crash is no catch. It was replaced by the replica's
 cascode given the segment's card (tests/faults/model_replica_cascode_card.patch): with the model as
 it stands, the model bench completes at all eight points under it and misses at slow_cold RANGE=lo
-(1.37 deg against 1), by the own script above. Two other slips were tried there: the bootstrap's
+(1.37 deg against 1), by the own script above, and run S17 caught it. Two other slips were tried there: the bootstrap's
 lower capacitor drawn at the upper one's size on one side (a step failed the settling check at
 slow_cold RANGE=lo), and the replica's resistor ten times long (the model's segments lost their bias
 at typ RANGE=hi).

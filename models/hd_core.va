@@ -1,6 +1,6 @@
-// Sections cited are those of "Identifying Mechanisms of AM-PM Distortion in Large Signal Amplifiers".
-// Only continuous-time constructs are used (no cross, timer, transition, idtmod or absdelay), since
-// those are not reliable under OpenVAF and ngspice.
+// sections cited are those of "Identifying Mechanisms of AM-PM Distortion in Large Signal Amplifiers"
+// only continuous-time constructs are used (no cross, timer, transition, idtmod or absdelay), since
+// those are not reliable under OpenVAF and ngspice
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -21,9 +21,9 @@ module hd_fet(d, g, s, b);
     parameter real lambda = 0 from [0:inf);        // channel-length modulation (1/V)
     parameter real sigma = 0 from [0:1);           // drain-induced barrier lowering
 
-    // The kit's hv devices pass their drain current 10 to 25 ps late at 2.44 GHz: their gate
-    // resistance delays the inner gate by rg times its capacitance, and the drain's share of the
-    // channel charge follows the source.
+    // the kit's hv devices pass their drain current 10 to 25 ps late at 2.44 GHz, because their gate
+    // resistance delays the inner gate by rg times its capacitance and the drain's share of the
+    // channel charge follows the source
     parameter real rg = 0 from [0:inf);            // gate resistance (ohm)
     parameter real cp = 0 from [0:inf);            // drain's share of the channel charge per volt (F)
 

@@ -1,8 +1,9 @@
 """Gain compression, AM-PM and second harmonic from a stepped-drive transient.
 
     python3 -m haydrive.ampm RAW --in P[,N] --out P[,N] [--f0 2.44e9] [--rsource 100]
-                             [--rload 50] [--step-node step] [--cycles 4] [--probe NAME=P[,N] ...]
-                             [--peak NAME=P[,N] ...]
+                             [--rload 50] [--step-node step] [--cycles 4] [--settle-gap NS]
+                             [--probe NAME=P[,N] ...] [--peak NAME=P[,N] ...]
+                             [--stage NAME=P[,N][/P[,N]...] ...]
 
 RAW is an ngspice raw file (binary or ASCII) of the `sweep` bench. "P,N" reads v(P) - v(N); a node
 may be saved as `v(out)` or `out`, and "0" is ground. --in is the source's open-circuit EMF behind
@@ -18,13 +19,17 @@ more equal cycles in a row make a step. Each step then spans the time points at 
 matches the sine fitted over it, to 1e-5 of its amplitude, and ends where the carrier is at least a
 quarter of its amplitude (nearer its zero crossings an edge barely shows). An edge between steps must
 take less than two carrier cycles, because a longer one could hide a step too short to find. An input
-of one level or without a carrier fails.
+of one level or without a carrier fails. A record that runs on past its last held level (into an edge
+or a level too short to find) ends with a tail that is no step, whichever way the steps were read.
 
-At the end of each step two consecutive windows of --cycles carrier cycles are fitted, by weighted
-least squares on the simulator's own (uneven) time points, to dc and the first five harmonics
-(the third to fifth are fitted so that they don't leak into the first two, and not reported).
-The last window gives the step's values; a step whose two windows differ by more than 0.02 dB in gain
-or 0.05 degrees in phase is unsettled and fails the run.
+At the end of each step two windows of --cycles carrier cycles are fitted, by weighted least squares
+on the simulator's own (uneven) time points, to dc and the first five harmonics (the third to fifth
+are fitted so that they don't leak into the first two, and not reported). The last window gives the
+step's values. The earlier window ends --settle-gap ns before the last one starts (0 by default, so
+the two are adjacent), and a step whose two windows differ by more than 0.02 dB in gain or 0.05
+degrees in phase is unsettled and fails the run. Set the gap to about the slowest time constant of
+the bias, because adjacent windows can't show a drift that slow. A step shorter than two windows and
+the gap fails as well.
 
 It prints a row per step, then gain_db (the first step's gain), op1db_dbm (output power at 1 dB
 compression), ampm_deg (largest |phase change| from -20 dBm output to op1db - 3 dB) and hd2_dbc (second
@@ -37,6 +42,25 @@ input power is at least 6 dB above the input P1dB (the input power at op1db, int
 step's own span counts, without its edges. A NAME given more than once gets the largest of its
 voltages. overdrive_db then tells how far that step is past the input P1dB. A sweep that stops short
 of 6 dB past the input P1dB fails, and no figure is printed.
+
+Each --stage NAME=P[,N] adds a node to the phase budget, in signal order from --in to --out. Voltages
+split by / are branches a, b, ... driven side by side (the output stage's segments), and every split
+stage has as many. Each term is the phase of a stage's fundamental against the stage before it on the
+same branch, named after the stage, with _a, _b, ... where this stage or the one before is split. The
+last term, output, is --out against the last stage. Along every branch the terms therefore add up to
+the phase of --out against --in. That sum is an identity and checks nothing, and the budget's worth
+is where it puts the phase. Relative to its value at -20 dBm output, each term's signed change is
+printed at op1db - 3 dB as budget_<term>_deg, with their sum ampm_signed_deg, and again at the step
+that sets ampm_deg as budget_<term>_peak_deg and ampm_signed_peak_deg, with that step's output power
+ampm_peak_pout_dbm (op1db - 3 dB itself when the range's end sets it). For this driver
+
+    --stage input=xdut.xin.dp,xdut.xin.dn --stage gate=xdut.gpa,xdut.gna/xdut.gpb,xdut.gnb
+    --stage x=xdut.xcore.xpa,xdut.xcore.xna/xdut.xcore.xpb,xdut.xcore.xnb
+    --stage y=xdut.xcore.yp,xdut.xcore.yn --stage drain=xdut.dp,xdut.dn
+
+gives the terms input, gate_a, gate_b, x_a, x_b, y_a, y_b, drain and output. Read node voltages, not
+currents at a block's ports: past the output stage's port current every ratio spans linear passives
+and never moves.
 """
 import argparse
 import sys
@@ -47,6 +71,7 @@ from haydrive import rawfile
 
 SETTLE_DB = 0.02      # largest gain change between a step's last two windows (design review R6)
 SETTLE_DEG = 0.05     # largest phase change between them
+SETTLE_GAP = 0.0      # time between the two windows' facing ends (0: adjacent windows)
 FLAT = 1e-3           # the step node counts as held while within this of its integer (1 mV)
 HOLD = 1e-5           # the input holds a step while it matches its sine to this share of the amplitude
 MAX_EDGE_CYCLES = 2.0  # longest edge between steps found from the input (the bench's take 1.2 cycles)
@@ -79,21 +104,28 @@ def _node(vectors, name):
     raise AmpmError(f"node {name!r} is not in the raw file (saved: {', '.join(sorted(vectors))})")
 
 
-def steps(t, node):
-    """(index, start, end) of each drive step: the span over which the step node holds its integer."""
+def steps(t, node, source="the step node"):
+    """(index, start, end) of each drive step: the span over which the step node holds its integer.
+
+    source names what the node was read from, for the messages.
+    """
     k = np.rint(node).astype(int)
     change = np.nonzero(np.diff(k))[0] + 1
+    runs = list(zip(np.r_[0, change], np.r_[change, len(t)]))
     found = []
-    for first, last in zip(np.r_[0, change], np.r_[change, len(t)]):
+    for first, last in runs:
         index = k[first]
         flat = np.nonzero(np.abs(node[first:last] - index) <= FLAT)[0]
         if not len(flat):
-            raise AmpmError(f"step {index} never holds its level on the step node")
+            # a record that stops on its way out of the last level ends in a run that never holds
+            if last == len(t) and found:
+                break
+            raise AmpmError(f"step {index} never holds its level on {source}")
         found.append((index, t[first + flat[0]], t[first + flat[-1]]))
     indices = [s[0] for s in found]
     if indices != list(range(len(found))):
         shown = ", ".join(map(str, indices[:8])) + (", ..." if len(indices) > 8 else "")
-        raise AmpmError(f"the step node reads {shown}: expected 0, 1, 2, ...")
+        raise AmpmError(f"{source} reads {shown}: expected 0, 1, 2, ...")
     return found
 
 
@@ -236,32 +268,42 @@ def measure(t, vin, vout, ta, tb, f0, rsource, rload):
     return pin, pout, pout - pin, phase, hd2
 
 
-def sweep(t, vin, vout, node, f0=2.44e9, rsource=100.0, rload=50.0, cycles=4):
+def sweep(t, vin, vout, node, f0=2.44e9, rsource=100.0, rload=50.0, cycles=4, settle_gap=SETTLE_GAP,
+          source="the step node"):
     """Per step (pin_dbm, pout_dbm, gain_db, phase_deg, hd2_dbc) as rows of an array, phase unwrapped.
 
     Each step's values come from its last window of `cycles` carrier cycles, which ends at the step's
-    end; the window before it must agree within SETTLE_DB and SETTLE_DEG.
+    end. An earlier window, ending settle_gap seconds before the last one starts, must agree with it
+    within SETTLE_DB and SETTLE_DEG.
     """
     if np.any(np.diff(t) < 0):
         raise AmpmError("time does not increase from point to point (garbled raw file)")
     span = cycles / f0
-    rows = []
-    for index, start, end in steps(t, node):
-        if end - 2 * span < start:
+    apart = f" {settle_gap * 1e9:g} ns apart" if settle_gap else ""
+    rows, unsettled = [], []
+    for index, start, end in steps(t, node, source):
+        if end - 2 * span - settle_gap < start:
             raise AmpmError(f"step {index} holds {(end - start) * f0:.1f} cycles: "
-                            f"too short for two windows of {cycles}")
-        n = np.count_nonzero((t > end - 2 * span) & (t < end))
+                            f"too short for two windows of {cycles}{apart}")
+        earlier = end - 2 * span - settle_gap
+        n = (np.count_nonzero((t > earlier) & (t < earlier + span))
+             + np.count_nonzero((t > end - span) & (t < end)))
         if n < 2 * cycles * MIN_POINTS_PER_CYCLE:
             raise AmpmError(f"step {index} has {n / (2 * cycles):.1f} time points per cycle: "
                             f"fewer than {MIN_POINTS_PER_CYCLE}")
-        before = measure(t, vin, vout, end - 2 * span, end - span, f0, rsource, rload)
+        before = measure(t, vin, vout, earlier, earlier + span, f0, rsource, rload)
         last = measure(t, vin, vout, end - span, end, f0, rsource, rload)
         dgain = last[2] - before[2]
         dphase = (last[3] - before[3] + 180) % 360 - 180
         if abs(dgain) > SETTLE_DB or abs(dphase) > SETTLE_DEG:
-            raise AmpmError(f"step {index} is unsettled: its last two windows differ by {dgain:+.3f} dB and "
-                            f"{dphase:+.3f} deg (limits {SETTLE_DB} dB, {SETTLE_DEG} deg); hold it longer")
+            unsettled.append((index, dgain, dphase))
         rows.append(last)
+    if unsettled:
+        index, dgain, dphase = unsettled[0]
+        more = ", ".join(str(u[0]) for u in unsettled[1:])
+        raise AmpmError(f"step {index} is unsettled: its last two windows{apart} differ by {dgain:+.3f} dB "
+                        f"and {dphase:+.3f} deg (limits {SETTLE_DB} dB, {SETTLE_DEG} deg)"
+                        + (f"; so are steps {more}; hold them longer" if more else "; hold it longer"))
     rows = np.array(rows)
     if len(rows) < 2:
         raise AmpmError(f"{len(rows)} drive step found: a sweep needs at least two")
@@ -269,19 +311,36 @@ def sweep(t, vin, vout, node, f0=2.44e9, rsource=100.0, rload=50.0, cycles=4):
     return rows
 
 
-def probe(t, v, node, f0=2.44e9, cycles=4):
-    """Fundamental amplitude |V1| of v in the last window of each step (a swing inside the circuit)."""
-    amplitudes = []
+def phasors(t, v, node, f0=2.44e9, cycles=4):
+    """Carrier phasor V1 of v in the last window of each step, as sweep() reads --in and --out."""
+    found = []
     for _, _, end in steps(t, node):
         tw, vw, weight = window(t, v, end - cycles / f0, end)
-        amplitudes.append(abs(fit(tw, vw, f0, weight)[1]))
-    return np.array(amplitudes)
+        found.append(fit(tw, vw, f0, weight)[1])
+    return np.array(found)
+
+
+def probe(t, v, node, f0=2.44e9, cycles=4):
+    """Fundamental amplitude |V1| of v in the last window of each step (a swing inside the circuit)."""
+    return np.abs(phasors(t, v, node, f0, cycles))
 
 
 def figures(rows, probes=None):
     """gain_db, op1db_dbm, ampm_deg, hd2_dbc from the per-step rows of sweep(), and each probe's
     amplitude (one a step, from probe()) at op1db, under the probe's name."""
-    pout, gain, phase, hd2 = rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4]
+    gain, phase, hd2 = rows[:, 2], rows[:, 3], rows[:, 4]
+    op1db, lo, hi, at = ampm_range(rows)
+    _, drift = drift_peak(rows)
+    result = {"gain_db": gain[0], "op1db_dbm": op1db, "ampm_deg": abs(drift), "hd2_dbc": at(hi, hd2)}
+    # each probed swing at op1db, interpolated like the figures above
+    result.update({name: at(op1db, amplitude) for name, amplitude in (probes or {}).items()})
+    return result
+
+
+def ampm_range(rows):
+    """(op1db, lo, hi, at): the AM-PM range lo to hi in output power, and at(x, y), which reads a
+    per-step quantity y at output power x, interpolated over the steps up to compression."""
+    pout = rows[:, 1]
     if pout[0] > AMPM_FROM_DBM:
         raise AmpmError(f"the sweep starts too high: the first step's output is {pout[0]:.2f} dBm, "
                         f"above {AMPM_FROM_DBM:g} dBm")
@@ -291,12 +350,60 @@ def figures(rows, probes=None):
     if hi <= lo:
         raise AmpmError(f"op1db - 3 dB = {hi:.2f} dBm is not above {lo:g} dBm: no AM-PM range")
     below = slice(0, i + 1)  # the steps up to compression, where pout rises
-    at = lambda x, y: np.interp(x, pout[below], y[below])
-    inside = (pout > lo) & (pout < hi)
+    return op1db, lo, hi, lambda x, y: np.interp(x, pout[below], y[below])
+
+
+def drift_peak(rows):
+    """(step, deg): the step inside the AM-PM range whose phase drifts furthest from its value at lo,
+    or None for the range's end (op1db - 3 dB), and the signed drift there."""
+    pout, phase = rows[:, 1], rows[:, 3]
+    _, lo, hi, at = ampm_range(rows)
+    inside = np.nonzero((pout > lo) & (pout < hi))[0]
     drift = np.r_[at(hi, phase), phase[inside]] - at(lo, phase)
-    result = {"gain_db": gain[0], "op1db_dbm": op1db, "ampm_deg": np.max(np.abs(drift)), "hd2_dbc": at(hi, hd2)}
-    # each probed swing at op1db, interpolated like the figures above
-    result.update({name: at(op1db, amplitude) for name, amplitude in (probes or {}).items()})
+    k = np.argmax(np.abs(drift))
+    return (None if k == 0 else inside[k - 1]), drift[k]
+
+
+def stage_terms(chain):
+    """{term: phase in degrees, one a step, unwrapped} along a signal path.
+
+    chain lists (name, [V1 a step, ...]) from the path's input to its output, each entry with one
+    phasor array or one per branch; the first entry is the reference and has no term. Each term is
+    the phase of a stage's voltage against the one before it on the same branch, named after the
+    stage, with _a, _b, ... where this stage or the one before is split. Along every branch the
+    terms add up to the phase of the output against the input.
+    """
+    widths = {len(branches) for _, branches in chain if len(branches) > 1}
+    if len(widths) > 1:
+        raise AmpmError(f"split stages have {' and '.join(map(str, sorted(widths)))} branches: "
+                        "every split must have as many")
+    terms = {}
+    for (_, before), (name, after) in zip(chain, chain[1:]):
+        count = max(len(before), len(after))
+        for b in range(count):
+            ratio = after[min(b, len(after) - 1)] / before[min(b, len(before) - 1)]
+            label = f"{name}_{chr(ord('a') + b)}" if count > 1 else name
+            terms[label] = np.degrees(np.unwrap(np.angle(ratio)))
+    return terms
+
+
+def budget(rows, terms):
+    """Each term's signed change from lo (-20 dBm output) to op1db - 3 dB and to the peak drift.
+
+    Gives budget_<term>_deg and ampm_signed_deg at op1db - 3 dB, then budget_<term>_peak_deg,
+    ampm_signed_peak_deg and ampm_peak_pout_dbm at the step that sets ampm_deg.
+    """
+    pout, phase = rows[:, 1], rows[:, 3]
+    _, lo, hi, at = ampm_range(rows)
+    step, _ = drift_peak(rows)
+    end = lambda y: at(hi, y)
+    peak = end if step is None else (lambda y: y[step])
+    result = {}
+    for read, suffix in ((end, ""), (peak, "_peak")):
+        for name, term in terms.items():
+            result[f"budget_{name}{suffix}_deg"] = read(term) - at(lo, term)
+        result[f"ampm_signed{suffix}_deg"] = read(phase) - at(lo, phase)
+    result["ampm_peak_pout_dbm"] = peak(pout)
     return result
 
 
@@ -339,7 +446,10 @@ def _held(t, node, index):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m haydrive.ampm", description=__doc__.split("\n\n")[0])
+    summary, _, details = __doc__.partition("\n\n")
+    parser = argparse.ArgumentParser(prog="python3 -m haydrive.ampm", description=summary,
+                                     epilog=details.partition("\n\n")[2],
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("raw", help="ngspice raw file of the sweep transient")
     parser.add_argument("--in", dest="inp", required=True, help="source EMF, P[,N]")
     parser.add_argument("--out", required=True, help="voltage across the load, P[,N]")
@@ -349,27 +459,40 @@ def main(argv=None):
     parser.add_argument("--step-node", help="node holding the step index (default: step, when saved; "
                                              "without one the steps are found from the input)")
     parser.add_argument("--cycles", type=int, default=4, help="carrier cycles per window")
+    parser.add_argument("--settle-gap", type=float, default=SETTLE_GAP * 1e9, metavar="NS",
+                        help="time from the end of the earlier settling window to the start of the last "
+                             "(ns; default 0, adjacent windows)")
     parser.add_argument("--probe", action="append", default=[], metavar="NAME=P[,N]",
                         help="also print NAME = the fundamental amplitude of P[,N] at op1db (volts, peak)")
     parser.add_argument("--peak", action="append", default=[], metavar="NAME=P[,N]",
                         help="also print NAME = the largest P[,N] over the first step 6 dB past the input "
                              "P1dB (volts; a NAME given again takes the larger), and overdrive_db")
+    parser.add_argument("--stage", action="append", default=[], metavar="NAME=P[,N][/P[,N]...]",
+                        help="a node of the phase budget, in order from --in to --out; branches split by /")
     args = parser.parse_args(argv)
     if args.f0 <= 0 or args.rsource <= 0 or args.rload <= 0 or args.cycles < 1:
         parser.error("--f0, --rsource, --rload and --cycles must be positive")
+    if args.settle_gap < 0:
+        parser.error("--settle-gap must not be negative")
     try:
         vectors = rawfile.read(args.raw)
         t = vectors["time"]
         vin, vout = voltage(vectors, args.inp), voltage(vectors, args.out)
         if args.step_node is None and not {"step", "v(step)"} & set(vectors):
-            node = envelope_node(t, vin, args.f0)
+            node, source = envelope_node(t, vin, args.f0), "the input's envelope"
         else:
-            node = _step_node(vectors, args.step_node or "step")
-        rows = sweep(t, vin, vout, node, args.f0, args.rsource, args.rload, args.cycles)
+            node, source = _step_node(vectors, args.step_node or "step"), "the step node"
+        stages = [(name, [_stage_voltage(vectors, name, b, spec) for b, spec in enumerate(specs)])
+                  for name, specs in _stage_specs(args.stage)]
+        rows = sweep(t, vin, vout, node, args.f0, args.rsource, args.rload, args.cycles,
+                     args.settle_gap * 1e-9, source)
         probes = {name: probe(t, voltage(vectors, spec), node, args.f0, args.cycles)
                   for name, spec in (_named_spec(text, "probe") for text in args.probe)}
         stresses = [(name, voltage(vectors, spec))
                     for name, spec in (_named_spec(text, "peak") for text in args.peak)]
+        read = lambda v: phasors(t, v, node, args.f0, args.cycles)
+        chain = [("in", [read(vin)])] + [(name, [read(v) for v in branches]) for name, branches in stages]
+        chain.append(("output", [read(vout)]))
         # the rows come first, so that a sweep that can't give the figures still shows where it went
         print("step  pin_dBm  pout_dBm  gain_dB  phase_deg  hd2_dBc")
         for index, (pin, pout, gain, phase, hd2) in enumerate(rows):
@@ -377,6 +500,8 @@ def main(argv=None):
         result = figures(rows, probes)
         if stresses:
             result.update(_peaks(t, node, rows, stresses, taken=set(result)))
+        if stages:
+            result.update(budget(rows, stage_terms(chain)))
     except (rawfile.RawFileError, AmpmError, OSError) as error:
         print(f"ampm: {error}", file=sys.stderr)
         return 1
@@ -398,6 +523,27 @@ def _peaks(t, node, rows, stresses, taken):
     if clash:
         raise AmpmError(f"peak name {clash[0]!r} is already a figure or a probe")
     return peaks
+
+
+def _stage_specs(texts):
+    """[(name, [spec of each branch])] of the --stage options, checked."""
+    found = []
+    for text in texts:
+        name, _, specs = text.partition("=")
+        branches = specs.split("/")
+        if not name.isidentifier() or not all(branches):
+            raise AmpmError(f"stage {text!r} is not NAME=P[,N][/P[,N]...]")
+        if name in ("in", "output") or name in (f[0] for f in found):
+            raise AmpmError(f"stage name {name!r} is taken: choose another")
+        found.append((name, branches))
+    return found
+
+
+def _stage_voltage(vectors, name, branch, spec):
+    try:
+        return voltage(vectors, spec)
+    except AmpmError as error:
+        raise AmpmError(f"stage {name!r}, branch {chr(ord('a') + branch)}: {error}") from None
 
 
 def _named_spec(text, option):

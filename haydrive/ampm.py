@@ -279,12 +279,12 @@ def sweep(t, vin, vout, node, f0=2.44e9, rsource=100.0, rload=50.0, cycles=4, se
     if np.any(np.diff(t) < 0):
         raise AmpmError("time does not increase from point to point (garbled raw file)")
     span = cycles / f0
-    apart = f" {settle_gap * 1e9:g} ns apart" if settle_gap else ""
+    apart = f", {settle_gap * 1e9:g} ns apart" if settle_gap else ""
     rows, unsettled = [], []
     for index, start, end in steps(t, node, source):
         if end - 2 * span - settle_gap < start:
             raise AmpmError(f"step {index} holds {(end - start) * f0:.1f} cycles: "
-                            f"too short for two windows of {cycles}{apart}")
+                            f"too short for two windows of {cycles} cycles{apart}")
         earlier = end - 2 * span - settle_gap
         n = (np.count_nonzero((t > earlier) & (t < earlier + span))
              + np.count_nonzero((t > end - span) & (t < end)))
@@ -300,10 +300,11 @@ def sweep(t, vin, vout, node, f0=2.44e9, rsource=100.0, rload=50.0, cycles=4, se
         rows.append(last)
     if unsettled:
         index, dgain, dphase = unsettled[0]
+        windows = f"two windows{apart}," if apart else "two windows"
         more = ", ".join(str(u[0]) for u in unsettled[1:])
-        raise AmpmError(f"step {index} is unsettled: its last two windows{apart} differ by {dgain:+.3f} dB "
-                        f"and {dphase:+.3f} deg (limits {SETTLE_DB} dB, {SETTLE_DEG} deg)"
-                        + (f"; so are steps {more}; hold them longer" if more else "; hold it longer"))
+        tail = f"; so are steps {more}; hold them longer" if more else "; hold it longer"
+        raise AmpmError(f"step {index} is unsettled: its last {windows} differ by {dgain:+.3f} dB and "
+                        f"{dphase:+.3f} deg (limits {SETTLE_DB} dB, {SETTLE_DEG} deg){tail}")
     rows = np.array(rows)
     if len(rows) < 2:
         raise AmpmError(f"{len(rows)} drive step found: a sweep needs at least two")

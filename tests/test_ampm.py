@@ -549,3 +549,231 @@ def test_peaks_fail_with_one_line(raw, extra, message):
     assert done.returncode == 1
     assert "=" not in done.stdout  # rows at most, never a figure
     assert len(done.stderr.splitlines()) == 1 and message in done.stderr, done.stderr
+
+
+# ---- settling with a gap between the windows ----
+
+def settling_record(deviation_deg, count=2, tau=20e-9, cycles=40):
+    """count steps of `cycles` cycles at 32 even points a cycle, 1 V in and 0.5 V out. The output phase of
+    every step but the first approaches its final value as deviation_deg * exp(-(t - end)/tau), so at
+    the step's end it is still deviation_deg off."""
+    t = np.arange(0, count * cycles * 32 + 1) / (32 * F0)
+    step = np.minimum(np.floor(t * F0 / cycles), count - 1)
+    end = (step + 1) * cycles / F0
+    deviation = np.where(step > 0, deviation_deg * np.exp(-(t - end) / tau), 0.0)
+    return t, np.cos(W * t), 0.5 * np.cos(W * t + np.radians(deviation)), step
+
+
+def test_slow_settling_passes_adjacent_windows_and_fails_the_gap():
+    # 0.3 deg short of final with tau = 20 ns: adjacent windows, centres 1.64 ns apart, differ by about
+    # 0.3 * (exp(2.46/20) - exp(0.82/20)) = 0.027 deg, and windows 10 ns apart by about
+    # 0.3 * (exp(12.46/20) - exp(0.82/20)) = 0.247 deg
+    t, vin, vout, step = settling_record(0.3)
+    rows = ampm.sweep(t, vin, vout, step)
+    assert rows[1, 3] == pytest.approx(0.3, abs=0.02)
+    with pytest.raises(ampm.AmpmError, match=r"step 1 is unsettled: its last two windows, 10 ns apart, differ "
+                                             r"by [+-]0\.000 dB and -0\.24\d deg .*; hold it longer$"):
+        ampm.sweep(t, vin, vout, step, settle_gap=10e-9)
+
+
+def test_settled_step_passes_the_gap():
+    t, vin, vout, step = settling_record(0.0)
+    rows = ampm.sweep(t, vin, vout, step, settle_gap=10e-9)
+    assert rows[:, 3] == pytest.approx([0.0, 0.0], abs=1e-9)
+    # 0.5 V across 50 ohm is 2.5 mW; a 1 V EMF behind 100 ohm offers 1.25 mW
+    assert rows[:, 2] == pytest.approx([3.0103, 3.0103], abs=1e-4)
+
+
+def test_gap_longer_than_the_step_fails():
+    # 40 cycles are 16.4 ns: two 4-cycle windows and 14 ns need 17.3 ns
+    t, vin, vout, step = settling_record(0.0)
+    with pytest.raises(ampm.AmpmError, match=r"step 0 holds 40\.0 cycles: too short for two windows of 4 cycles, "
+                                             r"14 ns apart"):
+        ampm.sweep(t, vin, vout, step, settle_gap=14e-9)
+
+
+def test_every_unsettled_step_is_named():
+    t, vin, vout, step = settling_record(0.3, count=4)
+    with pytest.raises(ampm.AmpmError, match=r"step 1 is unsettled: .*; so are steps 2, 3; hold them longer$"):
+        ampm.sweep(t, vin, vout, step, settle_gap=10e-9)
+
+
+def test_settle_gap_through_the_command(writer, tmp_path):
+    t, vin, vout, step = settling_record(0.3)
+    path = writer(tmp_path / "slow.raw", {"time": t, "v(in)": vin, "v(out)": vout, "step": step})
+    done = run(path, "--in", "in", "--out", "out", "--settle-gap", "10")
+    assert done.returncode == 1
+    assert done.stderr.startswith("ampm: step 1 is unsettled: its last two windows, 10 ns apart")
+    done = run(path, "--in", "in", "--out", "out", "--settle-gap", "-1")
+    assert done.returncode == 2 and "must not be negative" in done.stderr
+
+
+# ---- the phase budget ----
+
+def test_stage_terms_of_typed_in_phasors():
+    # three steps; node phases in degrees against the input, with gate b wrapping past 180 deg
+    def node(amplitude, degrees):
+        return amplitude * np.exp(1j * np.radians(degrees))
+    chain = [("in", [node(1.0, [0, 0, 0])]),
+             ("input", [node(0.8, [100, 99, 97])]),
+             ("gate", [node(0.3, [-80, -80.5, -81]), node(0.3, [179, -179, -177])]),
+             ("x", [node(0.1, [90, 88, 85]), node(0.1, [10, 14, 18])]),
+             ("y", [node(2.0, [-100, -101, -102])]),
+             ("output", [node(5.0, [30, 29.5, 29])])]
+    terms = ampm.stage_terms(chain)
+    assert list(terms) == ["input", "gate_a", "gate_b", "x_a", "x_b", "y_a", "y_b", "output"]
+    expected = {"input": [100, 99, 97], "gate_a": [-180, -179.5, -178], "gate_b": [79, 82, 86],
+                "x_a": [170, 168.5, 166], "x_b": [-169, -167, -165], "y_a": [-190, -189, -187],
+                "y_b": [-110, -115, -120], "output": [130, 130.5, 131]}
+    for name, degrees in expected.items():
+        change = terms[name] - terms[name][0]
+        assert change == pytest.approx(np.subtract(degrees, degrees[0]), abs=1e-9), name
+    # either branch adds up to the output's phase: 30, 29.5, 29
+    for branch in "ab":
+        total = sum(terms[name] for name in ("input", f"gate_{branch}", f"x_{branch}", f"y_{branch}", "output"))
+        assert (total - total[0]) == pytest.approx([0, -0.5, -1], abs=1e-9)
+
+
+# The order table with ph3 = -3, ph4 = 1: the drift peaks at step 3 (-9 dBm output, -3 deg), ahead of the
+# range's end (-1 dBm, 3/7 deg). Two terms per step, typed in so that they add up to the phase.
+ORDER_ROWS = np.array([(pin, pout, pout - pin, phase, hd2) for pin, pout, phase, hd2 in order_table(-3, 1)])
+ORDER_TERMS = {"first": np.array([5, 5, 5, 3, 9, 5, 5, 5.0]), "second": np.array([-5, -5, -5, -6, -8, -5, -5, -5.0])}
+
+
+def test_budget_at_the_range_end_and_at_the_peak_step():
+    got = ampm.budget(ORDER_ROWS, ORDER_TERMS)
+    # the range's end lies 2/3.5 of the way from step 4 to step 5: first 9 - 4 * 4/7, second -8 + 3 * 4/7
+    assert got["budget_first_deg"] == pytest.approx(12 / 7, abs=1e-9)     # 6.714286 - 5
+    assert got["budget_second_deg"] == pytest.approx(-9 / 7, abs=1e-9)    # -6.285714 + 5
+    assert got["ampm_signed_deg"] == pytest.approx(3 / 7, abs=1e-9)
+    assert got["budget_first_peak_deg"] == pytest.approx(-2.0, abs=1e-9)  # step 3
+    assert got["budget_second_peak_deg"] == pytest.approx(-1.0, abs=1e-9)
+    assert got["ampm_signed_peak_deg"] == pytest.approx(-3.0, abs=1e-9)
+    assert got["ampm_peak_pout_dbm"] == pytest.approx(-9.0, abs=1e-9)
+    assert abs(got["ampm_signed_peak_deg"]) == pytest.approx(ampm.figures(ORDER_ROWS)["ampm_deg"], abs=1e-12)
+    assert list(got) == ["budget_first_deg", "budget_second_deg", "ampm_signed_deg", "budget_first_peak_deg",
+                         "budget_second_peak_deg", "ampm_signed_peak_deg", "ampm_peak_pout_dbm"]
+
+
+# Node phases against the input for the law sweep, with u = 10^((pin + 10)/10) (1 at the knee): each
+# stage adds a constant and a drift in u, and the output is the law's 37 - 5u. The budget's changes are
+# the drifts times u(-11 dBm) - u(-40 dBm) = 0.794328 - 0.001 = 0.793328 (the window end sets ampm_deg).
+BUDGET_DRIFT = {"input": -0.4, "gate_a": 0.3, "gate_b": -0.2, "x_a": -2.0, "x_b": 1.0, "y_a": 1.5, "y_b": -1.0,
+                "drain": -1.0, "output": -3.4}
+STAGES = ["--stage", "input=ip,in", "--stage", "gate=gpa,gna/gpb,gnb", "--stage", "x=xpa,xna/xpb,xnb",
+          "--stage", "y=yp,yn", "--stage", "drain=dp,dn"]
+
+
+def budget_vectors(path):
+    """The law sweep's vectors with the stages' node pairs, each carrying its phase against the input."""
+    vectors = rawfile.read(path)
+    t, step = vectors["time"], vectors["step"]
+    pins = np.array(LAW_PINS, dtype=float)
+    u = np.interp(step, np.arange(len(pins)), 10 ** ((pins + 10) / 10))
+    phases = {"input": 90 - 0.4 * u}
+    phases["ga"] = phases["input"] + 180 + 0.3 * u
+    phases["gb"] = phases["input"] + 180 - 0.2 * u
+    phases["xa"] = phases["ga"] + 170 - 2.0 * u
+    phases["xb"] = phases["gb"] + 170 + 1.0 * u
+    phases["y"] = phases["xa"] + 5 + 1.5 * u
+    phases["d"] = phases["y"] - 100 - 1.0 * u
+    pairs = {"input": ("ip", "in"), "ga": ("gpa", "gna"), "gb": ("gpb", "gnb"), "xa": ("xpa", "xna"),
+             "xb": ("xpb", "xnb"), "y": ("yp", "yn"), "d": ("dp", "dn")}
+    theta = np.radians(20.0)  # the input's own phase in sweep_waves
+    for amplitude, (key, (p, n)) in zip(np.linspace(0.1, 0.7, len(pairs)), pairs.items()):
+        swing = amplitude * np.cos(W * t + theta + np.radians(phases[key]))
+        vectors[f"v({p})"], vectors[f"v({n})"] = 0.5 + swing / 2, 0.5 - swing / 2
+    return vectors
+
+
+def test_budget_known_answer_through_the_command(raw, writer, tmp_path):
+    path = writer(tmp_path / "budget.raw", budget_vectors(raw(law())))
+    done = run(path, "--in", "inp,inn", "--out", "outp,outn", *STAGES)
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}
+    names = [f"budget_{name}_deg" for name in ("input", "gate_a", "gate_b", "x_a", "x_b", "y_a", "y_b", "drain",
+                                                "output")]
+    assert list(figures) == ["gain_db", "op1db_dbm", "ampm_deg", "hd2_dbc", *names, "ampm_signed_deg",
+                             *[name.replace("_deg", "_peak_deg") for name in names], "ampm_signed_peak_deg",
+                             "ampm_peak_pout_dbm"]
+    for term, drift in BUDGET_DRIFT.items():
+        # -0.4 * 0.793328 = -0.317331 and so on
+        assert figures[f"budget_{term}_deg"] == pytest.approx(drift * 0.793328, abs=2e-4), term
+        assert figures[f"budget_{term}_peak_deg"] == pytest.approx(drift * 0.793328, abs=2e-4), term
+    assert figures["ampm_signed_deg"] == pytest.approx(-3.966641, abs=2e-4)
+    assert figures["ampm_deg"] == pytest.approx(3.966641, abs=2e-4)
+    assert figures["ampm_peak_pout_dbm"] == pytest.approx(9.0, abs=2e-4)  # op1db - 3 dB
+    for branch in "ab":
+        chain = ("input", f"gate_{branch}", f"x_{branch}", f"y_{branch}", "drain", "output")
+        assert sum(figures[f"budget_{name}_deg"] for name in chain) == pytest.approx(-3.966641, abs=1e-3)
+
+
+@pytest.mark.parametrize("stage, message", [
+    ("gate=gpa,gna/gpb,gnx", "stage 'gate', branch b: node 'gnx' is not in the raw file"),
+    ("gate=gpa,gna/gpb,gnb/gpa,gna", "split stages have 2 and 3 branches"),
+    ("output=dp,dn", "stage name 'output' is taken"),
+    ("x=xpa,xna", "stage name 'x' is taken"),
+    ("gate=gpa,gna/", "is not NAME=P[,N][/P[,N]...]"),
+])
+def test_bad_stage_fails_with_one_line(raw, writer, tmp_path, stage, message):
+    path = writer(tmp_path / "budget.raw", budget_vectors(raw(law())))
+    stages = STAGES[:2] + ["--stage", stage] + STAGES[4:]
+    done = run(path, "--in", "inp,inn", "--out", "outp,outn", *stages)
+    assert done.returncode == 1
+    assert "=" not in done.stdout
+    assert len(done.stderr.splitlines()) == 1 and message in done.stderr, done.stderr
+
+
+# ---- a record that runs past its last level ----
+
+# An outside-shaped sweep: eight steps of about 15 cycles with sharp edges, no step node, about 40 uneven
+# points a cycle, and 0.6 cycles of a ninth level at the end of the record. (pin, pout, phase, hd2):
+# gain 15 dB, compressed 0.5 dB at step 4 and 1 dB at step 5, so op1db = -3 dBm and the AM-PM range is
+# -20 dBm (step 1, phase 10) to -6 dBm, 4/4.5 of the way from step 3 to step 4: phase 11.888889,
+# HD2 -35 + 5 * 4/4.5 = -30.555556. The last level's index is odd, so the tail's half index rounds up.
+TAIL_TABLE = [(-40, -25, 10.0, -50), (-35, -20, 10.0, -45), (-30, -15, 10.5, -40), (-25, -10, 11.0, -35),
+              (-20, -5.5, 12.0, -30), (-17, -3.0, 13.0, -28), (-14, -1.0, 14.0, -26), (-11, 0.5, 15.0, -24)]
+TAIL_HOLDS = [15.3, 14.7, 15.6, 15.1, 14.9, 15.4, 14.6, 15.2]
+
+
+def outside_sweep(tail_cycles=0.6, seed=11):
+    rng = np.random.default_rng(seed)
+    edges = np.cumsum(TAIL_HOLDS) / F0
+    stop = edges[-1] + tail_cycles / F0
+    t = np.cumsum(np.r_[0.0, rng.uniform(0.5, 1.5, int(stop * F0 * 40 * 1.1))]) / (40 * F0)
+    t = t[t <= stop]
+    k = np.searchsorted(edges, t, side="right")
+    pin, pout, phase, hd2 = (np.r_[np.asarray(column, dtype=float), np.nan] for column in zip(*TAIL_TABLE))
+    pin[-1], pout[-1], phase[-1], hd2[-1] = -8.0, 1.0, 15.5, -23.0  # the level the record cuts short
+    ain = np.sqrt(0.8 * 10 ** (pin[k] / 10))   # EMF behind 100 ohm
+    aout = np.sqrt(0.1 * 10 ** (pout[k] / 10))  # across 50 ohm
+    carrier = W * t + 0.4
+    out_phase = carrier + np.radians(phase[k])
+    vout = aout * np.cos(out_phase) + aout * 10 ** (hd2[k] / 20) * np.cos(2 * out_phase + 0.7)
+    return {"time": t, "v(vin)": ain * np.cos(carrier), "v(voutp)": 1.5 + vout / 2, "v(voutn)": 1.5 - vout / 2}
+
+
+def test_tail_after_the_last_level_is_no_step(writer, tmp_path):
+    path = writer(tmp_path / "outside.raw", outside_sweep())
+    done = run(path, "--in", "vin", "--out", "voutp,voutn")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert len(lines) == 1 + len(TAIL_TABLE) + 4
+    rows = np.array([[float(x) for x in line.split()[1:]] for line in lines[1:1 + len(TAIL_TABLE)]])
+    assert rows[:, 0] == pytest.approx([row[0] for row in TAIL_TABLE], abs=1e-3)
+    assert rows[:, 1] == pytest.approx([row[1] for row in TAIL_TABLE], abs=1e-3)
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert [float(figures[name]) for name in ("gain_db", "op1db_dbm", "ampm_deg", "hd2_dbc")] == \
+        pytest.approx([15.0, -3.0, 1.888889, -30.555556], abs=2e-4)
+
+
+def test_step_messages_name_what_was_read():
+    t = np.arange(8.0)
+    node = np.array([0, 0, 0.6, 1.4, 2, 2, 2, 2])  # step 1 never holds
+    with pytest.raises(ampm.AmpmError, match="step 1 never holds its level on the input's envelope"):
+        ampm.steps(t, node, "the input's envelope")
+    with pytest.raises(ampm.AmpmError, match="^the step node reads 0, 2: expected"):
+        ampm.steps(t, np.array([0, 0, 0, 2, 2, 2, 2, 2.0]))
+    # a last run that never holds is the record's tail
+    assert ampm.steps(t, np.array([0, 0, 0, 1, 1, 1, 1.3, 1.6])) == [(0, 0.0, 2.0), (1, 3.0, 5.0)]

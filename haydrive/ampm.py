@@ -280,11 +280,11 @@ def sweep(t, vin, vout, node, f0=2.44e9, rsource=100.0, rload=50.0, cycles=4, se
         raise AmpmError("time does not increase from point to point (garbled raw file)")
     span = cycles / f0
     apart = f", {settle_gap * 1e9:g} ns apart" if settle_gap else ""
-    rows, unsettled = [], []
+    rows, short, unsettled = [], [], []
     for index, start, end in steps(t, node, source):
         if end - 2 * span - settle_gap < start:
-            raise AmpmError(f"step {index} holds {(end - start) * f0:.1f} cycles: "
-                            f"too short for two windows of {cycles} cycles{apart}")
+            short.append((index, (end - start) * f0))
+            continue
         earlier = end - 2 * span - settle_gap
         n = (np.count_nonzero((t > earlier) & (t < earlier + span))
              + np.count_nonzero((t > end - span) & (t < end)))
@@ -298,13 +298,22 @@ def sweep(t, vin, vout, node, f0=2.44e9, rsource=100.0, rload=50.0, cycles=4, se
         if abs(dgain) > SETTLE_DB or abs(dphase) > SETTLE_DEG:
             unsettled.append((index, dgain, dphase))
         rows.append(last)
+
+    # every step that fails is named, so that one run shows what a longer hold or a shorter gap must fix
+    problems = []
+    if short:
+        (index, held), others = short[0], _listed(short[1:])
+        problems.append(f"step {index} holds {held:.1f} cycles: too short for two windows of {cycles} cycles"
+                        f"{apart}" + (f" (so do steps {others})" if others else ""))
     if unsettled:
-        index, dgain, dphase = unsettled[0]
+        (index, dgain, dphase), others = unsettled[0], _listed(unsettled[1:])
         windows = f"two windows{apart}," if apart else "two windows"
-        more = ", ".join(str(u[0]) for u in unsettled[1:])
-        tail = f"; so are steps {more}; hold them longer" if more else "; hold it longer"
-        raise AmpmError(f"step {index} is unsettled: its last {windows} differ by {dgain:+.3f} dB and "
-                        f"{dphase:+.3f} deg (limits {SETTLE_DB} dB, {SETTLE_DEG} deg){tail}")
+        problems.append(f"step {index} is unsettled: its last {windows} differ by {dgain:+.3f} dB and "
+                        f"{dphase:+.3f} deg (limits {SETTLE_DB} dB, {SETTLE_DEG} deg)"
+                        + (f" (so are steps {others})" if others else ""))
+    if problems:
+        raise AmpmError("; ".join(problems) + ("; hold them longer" if len(short) + len(unsettled) > 1
+                                               else "; hold it longer"))
     rows = np.array(rows)
     if len(rows) < 2:
         raise AmpmError(f"{len(rows)} drive step found: a sweep needs at least two")
@@ -319,6 +328,18 @@ def phasors(t, v, node, f0=2.44e9, cycles=4):
         tw, vw, weight = window(t, v, end - cycles / f0, end)
         found.append(fit(tw, vw, f0, weight)[1])
     return np.array(found)
+
+
+def _listed(failures):
+    """Step indices of (index, ...) tuples, with runs of three or more written as first to last."""
+    indices = [f[0] for f in failures]
+    runs, first = [], 0
+    for k in range(1, len(indices) + 1):
+        if k == len(indices) or indices[k] != indices[k - 1] + 1:
+            run = indices[first:k]
+            runs.append(f"{run[0]} to {run[-1]}" if len(run) >= 3 else ", ".join(map(str, run)))
+            first = k
+    return ", ".join(runs)
 
 
 def probe(t, v, node, f0=2.44e9, cycles=4):

@@ -1,5 +1,8 @@
 """Gain, output P1dB, AM-PM and HD2 of both ranges, from the sweep runs of a `signoff sim` folder.
 
+The phase budget follows when the sweeps printed one: each stage's phase change from -20 dBm output,
+at P1dB - 3 dB and at the step of peak drift, in both ranges.
+
     python3 -m haydrive.table OUT [--corner typ]
 """
 import argparse
@@ -80,13 +83,37 @@ def table(out, corner="typ"):
     folders = runs(out / "spec" / "values.csv", corner)
     lines = ["| " + " | ".join([corner] + [heading for heading, _, _ in COLUMNS]) + " |",
              "|---" * (len(COLUMNS) + 1) + "|"]
+    logs = {}
     for label, range_hi in RANGES:
         if range_hi not in folders:
             raise TableError(f"{out / 'spec' / 'values.csv'}: no row at {corner} range_hi={range_hi:g} "
                              f"({label}): did its sweep run?")
         log = out / "spec" / "sweep" / folders[range_hi] / "post.log"
-        found = figures(log)
+        found = logs[label] = figures(log)
         cells = [f"{value(found, name, log):.{decimals}f}" for _, name, decimals in COLUMNS]
+        lines.append("| " + " | ".join([label] + cells) + " |")
+    return lines + budget(logs)
+
+
+def budget(logs):
+    """The phase budget's lines from {range label: figures}, or none when no log holds a budget."""
+    terms = []
+    for found in logs.values():
+        terms += [name[len("budget_"):-len("_deg")] for name in found
+                  if name.startswith("budget_") and name.endswith("_deg") and not name.endswith("_peak_deg")
+                  and name[len("budget_"):-len("_deg")] not in terms]
+    if not terms:
+        return []
+    headings = [f"{label}{where}" for label in logs for where in (", P1dB - 3 dB", ", peak drift")]
+    lines = ["", "| phase budget (deg) | " + " | ".join(headings) + " |", "|---" * (len(headings) + 1) + "|"]
+    rows = [(term, f"budget_{term}") for term in terms] + [("sum (signed AM-PM)", "ampm_signed")]
+    for label, stem in rows:
+        cells = []
+        for found in logs.values():
+            for suffix in ("_deg", "_peak_deg"):
+                text = found.get(stem + suffix)
+                # rounded first, so that -0.0001 shows as 0.000
+                cells.append("-" if text is None else f"{round(float(text), 3) + 0.0:.3f}")
         lines.append("| " + " | ".join([label] + cells) + " |")
     return lines
 

@@ -594,7 +594,7 @@ def test_gap_longer_than_the_step_fails():
 
 def test_every_unsettled_step_is_named():
     t, vin, vout, step = settling_record(0.3, count=4)
-    with pytest.raises(ampm.AmpmError, match=r"step 1 is unsettled: .*; so are steps 2, 3; hold them longer$"):
+    with pytest.raises(ampm.AmpmError, match=r"step 1 is unsettled: .* \(so are steps 2, 3\); hold them longer$"):
         ampm.sweep(t, vin, vout, step, settle_gap=10e-9)
 
 
@@ -777,3 +777,8 @@ def test_step_messages_name_what_was_read():
         ampm.steps(t, np.array([0, 0, 0, 2, 2, 2, 2, 2.0]))
     # a last run that never holds is the record's tail
     assert ampm.steps(t, np.array([0, 0, 0, 1, 1, 1, 1.3, 1.6])) == [(0, 0.0, 2.0), (1, 3.0, 5.0)]
+
+
+def test_failing_steps_listed_with_runs_shortened():
+    assert ampm._listed([(1,), (2,), (3,), (5,), (7,), (8,), (10,), (11,), (12,), (13,)]) == "1 to 3, 5, 7, 8, 10 to 13"
+    assert ampm._listed([]) == ""

@@ -125,3 +125,38 @@ def test_missing_values_csv(tmp_path, capsys):
 def test_empty_values_csv(tmp_path, capsys):
     assert table.main([str(make_out(tmp_path / "typ", values=""))]) == 1
     assert "no rows with a 'where' column" in capsys.readouterr().err
+
+
+# ---- the phase budget, when the sweeps print one ----
+
+BUDGET_HI = """budget_input_deg = -0.0040
+budget_x_a_deg = -1.6003
+budget_x_b_deg = -1.6275
+ampm_signed_deg = 0.1111
+budget_input_peak_deg = -0.0040
+budget_x_a_peak_deg = -1.6003
+budget_x_b_peak_deg = -1.6275
+ampm_signed_peak_deg = 0.1111
+"""
+
+BUDGET_LO = """budget_input_deg = -0.0001
+budget_x_a_deg = -1.3940
+ampm_signed_deg = 1.0154
+budget_input_peak_deg = -0.0300
+budget_x_a_peak_deg = -1.5000
+ampm_signed_peak_deg = -1.2000
+"""
+
+
+def test_budget_follows_the_table(tmp_path, capsys):
+    assert table.main([str(make_out(tmp_path / "typ", hi=HI + BUDGET_HI, lo=LO + BUDGET_LO))]) == 0
+    assert capsys.readouterr().out.splitlines() == EXPECTED + [
+        "",
+        "| phase budget (deg) | RANGE=hi, P1dB - 3 dB | RANGE=hi, peak drift | RANGE=lo, P1dB - 3 dB | "
+        "RANGE=lo, peak drift |",
+        "|---|---|---|---|---|",
+        "| input | -0.004 | -0.004 | 0.000 | -0.030 |",
+        "| x_a | -1.600 | -1.600 | -1.394 | -1.500 |",
+        "| x_b | -1.627 | -1.627 | - | - |",
+        "| sum (signed AM-PM) | 0.111 | 0.111 | 1.015 | -1.200 |",
+    ]

@@ -111,9 +111,8 @@ def steps(t, node, source="the step node"):
     """
     k = np.rint(node).astype(int)
     change = np.nonzero(np.diff(k))[0] + 1
-    runs = list(zip(np.r_[0, change], np.r_[change, len(t)]))
     found = []
-    for first, last in runs:
+    for first, last in zip(np.r_[0, change], np.r_[change, len(t)]):
         index = k[first]
         flat = np.nonzero(np.abs(node[first:last] - index) <= FLAT)[0]
         if not len(flat):
@@ -512,9 +511,6 @@ def main(argv=None):
                   for name, spec in (_named_spec(text, "probe") for text in args.probe)}
         stresses = [(name, voltage(vectors, spec))
                     for name, spec in (_named_spec(text, "peak") for text in args.peak)]
-        read = lambda v: phasors(t, v, node, args.f0, args.cycles)
-        chain = [("in", [read(vin)])] + [(name, [read(v) for v in branches]) for name, branches in stages]
-        chain.append(("output", [read(vout)]))
         # the rows come first, so that a sweep that can't give the figures still shows where it went
         print("step  pin_dBm  pout_dBm  gain_dB  phase_deg  hd2_dBc")
         for index, (pin, pout, gain, phase, hd2) in enumerate(rows):
@@ -523,7 +519,9 @@ def main(argv=None):
         if stresses:
             result.update(_peaks(t, node, rows, stresses, taken=set(result)))
         if stages:
-            result.update(budget(rows, stage_terms(chain)))
+            read = lambda v: phasors(t, v, node, args.f0, args.cycles)
+            chain = [("in", [read(vin)])] + [(name, [read(v) for v in branches]) for name, branches in stages]
+            result.update(budget(rows, stage_terms(chain + [("output", [read(vout)])])))
     except (rawfile.RawFileError, AmpmError, OSError) as error:
         print(f"ampm: {error}", file=sys.stderr)
         return 1

@@ -3,11 +3,12 @@
 .subckt hd_balun dp dn out vddhv vss
 
 * feed coils
-* 2.95 nH resonates each drain's 1.44 pF (output stack, the trap's 0.71 pF at the carrier, the upper
-* cascode's gate divider, dc block, lattice): the RANGE=hi gain peaks at 2.51 GHz at typical and
-* 2.39 GHz at the slow corners, where the mim is 10% high
-xlfp  dp  vddhv  hd_coil l=2.95n
-xlfn  dn  vddhv  hd_coil l=2.95n
+* 3.3 nH resonates each drain's 1.44 pF (output stack, the trap's 0.71 pF at the carrier, the upper
+* cascode's gate divider, dc block, lattice) with the output trap's carrier load seen through the
+* lattice: the RANGE=hi gain peaks at 2.53 GHz at typical and 2.42 GHz at slow_cold, where the mim
+* is 10% high
+xlfp  dp  vddhv  hd_coil l=3.3n
+xlfn  dn  vddhv  hd_coil l=3.3n
 * 10 pF cold end, 6.5 ohm at 2.44 GHz
 xcdec vddhv vss cap_cmim w=81.5u l=81.5u
 
@@ -22,4 +23,13 @@ xll1  bp  out  hd_coil l=7.99n
 xcl1  out  bn  cap_cmim w=18.78u l=18.78u
 xcl2  bp  vss  cap_cmim w=18.78u l=18.78u
 xll2  bn  vss  hd_coil l=7.99n
+
+* output 2f0 trap
+* The lattice passes the drains' common-mode 2f0 to out at about half its amplitude, and the drain
+* traps detune by 5% with the mim corner. This trap shorts what is left at out against the
+* lattice's -j81 ohm at 2f0, about 10 dB less hd2 at slow_cold.
+* 3.0 nH: at the carrier it is 0.47 pF across the 50-ohm load, which the feed coils absorb
+xlo   out  to   hd_coil l=3.0n
+* 0.355 pF = 1/((2 pi 4.88 GHz)^2 x 3.0 nH)
+xco   to   vss  cap_cmim w=15.32u l=15.32u
 .ends hd_balun

@@ -71,9 +71,10 @@ crossings: $(NETLIST)
 	@cat build/crossings/run/spec/table.md
 
 # the datasheet's PNG plots (doc/*.png) from the runs of the last signoff run (make signoff) and
-# the records of make model
+# the records of make model; RUN names that run in every plot
 plots:
-	$(PYTHON) -m haydrive.plots build/signoff/haydrive doc build/model/records.csv
+	@test -n "$(RUN)" || { echo "make plots: RUN=NAME names the run the plots come from" >&2; exit 1; }
+	$(PYTHON) -m haydrive.plots build/signoff/haydrive doc $(wildcard build/model/records.csv) --run "$(RUN)"
 
 # gm/ID tables of the kit's lv and hv MOS (built, not committed)
 gmid:

@@ -128,3 +128,91 @@ ccee39e, with the shorter drive grid and the model.
      - steps found from the input's envelope
      - extractor tests: the same figures with and without a step node; a single-level drive and too
        short steps fail: met
+   * - R17
+     - RANGE=lo has ten times RANGE=hi's AM-PM: segment A's x node idles lower and the off segment
+       leaves the cascodes at half current
+     - stretch row
+     - the budget confirms the cascodes: at slow_cold x to y is +2.01 deg in RANGE=lo against +0.86 in
+       RANGE=hi, y to the drain +2.54 against +1.96; the plan's steered segment B was built and drawn,
+       and not adopted (design notes)
+     - S20 ``sweep`` budget at every corner and range; the steered circuit on the extracted core
+       while designing: 2.24 deg at slow_cold with 24-finger upper cascodes, with the model's error
+       at 1.002 deg (row 1 deg). Open: ``ampm_lo_stretch`` missed, {ampm_lo_sc} deg at slow_cold (S20),
+       in ``signoff/pending``
+   * - R18
+     - the off segment's x node is read while it still creeps
+     - reliability
+     - the ``stress`` bench fails a state whose nodes still move over its last 0.2 us by more than
+       10 mV; ``range_toggle`` shows the bias settling after each RANGE edge
+     - S20 ``stress`` at every corner: {stress_lv} V lv static at worst (rule 1.5 V), settled; S20
+       ``range_toggle``: {toggle} us at worst (project rows, 1 us)
+   * - R19
+     - the model's fit points are the typical RANGE=hi idle at every corner
+     - model row
+     - not done here: the fit at each corner's and range's own operating point is later work
+     - S20 ``model``: {model_worst} deg at worst (row 1 deg); open
+   * - R20
+     - the upper drains' voltage to the substrate is printed nowhere
+     - reliability
+     - the sweep prints each drain's peak to vss 6 dB past P1dB and over the whole sweep; project rows
+       against the kit's documented junction breakdown (12 V typical, no rating documented)
+     - S20 ``sweep``: {vd_sub} V at worst; the missing rating is listed in ``signoff/pending``
+   * - R21
+     - the four-mechanism split does not add up
+     - datasheet
+     - a phase budget along the signal path in the sweep, terms summing exactly to the signed AM-PM
+     - extractor tests: the identity on typed-in phasors, a known answer that catches a doubled or
+       inverted term; S20 prints the budget at every corner and range. The model's mechanisms inside
+       a stage are later work
+   * - R22
+     - the core current's spread row was eased after it failed
+     - project row
+     - ``core_idle_sigma`` (sigma/mean at most 3.3%) gates again
+     - S20 ``idle``, 20 samples: {sigma}%; open in ``signoff/pending``. An eight-finger replica gave
+       2.79% on the steered core tried for R17 (design notes)
+   * - R23
+     - the settling check compares windows 1.6 ns apart against a 21 ns bias constant
+     - measurement
+     - the extractor's ``--settle-gap``; a test with a slow exponential step fails with a 10 ns gap
+     - extractor tests: met. Open with R6: the constant stays at 20 to 27 ns after six attempts
+       (design notes), so the sweep still compares adjacent windows
+   * - R24
+     - fit failures are printed, never judged
+     - model row
+     - not done here: a bound on the fit's residual is later work
+     - open
+   * - R25
+     - without a step node the record's tail becomes a step of its own
+     - measurement
+     - the tail after the last level is no step; every message names what was read
+     - extractor test on an outside-shaped sweep (15-cycle steps, sharp edges, no step node, a record
+       running past its last level) with typed-in figures: met
+   * - R26
+     - HD2 misses -40 dBc at slow_cold, slow_hot (RANGE=lo) and fast_cold (RANGE=hi)
+     - stretch row
+     - the drain traps stay; a second 2f0 trap at the output shorts the common-mode 2f0 that the
+       lattice passes, and the feed coils go to 3.3 nH (three attempts, design notes)
+     - S20 ``sweep``: HD2 {hd2_worst} dBc at worst; ``make trapcap`` run T1: {trapcap}
+   * - R27
+     - plots said to come from one run were written by others
+     - datasheet
+     - ``make plots RUN=NAME`` writes the run's name into every plot from that run's folders
+     - the datasheet's plots from run S20, each titled with it
+   * - R28
+     - a series switch in B's coupling path moves with drive and loads the input stage
+     - design
+     - no switch in the RF path; the steered-cascode circuit that would have replaced B's gate switch
+       was not adopted (R17), so B's gate stays switched behind its feed, as before
+     - S20 ``sparam``: S11 {s11} dB at worst over both ranges, step {step} dB
+   * - R29
+     - the budget must read node voltages, with A and B apart, at P1dB - 3 dB and at the step of peak
+       drift
+     - measurement
+     - the extractor's ``--stage`` with branches; figures at both points
+     - S20 ``sweep``, every corner and range; the model's own stage terms are later work
+   * - R30
+     - a lower-impedance drain trap costs output power
+     - stretch row
+     - the drain traps keep 2.0 nH; the output trap costs 0.05 dB of OP1dB at slow_hot
+     - S20 ``sweep``: OP1dB at slow_hot {op1db_sh} dBm (limit +5 dBm); attempts with 1.0 and 1.2 nH
+       drain traps in the design notes

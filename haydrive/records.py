@@ -58,7 +58,7 @@ MECHANISMS = [("cfix", "gate capacitance"), ("cgd0", "drain-gate feedback"), ("r
               ("short", "harmonics")]
 # outside the four: the drain's share of the channel charge, switched off the same way
 PARTITION = ("cp0", "channel-charge partition")
-FEED_COIL_NH = 2.95
+FEED_COIL_NH = 3.3
 
 
 class RecordError(RuntimeError):

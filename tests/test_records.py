@@ -197,7 +197,7 @@ def test_cards_read_and_set():
 
 def test_feed_coils_scale_both():
     text = records.feed_coils((ROOT / "cells" / "hd_balun.sp").read_text(), 1.2)
-    assert text.count("hd_coil l=3.54n") == 2
+    assert text.count("hd_coil l=3.96n") == 2
     assert "hd_coil l=7.99n" in text
     with pytest.raises(records.RecordError, match="feed coils"):
         records.feed_coils("xlfp dp vddhv hd_coil l=2.95n\n", 1.2)

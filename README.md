@@ -25,7 +25,7 @@ Distortion in Large Signal Amplifiers", section 4.4).
 | `hd_core` | `cells/hd_core.sp`, drawn by `layout/hd_core.py` | per side two equal segments A and B (lv CS under an hv cascode), joined at y under one hv cascode whose gate takes 0.3 of the drain swing; the 1/5 replica, whose resistor raises every x node by about 0.25 V; dummies |
 | `hd_bias` | `cells/hd_bias.sp` | constant-gm reference with start-up device on vddhv, EN level shifter, replica feed into `rc` and the raise sink steered by RANGE, mirror into `ibi`, rppd gate feeds, RANGE switch behind segment B's feed, vcas switch, filter and EN=0 hold |
 | `hd_trap` | `cells/hd_trap.sp` | 2.0 nH + 0.53 pF to ground, resonant at 4.88 GHz; 0.71 pF at the carrier |
-| `hd_balun` | `cells/hd_balun.sp` | 2.95 nH drain feed coils, DC blocks, lumped lattice balun from 300 ohm differential to 50 ohm |
+| `hd_balun` | `cells/hd_balun.sp` | 3.3 nH drain feed coils, DC blocks, lumped lattice balun from 300 ohm differential to 50 ohm, and a second series trap at 4.88 GHz on the 50-ohm output, which shorts the common-mode 2f0 that the lattice passes |
 | `hd_coil` | `cells/hd_coil.sp` | a coil as L with the series loss of Q = 10 at 2.44 GHz (the kit has no inductor model) |
 | `haydrive` | `cells/haydrive.sp` | the top: the five blocks and two traps; ports `inp inn out en range vdd vddhv vss` |
 
@@ -92,10 +92,14 @@ checked, and the design notes keep the failures met on the way.
 
 ## Open items
 
-`signoff/pending`, which CI prints, lists what is not met, none of it a row that gates: the missed
-stretch rows with their best figures, `make typ`'s time against its 3-minute aim, and the parts of
-design-review findings R3, R6 and R7 that stay open (R7: the sweep's drive grid has fine steps over
-fewer than the top 12 dB).
+`signoff/pending`, which CI prints, lists what is not met. One gating row stands there, so the
+whole driver's sign-off ends SIGNOFF OPEN: the project's row on the core idle current's spread
+(`core_idle_sigma`, sigma/mean at most 3.3% over 20 samples), which gates again after it had been
+eased, and is missed at 3.56%. The rest gates nothing: the missed stretch row `ampm_lo_stretch` with
+its best figure, `make typ`'s time against its 3-minute aim, the parts of design-review findings R3,
+R6, R7 and R23 that stay open (the bias settles with a time constant of 20 to 27 ns, so the sweep
+compares adjacent windows; R7: the drive grid has fine steps over fewer than the top 12 dB), the
+kit's missing rating for the hv drain junction, and the input stage and bias block, not drawn yet.
 
 ## Use
 
@@ -117,9 +121,9 @@ signed off; SIGNOFF OPEN means that every miss is on the pending list.
 | `make stack` | the output stack's DC sweep to 5x idle current at every corner (schematic) |
 | `make trapcap` | the sweep with each trap replaced by a capacitor of equal carrier reactance, at slow_cold |
 | `make model` | fits the output-stage model at typ and slow_cold and runs its records on the whole driver: two-tone, modulated envelope, trap against an equal capacitor, and the four-mechanism AM-PM split (`haydrive/records.py`, build/model/records.md) |
-| `make plots` | the datasheet's PNG plots from the last `make signoff` run and `make model` |
+| `make plots RUN=NAME` | the datasheet's PNG plots from the last `make signoff` run (and `make model`'s records where present), each titled with the run's name |
 | `make test` | the test command: pytest (`tests/`), then `signoff run` on each configuration in `signoff/` |
-| `python3 -m haydrive.ampm RAW --in vin --out voutp,voutn` | per drive step (from a `step` node if saved, else from the input's envelope): input and output power, gain, phase and HD2; then gain_db, op1db_dbm, ampm_deg, hd2_dbc; `--peak NAME=P[,N]` adds a voltage's peak 6 dB past the input P1dB |
+| `python3 -m haydrive.ampm RAW --in vin --out voutp,voutn` | per drive step (from a `step` node if saved, else from the input's envelope): input and output power, gain, phase and HD2; then gain_db, op1db_dbm, ampm_deg, hd2_dbc; `--peak NAME=P[,N]` adds a voltage's peak 6 dB past the input P1dB; `--stage NAME=P[,N][/P[,N]]` adds the phase budget along the path (`budget_NAME_deg` at P1dB - 3 dB and at the step of peak drift, summing to `ampm_signed_deg`); `--settle-gap NS` sets how far apart the two windows of the settling check lie |
 
 The `model` bench (`haydrive/model.py`, a command bench on `hd_core`) fits the model at each corner
 from DC and C-V sweeps of the extracted core (`haydrive/fit.py`), then sweeps the whole driver once

@@ -2,8 +2,9 @@
 
 Each note: what failed, why, what fixed it (or why it stands). Run S1 is `.ci/run` on a fresh clone
 of commit 1a1e6c3, the first cut, schematic with estimated wire loads. Later notes name the bench and
-say "while designing" where a figure comes from a `signoff sim` of the working tree, schematic, before
-the layout; the final figures, with the core extracted, are in the README. A "block bench" or "study
+say "while designing" where a figure comes from a `signoff sim` of the working tree, on the
+schematic unless the note says the extracted core; the final figures, with the core extracted, are in
+the README. A "block bench" or "study
 deck" is a short deck run while designing and not kept in the project.
 
 ## Input stage: gain to the segment gates short of the budget
@@ -66,7 +67,7 @@ deck" is a short deck run while designing and not kept in the project.
 - Why: the trap's 0.53 pF is a MIM too, so at cap_wcs its resonance falls from 4.88 to about 4.65 GHz
   and it no longer shorts 2f0 as well; S3 shows how much the trap does: with a capacitor in its place
   HD2 at slow_cold is worse still (review table, R5).
-- Standing: a stretch row, printed and gating nothing.
+- Standing then: a stretch row, printed and gating nothing; met since by a trap at the output (below).
 
 ## hv stress at fast_cold under overdrive (finding R8): three attempts, then a stacked cascode
 - Failed: the project's stress rule allows 4.5 V of RF peak Vds on an hv device at the first drive
@@ -298,3 +299,107 @@ it stands, the model bench completes at all eight points under it and misses at 
 lower capacitor drawn at the upper one's size on one side (a step failed the settling check at
 slow_cold RANGE=lo), and the replica's resistor ten times long (the model's segments lost their bias
 at typ RANGE=hi).
+
+## RANGE=lo ten times as nonlinear as RANGE=hi: where the phase forms, and a steered segment B not adopted
+- Failed: RANGE=lo's AM-PM is 1.02 deg at typ and 2.44 deg at slow_cold against 0.11 and 0.69 deg in
+  RANGE=hi (run S17), over the 2 deg stretch row at slow_cold.
+- Why: the sweep's phase budget (slow_cold, extracted core, from -20 dBm output to P1dB - 3 dB) puts
+  the difference in the cascodes. Along segment A, gate to x is -2.11 deg in RANGE=lo and -2.21 deg in
+  RANGE=hi, but x to y is +2.01 against +0.86 deg and y to the drain +2.54 against +1.96 deg. With
+  segment B off, the upper cascode runs at half its current, so the pole at y (the upper cascode's
+  gm against y's capacitance) sits lower and moves further with the class-AB average current.
+- The circuit tried: segment B conducting in both ranges with its gate network as in RANGE=hi, its
+  cascode split in halves, and in RANGE=lo one half of each side steered by its gate to the other
+  side's y node, where the two B halves cancel (-6.0 dB with every device at its RANGE=hi current).
+  The bias block drove the two steered gates from vcas through hv inverters behind a RANGE level
+  shifter, each gate bypassed by 2.5 pF and the off one parked at 0.1 vddhv; the replica grew to
+  eight fingers. Attempts, each the `sweep` on the schematic core while designing, AM-PM to
+  P1dB - 3 dB:
+  1. 40-finger upper cascodes, raise on in both ranges: typ 1.88 deg, slow_cold 2.57 deg (RANGE=hi
+     0.97 deg), HD2 at slow_cold -31.5 dBc. No better than before: y now carries the even-order
+     current of both segments against the fundamental of one.
+  2. The same with the raise steered off in RANGE=lo: slow_cold 2.26 deg, typ 1.34 deg, P1dB 0.7 to
+     1.5 dB lower; at equal output power the two are about equal.
+  3. Lossless ideal traps: slow_cold 2.58 deg with HD2 at -46.1 dBc, so the drain's 2f0 is not the
+     mechanism.
+  4. 10 pF on the steered gates instead of 2.5 pF: 2.51 deg, so those gates are not it either.
+  5. Narrower upper cascodes, raise off in RANGE=lo: 250 um gave 1.74 deg at slow_cold (slow_hot
+     RANGE=hi 0.95 deg, P1dB 6.70 dBm); 200 um 1.49 deg (slow_hot RANGE=hi 1.25 deg, 6.20 dBm).
+  6. 240 um (24 fingers) with the raise on in both ranges: slow_cold 1.83 deg, typ 1.36 deg,
+     fast_cold 1.92 deg, slow_hot 0.35 deg in RANGE=lo; RANGE=hi 0.13 to 1.03 deg (slow_hot).
+- Why it was not adopted: with the layout redrawn for it and extracted, RANGE=lo reached 2.24 deg at
+  slow_cold and 2.28 deg at fast_cold with 24-finger upper cascodes, 2.71 deg at slow_cold with 32
+  and 3.06 deg with 40 (the drawn y node carries the steered halves' crossing, 107 fF of wiring
+  against 85 fF). Only the denser upper cascodes beat the design as it stands, and with them the
+  model no longer follows the transistors in RANGE=hi: its AM-PM error was 1.002 deg at fast_cold
+  with 24 fingers, over the binding model row, and 0.86 deg with 32 (the `model` bench while
+  designing, extracted core). The design therefore keeps segment B switched at its gate in RANGE=lo.
+- What the trial showed beside it: the eight-finger replica brought the core current's sigma/mean to
+  2.79% over the 20 samples (the `idle` bench on the extracted steered core while designing, against
+  3.56% in run S17), so it is the lever for the spread row once the core is redrawn; two slips of the
+  bias block on the way (the off gate parked on the cascode string's tap upset the reference for
+  0.45 us at each RANGE edge; a pass pmos with its body on vddhv was nearly off at EN=0, caught by
+  the `stress` bench's settled-state check) were mended in that circuit and are not in the design.
+
+## HD2 over the capacitor corners: three trap attempts, then a trap at the output
+- Failed: HD2 at P1dB - 3 dB missed its -40 dBc stretch row at slow_cold (-36.6 / -36.1 dBc, hi / lo),
+  slow_hot (RANGE=lo, -39.7) and fast_cold (RANGE=hi, -39.9), run S13.
+- Why: the drains' 2f0 is common-mode, and the lattice passes a common-mode drain voltage to out at
+  about half its amplitude (its two arms are -j81 ohm in parallel at 2f0, against the 50-ohm load).
+  The drain trap's MIM moves its null about 5% with the cap corner, so at 2f0 it is 6 to 7 ohm (3.1
+  ohm of coil loss and about 5.6 ohm of detuning) instead of 3 ohm.
+- Attempt 1, a 1.0 nH + 1.06 pF drain trap with the feed coils retuned to 1.98 nH: -41.1 / -41.6 dBc
+  at slow_cold, but RANGE=hi gain fell 1.4 dB, OP1dB 1.2 dB (9.64 to 8.45 dBm) and AM-PM rose from
+  0.69 to 0.99 deg (sweep at slow_cold, extracted core, while designing).
+- Attempt 2, 1.2 nH + 0.89 pF with 2.22 nH feeds: -40.4 dBc at slow_cold RANGE=hi, OP1dB -0.8 dB and
+  AM-PM +0.18 deg: under 1 dB of margin for the cost.
+- Attempt 3, the fix: the drain traps stay at 2.0 nH + 0.53 pF, and a second series trap at 2f0
+  (3.0 nH + 0.355 pF) sits at out, where it shorts the common-mode 2f0 that the lattice passes
+  against the lattice's -j81 ohm rather than against the drain's own low impedance. At the carrier
+  it is 0.47 pF across the load, which moved the gain peak up by 0.1 GHz until the feed coils went
+  from 2.95 to 3.3 nH. HD2 is then -46.6 dBc or better at every corner and range, OP1dB at slow_hot
+  7.10 dBm (7.15 before), and the gain at 2.44 GHz within 0.05 dB of before (sweep at all four corners
+  and sparam at typ, slow_cold and fast_cold, extracted core, while designing).
+
+## The gate bias's slow settling (findings R6, R23): six attempts, still open
+- Failed: a drive step's output gain still moves about 0.011 dB and its phase 0.013 to 0.018 deg
+  between windows 10 ns apart, and the drift has a time constant of 20 to 27 ns at typical, RANGE=hi
+  (the `sweep` bench while designing, read per step from windows of four cycles). With the check's
+  windows 10 ns apart (the extractor's `--settle-gap`), the steps below -24 dBm (held 8 ns) are too
+  short and the overdrive steps (held 15.5 ns) fail at every corner, and at slow_cold RANGE=lo a step
+  of the AM-PM window does too, so the sweep keeps adjacent windows.
+- Why: after a drive step several bias loops recover together, each slower than 10 ns. A long
+  constant-drive transient (typical, RANGE=hi, -40 to -6 dBm in one step, every node saved; a study
+  deck, not kept) shows the input stage's gate bias at about 50 ns (its 1 kohm feed from `ibi` and
+  ibi's own 330 ohm for both sides, against 12 pF of input coupling and the 3 pF DC block times the
+  stage's low-frequency gain), vcas at 80 to 100 ns (the 40 ns filter from `rc` inside the replica's
+  loop), `rc` and the replica's drain at about 46 ns (the segment gates' charging current flows
+  through the replica's 4.4 kohm raise resistor, so the replica's drain and with it `rc` move), and
+  the segment gates at 41 ns (their own feed is 6.4 ns, but they follow the input stage's drain
+  through the 2 pF couplings). Holding `ibi`, `rg` and `vcas` with ideal sources in that deck still
+  left 27 ns, from the input stage alone.
+- Attempts, each a `sweep` at typical, RANGE=hi, schematic core, while designing; none brought the
+  per-step time constant below 20 ns:
+  1. input stage: gate feed 500 ohm, input coupling 6 pF, DC block 1.5 pF (22 to 27 ns; S11 worse by
+     1.9 dB, to -10.4 dB at slow_hot);
+  2. segment gate feeds 1.5 kohm (19 to 25 ns);
+  3. the same with the upper cascodes' gate feed 5 kohm (19 to 25 ns);
+  4. vcas filter 1 kohm (21 to 27 ns);
+  5. the replica feed's pmos at l = 0.5 um and half its width, a quarter of its gate capacitance,
+     which also raised its current (21 to 27 ns);
+  6. attempts 1, 2 and 4 together (20 to 28 ns; in the long transient the gain then came within
+     0.02 dB of its final value after about 70 ns instead of 150 ns, and the input stage's own
+     constant fell to 21 ns).
+- Standing: R6 and R23 stay open in `signoff/pending`. A constant of 10 ns or less needs the
+  replica's raise resistor out of the gate feeds' charging path and a stiffer input-stage bias
+  (a lower-impedance `ibi` and a feed of a few hundred ohms, which costs S11), a change of the bias
+  architecture that was not made here. Holding each step five constants (over 100 ns) would more
+  than double the sweep's length, against `make typ`'s time.
+
+## Drain to substrate under overdrive (finding R20)
+The upper cascodes' drains swing to about twice vddhv under overdrive, and no row read their
+voltage to the substrate. The `sweep` bench now prints each drain's peak to vss at the step 6 dB past
+the input P1dB and over the whole sweep. The kit's SG13G2 Process Specification (section 2.4, HV-NMOS)
+gives no operating rating for the drain junction, only its breakdown BVNPWhv, 12 V typical with no
+minimum. The project's rows hold the peaks under that figure; the lack of a documented rating is
+listed in `signoff/pending`.

@@ -33,8 +33,8 @@ let isegments = -(l.xbal.xlfp.l1#branch + l.xbal.xlfn.l1#branch)
 let ireplica = vmrc#branch - vmrg#branch
 meas tran iseg avg isegments from=1.8u to=2.0u
 meas tran irep avg ireplica from=1.8u to=2.0u
-* four segments of five replicas each
-let ratio_err = (iseg/(20*irep) - 1)*100
+* four segments of two and a half replicas each
+let ratio_err = (iseg/(10*irep) - 1)*100
 let iseg_ma = iseg*1e3
 let irep_ua = irep*1e6
 echo "ratio_err_pct = $&ratio_err"

@@ -72,17 +72,17 @@ xsu_n2  su     enb_lv vss   vss sg13_lv_nmos w=1u l=0.13u
 * su is high, which turns the pmos mirror on.
 xstart  ref_n2 su     vss   vss sg13_lv_nmos w=1u l=0.13u
 
-* replica feed: 30 x i_ref = 750 uA into rc, 3.5 mA a segment by ratio
-* 1200 um / 1 um: 30x xref_p2 at its density; 700 uA reaches the replica cs, 50 uA the sink
-xrc_p   rc_a   pg     vddhv vddhv sg13_hv_pmos w=1200u l=1u ng=120
+* replica feed: 58 x i_ref = 1.45 mA into rc, 3.5 mA a segment by ratio
+* 2320 um / 1 um: 58x xref_p2 at its density; 1.4 mA reaches the replica cs, 50 uA the sink
+xrc_p   rc_a   pg     vddhv vddhv sg13_hv_pmos w=2320u l=1u ng=232
 * cascode on vpc3: rc reaches 2.2 V at slow_hot, above what a vpc2 cascode leaves
-xrc_pc  rc     vpc3   rc_a  vddhv sg13_hv_pmos w=240u l=0.45u ng=24
+xrc_pc  rc     vpc3   rc_a  vddhv sg13_hv_pmos w=480u l=0.45u ng=48
 
 * raise sink: 2 x i_ref = 50 uA, steered by range
 * RANGE=1: from rg, through the replica's 4.4 kohm, so every x node idles about 0.25 V above vg
 * and the cs stays out of triode at the current peak. RANGE=0: from rc, so the raise is gone and
 * the off segment's x node, which floats up to about vcas - 0.5 V, stays inside the lv rating; the
-* replica cs carries 700 uA in both ranges.
+* replica cs carries 1.4 mA in both ranges.
 * 2x xref_n1 each; a 10 um switch in each source drops about 2 mV, about 2% of the sink current
 xsk_hi  rg     ng     sk_hi vss sg13_hv_nmos w=104u l=2u ng=16
 xsk_his sk_hi  range_lv  vss vss sg13_lv_nmos w=10u l=0.13u

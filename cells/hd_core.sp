@@ -33,14 +33,14 @@ xc2_n   gun  vss  cap_cmim w=32.6u l=32.6u
 xrb_p   dp   gup  vss  rppd w=0.5u l=38.2u
 xrb_n   dn   gun  vss  rppd w=0.5u l=38.2u
 
-* replica, 1/5 of a segment
+* replica, 2/5 of a segment
 * The replica cs is not a diode: its drain xr sits i(rs)*rrs above its gate and vcas is taken from
 * rc, so every x node idles about 0.25 V above the gate bias, at the replica's vds, and the current
 * tracks by ratio. The raise keeps the cs out of triode at the current peak.
-* 4 x 3.6 um: 700 uA, the segment's density
-xrep_cs xr   rg   vss  vss  sg13_lv_nmos w=14.4u l=0.13u ng=4
-* 4 x 10 um, diode at rc: 750 uA with the sink's 50 uA, 7% above the lower cascodes' density
-xrep_cc rc   rc   xr   vss  sg13_hv_nmos w=40u l=0.45u ng=4
+* 8 x 3.6 um: 1.4 mA, the segment's density; eight fingers hold the replica ratio's spread near 2%
+xrep_cs xr   rg   vss  vss  sg13_lv_nmos w=28.8u l=0.13u ng=8
+* 8 x 10 um, diode at rc: 1.45 mA with the sink's 50 uA, 4% above the lower cascodes' density
+xrep_cc rc   rc   xr   vss  sg13_hv_nmos w=80u l=0.45u ng=8
 * 4.4 kohm with hd_bias's 50 uA sink at rg: the raise
 xrep_rs xr   rg   vss  rppd w=0.5u l=8.3u
 

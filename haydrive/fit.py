@@ -173,7 +173,7 @@ def fit_junction(v, c):
 SIDES = {"pa": ("gpa", "xpa", "yp"), "pb": ("gpb", "xpb", "yp"),
          "na": ("gna", "xna", "yn"), "nb": ("gnb", "xnb", "yn")}
 UPPER = {"p": ("gup", "yp", "dp"), "n": ("gun", "yn", "dn")}
-REPLICA_SHARE = 0.2            # the replica's devices have 4 fingers to a segment's 20
+REPLICA_SHARE = 0.4            # the replica's devices have 8 fingers to a segment's 20
 CS_LEAST_VDS = 0.25            # V: the cs is fitted above its knee, where the raise keeps x
 SATURATION = 0.25              # V: junctions are read with the cascode above this vds
 CC_TOP_VGS = 2.0               # V: the cascodes are fitted in forward operation, up to about

@@ -22,7 +22,7 @@ xc1_n   dn   gun  cap_cmim w=16.3u l=16.3u
 xc2_n   gun  vss  cap_cmim w=32.6u l=32.6u
 xrb_n   dn   gun  vss  rppd w=0.5u l=38.2u
 
-* replica, its devices 1/5 of segment a's
+* replica, its devices 2/5 of segment a's
 ncs_r   xr   rg   vss  vss  hd_cs_r
 ncc_r   rc   rc   xr   vss  hd_cc_r
 xrep_rs xr   rg   vss  rppd w=0.5u l=8.3u

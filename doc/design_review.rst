@@ -167,9 +167,8 @@ ccee39e, with the shorter drive grid and the model.
    * - R22
      - the core current's spread row was eased after it failed
      - project row
-     - ``core_idle_sigma`` (sigma/mean at most 3.3%) gates again
-     - S20 ``idle``, 20 samples: {sigma}%; open in ``signoff/pending``. An eight-finger replica gave
-       2.79% on the steered core tried for R17 (design notes)
+     - ``core_idle_sigma`` (sigma/mean at most 3.3%) gates again; the replica grows to eight fingers
+     - S20 ``idle``, 20 samples: {sigma}%: met
    * - R23
      - the settling check compares windows 1.6 ns apart against a 21 ns bias constant
      - measurement

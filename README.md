@@ -92,14 +92,12 @@ checked, and the design notes keep the failures met on the way.
 
 ## Open items
 
-`signoff/pending`, which CI prints, lists what is not met. One gating row stands there, so the
-whole driver's sign-off ends SIGNOFF OPEN: the project's row on the core idle current's spread
-(`core_idle_sigma`, sigma/mean at most 3.3% over 20 samples), which gates again after it had been
-eased, and is missed at 3.56%. The rest gates nothing: the missed stretch row `ampm_lo_stretch` with
-its best figure, `make typ`'s time against its 3-minute aim, the parts of design-review findings R3,
-R6, R7 and R23 that stay open (the bias settles with a time constant of 20 to 27 ns, so the sweep
-compares adjacent windows; R7: the drive grid has fine steps over fewer than the top 12 dB), the
-kit's missing rating for the hv drain junction, and the input stage and bias block, not drawn yet.
+`signoff/pending`, which CI prints, lists what is not met, none of it a row that gates: the missed
+stretch row `ampm_lo_stretch` with its best figure and the attempts behind it, `make typ`'s time
+against its 3-minute aim, the parts of design-review findings R3, R6, R7 and R23 that stay open (the
+bias settles with a time constant of 20 to 27 ns, so the sweep compares adjacent windows; R7: the
+drive grid has fine steps over fewer than the top 12 dB), the kit's missing rating for the hv drain
+junction, and the input stage and bias block, not drawn yet.
 
 ## Use
 

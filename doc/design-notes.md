@@ -336,7 +336,7 @@ at typ RANGE=hi).
   designing, extracted core). The design therefore keeps segment B switched at its gate in RANGE=lo.
 - What the trial showed beside it: the eight-finger replica brought the core current's sigma/mean to
   2.79% over the 20 samples (the `idle` bench on the extracted steered core while designing, against
-  3.56% in run S17), so it is the lever for the spread row once the core is redrawn; two slips of the
+  3.56% in run S17), so it was kept on the design's own core (next note); two slips of the
   bias block on the way (the off gate parked on the cascode string's tap upset the reference for
   0.45 us at each RANGE edge; a pass pmos with its body on vddhv was nearly off at EN=0, caught by
   the `stress` bench's settled-state check) were mended in that circuit and are not in the design.
@@ -403,3 +403,13 @@ the input P1dB and over the whole sweep. The kit's SG13G2 Process Specification 
 gives no operating rating for the drain junction, only its breakdown BVNPWhv, 12 V typical with no
 minimum. The project's rows hold the peaks under that figure; the lack of a documented rating is
 listed in `signoff/pending`.
+
+## The core current's spread row, eased after it failed, gates again (finding R22)
+- Failed: the project's row on the core idle current's spread (sigma/mean at most 3.3% over the 20
+  mismatch samples, three sigma within 10%) was missed at 3.56% (run S17) and had been replaced by a
+  weaker row, each sample within 10% of the typical current. The sigma row gates again.
+- Why: with the fingers merged, the four-finger replica's ratio alone spread 3.0%.
+- Fix: the replica grows to eight fingers (2/5 of a segment, 1.4 mA, fed 58 times the reference
+  current), drawn in the centre of the cs row as before. Over the same 20 seeds sigma/mean is 2.33%
+  (the `idle` bench, extracted core, while designing), replica tracking -0.23% to +0.48% over the
+  corners, and the idle power rises by 2.1 mW at typical.

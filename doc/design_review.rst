@@ -1,13 +1,16 @@
 Design review
 =============
 
-Each row is a finding of the design review of the architecture (R1 to R10) or of its review after the
-first cut (R11 to R16): the failing case, how severe it was, the fix, and the test or run that shows
+Each row is a finding of the design review of the architecture (R1 to R10), of its review after the
+first cut (R11 to R16) or of the review of the built specification (R17 to R30): the failing case, how severe it was, the fix, and the test or run that shows
 the fix holding, with its result. Run S1 is `.ci/run` on a fresh clone of commit 1a1e6c3 (first cut,
 schematic). Run S6 is `.ci/run` on a fresh clone of commit a690a05 (extracted ``hd_core``, every
 other block schematic); runs C1 (``make crossings``), S7 (``make stack``), S8 (``make trapcap``) and V1
 (``make vcas-shift``) are on the same commit as S6. Run S13 is `.ci/run` on a fresh clone of commit
-ccee39e, with the shorter drive grid and the model.
+ccee39e, with the shorter drive grid and the model. Run S20 is `.ci/run` on a fresh clone of commit
+2509a43 (the output trap, the eight-finger replica, the phase budget); run T1 is ``make trapcap`` on
+that commit, K1 ``make stack`` (schematic) and K2 a 20 us run of the ``stress`` deck's RANGE=0 state
+at slow_cold and typ (a study deck, not kept).
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +66,8 @@ ccee39e, with the shorter drive grid and the model.
        the gate bias's time constant is about 21 ns at RANGE=hi and 12.5 ns at RANGE=lo (fitted to
        the typical sweep's step responses while sizing the grid), not 10 ns or less, so no step is
        held five time constants; every sweep of run S13 passed the settling check, and the grid
-       keeps the 40 ns grid's typical figures within 0.03 dB and 0.02 deg (design notes)
+       keeps the 40 ns grid's typical figures within 0.03 dB and 0.02 deg (design notes). Six more
+       attempts on the bias loops left the constant at 20 to 27 ns (design notes, with R23)
    * - R7
      - AM-PM read at step points, sweep starting too high
      - measurement
@@ -116,7 +120,8 @@ ccee39e, with the shorter drive grid and the model.
      - binding row margin
      - replica of four fingers (1/5 of a segment)
      - S6 ``idle``, 20 mismatch samples: every sample within -6.2% and +5.7% of the mean (rule 10%):
-       met; sigma/mean 3.56%, over the 3.3% of the project's stretch row (pending)
+       met; sigma/mean 3.56%, over the 3.3% of the project's row, which gates again and is met by an
+       eight-finger replica since (R22)
    * - R15
      - the gain peak can't stay in band at the slow corners
      - binding row
@@ -132,31 +137,34 @@ ccee39e, with the shorter drive grid and the model.
      - RANGE=lo has ten times RANGE=hi's AM-PM: segment A's x node idles lower and the off segment
        leaves the cascodes at half current
      - stretch row
-     - the budget confirms the cascodes: at slow_cold x to y is +2.01 deg in RANGE=lo against +0.86 in
-       RANGE=hi, y to the drain +2.54 against +1.96; the plan's steered segment B was built and drawn,
-       and not adopted (design notes)
+     - the budget confirms the cascodes: at slow_cold x to y is +2.03 deg in RANGE=lo against +0.86 in
+       RANGE=hi, y to the drain +2.46 against +1.89 (S20); the plan's steered segment B was built and
+       drawn, and not adopted (design notes)
      - S20 ``sweep`` budget at every corner and range; the steered circuit on the extracted core
        while designing: 2.24 deg at slow_cold with 24-finger upper cascodes, with the model's error
-       at 1.002 deg (row 1 deg). Open: ``ampm_lo_stretch`` missed, {ampm_lo_sc} deg at slow_cold (S20),
+       at 1.002 deg (row 1 deg). Open: ``ampm_lo_stretch`` missed, 2.40 deg at slow_cold (S20),
        in ``signoff/pending``
    * - R18
      - the off segment's x node is read while it still creeps
      - reliability
      - the ``stress`` bench fails a state whose nodes still move over its last 0.2 us by more than
-       10 mV; ``range_toggle`` shows the bias settling after each RANGE edge
-     - S20 ``stress`` at every corner: {stress_lv} V lv static at worst (rule 1.5 V), settled; S20
-       ``range_toggle``: {toggle} us at worst (project rows, 1 us)
+       10 mV; ``range_toggle`` shows the bias settling after each RANGE edge; segment B stays off in
+       RANGE=lo (R17), so its x node is still held by leakage
+     - S20 ``stress`` at every corner: 1.34 V lv static at worst (rule 1.5 V); S20 ``range_toggle``:
+       0.28 us at worst (project rows, 1 us). Open in part: K2 at slow_cold, RANGE=0: the off x node
+       reads 1.200 V at 2 us and still rises about 16 mV a doubling of time, 1.253 V at 20 us
+       (``signoff/pending``)
    * - R19
      - the model's fit points are the typical RANGE=hi idle at every corner
      - model row
      - not done here: the fit at each corner's and range's own operating point is later work
-     - S20 ``model``: {model_worst} deg at worst (row 1 deg); open
+     - S20 ``model``: 0.81 deg at worst (row 1 deg); open
    * - R20
      - the upper drains' voltage to the substrate is printed nowhere
      - reliability
      - the sweep prints each drain's peak to vss 6 dB past P1dB and over the whole sweep; project rows
        against the kit's documented junction breakdown (12 V typical, no rating documented)
-     - S20 ``sweep``: {vd_sub} V at worst; the missing rating is listed in ``signoff/pending``
+     - S20 ``sweep``: 6.17 V at worst; the missing rating is listed in ``signoff/pending``
    * - R21
      - the four-mechanism split does not add up
      - datasheet
@@ -168,7 +176,7 @@ ccee39e, with the shorter drive grid and the model.
      - the core current's spread row was eased after it failed
      - project row
      - ``core_idle_sigma`` (sigma/mean at most 3.3%) gates again; the replica grows to eight fingers
-     - S20 ``idle``, 20 samples: {sigma}%: met
+     - S20 ``idle``, 20 samples: 2.33%: met
    * - R23
      - the settling check compares windows 1.6 ns apart against a 21 ns bias constant
      - measurement
@@ -191,7 +199,7 @@ ccee39e, with the shorter drive grid and the model.
      - stretch row
      - the drain traps stay; a second 2f0 trap at the output shorts the common-mode 2f0 that the
        lattice passes, and the feed coils go to 3.3 nH (three attempts, design notes)
-     - S20 ``sweep``: HD2 {hd2_worst} dBc at worst; ``make trapcap`` run T1: {trapcap}
+     - S20 ``sweep``: HD2 -46.7 dBc at worst; ``make trapcap`` run T1: HD2 -47.4 dBc with the drain traps and -40.1 dBc with capacitors in their place (slow_cold, RANGE=hi)
    * - R27
      - plots said to come from one run were written by others
      - datasheet
@@ -202,7 +210,7 @@ ccee39e, with the shorter drive grid and the model.
      - design
      - no switch in the RF path; the steered-cascode circuit that would have replaced B's gate switch
        was not adopted (R17), so B's gate stays switched behind its feed, as before
-     - S20 ``sparam``: S11 {s11} dB at worst over both ranges, step {step} dB
+     - S20 ``sparam``: S11 -11.49 dB at worst over both ranges, step 6.32 to 6.37 dB
    * - R29
      - the budget must read node voltages, with A and B apart, at P1dB - 3 dB and at the step of peak
        drift
@@ -212,6 +220,6 @@ ccee39e, with the shorter drive grid and the model.
    * - R30
      - a lower-impedance drain trap costs output power
      - stretch row
-     - the drain traps keep 2.0 nH; the output trap costs 0.05 dB of OP1dB at slow_hot
-     - S20 ``sweep``: OP1dB at slow_hot {op1db_sh} dBm (limit +5 dBm); attempts with 1.0 and 1.2 nH
-       drain traps in the design notes
+     - the drain traps keep 2.0 nH; the second trap sits at the output instead
+     - S20 ``sweep``: OP1dB at slow_hot 7.12 dBm against 7.15 dBm in S17 (limit +5 dBm); a 1.0 nH
+       drain trap would have cost 1.2 dB of it (attempts in the design notes)

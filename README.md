@@ -22,7 +22,7 @@ Distortion in Large Signal Amplifiers", section 4.4).
 | block | file | what it is |
 |---|---|---|
 | `hd_input` | `cells/hd_input.sp` | per side an lv nmos common source with rppd load and rppd feedback (DC-blocked), current-biased from `ibi`; cap_cmim input and segment couplings |
-| `hd_core` | `cells/hd_core.sp`, drawn by `layout/hd_core.py` | per side two equal segments A and B (lv CS under an hv cascode), joined at y under one hv cascode whose gate takes 0.3 of the drain swing; the 1/5 replica, whose resistor raises every x node by about 0.25 V; dummies |
+| `hd_core` | `cells/hd_core.sp`, drawn by `layout/hd_core.py` | per side two equal segments A and B (lv CS under an hv cascode), joined at y under one hv cascode whose gate takes 0.3 of the drain swing; the 2/5 replica (eight fingers), whose resistor raises every x node by about 0.25 V; dummies |
 | `hd_bias` | `cells/hd_bias.sp` | constant-gm reference with start-up device on vddhv, EN level shifter, replica feed into `rc` and the raise sink steered by RANGE, mirror into `ibi`, rppd gate feeds, RANGE switch behind segment B's feed, vcas switch, filter and EN=0 hold |
 | `hd_trap` | `cells/hd_trap.sp` | 2.0 nH + 0.53 pF to ground, resonant at 4.88 GHz; 0.71 pF at the carrier |
 | `hd_balun` | `cells/hd_balun.sp` | 3.3 nH drain feed coils, DC blocks, lumped lattice balun from 300 ohm differential to 50 ohm, and a second series trap at 4.88 GHz on the 50-ohm output, which shorts the common-mode 2f0 that the lattice passes |
@@ -40,53 +40,58 @@ traps, balun, bias and input stage stay schematic with estimated wire loads.
 
 ## Results
 
-Every transistor figure below is from **run S13**: `.ci/run` (its `make test`, so `signoff run` of
-each configuration) on a fresh clone of commit ccee39e, 2026-12-22, with an empty HOME, on 8 cores
-shared with other simulations (28 min 25 s). Runs S14 (7df5172), S16 (ceb816b) and **S17** gave every
-transistor figure again to the last digit. The model row is from run S17: `.ci/run` the same way on
-commit d970329, 2026-12-22, 18 min 15 s, exit 0, `haydrive` SIGNOFF PASS (every gating row met, the
-start-up fault and the model fault caught) and `hd_core` SIGNOFF PASS (DRC, LVS, extraction, replica
-tracking, the layout fault caught). The transistor figures are from the extracted `hd_core` with
-every other block schematic, and the model figures from the model (`models/hd_core.va`) fitted at
-the same corner. Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_cold
-(ss, 1.08/3.0 V, -20 C, wcs), fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed
-samples at typ.
+Every figure below is from **run S20**: `.ci/run` (its `make test`, so `signoff run` of each
+configuration) on a fresh clone of commit 2509a43, 2026-12-22, with an empty HOME, on 8 cores shared
+in part with two short study runs (19 min 44 s), exit 0, `haydrive` SIGNOFF PASS (every gating row
+met, the start-up fault and the model fault caught) and `hd_core` SIGNOFF PASS (DRC, LVS, extraction,
+replica tracking, the layout fault caught). The transistor figures are from the extracted `hd_core`
+with every other block schematic, and the model figures from the model (`models/hd_core.va`) fitted at
+the same corner. Every whole-driver bench of the sign-off runs on the extracted core; `make stack`
+alone runs on the schematic, since it reads device currents by name. Corners: typ (tt, 1.2/3.3 V,
+25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_cold (ss, 1.08/3.0 V, -20 C, wcs), fast_cold (ff,
+1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed samples at typ.
 
 | row | limit | typ | worst over corners (where) | status |
 |---|---|---|---|---|
-| gain at 2.44 GHz, RANGE=hi | >= 12 dB | 17.74 dB | 16.37 dB (slow_hot) | met, extracted core |
-| gain step hi to lo | 6 +- 1.5 dB | 6.37 dB | 6.34 to 6.39 dB | met, extracted core |
-| output P1dB, RANGE=hi | >= +5 dBm | +11.23 dBm | +7.15 dBm (slow_hot) | met, extracted core |
-| AM-PM to P1dB - 3 dB, RANGE=hi | <= 4 deg | 0.11 deg | 0.69 deg (slow_cold) | met, extracted core |
-| AM-PM to P1dB - 3 dB, RANGE=lo | <= 4 deg | 1.02 deg | 2.44 deg (slow_cold) | met, extracted core |
+| gain at 2.44 GHz, RANGE=hi | >= 12 dB | 17.75 dB | 16.40 dB (slow_hot) | met, extracted core |
+| gain step hi to lo | 6 +- 1.5 dB | 6.35 dB | 6.32 to 6.37 dB | met, extracted core |
+| output P1dB, RANGE=hi | >= +5 dBm | +11.18 dBm | +7.12 dBm (slow_hot) | met, extracted core |
+| AM-PM to P1dB - 3 dB, RANGE=hi | <= 4 deg | 0.07 deg | 0.64 deg (slow_cold) | met, extracted core |
+| AM-PM to P1dB - 3 dB, RANGE=lo | <= 4 deg | 1.01 deg | 2.40 deg (slow_cold) | met, extracted core |
 | differential S11, 2.40-2.50 GHz, both ranges | <= -9 dB | -12.24 dB | -11.49 dB (slow_hot) | met, extracted core |
-| supply power, no drive, RANGE=hi | <= 75 mW (typ) | 64.1 mW | - | met, extracted core |
+| supply power, no drive, RANGE=hi | <= 75 mW (typ) | 66.2 mW | - | met, extracted core |
 | mu 0.1-10 GHz, RANGE=hi and lo | > 1 | 1.013 | 1.011 (fast_cold) | met, extracted core |
-| start-up, bias within 1% after EN | <= 1 us | 0.43 us | 0.48 us (slow_cold) | met, extracted core |
-| tone gain, -30 dBm, RANGE=hi (function) | >= 12 dB | 17.75 dB | 16.33 dB (slow_hot) | met, extracted core |
-| gain, RANGE=hi, 20 mismatch samples | >= 12 dB | 17.33 to 18.19 dB | - | met, extracted core |
-| supply power, 20 mismatch samples | <= 75 mW | 61.2 to 67.7 mW | - | met, extracted core |
-| model AM-PM against transistors, both ranges | <= 1 deg | 0.70 / 0.01 deg | 0.78 deg (slow_cold, lo) | met, model against extracted core (run S17) |
-| project: least gain over 2.40-2.50 GHz, RANGE=hi | >= 12 dB | 17.54 dB | 16.17 dB (slow_hot) | met, extracted core |
-| project: static device voltages, hv / lv | <= 3.3 / 1.5 V | 2.78 / 1.25 V | 3.08 V (fast_cold) / 1.34 V (slow_hot) | met, extracted core |
-| project: RF peak 6 dB past P1dB, hv / lv, both ranges | <= 4.5 / 1.65 V | 2.55 / 1.19 V | 2.94 V (fast_cold) / 1.24 V (slow_hot) | met, extracted core |
-| project: hv peak over the whole sweep, both ranges | < 5.0 V | 2.57 V | 2.98 V (fast_cold) | met, extracted core |
-| project: core idle current, 20 samples, within 10% of typical | 12.19 to 14.90 mA | 12.81 to 14.45 mA | - | met, extracted core |
-| stretch: AM-PM both ranges | <= 2 deg | 0.11 / 1.02 deg | 2.44 deg (slow_cold, lo) | missed at slow_cold lo |
-| stretch: HD2 at P1dB - 3 dB | <= -40 dBc | -45.1 / -45.4 dBc | -36.1 dBc (slow_cold, lo) | missed at slow_cold, slow_hot lo and fast_cold hi |
-| stretch (project): core idle current sigma/mean, 20 samples | <= 3.3% | 3.56% | - | missed |
+| start-up, bias within 1% after EN | <= 1 us | 0.59 us | 0.67 us (slow_hot) | met, extracted core |
+| tone gain, -30 dBm, RANGE=hi (function) | >= 12 dB | 17.76 dB | 16.36 dB (slow_hot) | met, extracted core |
+| gain, RANGE=hi, 20 mismatch samples | >= 12 dB | 17.39 to 18.15 dB | - | met, extracted core |
+| supply power, 20 mismatch samples | <= 75 mW | 63.5 to 69.2 mW | - | met, extracted core |
+| model AM-PM against transistors, both ranges | <= 1 deg | 0.76 / 0.03 deg | 0.81 deg (fast_cold, hi) | met, model against extracted core |
+| project: least gain over 2.40-2.50 GHz, RANGE=hi | >= 12 dB | 17.56 dB | 16.23 dB (slow_hot) | met, extracted core |
+| project: static device voltages, hv / lv | <= 3.3 / 1.5 V | 2.80 / 1.25 V | 3.10 V (fast_cold) / 1.34 V (slow_hot) | met, extracted core |
+| project: RF peak 6 dB past P1dB, hv / lv, both ranges | <= 4.5 / 1.65 V | 2.54 / 1.19 V | 2.89 V (fast_cold) / 1.23 V (slow_hot) | met, extracted core |
+| project: hv peak over the whole sweep, both ranges | < 5.0 V | 2.57 V | 2.91 V (fast_cold) | met, extracted core |
+| project: upper drains' peak to vss, whole sweep and 6 dB past P1dB, both ranges | < 12 V (junction breakdown) | 5.32 V | 6.17 V (fast_cold, hi) | met, extracted core |
+| project: bias settling after a RANGE edge, both directions | <= 1 us | 0.25 us | 0.28 us (slow_hot) | met, extracted core |
+| project: core idle current, 20 samples, within 10% of typical | 12.19 to 14.90 mA | 12.92 to 14.15 mA | - | met, extracted core |
+| project: core idle current sigma/mean, 20 samples | <= 3.3% | 2.33% | - | met, extracted core |
+| stretch: AM-PM both ranges | <= 2 deg | 0.07 / 1.01 deg | 2.40 deg (slow_cold, lo) | missed at slow_cold lo |
+| stretch: HD2 at P1dB - 3 dB | <= -40 dBc | -63.5 / -63.8 dBc | -46.7 dBc (slow_cold, lo) | met |
 
-RANGE=lo at typ, same run: gain 11.37 dB, output P1dB +3.68 dBm, HD2 -45.4 dBc. mu's least value
-sits at 0.1 GHz, where it is 1/|S22| of the nearly lossless output network. The hv figures are the
-worst of both hv devices of each stack (the bootstrapped upper cascode and the segments' lower
-cascodes). Replica tracking on the extracted core, run S14: -0.06% to +0.62% against +-5%.
+RANGE=lo at typ, same run: gain 11.40 dB, output P1dB +3.70 dBm, HD2 -63.8 dBc, supply power with no
+drive 43.9 mW. mu's least value sits at 0.1 GHz, where it is 1/|S22| of the nearly lossless output
+network. The hv figures are the worst of both hv devices of each stack (the bootstrapped upper
+cascode and the segments' lower cascodes). Replica tracking on the extracted core, run S20: -0.23% to
++0.48% against +-5%. The `sweep` bench also prints the phase budget along the signal path (the
+datasheet's table), whose terms sum to the signed AM-PM.
 
 The rows marked "project" are the project's own (not locked): the band's least gain (design review
-R15), the device stress rules (R8, R12, R13) and the core current's spread (R14). The crossings
+R15), the device stress rules (R8, R12, R13), the drains' peak to the substrate (R20), the bias's
+settling after a RANGE edge (R18) and the core current's spread (R14, R22). The crossings
 (`make crossings`, run C1 on commit a690a05: ff at 85 C and 1.08/3.0 V, ss with bcs passives, ff with
 wcs passives) met every row of the four short benches: gain 16.88 dB and band gain 16.53 dB at
 worst, step 6.35 to 6.42 dB, S11 -11.59 dB, mu 1.011, idle power 64.8 mW, start-up 0.50 us, tone
-gain 16.92 dB (extracted core). The datasheet (in `doc/`) has the curves, the model's agreement and
+gain 16.92 dB (extracted core); that run came before the output trap and the eight-finger replica, and
+was not repeated. The datasheet (in `doc/`) has the curves, the model's agreement and
 its records, the review table (`doc/design_review.rst`) shows how each design-review finding was
 checked, and the design notes keep the failures met on the way.
 

@@ -412,4 +412,6 @@ listed in `signoff/pending`.
 - Fix: the replica grows to eight fingers (2/5 of a segment, 1.4 mA, fed 58 times the reference
   current), drawn in the centre of the cs row as before. Over the same 20 seeds sigma/mean is 2.33%
   (the `idle` bench, extracted core, while designing), replica tracking -0.23% to +0.48% over the
-  corners, and the idle power rises by 2.1 mW at typical.
+  corners, and the idle power rises by 2.1 mW at typical. Start-up slows from 0.46 to 0.67 us at
+  slow_hot and from 0.48 to 0.62 us at slow_cold (the `startup` bench, while designing, and run S20),
+  still within its 1 us row.

@@ -414,4 +414,7 @@ listed in `signoff/pending`.
   (the `idle` bench, extracted core, while designing), replica tracking -0.23% to +0.48% over the
   corners, and the idle power rises by 2.1 mW at typical. Start-up slows from 0.46 to 0.67 us at
   slow_hot and from 0.48 to 0.62 us at slow_cold (the `startup` bench, while designing, and run S20),
-  still within its 1 us row.
+  still within its 1 us row. The model's largest AM-PM error moved from 0.78 deg (slow_cold,
+  RANGE=lo, run S17) to 0.81 deg (fast_cold, RANGE=hi, run S20), where it was 0.70 deg before; the
+  fault planted in the model's replica cascode (its card now 2.5 times the replica cascode, not 5)
+  still fails the model row at slow_cold, RANGE=lo (1.10 deg while designing, 1.37 deg before).

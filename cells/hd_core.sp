@@ -37,7 +37,8 @@ xrb_n   dn   gun  vss  rppd w=0.5u l=38.2u
 * The replica cs is not a diode: its drain xr sits i(rs)*rrs above its gate and vcas is taken from
 * rc, so every x node idles about 0.25 V above the gate bias, at the replica's vds, and the current
 * tracks by ratio. The raise keeps the cs out of triode at the current peak.
-* 8 x 3.6 um: 1.4 mA, the segment's density; eight fingers hold the replica ratio's spread near 2%
+* 8 x 3.6 um: 1.4 mA, the segment's density; eight fingers for the idle current's spread (2.33%
+* sigma/mean over 20 samples, against 3.56% with four)
 xrep_cs xr   rg   vss  vss  sg13_lv_nmos w=28.8u l=0.13u ng=8
 * 8 x 10 um, diode at rc: 1.45 mA with the sink's 50 uA, 4% above the lower cascodes' density
 xrep_cc rc   rc   xr   vss  sg13_hv_nmos w=80u l=0.45u ng=8

@@ -5,19 +5,20 @@ CORES   ?= $(shell nproc)
 SIM     := signoff sim $(CONFIG) -j $(CORES)
 CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON  ?= python3
-GDS     := build/gds/hd_core.gds
-NETLIST := build/extracted/hd_core_merged.spice
+BLOCKS  := hd_input hd_core hd_bias
+GDS     := $(BLOCKS:%=build/gds/%.gds)
+NETLIST := $(BLOCKS:%=build/extracted/%_merged.spice)
 OSDI    := build/models/hd_core.osdi
 
 .PHONY: typ corners mc gmid stack trapcap vcas-shift crossings plots test pytest signoff layout model clean
 
-# the drawn core, which every whole-driver bench simulates extracted, with its fingers merged
-$(GDS): layout/hd_core.py
-	$(PYTHON) layout/hd_core.py
+# the drawn blocks, which every whole-driver bench simulates extracted, with their fingers merged
+build/gds/%.gds: layout/%.py
+	$(PYTHON) layout/$*.py
 
-$(NETLIST): $(GDS) layout/merge_fingers.py
-	signoff extract signoff/hd_core.toml hd_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/hd_core.spice $@
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # the output-stage model, compiled for ngspice
 $(OSDI): models/hd_core.va
@@ -51,7 +52,7 @@ trapcap: $(NETLIST)
 	$(SIM) trapcap sweep --corner slow_cold --at range_hi=1 --samples 0 --out build/trapcap
 
 # replica tracking with the cascode bias moved 0.15 V either way against the replica's (finding R11)
-vcas-shift: $(GDS)
+vcas-shift: build/gds/hd_core.gds
 	signoff sim signoff/hd_core.toml core_idle -j $(CORES) --corner $(CORNERS) --at vshift=-0.15,0.15 --out build/vcas-shift
 	@cat build/vcas-shift/spec/table.md
 
@@ -95,12 +96,14 @@ signoff: $(NETLIST) $(OSDI)
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; signoff run $$config -j $(CORES); done
 
-# the drawn core: its GDS, its own sign-off, then the whole driver on the extracted core
+# the drawn blocks: each one's GDS and own sign-off, then the whole driver on the three extractions
 layout:
-	$(PYTHON) layout/hd_core.py
-	signoff run signoff/hd_core.toml -j $(CORES)
-	signoff extract signoff/hd_core.toml hd_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/hd_core.spice $(NETLIST)
+	@set -e; for block in $(BLOCKS); do \
+	  $(PYTHON) layout/$$block.py; \
+	  signoff run signoff/$$block.toml -j $(CORES); \
+	  signoff extract signoff/$$block.toml $$block; \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice; \
+	done
 	signoff run $(CONFIG) -j $(CORES)
 
 # the output-stage model's records, once and outside CI (build/model/records.md). The model is fitted

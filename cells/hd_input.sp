@@ -29,11 +29,6 @@ xrgp  gp gip vss rppd w=20u l=0.5u
 * 2 pF to each segment gate (0.15 pF): 95% of the drain swing reaches it, 6.5 ns with the 3 kohm feed
 xccpa dp gpa cap_cmim w=36.46u l=36.46u
 xccpb dp gpb cap_cmim w=36.46u l=36.46u
-* estimated wire loads
-xwdp  dp vss cparasitic c=15f
-xwgp  gp vss cparasitic c=15f
-xwap  gpa vss cparasitic c=10f
-xwbp  gpb vss cparasitic c=10f
 
 * side n, as side p
 xcinn1 inn gn cap_cmim w=63.19u l=63.19u
@@ -46,8 +41,4 @@ xrbn  ibi gn vss rppd w=1u l=3.6u
 xrgn  gn gin vss rppd w=20u l=0.5u
 xccna dn gna cap_cmim w=36.46u l=36.46u
 xccnb dn gnb cap_cmim w=36.46u l=36.46u
-xwdn  dn vss cparasitic c=15f
-xwgn  gn vss cparasitic c=15f
-xwan  gna vss cparasitic c=10f
-xwbn  gnb vss cparasitic c=10f
 .ends hd_input

@@ -242,8 +242,8 @@ def ring(top, left, bottom, right, top_edge):
 class Side:
     """Boxes and placements given by their distance u out from the centre line."""
 
-    def __init__(self, top, name, sign):
-        self.top, self.name, self.sign = top, name, sign
+    def __init__(self, top, sign):
+        self.top, self.sign = top, sign
 
     def x(self, u):
         return self.sign * u
@@ -285,7 +285,7 @@ def heads(y0, length):
 # one side
 
 def side(top, cells, name, sign):
-    s = Side(top, name, sign)
+    s = Side(top, sign)
 
     # common source: sources to metal 3 below, drains above into the strap
     cs = s.mos(cells["cs"], CS_U, 0.0)
@@ -368,7 +368,6 @@ def side(top, cells, name, sign):
     s.metal(5, edge + 1.0, middle - 3.0, edge + 4.0, middle + 3.0)
     s.top_vias(edge + 1.0, middle - 3.0, edge + 4.0, middle + 3.0)
     label(top, 5, "in" + name, s.x(edge + 2.5), middle)
-    return cs
 
 
 def build(library):
@@ -388,7 +387,8 @@ def build(library):
         ("couple", "cmim", dict(w=f"{C_COUPLE:g}u", l=f"{C_COUPLE:g}u")),
         ("bias", "cmim", dict(w=f"{C_BIAS:g}u", l=f"{C_BIAS:g}u")))}
 
-    rows = [side(top, cells, name, sign) for name, sign in (("p", -1), ("n", 1))]
+    for name, sign in (("p", -1), ("n", 1)):
+        side(top, cells, name, sign)
 
     # gate-bias diode on the centre line: sources down to vss, drain and gate on ibi
     (ax0, _), (ax1, _) = activ(cells["diode"])

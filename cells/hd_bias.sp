@@ -90,6 +90,7 @@ xsk_lo  rc     ng     sk_lo vss sg13_hv_nmos w=104u l=2u ng=16
 xsk_los sk_lo  rangeb_lv vss vss sg13_lv_nmos w=10u l=0.13u
 
 * ibi: 200 uA from vdd for the input stage
+* rc over ibi: 58 x i_ref from xrc_p over 4 x (2 x i_ref) here, a design ratio of 7.25
 * 2x xref_n1 (50 uA) into an lv pmos diode, 1:4 to ibi; l = 0.5 um keeps vdsat near 0.15 V, so the
 * pmos stays saturated with ibi at 0.7 V and vdd at 1.08 V
 xibi_n  pbi    ng     vss   vss sg13_hv_nmos w=104u l=2u ng=16

@@ -14,6 +14,7 @@ GDS = ROOT / "build/gds/hd_bias.gds"
 NWELL = (31, 0)
 PORTS = ["en", "range", "vdd", "vddhv", "vss", "rg", "rc", "gpa", "gna", "gpb", "gnb", "vcas", "ibi"]
 SUPPLIES = ("vss", "vdd", "vddhv")
+GATE_FEEDS = ("gpa", "gna", "gpb", "gnb")
 
 # rules and pitches, um
 STUB = 0.3               # metal 3 drop from a terminal to its channel track
@@ -514,7 +515,10 @@ def build(library):
     for track_y, spans in channels:
         for net in spans:
             count[net] = count.get(net, 0) + 1
-    trunk_nets = [n for n in PORTS] + sorted(n for n, c in count.items() if c > 1 and n not in PORTS)
+    # the gate feeds stay on their own short tracks, labelled where they leave the resistors: a trunk
+    # would add about 50 fF to each output-stage gate
+    trunk_nets = [n for n in PORTS if n not in GATE_FEEDS] + sorted(
+        n for n, c in count.items() if c > 1 and n not in PORTS)
     trunk_x = {}
     cursor = row_x0 - 1.0
     for net in reversed(trunk_nets):
@@ -537,6 +541,9 @@ def build(library):
                 cuts(top, (VIA[3], 0), t0 + 0.05, low + 0.05, t1 - 0.05, high - 0.05)
                 reach[net] += [low - 0.1, high + 0.1]
             metal(top, 2, a - 0.3, low, b + 0.3, high)
+            if net in GATE_FEEDS:
+                top.add(gdstk.Label(net, (snap(b), snap((low + high) / 2)), layer=METAL[2], texttype=25))
+                rect(top, (METAL[2], 2), b - 0.2, low, b + 0.2, high)
     for net, x0, low, high in rails:
         t0, t1 = trunk_x[net]
         metal(top, 5, t0, low, x0, high)

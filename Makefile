@@ -21,7 +21,10 @@ build/gds/hd_bias.gds: layout/hd_core.py
 
 build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@ $(FOLD_$*)
+
+# the bias block's sub-femtofarad couplings, folded to ground, cost the sweep a third of its time
+FOLD_hd_bias := --fold-below 0.5
 
 # the output-stage model, compiled for ngspice
 $(OSDI): models/hd_core.va
@@ -104,9 +107,8 @@ layout:
 	@set -e; for block in $(BLOCKS); do \
 	  $(PYTHON) layout/$$block.py; \
 	  signoff run signoff/$$block.toml -j $(CORES); \
-	  signoff extract signoff/$$block.toml $$block; \
-	  $(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice; \
 	done
+	$(MAKE) $(NETLIST)
 	signoff run $(CONFIG) -j $(CORES)
 
 # the output-stage model's records, once and outside CI (build/model/records.md). The model is fitted

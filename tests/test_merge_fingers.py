@@ -78,3 +78,29 @@ def test_command_line(tmp_path):
     done = subprocess.run([sys.executable, "layout/merge_fingers.py", str(source), str(target)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1 and "no kit MOS device" in done.stderr
+
+
+FOLDED = """* extracted
+.subckt bias a b c vss
+C0 a b 0.3f
+C1 a c 2e-15
+C2 a vss 1e-15
+C3 vss b 0.5e-15
+.ends bias
+"""
+
+
+def test_fold_keeps_each_nets_capacitance():
+    lines, coupled = merge_fingers.fold(FOLDED.splitlines(keepends=True), 0.5e-15)
+    caps = [line.split() for line in lines if line.startswith("C")]
+    assert coupled == 1 and ["C1", "a", "c", "2e-15"] in caps
+    grounded = {words[1]: float(words[3]) for words in caps if words[2] == "vss"}
+    assert grounded == pytest.approx({"a": 1.3e-15, "b": 0.8e-15})
+    assert lines[-1].startswith(".ends") and len(caps) == 3
+
+
+def test_fold_refuses_what_it_cant_read():
+    with pytest.raises(merge_fingers.MergeError, match="exactly one subcircuit"):
+        merge_fingers.fold(FOLDED.replace(".ends bias\n", "").splitlines(keepends=True), 0.5e-15)
+    with pytest.raises(merge_fingers.MergeError, match="C a b value"):
+        merge_fingers.fold(FOLDED.replace("C0 a b 0.3f", "C0 a b 0.3f m=2").splitlines(keepends=True), 0.5e-15)

@@ -418,3 +418,47 @@ listed in `signoff/pending`.
   RANGE=lo, run S17) to 0.81 deg (fast_cold, RANGE=hi, run S20), where it was 0.70 deg before; the
   fault planted in the model's replica cascode (its card now 2.5 times the replica cascode, not 5)
   still fails the model row at slow_cold, RANGE=lo (1.10 deg while designing, 1.37 deg before).
+
+## Drawing the input stage and the bias block
+- Failed (bias block, first extraction): the segment gate feeds `gpa` to `gnb` ran down the long
+  metal 4 verticals to pins at the bottom edge, about 60 fF on each output-stage gate. The whole
+  driver lost 0.41 dB of gain at typical, RANGE=hi AM-PM rose from 0.07 to 0.27 deg and OP1dB fell to
+  10.92 dBm (the `sweep` at typical, while designing). Fix: each of the four nets is labelled on a short
+  track of its own at its feed resistor, about 1.5 fF a gate.
+- Failed (bias block, first LVS): the vertical wires of nets that are no ports began above their
+  lowest via, so 61 nets were extracted against the schematic's 41. Each vertical now spans every
+  track that it joins, edge to edge.
+- Failed (bias block, first DRC): NW.e and NW.e1, TGO.a, M2.d and M4.c1. The n-well and thick-oxide
+  edges now lie 1 um past the tie strips, and no metal 2 strap is shorter than 0.6 um; M4.c1 went with
+  the LVS fix above.
+- Failed (input stage, DRC): V2.a, 96 errors. The widened vdd bus took a via 2 array of its own over
+  the cuts already at the load resistors' heads, and the cuts merged. Fix: the bus joins metal 2 and 3
+  only at those heads.
+- Cost (input stage): alone, the extracted stage's S11 is 1.5 to 1.7 dB worse than its schematic
+  (-10.98 dB at slow_hot against -12.47), from the gate node's 96 fF (mostly the bottom plates of
+  the 12 pF and 3 pF MIMs) and the drain's 71 fF (the 68 fingers' interleaved strips). Turning the
+  input MIMs round gained 0.05 dB in a schematic study, so they stay as drawn. In the whole driver
+  S11 improves slightly instead, since the real output-stage gates load the drains (-12.42 against
+  -12.20 dB at typical, the `sparam` bench while designing).
+- Moved (both blocks): the extracted devices carry the kit's `pre_layout=0`, under which the model
+  takes a gate overlap length of 20.4 nm instead of 29.4 nm. The gain's rise of about 0.13 dB in both
+  ranges is put down to the smaller overlap capacitance; no run has separated it from the wiring.
+- Moved (EN=0 current, no row): at EN=0 `ibi` floats, held only by leakage, and the input stage's
+  common sources draw from vdd at whatever level it reaches. The `startup` bench reads the current
+  0.95 us into a run that starts at EN=0 from an operating point that converged only through ngspice's
+  transient fallback, so the node need not have settled there. The figure was 5.8 uA at typical with
+  both blocks from their schematics (run S20) and is 12.0 uA with both extracted (run S21), 15.0 uA at
+  fast_cold. While designing it read 12.4 uA with the input stage's estimated wire loads removed and
+  5.8 uA with the input stage extracted alone, which points at the node's capacitance and the time of
+  the reading rather than at a leak. No run has shown where `ibi` settles at EN=0.
+- Slow (bias block in the sweep): the extracted bias block holds 687 wiring capacitors, 457 of them
+  under 0.5 fF (52 fF together). With it the sweep's transient took 324 s at typical, RANGE=hi,
+  against 168 s with the block from its schematic, and CI took 29 min 50 s (run S21), at its 30-minute
+  bound. Fix: `layout/merge_fingers.py --fold-below 0.5` turns each coupling under 0.5 fF into the same
+  capacitance to vss at both its nets and sums every net's grounded capacitors (259 capacitors left).
+  The transient then took 214 s, and gain, OP1dB and AM-PM moved by 0.001 dB, 0.001 dB and 0.001 deg,
+  HD2 by 0.08 dB (one ngspice run of the same deck each way, typical, RANGE=hi). Only the bias block is
+  folded; the core's and the input stage's couplings carry the signal.
+- Left as drawn: the bias block is 430 x 280 um and sparse, because the 244-finger pmos mirror
+  (reference and replica feed interdigitated) sits in one row. Two common-centroid rows would roughly
+  halve the block; no row bounds its area.

@@ -16,8 +16,8 @@ OSDI    := build/models/hd_core.osdi
 build/gds/%.gds: layout/%.py
 	$(PYTHON) layout/$*.py
 
-# hd_bias draws with hd_core's helpers
-build/gds/hd_bias.gds: layout/hd_core.py
+# hd_input and hd_bias draw with hd_core's helpers
+build/gds/hd_input.gds build/gds/hd_bias.gds: layout/hd_core.py
 
 build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
 	signoff extract signoff/$*.toml $*

@@ -10,7 +10,9 @@ other block schematic); runs C1 (``make crossings``), S7 (``make stack``), S8 (`
 ccee39e, with the shorter drive grid and the model. Run S20 is `.ci/run` on a fresh clone of commit
 2509a43 (the output trap, the eight-finger replica, the phase budget); run T1 is ``make trapcap`` on
 that commit, K1 ``make stack`` (schematic) and K2 a 20 us run of the ``stress`` deck's RANGE=0 state
-at slow_cold and typ (a study deck, not kept).
+at slow_cold and typ (a study deck, not kept). Run S22 is `.ci/run` on a fresh clone of commit 02174cb,
+with all three transistor blocks drawn and every whole-driver bench on their extractions (the
+``model`` bench's sweeps on the core's alone).
 
 .. list-table::
    :header-rows: 1
@@ -89,12 +91,15 @@ at slow_cold and typ (a study deck, not kept).
      - binding row
      - ``startup`` checks the operating state and EN=0 leakage; hv level shifter
      - S6 ``startup`` at slow_cold 0.48 us with the operating state checked; the planted ``no_startup``
-       fault fails the row: caught
+       fault fails the row: caught. S22, with the bias block drawn: 0.74 us at slow_cold; the fault
+       now takes the start-up device out of the layout too, and its build redraws and extracts the
+       block: caught
    * - R10
      - start-up slowed by charging the decoupling
      - binding row
      - pre-charged vcas, 40 ns filter
-     - S6 ``startup``: 0.37 to 0.48 us (plan 0.7 us, limit 1 us): met
+     - S6 ``startup``: 0.37 to 0.48 us (plan 0.7 us, limit 1 us): met; S22 (eight-finger replica,
+       extracted bias block): 0.51 to 0.74 us: met
    * - R11
      - a raised vcas lifts the output cs's vds while a diode replica stays at its gate voltage:
        replica tracking fails
@@ -114,7 +119,8 @@ at slow_cold and typ (a study deck, not kept).
      - reliability
      - a kept ``stress`` bench over every device of the whole driver
      - S6 ``stress``, every corner: hv 2.63 V (Vds) and 3.08 V (gate), lv 1.34 V (rules 3.3 V, 1.5 V):
-       met; it found the level shifter's 3.6 V gates, mended (design notes)
+       met; it found the level shifter's 3.6 V gates, mended (design notes). S22 on the three
+       extracted blocks: hv 2.64 V (Vds) and 3.10 V (gate), lv 1.34 V: met
    * - R14
      - one replica finger: 5% sigma of idle current
      - binding row margin
@@ -138,11 +144,12 @@ at slow_cold and typ (a study deck, not kept).
        leaves the cascodes at half current
      - stretch row
      - the budget confirms the cascodes: at slow_cold x to y is +2.03 deg in RANGE=lo against +0.86 in
-       RANGE=hi, y to the drain +2.46 against +1.89 (S20); the plan's steered segment B was built and
+       RANGE=hi, y to the drain +2.46 against +1.89 (S20; +1.89 against +0.75 and +2.37 against
+       +1.80 in S22); the plan's steered segment B was built and
        drawn, and not adopted (design notes)
      - S20 ``sweep`` budget at every corner and range; the steered circuit on the extracted core
        while designing: 2.24 deg at slow_cold with 24-finger upper cascodes, with the model's error
-       at 1.002 deg (row 1 deg). Open: ``ampm_lo_stretch`` missed, 2.40 deg at slow_cold (S20),
+       at 1.002 deg (row 1 deg). Open: ``ampm_lo_stretch`` missed, 2.18 deg at slow_cold (S22),
        in ``signoff/pending``
    * - R18
      - the off segment's x node is read while it still creeps
@@ -150,33 +157,33 @@ at slow_cold and typ (a study deck, not kept).
      - the ``stress`` bench fails a state whose nodes still move over its last 0.2 us by more than
        10 mV; ``range_toggle`` shows the bias settling after each RANGE edge; segment B stays off in
        RANGE=lo (R17), so its x node is still held by leakage
-     - S20 ``stress`` at every corner: 1.34 V lv static at worst (rule 1.5 V); S20 ``range_toggle``:
-       0.28 us at worst (project rows, 1 us). Open in part: K2 at slow_cold, RANGE=0: the off x node
+     - S22 ``stress`` at every corner: 1.34 V lv static at worst (rule 1.5 V); S22 ``range_toggle``:
+       0.29 us at worst (project rows, 1 us). Open in part: K2 at slow_cold, RANGE=0: the off x node
        reads 1.200 V at 2 us and still rises about 16 mV a doubling of time, 1.253 V at 20 us
        (``signoff/pending``)
    * - R19
      - the model's fit points are the typical RANGE=hi idle at every corner
      - model row
      - not done here: the fit at each corner's and range's own operating point is later work
-     - S20 ``model``: 0.81 deg at worst (row 1 deg); open
+     - S22 ``model``: 0.84 deg at worst (row 1 deg); open
    * - R20
      - the upper drains' voltage to the substrate is printed nowhere
      - reliability
      - the sweep prints each drain's peak to vss 6 dB past P1dB and over the whole sweep; project rows
        against the kit's documented junction breakdown (12 V typical, no rating documented)
-     - S20 ``sweep``: 6.17 V at worst; the missing rating is listed in ``signoff/pending``
+     - S22 ``sweep``: 6.18 V at worst; the missing rating is listed in ``signoff/pending``
    * - R21
      - the four-mechanism split does not add up
      - datasheet
      - a phase budget along the signal path in the sweep, terms summing exactly to the signed AM-PM
      - extractor tests: the identity on typed-in phasors, a known answer that catches a doubled or
-       inverted term; S20 prints the budget at every corner and range. The model's mechanisms inside
+       inverted term; S22 prints the budget at every corner and range. The model's mechanisms inside
        a stage are later work
    * - R22
      - the core current's spread row was eased after it failed
      - project row
      - ``core_idle_sigma`` (sigma/mean at most 3.3%) gates again; the replica grows to eight fingers
-     - S20 ``idle``, 20 samples: 2.33%: met
+     - S20 ``idle``, 20 samples: 2.33%; S22, with the bias block extracted: 2.64%: met
    * - R23
      - the settling check compares windows 1.6 ns apart against a 21 ns bias constant
      - measurement
@@ -199,27 +206,28 @@ at slow_cold and typ (a study deck, not kept).
      - stretch row
      - the drain traps stay; a second 2f0 trap at the output shorts the common-mode 2f0 that the
        lattice passes, and the feed coils go to 3.3 nH (three attempts, design notes)
-     - S20 ``sweep``: HD2 -46.7 dBc at worst; ``make trapcap`` run T1: HD2 -47.4 dBc with the drain traps and -40.1 dBc with capacitors in their place (slow_cold, RANGE=hi)
+     - S22 ``sweep``: HD2 -46.9 dBc at worst; ``make trapcap`` run T1: HD2 -47.4 dBc with the drain traps and -40.1 dBc with capacitors in their place (slow_cold, RANGE=hi)
    * - R27
      - plots said to come from one run were written by others
      - datasheet
      - ``make plots RUN=NAME`` writes the run's name into every plot from that run's folders
-     - the datasheet's plots from run S20, each titled with it
+     - the datasheet's plots from run S22, each titled with it
    * - R28
      - a series switch in B's coupling path moves with drive and loads the input stage
      - design
      - no switch in the RF path; the steered-cascode circuit that would have replaced B's gate switch
        was not adopted (R17), so B's gate stays switched behind its feed, as before
-     - S20 ``sparam``: S11 -11.49 dB at worst over both ranges, step 6.32 to 6.37 dB
+     - S22 ``sparam``: S11 -11.33 dB at worst over both ranges, step 6.32 to 6.37 dB
    * - R29
      - the budget must read node voltages, with A and B apart, at P1dB - 3 dB and at the step of peak
        drift
      - measurement
      - the extractor's ``--stage`` with branches; figures at both points
-     - S20 ``sweep``, every corner and range; the model's own stage terms are later work
+     - S22 ``sweep``, every corner and range; the model's own stage terms are later work
    * - R30
      - a lower-impedance drain trap costs output power
      - stretch row
      - the drain traps keep 2.0 nH; the second trap sits at the output instead
-     - S20 ``sweep``: OP1dB at slow_hot 7.12 dBm against 7.15 dBm in S17 (limit +5 dBm); a 1.0 nH
+     - S20 ``sweep``: OP1dB at slow_hot 7.12 dBm against 7.15 dBm in S17 (limit +5 dBm), 7.01 dBm in
+       S22 with all blocks extracted; a 1.0 nH
        drain trap would have cost 1.2 dB of it (attempts in the design notes)

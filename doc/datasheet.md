@@ -9,10 +9,11 @@ sets the idle current by ratio, from a constant-gm reference. A Verilog-A model 
 (`models/hd_core.va`), fitted at each corner to the drawn core, stands in for it in the records too
 long for transistors.
 
-Every figure on this page is from run **S20** (`.ci/run`, so `signoff run` of both configurations,
-on a fresh clone of commit 2509a43 with an empty HOME), with `hd_core` simulated from its extracted
-layout and every other block from its schematic with estimated wire loads, unless a line names
-another run or says that it comes from the model.
+Every figure on this page is from run **S22** (`.ci/run`, so `signoff run` of the whole driver's
+configuration and of each drawn block's, on a fresh clone of commit 02174cb with an empty HOME), with
+the three transistor blocks (`hd_input`, `hd_core`, `hd_bias`) simulated from their extracted layouts
+and the coils, traps and balun from their schematics, unless a line names another run or says that it
+comes from the model.
 
 ## Pins
 
@@ -36,38 +37,44 @@ Temperature -20 to 85 C. No pin is trimmed.
 | 1 | 1 | segments A and B on; every x node raised about 0.25 V above the gate bias by the replica |
 | 1 | 0 | segment B's gates at vss, its cascodes on vcas; the raise is off, so B's idle x node stays within the lv rating |
 
-## Figures (run S20, extracted core)
+## Figures (run S22, extracted blocks)
 
 | figure | typ | slow_hot | slow_cold | fast_cold | limit |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz, RANGE=hi (dB) | 17.75 | 16.40 | 16.56 | 18.34 | >= 12 |
-| gain at 2.44 GHz, RANGE=lo (dB) | 11.40 | 10.03 | 10.20 | 12.02 | |
+| gain at 2.44 GHz, RANGE=hi (dB) | 17.96 | 16.60 | 16.77 | 18.56 | >= 12 |
+| gain at 2.44 GHz, RANGE=lo (dB) | 11.61 | 10.23 | 10.41 | 12.24 | |
 | gain step hi - lo (dB) | 6.35 | 6.37 | 6.36 | 6.32 | 4.5 to 7.5 |
-| least gain 2.40-2.50 GHz, RANGE=hi (dB) | 17.56 | 16.23 | 16.41 | 18.03 | >= 12 (project) |
-| tone gain, -30 dBm available, RANGE=hi (dB) | 17.76 | 16.36 | 16.53 | 18.38 | >= 12 |
-| output P1dB, RANGE=hi (dBm) | 11.18 | 7.12 | 9.62 | 13.47 | >= +5 |
-| output P1dB, RANGE=lo (dBm) | 3.70 | 0.67 | 3.35 | 5.09 | |
-| AM-PM to P1dB - 3 dB, RANGE=hi (deg) | 0.07 | 0.64 | 0.64 | 0.30 | <= 4 (stretch 2) |
-| AM-PM to P1dB - 3 dB, RANGE=lo (deg) | 1.01 | 0.44 | 2.40 | 1.13 | <= 4 (stretch 2) |
-| HD2 at P1dB - 3 dB, RANGE=hi (dBc) | -63.5 | -51.3 | -47.4 | -55.3 | stretch -40 |
-| HD2 at P1dB - 3 dB, RANGE=lo (dBc) | -63.8 | -50.2 | -46.7 | -56.3 | stretch -40 |
-| worst differential S11, 2.40-2.50 GHz, both ranges (dB) | -12.24 | -11.49 | -11.86 | -12.34 | <= -9 |
+| least gain 2.40-2.50 GHz, RANGE=hi (dB) | 17.77 | 16.44 | 16.62 | 18.24 | >= 12 (project) |
+| tone gain, -30 dBm available, RANGE=hi (dB) | 17.96 | 16.56 | 16.73 | 18.60 | >= 12 |
+| output P1dB, RANGE=hi (dBm) | 11.07 | 7.01 | 9.47 | 13.39 | >= +5 |
+| output P1dB, RANGE=lo (dBm) | 3.64 | 0.58 | 3.23 | 5.03 | |
+| AM-PM to P1dB - 3 dB, RANGE=hi (deg) | 0.12 | 0.70 | 0.45 | 0.11 | <= 4 (stretch 2) |
+| AM-PM to P1dB - 3 dB, RANGE=lo (deg) | 0.87 | 0.35 | 2.18 | 0.98 | <= 4 (stretch 2) |
+| HD2 at P1dB - 3 dB, RANGE=hi (dBc) | -63.7 | -51.6 | -47.7 | -55.4 | stretch -40 |
+| HD2 at P1dB - 3 dB, RANGE=lo (dBc) | -64.0 | -50.4 | -46.9 | -56.5 | stretch -40 |
+| worst differential S11, 2.40-2.50 GHz, both ranges (dB) | -12.43 | -11.33 | -11.72 | -12.95 | <= -9 |
 | least mu, 0.1-10 GHz, both ranges | 1.013 | 1.016 | 1.016 | 1.011 | > 1 |
-| start-up after EN, within 1% (us) | 0.59 | 0.67 | 0.62 | 0.51 | <= 1 |
-| bias settling after RANGE falls / rises, within 1% (us) | 0.25 / 0.12 | 0.28 / 0.15 | 0.24 / 0.23 | 0.24 / 0.09 | <= 1 (project) |
+| start-up after EN, within 1% (us) | 0.60 | 0.70 | 0.74 | 0.51 | <= 1 |
+| bias settling after RANGE falls / rises, within 1% (us) | 0.25 / 0.12 | 0.29 / 0.15 | 0.25 / 0.24 | 0.24 / 0.09 | <= 1 (project) |
 | supply power, no drive, RANGE=hi / lo (mW) | 66.2 / 43.9 | | | | <= 75 (typ, RANGE=hi) |
-| EN=0 supply current (uA) | 5.8 | 5.1 | 4.3 | 7.6 | |
+| EN=0 supply current (uA), see below | 11.7 | 5.0 | 4.3 | 7.4 | |
 
-Mismatch, 20 fixed-seed samples at typ: gain 17.39 to 18.15 dB, supply power 63.5 to 69.2 mW,
-output-stage idle current 12.92 to 14.15 mA (13.51 mA without mismatch; sigma over mean 2.33%, the
+Mismatch, 20 fixed-seed samples at typ: gain 17.49 to 18.42 dB, supply power 62.8 to 69.5 mW,
+output-stage idle current 12.67 to 14.18 mA (13.51 mA without mismatch; sigma over mean 2.64%, the
 project's row 3.3%).
+
+At EN=0 `ibi` floats, and the `startup` bench reads the supply current 0.95 us into a run that starts
+at EN=0; the reading moved from 5.8 to 11.7 uA at typ when the input stage and the bias block were
+extracted (run S20, the sign-off of commit 2509a43 with both from their schematics, and run S22), and no run has shown where that node settles (design notes). No row
+bounds this current.
 
 Start-up is slower than with the four-finger replica, which gave 0.46 us at slow_hot and 0.48 us at
 slow_cold on otherwise the same design (the `startup` bench while designing). The replica's feed
 doubled with it, and its 2320 um pmos hangs on the reference's mirror gate; no run has separated that
-from the replica's own nodes.
+from the replica's own nodes. With the bias block extracted, slow_cold's start-up went from 0.62 us
+(run S20) to 0.74 us.
 
-## Phase budget (run S20, extracted core)
+## Phase budget (run S22, extracted blocks)
 
 The `sweep` bench splits the AM-PM along the signal path: each term is the change, from -20 dBm
 output to 3 dB below P1dB, of one node's phase against the node before it, reading differential node
@@ -77,24 +84,24 @@ differs. The terms sum to the signed AM-PM exactly.
 
 | corner, RANGE | input stage | gate | x (A / B) | y (A / B) | drain | output | total |
 |---|---|---|---|---|---|---|---|
-| typ, hi | -0.01 | +0.02 | -1.58 / -1.61 | +0.35 / +0.38 | +1.28 | +0.00 | +0.07 |
-| typ, lo | -0.03 | +0.01 | -1.39 | +0.78 | +1.63 | +0.00 | +1.01 |
-| slow_hot, hi | -0.00 | +0.01 | -1.25 / -1.29 | -0.16 / -0.12 | +0.76 | -0.01 | -0.64 |
-| slow_hot, lo | -0.01 | +0.01 | -0.98 | +0.26 | +1.15 | +0.00 | +0.44 |
-| slow_cold, hi | +0.04 | +0.02 | -2.19 / -2.29 | +0.86 / +0.97 | +1.89 | +0.01 | +0.64 |
-| slow_cold, lo | -0.01 | +0.02 | -2.10 | +2.03 | +2.46 | +0.00 | +2.40 |
-| fast_cold, hi | -0.04 | +0.03 | -1.83 / -1.84 | +0.86 / +0.86 | +1.27 | +0.01 | +0.30 |
-| fast_cold, lo | -0.05 | +0.02 | -1.63 | +1.03 | +1.76 | +0.00 | +1.13 |
+| typ, hi | +0.04 | +0.02 | -1.63 / -1.66 | +0.27 / +0.30 | +1.22 | -0.00 | -0.08 |
+| typ, lo | +0.00 | +0.02 | -1.42 | +0.70 | +1.57 | +0.00 | +0.87 |
+| slow_hot, hi | +0.02 | +0.01 | -1.26 / -1.30 | -0.19 / -0.15 | +0.72 | -0.01 | -0.70 |
+| slow_hot, lo | +0.01 | +0.01 | -0.99 | +0.21 | +1.11 | +0.00 | +0.35 |
+| slow_cold, hi | +0.11 | +0.02 | -2.25 / -2.36 | +0.75 / +0.86 | +1.80 | +0.01 | +0.45 |
+| slow_cold, lo | +0.05 | +0.02 | -2.16 | +1.89 | +2.37 | +0.00 | +2.18 |
+| fast_cold, hi | +0.02 | +0.03 | -1.92 / -1.93 | +0.77 / +0.77 | +1.21 | +0.01 | +0.11 |
+| fast_cold, lo | -0.02 | +0.02 | -1.67 | +0.95 | +1.70 | +0.00 | +0.98 |
 
 In RANGE=lo segment B's gate is at vss, so its branch terms (large and opposite at x and y) carry no
-signal and are left out. The input stage and the gate network move the phase by 0.05 degree at most.
+signal and are left out. The input stage and the gate network move the phase by 0.13 degree at most.
 In every case the common source's transfer to x lags by 1 to 2.3 degrees with drive, and the two
 cascodes (x to y, y to the drain) lead by more. RANGE=lo differs from RANGE=hi in the cascodes: at
-slow_cold the x-to-y term is +2.03 against +0.86 degree and the drain term +2.46 against +1.89,
+slow_cold the x-to-y term is +1.89 against +0.75 degree and the drain term +2.37 against +1.80,
 because with segment B off the upper cascode runs at half its current, and the pole at y moves further
 with the class-AB average current. The load and balun add nothing that moves (the output term).
 
-## Device stress (run S20, extracted core)
+## Device stress (run S22, extracted blocks)
 
 The project's own rules: static Vds, Vgs and Vgd of every device of the whole driver within 3.3 V
 (hv) and 1.5 V (lv) at EN=0 and at EN=1 in both ranges (the `stress` bench); RF peak Vds within
@@ -105,30 +112,30 @@ Specification (section 2.4); the kit states no operating rating for that junctio
 
 | device stress (V) | typ | slow_hot | slow_cold | fast_cold | rule |
 |---|---|---|---|---|---|
-| static hv, worst abs(Vds) | 2.39 | 2.15 | 2.10 | 2.64 | 3.3 |
+| static hv, worst abs(Vds) | 2.43 | 2.18 | 2.28 | 2.64 | 3.3 |
 | static hv, worst abs(Vgs) or abs(Vgd) | 2.80 | 2.53 | 2.45 | 3.10 | 3.3 |
-| static lv, worst abs(Vds), abs(Vgs) or abs(Vgd) | 1.25 | 1.34 | 1.20 | 1.32 | 1.5 |
-| RF hv peak 6 dB past P1dB, RANGE=hi / lo | 2.54 / 1.78 | 2.10 / 1.56 | 2.33 / 1.69 | 2.89 / 2.11 | 4.5 |
-| RF lv peak 6 dB past P1dB, RANGE=hi / lo | 1.19 / 1.05 | 1.23 / 1.16 | 1.16 / 1.12 | 1.15 / 1.09 | 1.65 |
-| hv peak over the whole sweep, RANGE=hi / lo | 2.57 / 1.88 | 2.17 / 1.59 | 2.35 / 1.69 | 2.91 / 2.23 | 5.0 |
-| drain to vss over the whole sweep, RANGE=hi / lo | 5.32 / 4.27 | 4.46 / 3.73 | 4.67 / 3.83 | 6.17 / 4.82 | 12 (breakdown) |
+| static lv, worst abs(Vds), abs(Vgs) or abs(Vgd) | 1.28 | 1.34 | 1.22 | 1.32 | 1.5 |
+| RF hv peak 6 dB past P1dB, RANGE=hi / lo | 2.54 / 1.78 | 2.10 / 1.56 | 2.30 / 1.67 | 2.87 / 2.10 | 4.5 |
+| RF lv peak 6 dB past P1dB, RANGE=hi / lo | 1.19 / 1.05 | 1.23 / 1.16 | 1.15 / 1.13 | 1.14 / 1.08 | 1.65 |
+| hv peak over the whole sweep, RANGE=hi / lo | 2.56 / 1.88 | 2.16 / 1.59 | 2.34 / 1.69 | 2.92 / 2.23 | 5.0 |
+| drain to vss over the whole sweep, RANGE=hi / lo | 5.31 / 4.27 | 4.45 / 3.73 | 4.65 / 3.82 | 6.18 / 4.82 | 12 (breakdown) |
 
 ## Curves
 
-The plots are generated files: `make plots RUN=S20` (`haydrive/plots.py`) writes them from run S20's
+The plots are generated files: `make plots RUN=S22` (`haydrive/plots.py`) writes them from run S22's
 folders, and each plot's title names that run. The split's plot further down comes from the records
 of `make model` (run M3) and has not been drawn again since.
 
 ![AM-AM and AM-PM](ampm.png)
 
-Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S20, `sweep`
-bench, the extractor's per-step rows; extracted core). The grey band is the +-4 degree limit; AM-PM is
+Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S22, `sweep`
+bench, the extractor's per-step rows; extracted blocks). The grey band is the +-4 degree limit; AM-PM is
 read from -20 dBm output to 3 dB below each curve's own P1dB.
 
 ![S-parameters and stability](sparam.png)
 
 Transducer gain and differential S11 from 2.0 to 3.0 GHz, and mu from 0.1 to 10 GHz, both ranges, four
-corners (run S20, `sparam` bench; extracted core). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
+corners (run S22, `sparam` bench; extracted blocks). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
 peaks at 2.53 GHz at typical and 2.42 GHz at the slow corners, where the kit's MIM is 10% high; the
 band's least gain is the figure that counts (design review R15).
 
@@ -142,7 +149,7 @@ tanh (section 4.1); a constant drain-gate capacitance (section 4.2); a drain-bul
 resistance in front of all of them; and the drain's share of the channel charge, -cp q_f on the
 drain and its opposite on the source. The last two carry the 10 to 25 ps by which the kit's hv
 devices deliver their drain current late at 2.44 GHz: the inner gate trails its drive by rg times
-its capacitance (rg is fitted at 33 to 38 ohm in run S20; the kit's hv devices carry an rgo of
+its capacitance (rg is fitted at 33 to 38 ohm in run S22; the kit's hv devices carry an rgo of
 35 ohm), and the partition charge adds a delay cp / gm. `models/hd_core.sp` puts one `hd_fet` in the place of each of the core's
 devices, with the bootstrap's and the replica's kit passives, so the whole driver runs with the model
 and every other block as transistors; the load, traps and balun stay as they are and give the load
@@ -153,25 +160,28 @@ extracted core with its inner nodes forced (each device's current over gate, sou
 voltages, the others held off) and from AC runs at 2.44 GHz with one node excited at a time (gate
 charge, drain-gate and junction capacitance, and from the drain's charge and in-phase current the
 delay that gives rg and cp), less the model's own passives. Then it sweeps the whole driver once
-with the model and once with the transistors. Run S20:
+with the model and once with the transistors. In these two sweeps the input stage and the bias block
+still run from their schematics (the bench holds only `hd_core`'s extraction), so its transistor
+figures differ from the `sweep` bench's by up to 0.15 dB (gain, P1dB) and 0.34 degree; this is listed in
+`signoff/pending`. Run S22:
 
 | corner, RANGE | gain (dB), model / transistors | output P1dB (dBm), model / transistors | AM-PM (deg), model / transistors | difference (deg), limit 1 |
 |---|---|---|---|---|
-| typ, hi | 17.44 / 17.76 | 11.68 / 11.18 | 0.82 / 0.07 | 0.76 |
-| typ, lo | 11.23 / 11.41 | 4.59 / 3.70 | 1.03 / 1.01 | 0.03 |
-| slow_hot, hi | 16.25 / 16.37 | 8.22 / 7.12 | 0.24 / 0.64 | 0.39 |
-| slow_hot, lo | 10.09 / 10.00 | 1.99 / 0.67 | 0.58 / 0.44 | 0.14 |
-| slow_cold, hi | 16.41 / 16.53 | 9.84 / 9.62 | 1.04 / 0.64 | 0.40 |
-| slow_cold, lo | 10.27 / 10.17 | 3.90 / 3.35 | 1.65 / 2.40 | 0.76 |
-| fast_cold, hi | 17.91 / 18.39 | 13.36 / 13.47 | 1.11 / 0.30 | 0.81 |
-| fast_cold, lo | 11.64 / 12.07 | 5.65 / 5.09 | 1.16 / 1.13 | 0.03 |
+| typ, hi | 17.53 / 17.85 | 11.76 / 11.22 | 0.91 / 0.12 | 0.79 |
+| typ, lo | 11.31 / 11.50 | 4.61 / 3.73 | 1.09 / 1.06 | 0.03 |
+| slow_hot, hi | 16.35 / 16.47 | 8.28 / 7.16 | 0.29 / 0.61 | 0.32 |
+| slow_hot, lo | 10.19 / 10.10 | 2.02 / 0.70 | 0.63 / 0.48 | 0.15 |
+| slow_cold, hi | 16.52 / 16.64 | 9.94 / 9.70 | 1.16 / 0.75 | 0.41 |
+| slow_cold, lo | 10.37 / 10.27 | 3.97 / 3.40 | 1.78 / 2.52 | 0.75 |
+| fast_cold, hi | 17.99 / 18.46 | 13.46 / 13.51 | 1.20 / 0.36 | 0.84 |
+| fast_cold, lo | 11.71 / 12.14 | 5.67 / 5.10 | 1.22 / 1.18 | 0.04 |
 
-The model's AM-PM is within 1 degree of the transistors' at every corner in both ranges (0.81 degree
-at most, fast_cold RANGE=hi). Its gain is within 0.5 dB of the transistors' (0.48 dB low at
-fast_cold RANGE=hi), and its output P1dB from 0.11 dB low to 1.32 dB high (slow_hot RANGE=lo). The
+The model's AM-PM is within 1 degree of the transistors' at every corner in both ranges (0.84 degree
+at most, fast_cold RANGE=hi). Its gain is within 0.5 dB of the transistors' (0.47 dB low at
+fast_cold RANGE=hi), and its output P1dB from 0.05 dB low to 1.32 dB high (slow_hot RANGE=lo). The
 fitted EKV current's transconductance overshoots the kit's by up to a quarter above about 2 V of
 gate-source voltage (design notes), which would let the model compress late; no run has isolated
-it. In RANGE=hi the model's AM-PM is the larger at three corners of four, by up to 0.81 degree
+it. In RANGE=hi the model's AM-PM is the larger at three corners of four, by up to 0.84 degree
 (fast_cold). A core with segment B steered between the sides and denser upper cascodes, tried for
 RANGE=lo's linearity, took the model's RANGE=hi error to 1.002 degree at fast_cold (design notes), so
 the model's margin in RANGE=hi is what limits such changes.
@@ -179,22 +189,52 @@ the model's margin in RANGE=hi is what limits such changes.
 ![model against transistors](model.png)
 
 Output phase against output power, the model's and the transistors' sweeps of the `model` bench,
-each corner, both ranges (run S20).
+each corner, both ranges (run S22).
 
 ## Layout
 
+The three transistor blocks are drawn with gdstk from the kit's PCells. Each passes the kit's KLayout
+DRC and netgen LVS in its own configuration, with one row on the block alone, and every whole-driver
+bench (the `model` bench's sweeps aside, which take only the core's) simulates its Magic extraction
+with the fingers merged into the schematic's multi-finger devices
+(`layout/merge_fingers.py`). In the bias block's netlist the couplings under 0.5 fF are folded to
+ground, each net keeping its capacitance. The pictures are generated by each script's `--png`.
+Figures from run S22.
+
+| block | script | area (um2) | extracted wiring (fF) | own row | worst (limit) |
+|---|---|---|---|---|---|
+| `hd_input` | `layout/hd_input.py` | 42211 | 602 | S11 of the stage alone, 2.40-2.50 GHz | -10.98 dB at slow_hot (<= -9 dB) |
+| `hd_core` | `layout/hd_core.py` | 7916 | 525 | replica tracking | -0.23% to +0.48% over the corners (+-5%) |
+| `hd_bias` | `layout/hd_bias.py` | 119977 | 3132 | rc to ibi current ratio, 20 mismatch samples at typ | -3.88% to +0.95% (+-10%) |
+
+![hd_input layout](hd_input_layout.png)
+
+`hd_input`: the two sides mirrored about the centre line. Each side's 68-finger common source has its
+feedback and load resistors directly above it on a short drain strap of metal 3 to 5, the series gate
+resistor below it and the gate feed near the centre. The gate-bias diode and its 2 pF sit on the
+centre line, and the MIMs stand at the outer edges (the DC block and the two segment couplings, then
+the two input couplings). A substrate tie ring surrounds the devices. Alone the extracted stage's S11
+is 1.5 to 1.7 dB worse than its schematic's, from the input MIMs' bottom plates and the finger
+array's drain; in the whole driver S11 is -11.34 dB at worst.
+
 ![hd_core layout](hd_core_layout.png)
 
-`hd_core` (`layout/hd_core.py`, gdstk with the kit's PCells) is 7916 um2: per side the segments A and B
-in A-B-B-A finger groups, p left and n right, mirrored; the eight-finger replica and its resistor in
-the centre with a dummy finger on each side; the lower and upper cascode rows above their cs; the
-bootstrap capacitors and resistors above the rows; a substrate tie ring. It passes the kit's KLayout
-DRC and netgen LVS (run S20, `signoff/hd_core.toml`), and its Magic extraction (525 fF of wiring) is
-what every bench simulates, with its fingers merged into the schematic's multi-finger devices
-(`layout/merge_fingers.py`). Replica tracking on the extracted core: -0.23% to +0.48% over the
-corners (run S20, limit +-5%). With the cascode bias moved 0.15 V either way against the replica's it
-was -4.10% to +4.42% with the four-finger replica (run V1, `make vcas-shift`); that study was not run
-again on the eight-finger replica. The picture is generated by `python3 layout/hd_core.py --png`.
+`hd_core`: per side the segments A and B in A-B-B-A finger groups, p left and n right, mirrored; the
+eight-finger replica and its resistor in the centre with a dummy finger on each side; the lower and
+upper cascode rows above their cs; the bootstrap capacitors and resistors above the rows; a substrate
+tie ring. With the cascode bias moved 0.15 V either way against the replica's, replica tracking was
+-4.10% to +4.42% with the four-finger replica (run V1, `make vcas-shift`); that study was not run
+again on the eight-finger replica.
+
+![hd_bias layout](hd_bias_layout.png)
+
+`hd_bias`: rows over metal 2 channels, with vertical trunks at the left edge. The reference pair (1:4)
+is in common centroid with dummies; the reference mirror and the 58 times larger replica feed share
+one 244-finger pmos row, placed symmetrically with dummies at both ends; the ibi mirror is in common
+centroid; the reference resistor has a dummy on each side, and the divider and hold resistors are
+chains of straight segments. The pin logic, level shifter and start-up sit in the bottom rows and the
+four MIMs along the top edge. The segment gate feeds leave on short tracks of their own, about 1.5 fF
+each. The block is sparse (430 x 280 um), because the 244-finger row sets its width.
 
 ## The traps
 

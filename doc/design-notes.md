@@ -420,6 +420,27 @@ listed in `signoff/pending`.
   still fails the model row at slow_cold, RANGE=lo (1.10 deg while designing, 1.37 deg before).
 
 ## Drawing the input stage and the bias block
+Every binding figure of the whole driver, worst over the corners, with the input stage and the bias
+block from their schematics with estimated wire loads (run S20) and from their extractions (run S22);
+the core is extracted in both. None needed a fix beyond the bias block's gate feeds below.
+
+| figure | run S20 | run S22 |
+|---|---|---|
+| gain at 2.44 GHz, RANGE=hi | 16.40 dB (slow_hot) | 16.60 dB (slow_hot) |
+| gain step | 6.32 to 6.37 dB | 6.32 to 6.37 dB |
+| output P1dB, RANGE=hi | +7.12 dBm (slow_hot) | +7.01 dBm (slow_hot) |
+| AM-PM, RANGE=hi | 0.64 deg (slow_cold) | 0.70 deg (slow_hot) |
+| AM-PM, RANGE=lo | 2.40 deg (slow_cold) | 2.18 deg (slow_cold) |
+| S11, both ranges | -11.49 dB (slow_hot) | -11.33 dB (slow_hot) |
+| supply power, typ | 66.2 mW | 66.2 mW |
+| mu, both ranges | 1.011 (fast_cold) | 1.011 (fast_cold) |
+| start-up | 0.67 us (slow_hot) | 0.74 us (slow_cold) |
+| tone gain | 16.36 dB (slow_hot) | 16.56 dB (slow_hot) |
+| gain, 20 samples | 17.39 to 18.15 dB | 17.49 to 18.42 dB |
+| supply power, 20 samples | 63.5 to 69.2 mW | 62.8 to 69.5 mW |
+| model against transistors | 0.81 deg (fast_cold, hi) | 0.84 deg (fast_cold, hi) |
+| HD2 (stretch) | -46.7 dBc (slow_cold, lo) | -46.9 dBc (slow_cold, lo) |
+
 - Failed (bias block, first extraction): the segment gate feeds `gpa` to `gnb` ran down the long
   metal 4 verticals to pins at the bottom edge, about 60 fF on each output-stage gate. The whole
   driver lost 0.41 dB of gain at typical, RANGE=hi AM-PM rose from 0.07 to 0.27 deg and OP1dB fell to
@@ -447,18 +468,25 @@ listed in `signoff/pending`.
   common sources draw from vdd at whatever level it reaches. The `startup` bench reads the current
   0.95 us into a run that starts at EN=0 from an operating point that converged only through ngspice's
   transient fallback, so the node need not have settled there. The figure was 5.8 uA at typical with
-  both blocks from their schematics (run S20) and is 12.0 uA with both extracted (run S21), 15.0 uA at
-  fast_cold. While designing it read 12.4 uA with the input stage's estimated wire loads removed and
+  both blocks from their schematics (run S20), 12.0 uA with both extracted (run S21, 15.0 uA at
+  fast_cold) and 11.7 uA after the bias block's small couplings were folded (run S22, 7.4 uA at
+  fast_cold). While designing it read 12.4 uA with the input stage's estimated wire loads removed and
   5.8 uA with the input stage extracted alone, which points at the node's capacitance and the time of
   the reading rather than at a leak. No run has shown where `ibi` settles at EN=0.
 - Slow (bias block in the sweep): the extracted bias block holds 687 wiring capacitors, 457 of them
   under 0.5 fF (52 fF together). With it the sweep's transient took 324 s at typical, RANGE=hi,
-  against 168 s with the block from its schematic, and CI took 29 min 50 s (run S21), at its 30-minute
-  bound. Fix: `layout/merge_fingers.py --fold-below 0.5` turns each coupling under 0.5 fF into the same
+  against 168 s with the block from its schematic (one run each, while designing), and CI took 29 min
+  50 s (run S21, `.ci/run` on a fresh clone of commit 17ac73d), at its 30-minute bound. Fix: `layout/merge_fingers.py --fold-below 0.5` turns each coupling under 0.5 fF into the same
   capacitance to vss at both its nets and sums every net's grounded capacitors (259 capacitors left).
   The transient then took 214 s, and gain, OP1dB and AM-PM moved by 0.001 dB, 0.001 dB and 0.001 deg,
   HD2 by 0.08 dB (one ngspice run of the same deck each way, typical, RANGE=hi). Only the bias block is
-  folded; the core's and the input stage's couplings carry the signal.
+  folded; the core's and the input stage's couplings carry the signal. CI then took 27 min 7 s (run
+  S22).
+- Slow (drawing from source): each PCell was drawn in a KLayout process of its own, about 2 s each,
+  so the bias block's 64 PCells took about 2 min and the three blocks about 3.5 min of every CI run and
+  of `make typ` on a fresh clone. Fix: `pcells()` in `layout/hd_core.py` draws a block's PCells, each
+  in a layout of its own, in one KLayout run; the three blocks now draw in about 9 s, and their
+  flattened polygons and labels equal the earlier GDS's, compared shape by shape.
 - Left as drawn: the bias block is 430 x 280 um and sparse, because the 244-finger pmos mirror
   (reference and replica feed interdigitated) sits in one row. Two common-centroid rows would roughly
   halve the block; no row bounds its area.

@@ -43,15 +43,17 @@ extractions, but for the `model` bench, whose two sweeps take only the core's (l
 ## Results
 
 Every figure below is from **run S22**: `.ci/run` (its `make test`, so `signoff run` of each
-configuration) on a fresh clone of commit 02174cb, 2026-12-22, with an empty HOME, on 8 cores
-(27 min 7 s), exit 0. `haydrive` ends SIGNOFF PASS (every gating row met, the start-up fault and the
-model fault caught), and so do `hd_input`, `hd_core` and `hd_bias` (DRC, LVS, extraction, each one's
-row, each one's layout fault caught). The transistor figures are from the three extracted blocks, and
-the model figures from the model (`models/hd_core.va`) fitted at the same corner, compared with a
-sweep of the extracted core under the schematic input stage and bias block. `make stack` alone
-runs on the schematic, since it reads device currents by name. Corners: typ (tt, 1.2/3.3 V, 25 C),
-slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_cold (ss, 1.08/3.0 V, -20 C, wcs), fast_cold (ff,
-1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed samples at typ.
+configuration) on a fresh clone of commit 02174cb, 2026-12-22, with an empty HOME, on 8 cores (27 min 7
+s), exit 0. `haydrive` ends SIGNOFF PASS (every gating row met, the start-up fault and the model fault
+caught), and so do `hd_input`, `hd_core` and `hd_bias` (DRC, LVS, extraction, each one's row, each
+one's layout fault caught). Run S23, `.ci/run` on a fresh clone of commit d6bd5e4 (the layout scripts'
+shared helpers and one KLayout run for each block's PCells, with unchanged geometry), gave the same
+value in every row and block figure, with the same verdicts, in 23 min 28 s. The transistor figures are
+from the three extracted blocks, and the model figures from the model (`models/hd_core.va`) fitted at
+the same corner, compared with a sweep of the extracted core under the schematic input stage and bias
+block. `make stack` alone runs on the schematic, since it reads device currents by name. Corners: typ
+(tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_cold (ss, 1.08/3.0 V, -20 C, wcs),
+fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed samples at typ.
 
 | row | limit | typ | worst over corners (where) | status |
 |---|---|---|---|---|
@@ -106,8 +108,9 @@ checked, and the design notes keep the failures met on the way.
 stretch row `ampm_lo_stretch` with its best figure and the attempts behind it, `make typ`'s time
 against its 3-minute aim, the parts of design-review findings R3, R5, R6, R7, R18 and R23 that stay open (the
 bias settles with a time constant of 20 to 27 ns, so the sweep compares adjacent windows; R7: the
-drive grid has fine steps over fewer than the top 12 dB), and the kit's missing rating for the hv drain
-junction.
+drive grid has fine steps over fewer than the top 12 dB), the kit's missing rating for the hv drain
+junction, the `model` bench's sweeps that still take the input stage and bias block from their
+schematics, and CI's 23 min 28 s against its 20-minute aim.
 
 ## Use
 
@@ -119,7 +122,7 @@ signed off; SIGNOFF OPEN means that every miss is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make typ` | the S-parameters and the sweep at typical, then a short table of gain, output P1dB, AM-PM and HD2 for RANGE=hi and RANGE=lo (`haydrive/table.py`); 3 min 37 s on a fresh clone, 8 cores (pending: the aim is 3 min) |
+| `make typ` | the S-parameters and the sweep at typical, then a short table of gain, output P1dB, AM-PM and HD2 for RANGE=hi and RANGE=lo (`haydrive/table.py`); 4 min 17 s on a fresh clone of d6bd5e4, 8 cores, the three blocks drawn and extracted first (pending: the aim is 3 min) |
 | `make corners` | every bench at the four corners, with a table of the rows |
 | `make mc` | the mismatch rows: 20 fixed-seed samples at typical |
 | `make layout` | draws `hd_input`, `hd_core` and `hd_bias` (build/gds), runs each one's sign-off (DRC, LVS, extraction and its row), merges their extractions' fingers, then runs the whole driver's |

@@ -486,7 +486,9 @@ the core is extracted in both. None needed a fix beyond the bias block's gate fe
   so the bias block's 64 PCells took about 2 min and the three blocks about 3.5 min of every CI run and
   of `make typ` on a fresh clone. Fix: `pcells()` in `layout/hd_core.py` draws a block's PCells, each
   in a layout of its own, in one KLayout run; the three blocks now draw in about 9 s, and their
-  flattened polygons and labels equal the earlier GDS's, compared shape by shape.
+  flattened polygons and labels equal the earlier GDS's, compared shape by shape. CI then took
+  23 min 28 s (run S23, `.ci/run` on a fresh clone of commit d6bd5e4), with every row's value as in
+  run S22.
 - Left as drawn: the bias block is 430 x 280 um and sparse, because the 244-finger pmos mirror
   (reference and replica feed interdigitated) sits in one row. Two common-centroid rows would roughly
   halve the block; no row bounds its area.

@@ -1,14 +1,9 @@
-import argparse
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import gdstk
 
-from hd_core import (ACTIV, CONT, CUT, METAL, POLY, PSD, TGO, TOP_METAL, VIA, activ, cuts, label, metal,
-                     pcells, picture, rect, snap, stack, top_vias)
-
-ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build/gds/hd_bias.gds"
+from hd_core import (ACTIV, CONT, CUT, METAL, POLY, PSD, RING, TGO, TOP_METAL, VIA, activ, cuts, draw,
+                     label, metal, pcells, rect, ring, snap, stack, top_vias)
 
 NWELL = (31, 0)
 PORTS = ["en", "range", "vdd", "vddhv", "vss", "rg", "rc", "gpa", "gna", "gpb", "gnb", "vcas", "ibi"]
@@ -35,7 +30,6 @@ ROW_GAP = 1.5
 TRUNK = 0.6
 SUPPLY_TRUNK = 2.0
 TRUNK_SPACE = 0.6
-RING = 0.8
 RING_GAP = 2.0
 RES_GAP = 1.5            # between resistor segments
 MIM_GAP = 3.0
@@ -364,18 +358,6 @@ def tap(top, x0, x1, y, well):
     cuts(top, CONT, x0 + 0.1, y + 0.1, x1 - 0.1, y + TAP - 0.1, 0.16, 0.5)
 
 
-def ring(top, left, bottom, right, top_edge):
-    for x0, y0, x1, y1 in ((left, bottom, right, bottom + RING), (left, top_edge - RING, right, top_edge),
-                           (left, bottom, left + RING, top_edge), (right - RING, bottom, right, top_edge)):
-        rect(top, ACTIV, x0, y0, x1, y1)
-        rect(top, PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-        metal(top, 1, x0 + 0.03, y0 + 0.03, x1 - 0.03, y1 - 0.03)
-    for y0 in (bottom, top_edge - RING):
-        cuts(top, CONT, left + 0.1, y0 + 0.1, right - 0.1, y0 + RING - 0.1, 0.16, 0.5)
-    for x0 in (left, right - RING):
-        cuts(top, CONT, x0 + 0.1, bottom + RING + 0.1, x0 + RING - 0.1, top_edge - RING - 0.1, 0.16, 0.5)
-
-
 def make_cells(library, plan):
     wanted = {}
     for row in plan:
@@ -544,17 +526,5 @@ def build(library):
     return top
 
 
-def main():
-    parser = argparse.ArgumentParser(description="draw hd_bias into build/gds/hd_bias.gds")
-    parser.add_argument("--png", help="also save a picture of the layout here")
-    args = parser.parse_args()
-    library = gdstk.Library("hd_bias", unit=1e-6, precision=1e-9)
-    build(library)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(GDS))
-    if args.png:
-        picture(Path(args.png).resolve(), GDS, "hd_bias", 3000)
-
-
 if __name__ == "__main__":
-    main()
+    draw("hd_bias", build, 3000)

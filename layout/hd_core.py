@@ -9,7 +9,6 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build/gds/hd_core.gds"
 PCELLS = ROOT / "build/gds/pcells"
 
 # device sizes, as in cells/hd_core.sp (widths a finger, um)
@@ -536,23 +535,26 @@ def build(library):
     return top
 
 
-def picture(png, gds=GDS, name="hd_core", size=1600):
+def picture(png, gds, name, size):
     """A picture of a block's GDS, captioned with its name in text of `size` nm."""
     lyp = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     klayout(KLAYOUT_PNG, gds=gds, lyp=lyp, png=png, width=1000, height=720, name=name, size=size)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="draw hd_core into build/gds/hd_core.gds")
+def draw(name, build, caption=1600):
+    """A layout script's command line: build(library) written to build/gds/NAME.gds, and with --png its
+    picture, captioned in text of `caption` nm."""
+    gds = ROOT / f"build/gds/{name}.gds"
+    parser = argparse.ArgumentParser(description=f"draw {name} into build/gds/{name}.gds")
     parser.add_argument("--png", help="also save a picture of the layout here")
     args = parser.parse_args()
-    library = gdstk.Library("hd_core", unit=1e-6, precision=1e-9)
+    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
     build(library)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(GDS))
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(gds))
     if args.png:
-        picture(Path(args.png).resolve())
+        picture(Path(args.png).resolve(), gds, name, caption)
 
 
 if __name__ == "__main__":
-    main()
+    draw("hd_core", build)

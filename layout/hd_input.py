@@ -1,12 +1,8 @@
-import argparse
-from pathlib import Path
-
 import gdstk
 
 from hd_core import (CONT, CONT_SIZE, CUT, MIM_EDGE, POLY, RING, ROOT, STRIP, TOP_METAL, VIA, Device, activ, cuts,
-                     label, metal, pcells, picture, rect, ring, snap, stack, strips, top_vias, vias)
+                     draw, label, metal, pcells, rect, ring, snap, stack, strips, top_vias, vias)
 
-GDS = ROOT / "build/gds/hd_input.gds"
 PCELLS = ROOT / "build/gds/pcells_input"
 
 # device sizes, as in cells/hd_input.sp (um)
@@ -265,17 +261,5 @@ def build(library):
     return top
 
 
-def main():
-    parser = argparse.ArgumentParser(description="draw hd_input into build/gds/hd_input.gds")
-    parser.add_argument("--png", help="also save a picture of the layout here")
-    args = parser.parse_args()
-    library = gdstk.Library("hd_input", unit=1e-6, precision=1e-9)
-    build(library)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(GDS))
-    if args.png:
-        picture(Path(args.png).resolve(), GDS, "hd_input", 3000)
-
-
 if __name__ == "__main__":
-    main()
+    draw("hd_input", build, 3000)

@@ -14,7 +14,8 @@ vrc   rc  0 2.0
 vibi  ibi 0 0.7
 vrg   rg  0 0.665
 
-* the output stage's gates and cascode gates
+* what the feeds see in the driver: each segment gate's 2 pF coupling and 0.14 pF gate, and the
+* cascode gates on vcas
 cgpa  gpa  0 2.1p
 cgna  gna  0 2.1p
 cgpb  gpb  0 2.1p

@@ -428,6 +428,54 @@ def budget(rows, terms):
     return result
 
 
+def terms_at(rows, terms, pout_dbm):
+    """Each term's signed change from lo (-20 dBm output) to the output power pout_dbm, read as
+    budget() reads, with "total" the phase change of the rows themselves (the terms' sum).
+
+    Another sweep's budget is read at the same output power this way (the model's at the
+    transistors' P1dB - 3 dB). pout_dbm must lie between lo and the output power of the first step
+    past 1 dB compression, where the output still rises.
+    """
+    pout, phase = rows[:, 1], rows[:, 3]
+    i, _ = compression_point(rows)
+    lo = AMPM_FROM_DBM
+    if pout[0] > lo:
+        raise AmpmError(f"the sweep starts too high: the first step's output is {pout[0]:.2f} dBm, "
+                        f"above {lo:g} dBm")
+    if not lo <= pout_dbm <= pout[i]:
+        raise AmpmError(f"{pout_dbm:.2f} dBm output is outside the sweep's {lo:g} to {pout[i]:.2f} dBm, "
+                        "where its output rises")
+    at = lambda x, y: np.interp(x, pout[:i + 1], y[:i + 1])
+    result = {name: at(pout_dbm, term) - at(lo, term) for name, term in terms.items()}
+    result["total"] = at(pout_dbm, phase) - at(lo, phase)
+    return result
+
+
+def chain(t, vin, vout, node, stages, f0=2.44e9, cycles=4):
+    """stage_terms() of the path from vin through `stages` ([(name, [voltage of each branch])]) to
+    vout, each voltage's phasor read at every step as sweep() reads --in and --out."""
+    read = lambda v: phasors(t, v, node, f0, cycles)
+    path = [("in", [read(vin)])] + [(name, [read(v) for v in branches]) for name, branches in stages]
+    return stage_terms(path + [("output", [read(vout)])])
+
+
+# the driver's budget nodes, as the sweep bench's post line gives them (--stage)
+DRIVER_STAGES = [
+    ("input", ["xdut.xin.dp,xdut.xin.dn"]),
+    ("gate", ["xdut.gpa,xdut.gna", "xdut.gpb,xdut.gnb"]),
+    ("x", ["xdut.xcore.xpa,xdut.xcore.xna", "xdut.xcore.xpb,xdut.xcore.xnb"]),
+    ("y", ["xdut.xcore.yp,xdut.xcore.yn"]),
+    ("drain", ["xdut.dp,xdut.dn"]),
+]
+
+
+def driver_terms(vectors, node, f0=2.44e9, cycles=4):
+    """The driver's stage terms (DRIVER_STAGES) from the raw vectors of a sweep of it."""
+    stages = [(name, [_stage_voltage(vectors, name, b, spec) for b, spec in enumerate(specs)])
+              for name, specs in DRIVER_STAGES]
+    return chain(vectors["time"], voltage(vectors, "sp,sn"), voltage(vectors, "out"), node, stages, f0, cycles)
+
+
 def compression_point(rows):
     """(i, f): 1 dB compression lies the fraction f of the way from step i - 1 to step i."""
     pout, gain = rows[:, 1], rows[:, 2]
@@ -519,9 +567,7 @@ def main(argv=None):
         if stresses:
             result.update(_peaks(t, node, rows, stresses, taken=set(result)))
         if stages:
-            read = lambda v: phasors(t, v, node, args.f0, args.cycles)
-            chain = [("in", [read(vin)])] + [(name, [read(v) for v in branches]) for name, branches in stages]
-            result.update(budget(rows, stage_terms(chain + [("output", [read(vout)])])))
+            result.update(budget(rows, chain(t, vin, vout, node, stages, args.f0, args.cycles)))
     except (rawfile.RawFileError, AmpmError, OSError) as error:
         print(f"ampm: {error}", file=sys.stderr)
         return 1

@@ -782,3 +782,20 @@ def test_step_messages_name_what_was_read():
 def test_failing_steps_listed_with_runs_shortened():
     assert ampm._listed([(1,), (2,), (3,), (5,), (7,), (8,), (10,), (11,), (12,), (13,)]) == "1 to 3, 5, 7, 8, 10 to 13"
     assert ampm._listed([]) == ""
+
+
+def test_terms_at_reads_another_sweeps_budget_at_a_given_output_power():
+    # gain flat to step 4, then compressing; the two terms share the phase change
+    pin = np.arange(-40.0, 4.0, 4.0)
+    gain = np.array([18.0, 18.0, 18.0, 18.0, 17.8, 17.4, 16.9, 16.2, 15.0, 14.0, 13.0])
+    phase = np.array([0.0, 0.0, 0.01, 0.05, 0.2, 0.5, 0.9, 1.5, 2.5, 3.0, 3.5])
+    rows = np.column_stack([pin, pin + gain, gain, phase, np.full(len(pin), -50.0)])
+    terms = {"gate": 0.25 * phase + 10.0, "drain": 0.75 * phase - 40.0}
+    found = ampm.terms_at(rows, terms, 0.0)
+    assert found["total"] == pytest.approx(found["gate"] + found["drain"])
+    assert found["gate"] == pytest.approx(0.25 * found["total"])
+    # past the first step beyond 1 dB compression the output no longer rises: no reading there
+    with pytest.raises(ampm.AmpmError, match="outside the sweep"):
+        ampm.terms_at(rows, terms, rows[7, 1] + 0.1)
+    with pytest.raises(ampm.AmpmError, match="outside the sweep"):
+        ampm.terms_at(rows, terms, -25.0)

@@ -31,12 +31,21 @@ $(OSDI): models/hd_core.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-# gain, P1dB and AM-PM in both ranges, S-parameters, at the typical corner, then a short table
-typ: $(NETLIST)
-	$(SIM) sparam sweep --corner typ --samples 0 --out build/typ
-	@cat build/typ/spec/table.md
+# gain, P1dB and AM-PM in both ranges, S-parameters, at the typical corner, then a short table.
+# The sweep is make typ's own (haydrive/typ.py), stopped after the TYP_LAST_DBM step: at typ the
+# first step past 1 dB compression is -5.5 dBm (RANGE=hi) and -6.5 dBm (RANGE=lo), and two more
+# steps are kept for a margin. The steps above it give only the device peaks, which make corners
+# reads. Its configuration is written under build/, so CI never runs it.
+TYP_LAST_DBM := -4.5
+
+typ:
+	$(MAKE) --no-print-directory -j $(words $(BLOCKS)) $(NETLIST)
+	$(PYTHON) -m haydrive.typ build/typ --last-dbm $(TYP_LAST_DBM)
+	signoff sim build/typ/typ.toml sparam sweep_typ --corner typ --samples 0 -j $(CORES) --out build/typ/run
+	@cat build/typ/run/spec/table.md
 	@echo
-	@$(PYTHON) -m haydrive.table build/typ
+	@echo "Sweep figures from make typ's sweep_typ, stopped after its $(TYP_LAST_DBM) dBm step (no device peaks):"
+	@$(PYTHON) -m haydrive.table build/typ/run --bench sweep_typ
 
 # every bench at the four corners, and a table of the rows
 corners: $(NETLIST)

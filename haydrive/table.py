@@ -3,7 +3,9 @@
 The phase budget follows when the sweeps printed one: each stage's phase change from -20 dBm output,
 at P1dB - 3 dB and at the step of peak drift, in both ranges.
 
-    python3 -m haydrive.table OUT [--corner typ]
+    python3 -m haydrive.table OUT [--corner typ] [--bench sweep]
+
+The bench is the sweep bench or one that prints the same figures, such as make typ's sweep_typ.
 """
 import argparse
 import csv
@@ -77,8 +79,8 @@ def value(found, name, log):
     return number
 
 
-def table(out, corner="typ"):
-    """The table's lines, for the sweep runs under OUT at this corner."""
+def table(out, corner="typ", bench="sweep"):
+    """The table's lines, for the runs of the bench under OUT at this corner."""
     out = Path(out)
     folders = runs(out / "spec" / "values.csv", corner)
     lines = ["| " + " | ".join([corner] + [heading for heading, _, _ in COLUMNS]) + " |",
@@ -88,7 +90,7 @@ def table(out, corner="typ"):
         if range_hi not in folders:
             raise TableError(f"{out / 'spec' / 'values.csv'}: no row at {corner} range_hi={range_hi:g} "
                              f"({label}): did its sweep run?")
-        log = out / "spec" / "sweep" / folders[range_hi] / "post.log"
+        log = out / "spec" / bench / folders[range_hi] / "post.log"
         found = logs[label] = figures(log)
         cells = [f"{value(found, name, log):.{decimals}f}" for _, name, decimals in COLUMNS]
         lines.append("| " + " | ".join([label] + cells) + " |")
@@ -122,9 +124,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m haydrive.table", description=__doc__.split("\n\n")[0])
     parser.add_argument("out", help="the --out folder of signoff sim (holds spec/values.csv)")
     parser.add_argument("--corner", default="typ", help="corner of the sweep runs")
+    parser.add_argument("--bench", default="sweep", help="the bench whose runs are read")
     args = parser.parse_args(argv)
     try:
-        lines = table(args.out, args.corner)
+        lines = table(args.out, args.corner, args.bench)
     except TableError as error:
         print(f"table: {error}", file=sys.stderr)
         return 1

@@ -1,11 +1,13 @@
-"""The short table of `make typ`, from a made-up signoff folder with typed-in figures."""
+"""make typ: its short table, from a made-up signoff folder with typed-in figures, and its own
+sweep's deck and configuration, written from the project's sweep bench."""
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from haydrive import table
+from haydrive import model, table, typ
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -41,13 +43,13 @@ EXPECTED = [
 ]
 
 
-def make_out(folder, values=VALUES, hi=HI, lo=LO):
+def make_out(folder, values=VALUES, hi=HI, lo=LO, bench="sweep"):
     spec = folder / "spec"
     spec.mkdir(parents=True)
     (spec / "values.csv").write_text(values)
     for range_hi, log in (("1.0", hi), ("0.0", lo)):
         if log is not None:
-            run = spec / "sweep" / f"typ_range_hi_{range_hi}"
+            run = spec / bench / f"typ_range_hi_{range_hi}"
             run.mkdir(parents=True)
             (run / "post.log").write_text(log)
     return folder
@@ -74,6 +76,14 @@ def test_place_written_as_integer(tmp_path, capsys):
         (out / "spec" / "sweep" / f"typ_range_hi_{range_hi}.0").rename(out / "spec" / "sweep" / f"typ_range_hi_{range_hi}")
     assert table.main([str(out)]) == 0
     assert capsys.readouterr().out.splitlines() == EXPECTED
+
+
+def test_other_bench(tmp_path, capsys):
+    out = make_out(tmp_path / "typ", bench="sweep_typ")
+    assert table.main([str(out), "--bench", "sweep_typ"]) == 0
+    assert capsys.readouterr().out.splitlines() == EXPECTED
+    assert table.main([str(out)]) == 1
+    assert "sweep/typ_range_hi_1.0/post.log: can't read it" in capsys.readouterr().err
 
 
 def test_command_line(tmp_path):
@@ -160,3 +170,81 @@ def test_budget_follows_the_table(tmp_path, capsys):
         "| x_b | -1.627 | -1.627 | - | - |",
         "| sum (signed AM-PM) | 0.111 | 0.111 | 1.015 | -1.200 |",
     ]
+
+
+# ---- make typ's own sweep: the sweep bench stopped after a drive step ----
+
+def test_drive_stopped_after_the_step():
+    text, stop = typ.drive(-4.5)
+    full = (ROOT / "benches" / "sweep_drive.inc").read_text()
+    assert stop == pytest.approx(581.5e-9)
+    assert "tran $&ts 581.5n 0 $&ts" in text.splitlines()
+    assert full.split("tran $&ts")[0] in text
+    assert "write sweep.raw" in text and text.rstrip().endswith(".endc")
+    assert "echo" not in text and "vecmax" not in text
+
+
+def test_drive_step_not_in_the_grid():
+    with pytest.raises(typ.TypError, match="-4.25 dBm step"):
+        typ.drive(-4.25)
+
+
+def test_drive_keeps_no_other_control_line(monkeypatch):
+    text, stop = model.sweep_drive(-4.5)
+    edited = text.replace(".endc", "meas tran late find v(out) at=500n\n.endc")
+    monkeypatch.setattr(model, "sweep_drive", lambda last_dbm: (edited, stop))
+    with pytest.raises(typ.TypError, match="not a peak read-out"):
+        typ.drive(-4.5)
+
+
+def test_deck_includes_resolve_from_its_folder(tmp_path):
+    folder = tmp_path / "build" / "typ"
+    lines = typ.deck(folder).splitlines()
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert includes[-1] == "sweep_drive.inc"
+    assert all((folder / path).resolve().is_file() for path in includes[:-1])
+    assert lines[0].startswith("* ") and lines[-1] == ".end"
+
+
+def written(tmp_path, last_dbm=-4.5):
+    folder = tmp_path / "typ"
+    stop = typ.write(folder, last_dbm)
+    return folder, stop, tomllib.loads((folder / "typ.toml").read_text())
+
+
+def test_configuration_bench(tmp_path):
+    folder, stop, config = written(tmp_path)
+    assert config["include"] == "signoff/haydrive.toml"
+    (bench,) = config["bench"]
+    sweep = next(b for b in tomllib.loads((ROOT / "signoff/haydrive.toml").read_text())["bench"]
+                 if b["name"] == "sweep")
+    assert bench["name"] == "sweep_typ"
+    assert (ROOT / bench["deck"]).resolve() == (folder / "sweep.sp").resolve()
+    assert "--peak" in sweep["post"] and "--peak" not in bench["post"]
+    assert bench["post"] == " ".join(w for k, w in enumerate(sweep["post"].split())
+                                     if w != "--peak" and sweep["post"].split()[k - 1] != "--peak")
+    assert "--stage y=xdut.xcore.yp,xdut.xcore.yn" in bench["post"]
+    assert {path.name for path in folder.iterdir()} == {"typ.toml", "sweep.sp", "sweep_drive.inc"}
+
+
+def test_configuration_rows(tmp_path):
+    _, stop, config = written(tmp_path)
+    rows = {row["name"]: row for row in config["spec"]}
+    assert set(rows) == {f"{name}.sweep_typ" for name in
+                         ("op1db_hi", "ampm_hi", "ampm_lo", "ampm_hi_stretch", "ampm_lo_stretch", "hd2_hi", "hd2_lo")}
+    op1db = rows["op1db_hi.sweep_typ"]
+    assert op1db["figure"] == "sweep_typ.op1db_dbm" and op1db["min"] == 5 and op1db["at"] == {"range_hi": 1}
+    assert rows["hd2_lo.sweep_typ"]["stretch"] is True and rows["hd2_lo.sweep_typ"]["max"] == -40
+    assert all("after its -4.5 dBm step" in row["about"] for row in rows.values())
+    assert rows["ampm_lo_stretch.sweep_typ"]["about"].startswith("ampm_lo_stretch (make typ's sweep")
+
+
+def test_typ_command_line(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "haydrive.typ", str(tmp_path / "typ"), "--last-dbm", "-4.5"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "581.5 ns, after its -4.5 dBm step" in done.stdout
+    done = subprocess.run([sys.executable, "-m", "haydrive.typ", str(tmp_path / "bad"), "--last-dbm", "-4.25"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr.startswith("typ: ") and not (tmp_path / "bad").exists()

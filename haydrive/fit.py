@@ -13,6 +13,7 @@ of AM-PM Distortion in Large Signal Amplifiers", with voltages referred to the b
 with vg the inner gate, behind the gate resistance rg.
 """
 import math
+from contextlib import contextmanager
 
 import numpy as np
 from scipy.optimize import least_squares, nnls
@@ -25,6 +26,16 @@ MIN_POINTS = 20                # fewer points than this can't pin five parameter
 MIN_GATE_SPAN = 0.3            # V: the gate sweep must cross threshold well into inversion
 MIN_CURRENT_DECADES = 2.0      # the current must span this many decades
 CURRENT_FLOOR = 1e-3           # relative errors are taken against this share of the largest current
+
+# Bounds on the rms errors that the fit report prints. The extracted core's fits reach at most
+# 6.0% in current (upper cascodes, slow_cold), 4.0% in gate charge and 4.7% in junction (lower
+# cascodes, fast_cold, RANGE=lo) and 8.9% in delay (segment b's lower cascode, slow_hot, RANGE=lo,
+# where its x node floats). Each bound leaves about a third above that, so a fit that no longer
+# follows its device's shape fails rather than a corner that fits as the others do.
+CURRENT_BOUND = 0.08
+GATE_BOUND = 0.06
+JUNCTION_BOUND = 0.065
+DELAY_BOUND = 0.12
 
 
 class FitError(ValueError):
@@ -57,10 +68,28 @@ def junction_capacitance(vdb, p):
     return p["cj"] * (1 + np.maximum(np.asarray(vdb), -p["pb"] / 2) / p["pb"]) ** -p["mj"]
 
 
-def fit_ekv(vg, vs, vd, current, celsius):
+def _finite(what, *arrays):
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise FitError(f"the {what} sweep holds values that are not finite")
+
+
+def _converged(what, result):
+    if not result.success:
+        raise FitError(f"the {what} fit did not converge: {result.message}")
+
+
+def _judged(what, error, bound):
+    """error, if within its bound (a NaN is not)."""
+    if not error <= bound:
+        raise FitError(f"the {what} error is {100 * error:.2f}%, over its bound of {100 * bound:g}%")
+    return error
+
+
+def fit_ekv(vg, vs, vd, current, celsius, bound=CURRENT_BOUND):
     """EKV parameters of one device from its drain current over (vg, vs, vd); returns (params, rms
     relative error over the points above 1% of the largest current)."""
     vg, vs, vd, current = (np.asarray(a, dtype=float) for a in (vg, vs, vd, current))
+    _finite("drain-current", vg, vs, vd, current)
     if len(current) < MIN_POINTS:
         raise FitError(f"{len(current)} points: too few to fit the drain current (at least {MIN_POINTS})")
     span = np.ptp(vg - vs)
@@ -95,16 +124,14 @@ def fit_ekv(vg, vs, vd, current, celsius):
                                x_scale=[0.1, 0.1, 1, 0.1, 0.01, 0.01])
         if best is None or result.cost < best.cost:
             best = result
-    result = best
-    if not result.success:
-        raise FitError(f"the drain-current fit did not converge: {result.message}")
-    params = unpack(result.x)
+    _converged("drain-current", best)
+    params = unpack(best.x)
     above = np.abs(current) > 0.01 * top
     error = (drain_current(vg, vs, vd, params, ut)[above] - current[above]) / current[above]
-    return params, float(np.sqrt(np.mean(error ** 2)))
+    return params, _judged("drain-current", float(np.sqrt(np.mean(error ** 2))), bound)
 
 
-def fit_delay(c, g, cgg, share):
+def fit_delay(c, g, cgg, share, bound=DELAY_BOUND):
     """rg and cp from the drain's response to its driven terminal where the device conducts: the
     charge c and in-phase current g moved onto the drain per volt at f0. The inner gate trails the
     drive by one pole, rg cgg (cgg the inner gate's whole capacitance there), and the drain's share
@@ -113,21 +140,26 @@ def fit_delay(c, g, cgg, share):
     c / g, the phase of the drain current there. Returns (params, rms error of the delay / largest
     delay)."""
     c, g, cgg = (np.asarray(a, dtype=float) for a in (c, g, cgg))
+    _finite("drain-response", c, g, cgg)
     if len(c) < 5:
         raise FitError(f"a drain response of {len(c)} points: too few to fit the gate resistance")
     scale = np.abs(g)
     a = np.column_stack([-g * cgg / scale, share / scale])
-    x, _ = nnls(a, c / scale)
+    try:
+        x, _ = nnls(a, c / scale)
+    except (RuntimeError, ValueError) as err:
+        raise FitError(f"the delay fit did not converge: {err}") from None
     if x[0] <= 0:
         raise FitError("the drain's response gives no delay to fit the gate resistance to")
     delay = np.abs(c / scale)
     error = float(np.sqrt(np.mean((a @ x - c / scale) ** 2)) / np.max(delay))
-    return {"rg": float(x[0]), "cp": float(x[1])}, error
+    return {"rg": float(x[0]), "cp": float(x[1])}, _judged("delay", error, bound)
 
 
-def fit_gate(vgs, c):
+def fit_gate(vgs, c, bound=GATE_BOUND):
     """cmin, cmax, vc, vw of the gate capacitance against vgs; returns (params, rms error / cmax)."""
     vgs, c = np.asarray(vgs, dtype=float), np.asarray(c, dtype=float)
+    _finite("gate-charge", vgs, c)
     if len(c) < 8 or np.ptp(vgs) < MIN_GATE_SPAN:
         raise FitError(f"a gate sweep of {len(c)} points over {np.ptp(vgs):.3f} V: too short to fit "
                        f"the rise (8 points over {MIN_GATE_SPAN} V at least)")
@@ -145,13 +177,15 @@ def fit_gate(vgs, c):
 
     result = least_squares(residual, [low / high, 1.0, middle, 0.1],
                            bounds=([0, 0, vgs.min() - 1, 0.01], [2, 2, vgs.max() + 1, 2.0]))
-    params = unpack(result.x)
-    return params, float(np.sqrt(np.mean(residual(result.x) ** 2)))
+    _converged("gate-charge", result)
+    error = float(np.sqrt(np.mean(residual(result.x) ** 2)))
+    return unpack(result.x), _judged("gate-charge", error, bound)
 
 
-def fit_junction(v, c):
+def fit_junction(v, c, bound=JUNCTION_BOUND):
     """cj, pb, mj of a drain junction against its voltage; returns (params, rms error / cj)."""
     v, c = np.asarray(v, dtype=float), np.asarray(c, dtype=float)
+    _finite("junction", v, c)
     if len(c) < 5 or np.ptp(v) < 0.5:
         raise FitError(f"a junction sweep of {len(c)} points over {np.ptp(v):.3f} V: too short "
                        "(5 points over 0.5 V at least)")
@@ -166,8 +200,9 @@ def fit_junction(v, c):
         return (junction_capacitance(v, unpack(x)) - c) / first
 
     result = least_squares(residual, [1.0, 0.8, 0.4], bounds=([0, 0.2, 0.0], [10, 3.0, 0.9]))
-    params = unpack(result.x)
-    return params, float(np.sqrt(np.mean(residual(result.x) ** 2)))
+    _converged("junction", result)
+    error = float(np.sqrt(np.mean(residual(result.x) ** 2)))
+    return unpack(result.x), _judged("junction", error, bound)
 
 
 SIDES = {"pa": ("gpa", "xpa", "yp"), "pb": ("gpb", "xpb", "yp"),
@@ -206,11 +241,14 @@ def _series(table, passives, sweep, excited, axis, reads, less=()):
     return np.array(axis_values), np.array(capacitance)
 
 
-def fit_core(sweeps, table, passives, celsius, idle, real, real_passives):
+def fit_core(sweeps, table, passives, celsius, op, real, real_passives):
     """Every device of hd_core from the DC sweeps ({name: vectors}) and the C-V tables of the core
     and of the model's passives, charge (table, passives) and in-phase current (real,
-    real_passives); returns ({model name: params}, a report of the fit)."""
+    real_passives), the drain-gate capacitances read at the operating point `op` ({node: volts});
+    returns ({model name: params}, a report of the fit). A fit that fails or passes a bound raises
+    FitError naming the device."""
     params, lines = {}, [f"fit at {celsius:g} C: rms error of each part"]
+    drains = {y: drain for _, y, drain in UPPER.values()}
 
     def at(values, capacitance, where):
         order = np.argsort(values)
@@ -218,54 +256,57 @@ def fit_core(sweeps, table, passives, celsius, idle, real, real_passives):
 
     for side, (gate, x, y) in SIDES.items():
         # cs: drain current, gate charge, drain-gate capacitance, junction at x
-        dc = sweeps["cs"]
-        vd = _vector(dc, "x")
-        knee = vd >= CS_LEAST_VDS
-        p, error = fit_ekv(_vector(dc, "g")[knee], 0.0, vd[knee], _vector(dc, f"vm_{x}")[knee], celsius)
-        vx, cgd = _series(table, passives, "x", x, lambda b: b[x], [gate])
-        cd = at(vx, cgd, idle[x])
-        vg, cgg = _series(table, passives, "gate", gate, lambda b: b[gate], [gate])
-        g, gate_error = fit_gate(vg, cgg - cd)
-        vg, cdrain = _series(table, passives, "gate", gate, lambda b: b[gate], [x])
-        _, gdrain = _series(real, real_passives, "gate", gate, lambda b: b[gate], [x])
-        on = (vg >= CS_ON) & (np.abs(gdrain) > GM_FLOOR * np.max(np.abs(gdrain)))
-        t, delay_error = fit_delay(cdrain[on] - cd, gdrain[on], cgg[on], 1 / p["n"])
-        vx, cx = _series(table, passives, "x", x, lambda b: b[x], ["vss"])
-        j, junction_error = fit_junction(vx, cx)
+        with _device(f"cs_{side}"):
+            dc = sweeps["cs"]
+            vd = _vector(dc, "x")
+            knee = vd >= CS_LEAST_VDS
+            p, error = fit_ekv(_vector(dc, "g")[knee], 0.0, vd[knee], _vector(dc, f"vm_{x}")[knee], celsius)
+            vx, cgd = _series(table, passives, "x", x, lambda b: b[x], [gate])
+            cd = at(vx, cgd, op[x])
+            vg, cgg = _series(table, passives, "gate", gate, lambda b: b[gate], [gate])
+            g, gate_error = fit_gate(vg, cgg - cd)
+            vg, cdrain = _series(table, passives, "gate", gate, lambda b: b[gate], [x])
+            _, gdrain = _series(real, real_passives, "gate", gate, lambda b: b[gate], [x])
+            on = (vg >= CS_ON) & (np.abs(gdrain) > GM_FLOOR * np.max(np.abs(gdrain)))
+            t, delay_error = fit_delay(cdrain[on] - cd, gdrain[on], cgg[on], 1 / p["n"])
+            vx, cx = _series(table, passives, "x", x, lambda b: b[x], ["vss"])
+            j, junction_error = fit_junction(vx, cx)
         params[f"hd_cs_{side}"] = {**p, **t, **g, "cgd": cd, **j}
         lines.append(_line(f"cs_{side}", error, gate_error, junction_error, cd, t, delay_error))
 
         # lower cascode: both sweeps of its current, its gate charge against vcas - x
-        p, error = _cascode_ekv([sweeps["cc_gate"], sweeps["cc_drain"]], ("vcas", "x", "y"), f"vm_{x}",
-                                CC_TOP_VGS, celsius)
-        vgs, cgs = _series(table, passives, "vcas", x, lambda b: b["vcas"] - b[x], ["vcas"])
-        g, gate_error = fit_gate(vgs, cgs)
-        vy, cgd = _series(table, passives, "y", y, lambda b: b[y], ["vcas"])
-        cd = at(vy, cgd, idle[y]) / 2
-        vgs, cdrain = _series(table, passives, "vcas", x, lambda b: b["vcas"] - b[x], [y])
-        _, gdrain = _series(real, real_passives, "vcas", x, lambda b: b["vcas"] - b[x], [y])
-        on = (vgs >= CC_ON) & (np.abs(gdrain) > GM_FLOOR * np.max(np.abs(gdrain)))
-        t, delay_error = fit_delay(cdrain[on], gdrain[on], cgs[on] + cd, -1)
-        vy, cy = _series(table, passives, "y", y, lambda b: b[y], ["vss"])
-        saturated = vy <= idle["dp"] - SATURATION
-        j, junction_error = fit_junction(vy[saturated], cy[saturated] / 2)
+        with _device(f"cc_{side}"):
+            p, error = _cascode_ekv([sweeps["cc_gate"], sweeps["cc_drain"]], ("vcas", "x", "y"), f"vm_{x}",
+                                    CC_TOP_VGS, celsius)
+            vgs, cgs = _series(table, passives, "vcas", x, lambda b: b["vcas"] - b[x], ["vcas"])
+            g, gate_error = fit_gate(vgs, cgs)
+            vy, cgd = _series(table, passives, "y", y, lambda b: b[y], ["vcas"])
+            cd = at(vy, cgd, op[y]) / 2
+            vgs, cdrain = _series(table, passives, "vcas", x, lambda b: b["vcas"] - b[x], [y])
+            _, gdrain = _series(real, real_passives, "vcas", x, lambda b: b["vcas"] - b[x], [y])
+            on = (vgs >= CC_ON) & (np.abs(gdrain) > GM_FLOOR * np.max(np.abs(gdrain)))
+            t, delay_error = fit_delay(cdrain[on], gdrain[on], cgs[on] + cd, -1)
+            vy, cy = _series(table, passives, "y", y, lambda b: b[y], ["vss"])
+            saturated = vy <= op[drains[y]] - SATURATION
+            j, junction_error = fit_junction(vy[saturated], cy[saturated] / 2)
         params[f"hd_cc_{side}"] = {**p, **t, **g, "cgd": cd, **j}
         lines.append(_line(f"cc_{side}", error, gate_error, junction_error, cd, t, delay_error))
 
     for side, (gate, y, drain) in UPPER.items():
-        p, error = _cascode_ekv([sweeps["cu_gate"], sweeps["cu_drain"]], ("gu", "y", "d"), f"vm_{y}",
-                                CU_TOP_VGS, celsius)
-        vgs, cgs = _series(table, passives, "gup", y, lambda b: b[gate] - b[y], [gate])
-        g, gate_error = fit_gate(vgs, cgs)
-        vdp, cgd = _series(table, passives, "dp", drain, lambda b: b[drain], [gate])
-        cd = at(vdp, cgd, idle[drain])
-        vgs, cdrain = _series(table, passives, "gup", y, lambda b: b[gate] - b[y], [drain])
-        _, gdrain = _series(real, real_passives, "gup", y, lambda b: b[gate] - b[y], [drain])
-        on = (vgs >= CU_ON) & (np.abs(gdrain) > GM_FLOOR * np.max(np.abs(gdrain)))
-        t, delay_error = fit_delay(cdrain[on], gdrain[on], cgs[on] + cd, -1)
-        vdp, cdp = _series(table, passives, "dp", drain, lambda b: b[drain], ["vss"])
-        saturated = (vdp >= idle[y] + SATURATION) & (vdp <= DRAIN_TOP)
-        j, junction_error = fit_junction(vdp[saturated], cdp[saturated])
+        with _device(f"cu_{side}"):
+            p, error = _cascode_ekv([sweeps["cu_gate"], sweeps["cu_drain"]], ("gu", "y", "d"), f"vm_{y}",
+                                    CU_TOP_VGS, celsius)
+            vgs, cgs = _series(table, passives, "gup", y, lambda b: b[gate] - b[y], [gate])
+            g, gate_error = fit_gate(vgs, cgs)
+            vdp, cgd = _series(table, passives, "dp", drain, lambda b: b[drain], [gate])
+            cd = at(vdp, cgd, op[drain])
+            vgs, cdrain = _series(table, passives, "gup", y, lambda b: b[gate] - b[y], [drain])
+            _, gdrain = _series(real, real_passives, "gup", y, lambda b: b[gate] - b[y], [drain])
+            on = (vgs >= CU_ON) & (np.abs(gdrain) > GM_FLOOR * np.max(np.abs(gdrain)))
+            t, delay_error = fit_delay(cdrain[on], gdrain[on], cgs[on] + cd, -1)
+            vdp, cdp = _series(table, passives, "dp", drain, lambda b: b[drain], ["vss"])
+            saturated = (vdp >= op[y] + SATURATION) & (vdp <= DRAIN_TOP)
+            j, junction_error = fit_junction(vdp[saturated], cdp[saturated])
         params[f"hd_cu_{side}"] = {**p, **t, **g, "cgd": cd, **j}
         lines.append(_line(f"cu_{side}", error, gate_error, junction_error, cd, t, delay_error))
 
@@ -273,6 +314,14 @@ def fit_core(sweeps, table, passives, celsius, idle, real, real_passives):
         params[name] = scaled(params[unit], REPLICA_SHARE)
     lines.append(f"replica: segment a's devices scaled by {REPLICA_SHARE:g}")
     return params, "\n".join(lines)
+
+
+@contextmanager
+def _device(name):
+    try:
+        yield
+    except FitError as err:
+        raise FitError(f"{name}: {err}") from None
 
 
 def _cascode_ekv(runs, terminals, meter, top_vgs, celsius):

@@ -4,12 +4,17 @@
 
 It runs as signoff's command bench with cell = "hd_core", from the project's root, and reads the
 corner from SIGNOFF_HEADER (whose .param range_hi sets the range), SIGNOFF_NETLIST (hd_core as
-extracted), SIGNOFF_VDDHV, SIGNOFF_TEMP and SIGNOFF_DIR.
-In DIR it runs the DC and C-V sweeps of hd_core and of the model's own passives, fits every device
+extracted), SIGNOFF_TEMP and SIGNOFF_DIR. The input stage and the bias block are taken extracted,
+from the `extracted` keys of signoff/haydrive.toml.
+In DIR it first reads the whole driver's operating point with no drive, then runs the DC and C-V
+sweeps of hd_core and of the model's own passives about that point, fits every device
 (haydrive.fit), then the whole driver's sweep (benches/sweep_drive.inc, up to -3.5 dBm available)
-once with the model in place of hd_core and once with the transistors, each read by haydrive.ampm. It prints ampm_err_deg (the
-magnitude of the model's AM-PM minus the transistors') and the model's and the transistors' gain,
-output P1dB and AM-PM, each as "name = number". Any failed simulation, fit or read exits non-zero.
+once with the model in place of hd_core and once with the transistors, each read by haydrive.ampm.
+It prints the operating point, ampm_err_deg (the magnitude of the model's AM-PM minus the
+transistors'), ampm_err_window_deg (the model's phase change against the transistors' over the
+transistors' AM-PM window), the phase budget of both at the transistors' P1dB - 3 dB, and the
+model's and the transistors' gain, output P1dB and AM-PM, each as "name = number". Any failed
+simulation, fit or read exits non-zero.
 """
 import argparse
 import os
@@ -17,6 +22,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -26,11 +32,14 @@ from haydrive import ampm, fit, rawfile
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "models" / "hd_core.osdi"
 WRAPPER = ROOT / "models" / "hd_core.sp"
+CONFIG = ROOT / "signoff" / "haydrive.toml"
+DRAWN = ("hd_input", "hd_bias")
 KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 F0 = 2.44e9
 PORTS = ["gpa", "gna", "gpb", "gnb", "vcas", "dp", "dn", "rg", "rc"]
 INNER = ["xpa", "xpb", "xna", "xnb", "yp", "yn", "gup", "gun", "xr"]
 SIM_MINUTES = 40
+BOOTSTRAP = 0.3                # share of the drain swing on the upper cascode gates
 # The model's sweeps stop at the end of the -3.5 dBm step: every corner's input P1dB lies below it,
 # and the steps above it only give the device peaks, which the sweep bench reads.
 SWEEP_LAST_DBM = -3.5
@@ -46,22 +55,57 @@ def ref(node):
     return node if node in PORTS else f"xcore.{node}"
 
 
-def idle_bias(vddhv):
-    """Every node of hd_core near its typical idle, the drains and upper gates near vddhv."""
-    bias = {"gpa": 0.665, "gpb": 0.665, "gna": 0.665, "gnb": 0.665, "vcas": 2.0,
-            "xpa": 0.88, "xpb": 0.88, "xna": 0.88, "xnb": 0.88, "yp": 2.0, "yn": 2.0,
-            "rg": 0.665, "rc": 2.0, "xr": 0.87}
-    for node in ("gup", "gun", "dp", "dn"):
-        bias[node] = vddhv - 0.03
-    return bias
+def op_deck(header, cells):
+    """The whole driver biased as benches/sweep_drive.inc biases it, with no drive: that file's
+    sources and loads (the drive is zero at time zero), its own control block left out."""
+    kept, inside = [], False
+    for line in (ROOT / "benches" / "sweep_drive.inc").read_text().splitlines():
+        if line.strip().lower().startswith(".control"):
+            inside = True
+        if not inside:
+            kept.append(line)
+        if line.strip().lower().startswith(".endc"):
+            inside = False
+    saved = " ".join(f"v(xdut.{ref(node)})" for node in PORTS + INNER)
+    return "\n".join(["* operating point of the whole driver, no drive", f".include {header}",
+                      f".include {cells / 'haydrive.sp'}", "xdut inp inn out en range vdd vddhv 0 haydrive",
+                      *kept, ".control", "op", f"write op.raw {saved}", ".endc", ".end", ""])
 
 
-def dc_deck(header, core):
+def operating_point(run, header, netlist):
+    """{node: volts} of every node of hd_core at the whole driver's operating point, the
+    transistors of every block in place."""
+    cells = driver_cells(run, [netlist])
+    log = ngspice(run, "op.sp", op_deck(header, cells), paths=[cells])
+    # ngspice falls back on a transient when Newton, gmin and source stepping all fail, and that
+    # can leave the reference in its zero state, so the fallback counts as a failure
+    fallback = [line for line in log.splitlines() if "transient op" in line.lower()]
+    if fallback:
+        raise ModelError(f"{run / 'op.sp'}: no DC operating point ({fallback[0].strip()})")
+    vectors = rawfile.read_plots(run / "op.raw")[0]["vectors"]
+    point = {}
+    for node in PORTS + INNER:
+        name = f"v(xdut.{ref(node)})"
+        if name not in vectors:
+            raise ModelError(f"{run / 'op.raw'}: {name} is missing")
+        point[node] = float(vectors[name][0])
+        if not np.isfinite(point[node]):
+            raise ModelError(f"{run / 'op.raw'}: {name} is {point[node]}")
+    return point
+
+
+def middle(op, *nodes):
+    return sum(op[node] for node in nodes) / len(nodes)
+
+
+def dc_deck(header, core, op):
     """DC sweeps: each device family in turn, with the others held off.
 
     The four gates are tied to g, the x nodes to x, the y nodes to y, the upper gates to gu and the
-    drains to d, each through a 0 V meter, so a meter reads one device's current.
+    drains to d, each through a 0 V meter, so a meter reads one device's current. A held terminal
+    sits at its node's operating point `op` (segment a's x node).
     """
+    x, y, d = middle(op, "xpa", "xna"), middle(op, "yp", "yn"), middle(op, "dp", "dn")
     meters = "\n".join(f"vm_{n} {tie} {ref(n)} 0" for n, tie in
                        [("xpa", "x"), ("xpb", "x"), ("xna", "x"), ("xnb", "x"),
                         ("yp", "y"), ("yn", "y"), ("gup", "gu"), ("gun", "gu")])
@@ -73,9 +117,9 @@ def dc_deck(header, core):
 xcore g g g g vcas d d rg rc 0 hd_core
 vg g 0 0
 vx x 0 0
-vy y 0 2
+vy y 0 {y:.6g}
 vgu gu 0 0
-vd d 0 2
+vd d 0 {d:.6g}
 vcas vcas 0 0
 vrg rg 0 0
 vrc rc 0 0
@@ -88,16 +132,16 @@ write dc_cs.raw {saved}
 alter vg dc = 0
 dc vcas 0.3 3.3 0.05 vx 0.1 1.5 0.2
 write dc_cc_gate.raw {saved}
-alter vx dc = 0.8
+alter vx dc = {x:.6g}
 dc vy 0.05 3.5 0.1 vcas 1.2 3.2 0.25
 write dc_cc_drain.raw {saved}
 * upper cascodes: cs and lower cascodes off
 alter vcas dc = 0
 alter vx dc = 0
-alter vd dc = 3.3
+alter vd dc = {d:.6g}
 dc vgu 0.5 5 0.05 vy 0.5 3.3 0.4
 write dc_cu_gate.raw {saved}
-alter vy dc = 2
+alter vy dc = {y:.6g}
 dc vd 0.05 5.5 0.1 vgu 2.5 4.5 0.25
 write dc_cu_drain.raw {saved}
 .endc
@@ -105,9 +149,10 @@ write dc_cu_drain.raw {saved}
 """
 
 
-def cv_plan(vddhv):
-    """(sweep, bias, excited node) for every AC run of the C-V deck, in order."""
-    base = idle_bias(vddhv)
+def cv_plan(op):
+    """(sweep, bias, excited node) for every AC run of the C-V deck, in order, every node not swept
+    at its operating point `op`."""
+    base = dict(op)
     plan = []
 
     def add(sweep, values, moved, excited):
@@ -126,14 +171,18 @@ def cv_plan(vddhv):
     xs = ["xpa", "xpb", "xna", "xnb"]
     add("gate", grid(0, 1.2, 0.05), {g: (lambda v: v) for g in gates}, gates)
     add("vcas", grid(0.6, 3.3, 0.1), {"vcas": lambda v: v}, xs)
-    add("x", grid(0.1, 1.5, 0.1), {**{x: (lambda v: v) for x in xs}, "vcas": lambda v: v + 1.12}, xs)
+    # the cascodes keep their idle gate-source voltage while their source moves (segment a's for
+    # the lower ones, since b idles apart from it in RANGE=lo), and the upper gates follow the
+    # drains as the bootstrap divides them
+    lift = op["vcas"] - middle(op, "xpa", "xna")
+    add("x", grid(0.1, 1.5, 0.1), {**{x: (lambda v: v) for x in xs}, "vcas": lambda v: v + lift}, xs)
     add("y", grid(0.5, 3.3, 0.2), {"yp": lambda v: v, "yn": lambda v: v,
-                                    "gup": lambda v: v + 1.27, "gun": lambda v: v + 1.27}, ["yp", "yn"])
+                                    "gup": lambda v: v + op["gup"] - op["yp"],
+                                    "gun": lambda v: v + op["gun"] - op["yn"]}, ["yp", "yn"])
     add("gup", grid(1.5, 4.5, 0.1), {"gup": lambda v: v, "gun": lambda v: v}, ["yp", "yn"])
-    top = vddhv - 0.03
     add("dp", grid(0.5, 5.5, 0.25), {"dp": lambda v: v, "dn": lambda v: v,
-                                      "gup": lambda v: top + 0.3 * (v - top),
-                                      "gun": lambda v: top + 0.3 * (v - top)}, ["dp", "dn"])
+                                      "gup": lambda v: op["gup"] + BOOTSTRAP * (v - op["dp"]),
+                                      "gun": lambda v: op["gun"] + BOOTSTRAP * (v - op["dn"])}, ["dp", "dn"])
     return plan
 
 
@@ -234,18 +283,17 @@ def main(argv=None):
     try:
         header = Path(_env("SIGNOFF_HEADER"))
         netlist = Path(_env("SIGNOFF_NETLIST"))
-        vddhv = float(_env("SIGNOFF_VDDHV"))
         if not args.dir:
             raise ModelError("no run folder: give --dir or set SIGNOFF_DIR")
         folder = Path(args.dir).resolve()
         osdi = Path(args.osdi)
         if not osdi.is_file():
             raise ModelError(f"{osdi}: the compiled model is missing (make build/models/hd_core.osdi)")
-        params = run_fit(folder, header, netlist, vddhv, osdi)
+        if "range_hi" not in header.read_text():
+            raise ModelError(f"{header}: no .param range_hi, so the driver has no range")
+        params = run_fit(folder, header, netlist, osdi)
         if args.fit_only:
             return 0
-        if "range_hi" not in header.read_text():
-            raise ModelError(f"{header}: no .param range_hi, so the sweep has no range")
         compare(folder, header, netlist, params, osdi)
     except (ModelError, fit.FitError, ampm.AmpmError, rawfile.RawFileError, OSError) as err:
         print(f"model: {err}", file=sys.stderr)
@@ -260,12 +308,16 @@ def _env(name):
     return value
 
 
-def run_fit(folder, header, netlist, vddhv, osdi):
-    """DC and C-V sweeps of the extracted core and of the model's passives, then the fit."""
-    plan = cv_plan(vddhv)
+def run_fit(folder, header, netlist, osdi):
+    """The driver's operating point, the DC and C-V sweeps of the extracted core and of the model's
+    passives about it, then the fit."""
+    op = operating_point(folder / "op", header, netlist)
+    for node in PORTS + INNER:
+        print(f"op_{node}_v = {op[node]:.4f}")
+    plan = cv_plan(op)
     if (folder / "fit").exists():
         shutil.rmtree(folder / "fit")
-    ngspice(folder / "fit", "dc.sp", dc_deck(header, netlist))
+    ngspice(folder / "fit", "dc.sp", dc_deck(header, netlist, op))
     ngspice(folder / "fit", "cv.sp", cv_deck(header, netlist, plan))
     null = folder / "fit" / "passives.sp"
     null.write_text(fit.null_models() + f".include {WRAPPER}\n")
@@ -277,31 +329,83 @@ def run_fit(folder, header, netlist, vddhv, osdi):
     passives = read_cv(folder / "fit" / "cv_passives.txt", plan)
     real = read_cv(folder / "fit" / "gv.txt", plan)
     real_passives = read_cv(folder / "fit" / "gv_passives.txt", plan)
-    params, report = fit.fit_core(sweeps, core, passives, float(_env("SIGNOFF_TEMP")), idle_bias(vddhv),
-                                  real, real_passives)
+    params, report = fit.fit_core(sweeps, core, passives, float(_env("SIGNOFF_TEMP")), op, real, real_passives)
     print(report)
     (folder / "params.inc").write_text(fit.model_cards(params))
     return folder / "params.inc"
 
 
+TERMS = ["input", "gate_a", "gate_b", "x_a", "x_b", "y_a", "y_b", "drain", "output"]
+
+
 def compare(folder, header, netlist, params, osdi):
     """The whole driver's sweep with the model and with the transistors, and the figures of both."""
-    model = sweep_figures(folder / "model", header, [params, WRAPPER], osdi)
-    transistors = sweep_figures(folder / "transistors", header, [netlist])
+    model_rows, model_terms = sweep(folder / "model", header, [params, WRAPPER], osdi)
+    rows, terms = sweep(folder / "transistors", header, [netlist])
+    model, transistors = ampm.figures(model_rows), ampm.figures(rows)
     for key in ("gain_db", "op1db_dbm", "ampm_deg"):
         print(f"model_{key} = {model[key]:.4f}")
         print(f"transistor_{key} = {transistors[key]:.4f}")
     print(f"ampm_err_deg = {abs(model['ampm_deg'] - transistors['ampm_deg']):.4f}")
+    print(f"ampm_err_window_deg = {window_error(model_rows, rows):.4f}")
+
+    _, _, end, _ = ampm.ampm_range(rows)
+    theirs, ours = ampm.terms_at(rows, terms, end), ampm.terms_at(model_rows, model_terms, end)
+    missing = [term for term in TERMS if term not in theirs or term not in ours]
+    if missing:
+        raise ModelError(f"the phase budget has no term {', '.join(missing)}")
+    for term in TERMS:
+        print(f"transistor_budget_{term}_deg = {theirs[term]:.4f}")
+        print(f"model_budget_{term}_deg = {ours[term]:.4f}")
+    print(f"budget_err_max_deg = {max(abs(ours[term] - theirs[term]) for term in TERMS):.4f}")
+
+
+def window_error(model_rows, rows):
+    """The largest magnitude of the model's phase change less the transistors', each from its own
+    phase at -20 dBm output, at equal output power over the transistors' AM-PM window. Both are
+    read piecewise linear in output power, so the largest lies on a step of one or the other."""
+    _, lo, hi, _ = ampm.ampm_range(rows)
+    powers = np.concatenate([[lo, hi], rows[:, 1], model_rows[:, 1]])
+    powers = np.unique(powers[(powers >= lo) & (powers <= hi)])
+    change = lambda table, pout: ampm.terms_at(table, {}, pout)["total"]
+    return max(abs(change(model_rows, pout) - change(rows, pout)) for pout in powers)
+
+
+def extracted_blocks(config=None):
+    """{cell: path} of the extracted netlists of the drawn blocks besides hd_core, as the
+    configuration's [[cell]] entries name them."""
+    config = Path(config or CONFIG)
+    try:
+        cells = tomllib.loads(config.read_text()).get("cell", [])
+    except tomllib.TOMLDecodeError as err:
+        raise ModelError(f"{config}: {err}") from None
+    named = {entry.get("name"): entry.get("extracted") for entry in cells}
+    found = {}
+    for name in DRAWN:
+        if not named.get(name):
+            raise ModelError(f"{config}: no extracted netlist named for {name}")
+        path = ROOT / named[name]
+        if not path.is_file():
+            raise ModelError(f"{path}: the extracted netlist of {name} is missing (make {named[name]})")
+        if not re.search(rf"^\.subckt\s+{name}\s", path.read_text(), re.M | re.I):
+            raise ModelError(f"{path}: no .subckt {name}")
+        found[name] = path
+    return found
 
 
 def driver_cells(run, core, edits=None):
-    """A copy of cells/ in run/cells whose hd_core.sp includes the files `core`, with the files of
-    `edits` ({name: text}) replaced."""
+    """A copy of cells/ in run/cells whose hd_core.sp includes the files `core`, whose hd_input.sp
+    and hd_bias.sp include their extracted netlists, with the files of `edits` ({name: text})
+    replaced."""
+    blocks = extracted_blocks()
     cells = run / "cells"
     if cells.exists():
         shutil.rmtree(cells)
     shutil.copytree(ROOT / "cells", cells)
+    # the extractions define the same subckts as the schematics, so each replaces its file
     (cells / "hd_core.sp").write_text("".join(f".include {path}\n" for path in core))
+    for name, path in blocks.items():
+        (cells / f"{name}.sp").write_text(f".include {path}\n")
     for name, text in (edits or {}).items():
         (cells / name).write_text(text)
     return cells
@@ -345,9 +449,9 @@ def logical_lines(text):
     return lines
 
 
-def sweep_figures(run, header, core, osdi=None):
-    """gain_db, op1db_dbm, ampm_deg, hd2_dbc of the whole driver's sweep, stopped by sweep_drive(),
-    with hd_core taken from the files `core` and every other block from cells/."""
+def sweep(run, header, core, osdi=None):
+    """(rows, stage terms) of the whole driver's sweep, stopped by sweep_drive(), with hd_core taken
+    from the files `core`, read as haydrive.ampm reads the sweep bench."""
     cells = driver_cells(run, core)
     (run / "drive.inc").write_text(sweep_drive()[0])
     deck = "\n".join([f"* whole-driver sweep, hd_core from {', '.join(str(p) for p in core)}",
@@ -356,10 +460,10 @@ def sweep_figures(run, header, core, osdi=None):
                       ".end", ""])
     ngspice(run, "sweep.sp", deck, osdi=osdi, paths=[cells])
     vectors = rawfile.read(run / "sweep.raw")
-    rows = ampm.sweep(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"),
-                      ampm.voltage(vectors, "step"))
+    node = ampm.voltage(vectors, "step")
+    rows = ampm.sweep(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"), node)
     np.savetxt(run / "rows.txt", rows, fmt="%.4f", header="pin_dbm pout_dbm gain_db phase_deg hd2_dbc")
-    return ampm.figures(rows)
+    return rows, ampm.driver_terms(vectors, node)
 
 
 if __name__ == "__main__":

@@ -135,3 +135,76 @@ def test_model_cards_name_every_device():
     cards = fit.model_cards({name: p for name in fit.MODELS})
     assert cards.count(".model ") == len(fit.MODELS)
     assert ".model hd_cu_p hd_fet vt0=0.45 n=1.35 beta=0.12" in cards
+
+
+def capped(function, **limits):
+    """function with its iterations capped, so that it stops before it converges."""
+    return lambda *args, **options: function(*args, **{**options, **limits})
+
+
+def test_a_current_fit_that_does_not_converge_fails(monkeypatch):
+    monkeypatch.setattr(fit, "least_squares", capped(fit.least_squares, max_nfev=1))
+    vg, vd = grid()
+    current = fit.drain_current(vg, 0.0, vd, DEVICE, fit.thermal_voltage(25))
+    with pytest.raises(fit.FitError, match="drain-current fit did not converge"):
+        fit.fit_ekv(vg, 0.0, vd, current, 25)
+
+
+def test_a_gate_fit_that_does_not_converge_fails(monkeypatch):
+    monkeypatch.setattr(fit, "least_squares", capped(fit.least_squares, max_nfev=1))
+    vgs = np.arange(0, 1.21, 0.05)
+    c = fit.gate_capacitance(vgs, {"cmin": 44e-15, "cmax": 82e-15, "vc": 0.5, "vw": 0.18})
+    with pytest.raises(fit.FitError, match="gate-charge fit did not converge"):
+        fit.fit_gate(vgs, c)
+
+
+def test_a_junction_fit_that_does_not_converge_fails(monkeypatch):
+    monkeypatch.setattr(fit, "least_squares", capped(fit.least_squares, max_nfev=1))
+    v = np.arange(0.1, 1.51, 0.1)
+    c = fit.junction_capacitance(v, {"cj": 100e-15, "pb": 0.9, "mj": 0.45})
+    with pytest.raises(fit.FitError, match="junction fit did not converge"):
+        fit.fit_junction(v, c)
+
+
+def test_a_delay_fit_that_does_not_converge_fails(monkeypatch):
+    monkeypatch.setattr(fit, "nnls", capped(fit.nnls, maxiter=1))
+    gm, cgg = np.linspace(5e-3, 90e-3, 12), np.linspace(450e-15, 650e-15, 12)
+    c, g = drain_response(35.0, 120e-15, -1, gm, cgg)
+    with pytest.raises(fit.FitError, match="delay fit did not converge"):
+        fit.fit_delay(c, g, cgg, -1)
+
+
+def test_a_sweep_with_a_nan_fails():
+    v = np.arange(0.1, 1.51, 0.1)
+    c = fit.junction_capacitance(v, {"cj": 100e-15, "pb": 0.9, "mj": 0.45})
+    c[3] = np.nan
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.fit_junction(v, c)
+
+
+def test_a_current_the_law_cant_follow_is_over_its_bound():
+    vg, vd = grid()
+    current = fit.drain_current(vg, 0.0, vd, DEVICE, fit.thermal_voltage(25)) * (1 + 0.15 * np.sin(12 * vg))
+    with pytest.raises(fit.FitError, match="drain-current error is .* over its bound"):
+        fit.fit_ekv(vg, 0.0, vd, current, 25)
+
+
+def test_a_gate_capacitance_with_a_peak_is_over_its_bound():
+    vgs = np.arange(0, 1.21, 0.05)
+    c = 40e-15 + 40e-15 * np.exp(-((vgs - 0.6) / 0.1) ** 2)
+    with pytest.raises(fit.FitError, match="gate-charge error is .* over its bound"):
+        fit.fit_gate(vgs, c)
+
+
+def test_a_junction_that_rises_with_its_voltage_is_over_its_bound():
+    v = np.arange(0.1, 1.51, 0.1)
+    with pytest.raises(fit.FitError, match="junction error is .* over its bound"):
+        fit.fit_junction(v, 100e-15 * (1 + 0.3 * v))
+
+
+def test_a_delay_that_alternates_is_over_its_bound():
+    gm, cgg = np.linspace(5e-3, 90e-3, 12), np.linspace(450e-15, 650e-15, 12)
+    c, g = drain_response(35.0, 120e-15, -1, gm, cgg)
+    with pytest.raises(fit.FitError, match="delay error is .* over its bound"):
+        fit.fit_delay(c * (1 + 0.4 * (-1) ** np.arange(12)), g, cgg, -1)
+

@@ -27,15 +27,13 @@ MIN_GATE_SPAN = 0.3            # V: the gate sweep must cross threshold well int
 MIN_CURRENT_DECADES = 2.0      # the current must span this many decades
 CURRENT_FLOOR = 1e-3           # relative errors are taken against this share of the largest current
 
-# Bounds on the rms errors that the fit report prints. The extracted core's fits reach at most
-# 6.0% in current (upper cascodes, slow_cold), 4.0% in gate charge and 4.7% in junction (lower
-# cascodes, fast_cold, RANGE=lo) and 8.9% in delay (segment b's lower cascode, slow_hot, RANGE=lo,
-# where its x node floats). Each bound leaves about a third above that, so a fit that no longer
-# follows its device's shape fails rather than a corner that fits as the others do.
-CURRENT_BOUND = 0.08
-GATE_BOUND = 0.06
-JUNCTION_BOUND = 0.065
-DELAY_BOUND = 0.12
+# Bounds on the rms errors of the fit report, each about a third above the worst that the extracted
+# core gives over the four corners and both ranges, so that a fit which has lost its device's shape
+# fails while every corner's own fit passes
+CURRENT_BOUND = 0.08           # worst 6.0% (upper cascodes, slow_cold, RANGE=hi)
+GATE_BOUND = 0.06              # worst 4.0% (lower cascodes, fast_cold, RANGE=lo)
+JUNCTION_BOUND = 0.065         # worst 4.7% (lower cascodes, fast_cold, RANGE=lo)
+DELAY_BOUND = 0.12             # worst 8.9% (segment b's lower cascode, slow_hot, RANGE=lo, its cs off)
 
 
 class FitError(ValueError):

@@ -1,8 +1,14 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from haydrive import fit
 
+# the extracted core's worst fit of each kind over the four corners and both ranges, as the model
+# bench handed it to the fit on commit 3d9d042
+WORST = json.loads((Path(__file__).parent / "cases" / "fit_worst.json").read_text())["fits"]
 DEVICE = {"vt0": 0.45, "n": 1.35, "beta": 0.12, "theta": 0.3, "lambda": 0.05, "sigma": 0.04}
 
 
@@ -208,3 +214,17 @@ def test_a_delay_that_alternates_is_over_its_bound():
     with pytest.raises(fit.FitError, match="delay error is .* over its bound"):
         fit.fit_delay(c * (1 + 0.4 * (-1) ** np.arange(12)), g, cgg, -1)
 
+
+
+@pytest.mark.parametrize("worst", WORST, ids=lambda w: f"{w['fit']}-{w['device']}-{w['case']}")
+def test_the_extracted_cores_worst_fits_are_within_their_bounds(worst):
+    _, error = getattr(fit, worst["fit"])(*worst["args"])
+    assert error == pytest.approx(worst["error"], abs=2e-4)
+
+
+def test_the_bounds_stand_over_the_worst_fits_with_room():
+    bounds = {"fit_ekv": fit.CURRENT_BOUND, "fit_gate": fit.GATE_BOUND, "fit_junction": fit.JUNCTION_BOUND,
+              "fit_delay": fit.DELAY_BOUND}
+    assert {w["fit"] for w in WORST} == set(bounds)
+    for worst in WORST:
+        assert worst["error"] < bounds[worst["fit"]] / 1.25

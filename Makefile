@@ -112,8 +112,9 @@ layout:
 	signoff run $(CONFIG) -j $(CORES)
 
 # the output-stage model's records, once and outside CI (build/model/records.md). The model is fitted
-# at typ and slow_cold, and the two-tone, modulated-envelope, trap-against-capacitor and AM-PM split
-# records run in both ranges. A bench that only checks its files gives each corner's header.
+# for each of typ and slow_cold in both ranges, and the two-tone, modulated-envelope, trap-against-
+# capacitor, phase budget and AM-PM split records run on each one's cards, the order of the
+# mechanisms at slow_cold RANGE=lo. A bench that only checks its files gives each case's header.
 model: $(NETLIST) $(OSDI)
 	mkdir -p build/model
 	printf '%s\n' 'include = "signoff/haydrive.toml"' '[[bench]]' 'name = "corner"' 'cell = "hd_core"' \

@@ -9,7 +9,7 @@ Writes OUT/ampm.png (gain and output phase against output power, both ranges, ea
 sweep bench's per-step rows), OUT/sparam.png (transducer gain and differential S11 against
 frequency, both ranges, each corner, and mu from 0.1 to 10 GHz, from the sparam bench's data files)
 OUT/model.png (the output phase of the model bench's two sweeps, model and transistors) and, given
-RECORDS, OUT/split.png (the AM-PM that each mechanism removes on the model). Every
+RECORDS, OUT/split.png (the parts of the transistors' AM-PM, from the model's split). Every
 transistor curve is from the extracted hd_core with every other block schematic, and the plots say
 so.
 """
@@ -113,32 +113,48 @@ def plot_model(runs, out):
     fig.savefig(out / "model.png", dpi=90, metadata=METADATA)
 
 
-def plot_split(records, out):
-    """The AM-PM that each mechanism removes on the model, beside the model's and the transistors'
-    signed AM-PM, from make model's records.csv."""
+def split_parts(records):
+    """(cases, parts, totals) of the AM-PM split in make model's records.csv: parts lists (label,
+    [deg per case]), which add up in each case to the transistors' phase change at P1dB - 3 dB in
+    totals. A case that was not split is left out."""
     values = {}
     for line in Path(records).read_text().splitlines()[1:]:
         corner, rng, record, name, value = line.split(",")
-        values[(f"{corner} {rng}", record, name)] = float(value)
-    cases = list(dict.fromkeys(case for case, _, _ in values))
-    bars = [("gate capacitance", "split", "removed_by_cfix_deg"),
-            ("drain-gate feedback", "split", "removed_by_cgd0_deg"),
-            ("load mistuning", "split", "removed_by_retuned_deg"),
-            ("harmonics", "split", "removed_by_short_deg"),
-            ("channel-charge partition (outside the four)", "split", "removed_by_cp0_deg"),
-            ("model total", "model", "signed_ampm_deg"),
-            ("transistors total", "transistors", "signed_ampm_deg")]
-    fig, axis = plt.subplots(figsize=(7.0, 3.6))
-    width = 0.8 / len(bars)
-    for k, (label, record, name) in enumerate(bars):
-        heights = [values[(case, record, name)] for case in cases]
-        axis.bar(np.arange(len(cases)) + (k - len(bars) / 2 + 0.5) * width, heights, width, label=label)
+        if record == "split":
+            values.setdefault(f"{corner} {rng}", {})[name] = float(value)
+    cases = [case for case, found in values.items() if "transistors_total_deg" in found]
+    names = [("cfix_total_deg", "gate capacitance"), ("cgd0_total_deg", "drain-gate feedback"),
+             ("retuned_total_deg", "load mistuning"), ("short_total_deg", "harmonics"),
+             ("cp0_total_deg", "channel-charge partition"), ("cjlin_total_deg", "drain junctions"),
+             ("rest_input_deg", "rest: input stage"), ("rest_gate_a_deg", "rest: gate"),
+             ("rest_x_a_deg", "rest: x node"), ("rest_y_a_deg", "rest: y node"),
+             ("rest_drain_deg", "rest: drain"), ("rest_output_deg", "rest: output"),
+             ("error_total_deg", "model error (transistors less model)")]
+    parts = [(label, [values[case][name] for case in cases]) for name, label in names]
+    return cases, parts, [values[case]["transistors_total_deg"] for case in cases]
+
+
+def plot_split(records, out):
+    """Per case a stacked bar of the parts of the transistors' AM-PM at P1dB - 3 dB, from make
+    model's records.csv, with the transistors' total marked."""
+    cases, parts, totals = split_parts(records)
+    colours = list(plt.get_cmap("tab10").colors[:6]) + [str(g) for g in (0.85, 0.75, 0.65, 0.55, 0.45, 0.35)] + ["white"]
+    fig, axis = plt.subplots(figsize=(7.4, 4.2))
+    places = np.arange(len(cases))
+    up, down = np.zeros(len(cases)), np.zeros(len(cases))
+    for (label, heights), colour in zip(parts, colours):
+        heights = np.array(heights)
+        base = np.where(heights >= 0, up, down)
+        axis.bar(places, heights, 0.6, bottom=base, color=colour, edgecolor="k", linewidth=0.4, label=label,
+                 hatch="//" if label.startswith("model error") else None)
+        up, down = up + np.maximum(heights, 0), down + np.minimum(heights, 0)
+    axis.plot(places, totals, "D", color="k", markersize=6, label="transistors' total")
     axis.axhline(0, color="k", lw=0.8)
-    axis.set_xticks(np.arange(len(cases)), [f"{case.replace(' ', ', RANGE=')}" for case in cases], fontsize=8)
-    axis.set_ylabel("AM-PM at P1dB - 3 dB (deg)")
-    axis.legend(fontsize=7, ncol=3)
+    axis.set_xticks(places, [case.replace(" ", ", RANGE=") for case in cases], fontsize=8)
+    axis.set_ylabel("phase change, -20 dBm to P1dB - 3 dB (deg)")
+    axis.legend(fontsize=6, ncol=1, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axis.grid(True, axis="y", alpha=0.3)
-    axis.set_title(f"AM-PM removed by switching each mechanism off in the model, run {RUN['name']}", fontsize=9)
+    axis.set_title(f"AM-PM split along segment A, mechanisms off in turn on the model, run {RUN['name']}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "split.png", dpi=90, metadata=METADATA)
 

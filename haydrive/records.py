@@ -1,17 +1,23 @@
 """The records of the output-stage model through the whole driver (make model).
 
-    python3 -m haydrive.records OUT --corners DIR [--osdi FILE] [-j N] [--case NAME ...]
+    python3 -m haydrive.records OUT --corners DIR [--osdi FILE] [-j N] [--case NAME ...] [--order NAME]
 
 DIR holds a folder for each corner and range, CORNER_range_hi_X, with the header.spice and
 cells.spice (hd_core as extracted) that signoff writes for a bench on hd_core. The model is fitted
-at typ and slow_cold into OUT/CORNER/params.inc, and every record runs at both corners and in both
-ranges, with at most N ngspice runs at a time. The tables go to OUT/records.md, which is also
+for every case (corner and range) from that case's header into OUT/CASE/params.inc, and every
+record of the case runs on those cards, with at most N ngspice runs at a time. The AM-PM split
+switches the mechanisms off cumulatively and reads every sweep's phase budget at the transistors'
+own P1dB - 3 dB; on the case named by --order (slow_cold_lo unless told, "none" for no case) every
+subset of the four mechanisms is run as well. The tables go to OUT/records.md, which is also
 printed, and OUT/records.csv, and the curves to CSV files beside them. When a simulation, fit or
-read fails, the other records are still written and the exit status is 1.
+read fails, the other records are still written and the exit status is 1. A model stage term
+beyond STAGE_BOUND_DEG of the transistors' is listed as a miss and leaves the status alone.
 """
 import argparse
 import csv
 import hashlib
+import itertools
+import math
 import os
 import re
 import shutil
@@ -38,26 +44,42 @@ SPAN = 9                # two-tone products are fitted up to f0 + 9 offsets, in 
 ENVELOPE_FLOOR = 0.1    # envelope points below this share of the peak carry no phase
 IM3_SETTLE_DB = 0.1     # two-tone IM3 may move this much between a step's last two periods
 IM3_FLOOR_DBC = -60.0   # below it IM3 is not held to IM3_SETTLE_DB
-RETUNE_DEG = 0.1        # the retuned drain load's phase at P1dB - 3 dB
+RETUNE_DEG = 0.1        # the retuned drain load's phase at the reading drive
 RETUNE_TRIES = 8
 RETUNE_CYCLES = 8
 # The sweeps stop at the end of sweep_drive.inc's -3.5 dBm step, the last that the input P1dB falls in
 # at every corner. The steps past it only give the device peaks, and the model without drain-gate
 # capacitance stops converging 8 dB past P1dB (typ, hi).
 SWEEP_LAST_DBM = model.SWEEP_LAST_DBM
-# every device of the model: its card, and its gate and source nodes in the driver
+# every device of the model: its card, and its gate, source and drain nodes in the driver
 DEVICES = {
-    "hd_cs_pa": ("xdut.gpa", "0"), "hd_cs_pb": ("xdut.gpb", "0"),
-    "hd_cs_na": ("xdut.gna", "0"), "hd_cs_nb": ("xdut.gnb", "0"),
-    "hd_cc_pa": ("xdut.vcas", "xdut.xcore.xpa"), "hd_cc_pb": ("xdut.vcas", "xdut.xcore.xpb"),
-    "hd_cc_na": ("xdut.vcas", "xdut.xcore.xna"), "hd_cc_nb": ("xdut.vcas", "xdut.xcore.xnb"),
-    "hd_cu_p": ("xdut.xcore.gup", "xdut.xcore.yp"), "hd_cu_n": ("xdut.xcore.gun", "xdut.xcore.yn"),
-    "hd_cs_r": ("xdut.rg", "0"), "hd_cc_r": ("xdut.rc", "xdut.xcore.xr"),
+    "hd_cs_pa": ("xdut.gpa", "0", "xdut.xcore.xpa"), "hd_cs_pb": ("xdut.gpb", "0", "xdut.xcore.xpb"),
+    "hd_cs_na": ("xdut.gna", "0", "xdut.xcore.xna"), "hd_cs_nb": ("xdut.gnb", "0", "xdut.xcore.xnb"),
+    "hd_cc_pa": ("xdut.vcas", "xdut.xcore.xpa", "xdut.xcore.yp"),
+    "hd_cc_pb": ("xdut.vcas", "xdut.xcore.xpb", "xdut.xcore.yp"),
+    "hd_cc_na": ("xdut.vcas", "xdut.xcore.xna", "xdut.xcore.yn"),
+    "hd_cc_nb": ("xdut.vcas", "xdut.xcore.xnb", "xdut.xcore.yn"),
+    "hd_cu_p": ("xdut.xcore.gup", "xdut.xcore.yp", "xdut.dp"),
+    "hd_cu_n": ("xdut.xcore.gun", "xdut.xcore.yn", "xdut.dn"),
+    "hd_cs_r": ("xdut.rg", "0", "xdut.xcore.xr"), "hd_cc_r": ("xdut.rc", "xdut.xcore.xr", "xdut.rc"),
 }
-MECHANISMS = [("cfix", "gate capacitance"), ("cgd0", "drain-gate feedback"), ("retuned", "load mistuning"),
-              ("short", "harmonics")]
-# outside the four: the drain's share of the channel charge, switched off the same way
-PARTITION = ("cp0", "channel-charge partition")
+# switched off in this order, each step on top of those before it: the four mechanisms of chapter 4
+# of the reference, then the parts of the model outside them
+PARTS = [("cfix", "gate capacitance"), ("cgd0", "drain-gate feedback"), ("retuned", "load mistuning"),
+         ("short", "harmonics"), ("cp0", "channel-charge partition"), ("cjlin", "drain junctions")]
+LABELS = dict(PARTS)
+FOUR = [name for name, _ in PARTS[:4]]
+# branch a of the budget (segment A): its terms, and what the last variant leaves in each
+STAGES = [("input", "input stage", "input stage"), ("gate_a", "gate", "gate rest"),
+          ("x_a", "x node", "x node"), ("y_a", "y node", "y node"), ("drain", "drain", "drain rest"),
+          ("output", "output", "output")]
+BRANCH_B = ("gate_b", "x_b", "y_b")
+# A stage's model error (transistors less model) may reach 0.25 deg. The core's phase forms in four
+# stages (gate, x, y, drain), and four errors of this size in one direction make the 1 deg that the
+# model row allows on the whole AM-PM, so a larger one is no longer small against what the row judges.
+STAGE_BOUND_DEG = 0.25
+ORDER_CASE = "slow_cold_lo"
+FEED_COIL_NH = 3.3
 FEED_COIL_NH = 3.3
 
 
@@ -249,12 +271,6 @@ def phase_change(rows):
     return curve, op1db, at(hi) - at(lo)
 
 
-def removed_curve(base, other):
-    """base minus other on base's output powers, up to the lower of their ends."""
-    top = min(base[-1, 0], other[-1, 0])
-    points = np.r_[base[base[:, 0] < top, 0], top]
-    return np.column_stack([points, np.interp(points, base[:, 0], base[:, 1])
-                            - np.interp(points, other[:, 0], other[:, 1])])
 
 
 # model cards
@@ -299,10 +315,76 @@ def feed_coils(text, scale):
     return pattern.sub(lambda m: f"{m.group(1)}{float(m.group(2)) * scale:.6g}n", text)
 
 
+
+def linear_junction(vdb, card):
+    """cj and mj that hold a card's drain junction at its capacitance at vdb (mj = 0 leaves the
+    charge cj v_db, which is linear)."""
+    found = {"pb": 0.8, "mj": 0.4, **card}
+    return {"cj": float(fit.junction_capacitance(vdb, found)) if found.get("cj", 0.0) > 0 else 0.0, "mj": 0.0}
+
+
+def variant_name(parts):
+    """The folder of the model variant with `parts` switched off, named in the stated order."""
+    return "off_" + "_".join(name for name, _ in PARTS if name in parts) if parts else "model"
+
+
+def drive_at(rows, pout_dbm):
+    """The available input power at which a sweep's output reaches pout_dbm, below compression."""
+    i, _ = ampm.compression_point(rows)
+    pin, pout = rows[:i + 1, 0], rows[:i + 1, 1]
+    if not pout[0] <= pout_dbm <= pout[-1]:
+        raise RecordError(f"{pout_dbm:.2f} dBm output is outside the sweep's {pout[0]:.2f} to {pout[-1]:.2f} dBm")
+    return float(np.interp(pout_dbm, pout, pin))
+
+
+# split
+
+def split(transistors, chain):
+    """{term: {column: deg}} of branch a at the reading point, and "total" over its stages.
+
+    transistors and every entry of chain are terms read at that point (terms_at), chain running from
+    the model through each variant of PARTS in turn. The columns are the transistors' term, the
+    model's, the model's error (transistors less model), what each part removes (its variant's
+    predecessor less it) and the rest (the last variant's term), so that in every stage the error,
+    the removals and the rest add up to the transistors' term.
+    """
+    if len(chain) != len(PARTS) + 1:
+        raise RecordError(f"the split needs the model and {len(PARTS)} variants, got {len(chain)} sweeps")
+    found = {}
+    for term, _, _ in STAGES:
+        row = {"transistors": transistors[term], "model": chain[0][term],
+               "error": transistors[term] - chain[0][term]}
+        for (name, _), before, after in zip(PARTS, chain, chain[1:]):
+            row[name] = before[term] - after[term]
+        row["rest"] = chain[-1][term]
+        found[term] = row
+    found["total"] = {column: sum(found[term][column] for term, _, _ in STAGES) for column in found["input"]}
+    return found
+
+
+def order_effects(values, stated=tuple(FOUR)):
+    """{mechanism: (stated, least, most, average)} of what a mechanism removes, over every order.
+
+    values maps each subset (frozenset) of the mechanisms to the model's phase change with that
+    subset switched off. Along an order a mechanism removes the value before it less the value with
+    it; the average over every order is its Shapley value, and the four averages add up to the
+    model's value less the value with all of them off.
+    """
+    mechanisms = list(stated)
+    taken = {m: {} for m in mechanisms}
+    for order in itertools.permutations(mechanisms):
+        before = frozenset()
+        for m in order:
+            taken[m][order] = values[before] - values[before | {m}]
+            before = before | {m}
+    return {m: (taken[m][tuple(stated)], min(taken[m].values()), max(taken[m].values()),
+                sum(taken[m].values()) / math.factorial(len(mechanisms))) for m in mechanisms}
+
+
 # runs
 
 class Case:
-    """One corner and range: its header, the extracted core, and the corner's model cards."""
+    """One corner and range: its header, the extracted core, and its own model cards."""
 
     def __init__(self, out, corner, range_hi, header, netlist, osdi, slots):
         self.corner, self.range_hi = corner, range_hi
@@ -311,10 +393,17 @@ class Case:
         self.header, self.netlist, self.osdi, self.slots = header, netlist, osdi, slots
         self.params = None
         self.wrapper = model.WRAPPER
+        self.seconds = 0.0
+        self.lock = threading.Lock()
 
     def simulate(self, run, deck, text, with_model=True):
         with self.slots:
-            return model.ngspice(run, deck, text, self.osdi if with_model else None, [run / "cells"])
+            started = time.monotonic()
+            try:
+                return model.ngspice(run, deck, text, self.osdi if with_model else None, [run / "cells"])
+            finally:
+                with self.lock:
+                    self.seconds += time.monotonic() - started
 
     def cells(self, run, core, edits=None):
         return model.driver_cells(run, core, edits)
@@ -327,15 +416,16 @@ class Case:
                           "xdut inp inn out en range vdd vddhv 0 haydrive", f".include {drive}", ".end", ""])
 
     def sweep(self, name, core=None, edits=None, with_model=True):
-        """The sweep bench's rows, hd_core from `core` (the model by default), cells edited."""
+        """(rows, terms) of the sweep bench, hd_core from `core` (the model by default), cells edited."""
         run = self.folder / name
         cells = self.cells(run, core or self.model_core(), edits)
         (run / "sweep_drive.inc").write_text(model.sweep_drive()[0])
         deck = self.driver_deck(f"whole-driver sweep ({name})", cells, run / "sweep_drive.inc")
         self.simulate(run, "sweep.sp", deck, with_model)
         vectors = rawfile.read(run / "sweep.raw")
-        return ampm.sweep(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"),
-                          ampm.voltage(vectors, "step"))
+        node = ampm.voltage(vectors, "step")
+        rows = ampm.sweep(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"), node)
+        return rows, ampm.driver_terms(vectors, node)
 
     def bench(self, name):
         """The raw vectors of benches/NAME.sp run with the model."""
@@ -350,7 +440,7 @@ class Case:
         return rawfile.read(run / f"{name}.raw")
 
     def idle(self):
-        """{card: gate-source voltage} of every model device at the driver's idle."""
+        """{card: (gate-source, drain-bulk voltage)} of every model device at the driver's idle."""
         run = self.folder / "idle"
         cells = self.cells(run, self.model_core())
         deck = "\n".join([
@@ -362,7 +452,7 @@ class Case:
         self.simulate(run, "idle.sp", deck)
         vectors = rawfile.read_plots(run / "idle.raw")[0]["vectors"]
         node = lambda name: 0.0 if name == "0" else float(ampm.voltage(vectors, name)[0])
-        return {card: node(gate) - node(source) for card, (gate, source) in DEVICES.items()}
+        return {card: (node(gate) - node(source), node(drain)) for card, (gate, source, drain) in DEVICES.items()}
 
     def trap_reactance(self):
         """The 2f0 trap's reactance at f0 at this corner, in ohms."""
@@ -379,7 +469,7 @@ class Case:
             raise RecordError(f"{run / 'trap.sp'}: no trap impedance in the log")
         return float(found.group(2))
 
-    def drain_angle(self, scale, drive_dbm, tag):
+    def drain_angle(self, run, scale, drive_dbm, core, edits=None):
         """Phase of the load that the upper cascodes' channel current sees, at one drive, in degrees.
 
         The load is -V1(dp - dn) / I1(channel, p - n), with the channel currents the model devices'
@@ -387,9 +477,8 @@ class Case:
         so the stack's own junction and drain-gate capacitances count as load, as the trap, the
         coils and the balun do.
         """
-        run = self.folder / "retune" / tag
         text = feed_coils((ROOT / "cells" / "hd_balun.sp").read_text(), scale)
-        cells = self.cells(run, self.model_core(), {"hd_balun.sp": text})
+        cells = self.cells(run, core, {**(edits or {}), "hd_balun.sp": text})
         deck = self.driver_deck(f"drain load at {drive_dbm:.2f} dBm, feed coils x {scale:.4f}", cells,
                                 BENCHES / "retune_drive.inc", [f".param drive_dbm={drive_dbm:.4f}"])
         self.simulate(run, "retune.sp", deck)
@@ -407,16 +496,16 @@ class Case:
                               "between the last two windows")
         return angles[1]
 
-    def retune(self, drive_dbm):
+    def retune(self, folder, drive_dbm, core):
         """Feed-coil scale that puts the drain load in phase at drive_dbm (secant on 1/scale)."""
         tried = []
         x = [1.0]
-        theta = [self.drain_angle(1.0, drive_dbm, "try0")]
+        theta = [self.drain_angle(folder / "try0", 1.0, drive_dbm, core)]
         tried.append((1.0, theta[0]))
         # an inductive load (positive phase) needs more inductance
         x.append(0.9 if theta[0] > 0 else 1.1)
         for n in range(1, RETUNE_TRIES):
-            theta.append(self.drain_angle(1 / x[-1], drive_dbm, f"try{n}"))
+            theta.append(self.drain_angle(folder / f"try{n}", 1 / x[-1], drive_dbm, core))
             tried.append((1 / x[-1], theta[-1]))
             if abs(theta[-1]) <= RETUNE_DEG:
                 return 1 / x[-1], tried
@@ -424,8 +513,38 @@ class Case:
                 break
             step = theta[-1] * (x[-1] - x[-2]) / (theta[-1] - theta[-2])
             x.append(float(np.clip(x[-1] - step, 0.5, 2.0)))
-        raise RecordError(f"{self.name}: the feed-coil search did not reach {RETUNE_DEG} deg "
+        raise RecordError(f"{self.name}: the feed-coil search in {folder.name} did not reach {RETUNE_DEG} deg "
                           f"(tried {', '.join(f'x{s:.4f}: {a:+.2f} deg' for s, a in tried)})")
+
+    def cards(self, parts, idle):
+        """The model's cards with the card parts of `parts` switched off, written once a set."""
+        changed = [name for name in ("cfix", "cgd0", "cp0", "cjlin") if name in parts]
+        if not changed:
+            return self.params
+        path = self.folder / "cards" / f"{variant_name(changed)}.inc"
+        with self.lock:
+            if path.is_file():
+                return path
+            text = self.params.read_text()
+            cards = read_cards(text)
+            if set(cards) != set(DEVICES):
+                raise RecordError(f"{self.params}: cards {sorted(cards)}, expected {sorted(DEVICES)}")
+            values = {card: {} for card in cards}
+            for card, value in values.items():
+                vgs, vdb = idle[card]
+                if "cfix" in changed:
+                    value["cfix"] = float(fit.gate_capacitance(vgs, cards[card]))
+                    if not value["cfix"] > 0:
+                        raise RecordError(f"{card}: gate capacitance at idle is {value['cfix']:g} F")
+                if "cgd0" in changed:
+                    value["cgd"] = 0.0
+                if "cp0" in changed:
+                    value["cp"] = 0.0
+                if "cjlin" in changed:
+                    value.update(linear_junction(vdb, cards[card]))
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(with_values(text, values))
+            return path
 
 
 def header_value(header, pattern):
@@ -435,20 +554,20 @@ def header_value(header, pattern):
     return found.group(1)
 
 
-def fit_corner(out, corner, header, netlist, osdi, slots):
-    """The path of the cards fitted at a corner by haydrive.model --fit-only."""
-    folder = out / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-               SIGNOFF_VDDHV=header_value(header, r"^\.param\s+vddhv\s*=\s*(\S+)"),
-               SIGNOFF_TEMP=header_value(header, r"^\.temp\s+(\S+)"))
-    with slots:
-        run = subprocess.run([sys.executable, "-m", "haydrive.model", "--fit-only", "--dir", str(folder),
-                              "--osdi", str(osdi)], cwd=ROOT, env=env, capture_output=True, text=True)
-    (folder / "fit.log").write_text(run.stdout + run.stderr)
+def fit_case(case):
+    """The cards fitted from the case's own header by haydrive.model --fit-only."""
+    case.folder.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, SIGNOFF_HEADER=str(case.header), SIGNOFF_NETLIST=str(case.netlist),
+               SIGNOFF_VDDHV=header_value(case.header, r"^\.param\s+vddhv\s*=\s*(\S+)"),
+               SIGNOFF_TEMP=header_value(case.header, r"^\.temp\s+(\S+)"))
+    with case.slots:
+        run = subprocess.run([sys.executable, "-m", "haydrive.model", "--fit-only", "--dir", str(case.folder),
+                              "--osdi", str(case.osdi)], cwd=ROOT, env=env, capture_output=True, text=True)
+    (case.folder / "fit.log").write_text(run.stdout + run.stderr)
     if run.returncode:
-        raise RecordError(f"the fit at {corner} failed: {(run.stderr.strip() or 'no message').splitlines()[-1]}")
-    return folder / "params.inc"
+        raise RecordError(f"the fit of {case.name} failed: "
+                          f"{(run.stderr.strip() or 'no message').splitlines()[-1]}")
+    return case.folder / "params.inc"
 
 
 def trap_cap():
@@ -472,21 +591,42 @@ def trap_short(reactance):
             ".ends hd_trap\n")
 
 
-def run_case(case, pool, fitted):
-    """{record: future} of every run of one case, submitted to the pool."""
+def variants(order):
+    """Every set of parts switched off that a case runs, each after the sets it needs.
+
+    The cumulative chain of PARTS always; with `order`, every subset of the four mechanisms too.
+    """
+    found = [frozenset(name for name, _ in PARTS[:k]) for k in range(len(PARTS) + 1)]
+    if order:
+        found += [frozenset(c) for k in range(len(FOUR) + 1) for c in itertools.combinations(FOUR, k)]
+    return sorted(dict.fromkeys(found), key=len)
+
+
+def run_case(case, pool, order=False):
+    """{record: future} of every run of one case, each submitted after the runs it waits on, so that
+    a job only ever waits on a job that has started or ended."""
     jobs = {}
+
+    def fitted():
+        case.params = fit_case(case)
+        return case.params
+
+    def reading_point():
+        return jobs["transistors"].result()["op1db_dbm"] - 3.0
+
+    def figures(rows, terms, read=True):
+        curve, op1db, end = phase_change(rows)
+        result = ampm.figures(rows)
+        result.update(signed_ampm_deg=end, curve=curve, rows=rows, terms=terms)
+        if read:
+            result["read"] = ampm.terms_at(rows, terms, reading_point())
+        return result
 
     def after_fit(work):
         def job():
-            case.params = fitted.result()
+            jobs["fit"].result()
             return work()
         return job
-
-    def figures(rows):
-        curve, op1db, end = phase_change(rows)
-        result = ampm.figures(rows)
-        result.update(signed_ampm_deg=end, curve=curve, rows=rows)
-        return result
 
     def two_tone_job():
         vectors = case.bench("two_tone")
@@ -501,60 +641,61 @@ def run_case(case, pool, fitted):
         figures, change, direction = envelope_record(rows)
         return {"figures": figures, "cycles": rows, "change": change, "direction": direction}
 
+    def transistors():
+        rows, terms = case.sweep("transistors", [case.netlist], with_model=False)
+        result = figures(rows, terms, read=False)
+        result["read"] = ampm.terms_at(rows, terms, result["op1db_dbm"] - 3.0)
+        return result
+
+    def edits(parts):
+        found = {}
+        if "short" in parts:
+            found["hd_trap.sp"] = trap_short(jobs["trap"].result())
+        if "retuned" in parts:
+            scale = jobs[retune_key(parts)].result()["scale"]
+            found["hd_balun.sp"] = feed_coils((ROOT / "cells" / "hd_balun.sp").read_text(), scale)
+        return found
+
+    def retune_key(parts):
+        # the coils are searched with the gate-side changes only, and kept as the shorts, the
+        # partition and the junctions are added, so that every variant with the same gate side
+        # shares its coils
+        return "retune_" + variant_name(parts & {"cfix", "cgd0"})
+
+    def variant(parts):
+        def job():
+            cards = case.cards(parts, jobs["idle"].result())
+            return figures(*case.sweep(variant_name(parts), case.model_core(cards), edits(parts)))
+        return job
+
+    def search(gate_side):
+        def job():
+            drive = drive_at(jobs[variant_name(gate_side)].result()["rows"], reading_point())
+            core = case.model_core(case.cards(gate_side, jobs["idle"].result()))
+            scale, tried = case.retune(case.folder / "retune" / variant_name(gate_side), drive, core)
+            return {"scale": scale, "tried": tried, "drive_dbm": drive}
+        return job
+
+    def shorted_load():
+        # the retuned load again with the ideal shorts in: what the shorts leave of its phase
+        gate_side = frozenset({"cfix", "cgd0"})
+        found = jobs[retune_key(gate_side)].result()
+        core = case.model_core(case.cards(gate_side, jobs["idle"].result()))
+        return case.drain_angle(case.folder / "retune" / "shorted", found["scale"], found["drive_dbm"], core,
+                                {"hd_trap.sp": trap_short(jobs["trap"].result())})
+
+    jobs["fit"] = pool.submit(fitted)
+    jobs["transistors"] = pool.submit(transistors)
+    jobs["idle"] = pool.submit(after_fit(case.idle))
+    jobs["trap"] = pool.submit(after_fit(case.trap_reactance))
+    for parts in variants(order):
+        if "retuned" in parts and retune_key(parts) not in jobs:
+            jobs[retune_key(parts)] = pool.submit(after_fit(search(parts & {"cfix", "cgd0"})))
+        jobs[variant_name(parts)] = pool.submit(after_fit(variant(parts)))
+    jobs["shorted_load"] = pool.submit(after_fit(shorted_load))
+    jobs["cap"] = pool.submit(after_fit(lambda: figures(*case.sweep("cap", edits={"hd_trap.sp": trap_cap()}))))
     jobs["envelope"] = pool.submit(after_fit(envelope_job))
     jobs["two_tone"] = pool.submit(after_fit(two_tone_job))
-    jobs["transistors"] = pool.submit(lambda: figures(case.sweep("transistors", [case.netlist], with_model=False)))
-    jobs["model"] = pool.submit(after_fit(lambda: figures(case.sweep("model"))))
-    jobs["cap"] = pool.submit(after_fit(lambda: figures(case.sweep("cap", edits={"hd_trap.sp": trap_cap()}))))
-
-    def zeroed(record, name):
-        """The model's sweep with `name` set to 0 in every card."""
-        text = case.params.read_text()
-        values = {card: {name: 0.0} for card in read_cards(text)}
-        params = case.folder / f"{record}_params.inc"
-        params.parent.mkdir(parents=True, exist_ok=True)
-        params.write_text(with_values(text, values))
-        return figures(case.sweep(record, case.model_core(params)))
-
-    def cfix():
-        text = case.params.read_text()
-        cards = read_cards(text)
-        if set(cards) != set(DEVICES):
-            raise RecordError(f"{case.params}: cards {sorted(cards)}, expected {sorted(DEVICES)}")
-        vgs = case.idle()
-        values = {card: {"cfix": float(fit.gate_capacitance(vgs[card], cards[card]))} for card in cards}
-        for card, value in values.items():
-            if not value["cfix"] > 0:
-                raise RecordError(f"{card}: gate capacitance at idle is {value['cfix']:g} F")
-        params = case.folder / "cfix_params.inc"
-        params.write_text(with_values(text, values))
-        result = figures(case.sweep("cfix", case.model_core(params)))
-        result["idle"] = {card: (vgs[card], values[card]["cfix"]) for card in cards}
-        return result
-
-    def short():
-        reactance = case.trap_reactance()
-        result = figures(case.sweep("short", edits={"hd_trap.sp": trap_short(reactance)}))
-        result["trap_ohm"] = reactance
-        return result
-
-    def retuned():
-        base = jobs["model"].result()
-        rows = base["rows"]
-        i, _ = ampm.compression_point(rows)
-        target = base["op1db_dbm"] - 3.0
-        drive = float(np.interp(target, rows[:i + 1, 1], rows[:i + 1, 0]))
-        scale, tried = case.retune(drive)
-        text = feed_coils((ROOT / "cells" / "hd_balun.sp").read_text(), scale)
-        result = figures(case.sweep("retuned", edits={"hd_balun.sp": text}))
-        result.update(scale=scale, tried=tried, drive_dbm=drive)
-        return result
-
-    jobs["cfix"] = pool.submit(after_fit(cfix))
-    jobs["cgd0"] = pool.submit(after_fit(lambda: zeroed("cgd0", "cgd")))
-    jobs["cp0"] = pool.submit(after_fit(lambda: zeroed("cp0", "cp")))
-    jobs["short"] = pool.submit(after_fit(short))
-    jobs["retuned"] = pool.submit(after_fit(retuned))
     return jobs
 
 
@@ -574,7 +715,7 @@ def table(head, rows):
     return "\n".join(lines)
 
 
-def write_records(out, cases, results, errors, params, osdi, source, command, seconds):
+def write_records(out, cases, results, errors, params, osdi, source, command, seconds, order=None):
     """Write records.md, records.csv and the curves, and return the text of records.md."""
     flat = []
 
@@ -589,13 +730,16 @@ def write_records(out, cases, results, errors, params, osdi, source, command, se
 
     text = ["# Records of the output-stage model", "",
             f"The Verilog-A model (models/hd_core.va, sha256 {source}, compiled to {_rel(osdi)}) stands in "
-            "for hd_core in the whole driver, with the cards fitted at each corner from the extracted core:", ""]
-    text += [f"- {corner}: {_rel(path)} (sha256 {_digest(path)})" for corner, path in params.items()]
+            "for hd_core in the whole driver, with the cards fitted for each case from the extracted core at "
+            "that case's own corner and range:", ""]
+    text += [f"- {name}: {_rel(path)} (sha256 {_digest(path)})" for name, path in params.items()]
     text += ["", f"Command: `{command}`, {seconds / 60:.1f} min. Powers are in dBm, available at the input and "
              "delivered to the 50-ohm load at the output. AM-PM is read from -20 dBm output up to each sweep's "
              "own P1dB - 3 dB. The signed value is the phase change there, and ampm_deg of haydrive.ampm is "
              "the largest magnitude of the change over that range. Every sweep is benches/sweep_drive.inc "
              f"stopped at {model.sweep_drive()[1] * 1e9:g} ns, after its {SWEEP_LAST_DBM:g} dBm step.", ""]
+    text += [table(["case", "records", "ngspice time (min)"],
+                   [[case.name, str(len(results.get(case.name, {}))), case.seconds / 60] for case in cases]), ""]
 
     text += ["## Single-tone sweep", ""]
     rows, far = [], []
@@ -663,55 +807,137 @@ def write_records(out, cases, results, errors, params, osdi, source, command, se
     text += [table(["case", "HD2, traps (dBc)", "HD2, capacitors (dBc)", "AM-PM, traps (deg)",
                     "AM-PM, capacitors (deg)", "signed, traps (deg)", "signed, capacitors (deg)"], rows), ""]
 
-    text += ["## Mechanisms of AM-PM", "",
-             "Each mechanism of chapter 4 of \"Identifying Mechanisms of AM-PM Distortion in Large Signal "
-             "Amplifiers\" is switched off in turn on the model, and the sweep is run again: the gate "
-             "capacitance is held at each device's own value at idle (section 4.1), the drain-gate capacitance "
-             "is removed (4.2), the feed coils are scaled until the load that the upper cascodes' channel "
-             "current sees is in phase at the model's P1dB - 3 dB drive (4.3), and each trap becomes a lossless "
-             "series LC at exactly 4.88 GHz with the trap's own reactance at the carrier (4.4). What a "
-             "mechanism removes is the model's signed AM-PM less the signed AM-PM without it, so the four "
-             "add up to the model's own when the mechanisms act alone. The transistors' signed AM-PM less "
-             "the sum is what the four leave unexplained. split.csv has the phase-change curves.", ""]
-    rows = []
+    text += ["## Phase budget and the AM-PM split", "",
+             "Every sweep of a case is read at one output power P, the transistors' own OP1dB - 3 dB, as the "
+             "change of each stage's phase from -20 dBm output to P (haydrive.ampm, terms_at). The stages follow "
+             "branch a, through segment A: the input stage (its drain against the source EMF), the gate (segment "
+             "A's gate against the input stage's drain), the x node (A's x against its gate), the y node (y "
+             "against A's x), the drain (against y) and the output (the load against the drain). Along the "
+             "branch they add up to the output's phase change. Branch b passes segment B's gate and x node and "
+             "shares every other node, so it differs from a only in how the phase from the input stage's drain "
+             "to y is shared among its gate, x and y terms, whose sum is a's.", "",
+             "The model's parts are then switched off cumulatively in a stated order, each variant on top of "
+             "those before it, after chapter 4 of \"Identifying Mechanisms of AM-PM Distortion in Large Signal "
+             "Amplifiers\": the gate capacitance held at each device's value at idle (section 4.1), the "
+             "drain-gate capacitance removed (4.2), the feed coils scaled until the load that the upper "
+             "cascodes' channel current sees is in phase at the drive that gives P with the first two off "
+             "(4.3), and each trap made a lossless series LC at exactly 4.88 GHz with the trap's own reactance "
+             "at the carrier (4.4). Outside the four follow the drain's share of the channel charge (cp = 0) "
+             "and the drain junctions, held at their idle capacitance (cj (1 + vdb/pb)^-mj at each device's "
+             "idle drain-bulk voltage, with mj = 0). The coils found with the first two off are kept for every "
+             "later step. What a step removes in a stage is that stage's term before it less its term after it, "
+             "and the rest is the last variant's term, named by its stage. The model error is the transistors' "
+             "term less the model's, so in every row the model error, the six removals and the rest add up to "
+             "the transistors' term.", ""]
+    chain_names = [variant_name(frozenset(name for name, _ in PARTS[:k])) for k in range(len(PARTS) + 1)]
+    columns = ["transistors", "model", "error"] + [name for name, _ in PARTS] + ["rest"]
+    heads = ["stage", "transistors (deg)", "model (deg)", "model error"] + [LABELS[name] for name, _ in PARTS] + ["rest"]
+    splits, misses = {}, []
     for case in cases:
-        base = get(case, "model", "signed_ampm_deg")
-        removed = []
-        for record, _ in MECHANISMS:
-            off = keep(case, "split", f"{record}_signed_ampm_deg", get(case, record, "signed_ampm_deg"))
-            removed.append(keep(case, "split", f"removed_by_{record}_deg",
-                                None if base is None or off is None else base - off))
-        total = keep(case, "split", "sum_removed_deg", None if None in removed else sum(removed))
-        transistors = get(case, "transistors", "signed_ampm_deg")
-        rows.append([case.name, signed(base)] + [signed(v) for v in removed] + [
-            signed(total), signed(None if total is None or base is None else base - total), signed(transistors),
-            signed(keep(case, "split", "unexplained_deg",
-                        None if total is None or transistors is None else transistors - total))])
-    text += [table(["case", "model (deg)"] + [label for _, label in MECHANISMS]
-                   + ["sum", "model less sum", "transistors (deg)", "unexplained (deg)"], rows), ""]
-    rows = []
-    for case in cases:
-        base = get(case, "model", "signed_ampm_deg")
-        off = keep(case, "split", "cp0_signed_ampm_deg", get(case, "cp0", "signed_ampm_deg"))
-        removed = keep(case, "split", "removed_by_cp0_deg", None if base is None or off is None else base - off)
-        rows.append([case.name, signed(base), signed(off), signed(removed)])
-    text += ["Outside the four, the drain's share of the channel charge (cp of every card set to 0), which "
-             "the model carries because the kit's hv devices show it:", "",
-             table(["case", "model (deg)", "without it (deg)", PARTITION[1]], rows), ""]
-    rows = []
-    for case in cases:
-        tried = get(case, "retuned", "tried")
-        scale = keep(case, "split", "feed_coil_scale", get(case, "retuned", "scale"))
-        rows.append([case.name,
-                     signed(keep(case, "split", "drain_load_phase_deg", None if tried is None else tried[0][1])),
-                     keep(case, "split", "retune_pin_dbm", get(case, "retuned", "drive_dbm")),
-                     None if scale is None else f"{scale:.4f}",
-                     None if scale is None else f"{FEED_COIL_NH * scale:.3f}",
-                     None if tried is None else str(len(tried)),
-                     keep(case, "split", "trap_reactance_ohm", get(case, "short", "trap_ohm"))])
-    text += ["The retuning and the ideal shorts:", "",
-             table(["case", "drain load phase (deg)", "at Pin (dBm)", "coil scale", "feed coil (nH)",
-                    "runs", "trap at f0 (ohm)"], rows), ""]
+        text += [f"### {case.name}", ""]
+        reads = [get(case, name, "read") for name in chain_names]
+        measured = get(case, "transistors", "read")
+        if measured is None or None in reads:
+            missing = [name for name, read in zip(["transistors"] + chain_names, [measured] + reads) if read is None]
+            text += [f"Not split: the {', '.join(missing)} sweep failed.", ""]
+            continue
+        point = keep(case, "split", "reading_pout_dbm", get(case, "transistors", "op1db_dbm") - 3.0)
+        found = splits[case.name] = split(measured, reads)
+        text += [f"P = {point:+.2f} dBm output. The transistors' phase change there is "
+                 f"{measured['total']:+.2f} deg and the model's {reads[0]['total']:+.2f} deg.", ""]
+        rows = []
+        for term, label, rest in STAGES + [("total", "sum over the stages", "")]:
+            for column in columns:
+                keep(case, "split", f"{column}_{term}_deg", found[term][column])
+            rows.append([label if term == "total" else f"{label} ({term})"]
+                        + [signed(found[term][column]) for column in columns])
+            if term != "total" and abs(found[term]["error"]) > STAGE_BOUND_DEG:
+                misses.append(f"{case.name}, {label}: {found[term]['error']:+.2f} deg (transistors "
+                              f"{found[term]['transistors']:+.2f}, model {found[term]['model']:+.2f})")
+        text += [table(heads, rows), ""]
+        rows = []
+        for a, b in zip(("gate_a", "x_a", "y_a"), BRANCH_B):
+            numbers = [keep(case, "branch_b", f"{who}_{term}_deg", read[term])
+                       for who, read in (("transistors", measured), ("model", reads[0])) for term in (a, b)]
+            rows.append([a[:-2]] + [signed(v) for v in numbers])
+        text += ["Branch b beside a:", "",
+                 table(["stage", "transistors, a", "transistors, b", "model, a", "model, b"], rows), ""]
+        search = get(case, "retune_" + variant_name({"cfix", "cgd0"}))
+        shorted = get(case, "shorted_load")
+        if search is not None:
+            scale = keep(case, "split", "feed_coil_scale", search["scale"])
+            keep(case, "split", "retune_pin_dbm", search["drive_dbm"])
+            keep(case, "split", "drain_load_phase_deg", search["tried"][0][1])
+            keep(case, "split", "trap_reactance_ohm", get(case, "trap"))
+            line = (f"The feed coils were scaled by {scale:.4f} ({FEED_COIL_NH * scale:.3f} nH) in {len(search['tried'])} "
+                    f"runs at {search['drive_dbm']:.2f} dBm available, from a drain load phase of "
+                    f"{search['tried'][0][1]:+.2f} deg. The ideal traps have {get(case, 'trap'):.2f} ohm at the carrier")
+            if shorted is not None:
+                keep(case, "split", "shorted_load_phase_deg", shorted)
+                line += f", and with them in place the retuned load's phase is {shorted:+.2f} deg"
+            text += [line + ".", ""]
+
+    text += ["### Summary", "",
+             "Each part summed over the stages of branch a. The model error, the six removals and the rest add "
+             "up to the transistors' phase change at P.", ""]
+    rows = [[name, signed(found["total"]["transistors"]), signed(found["total"]["error"])]
+            + [signed(found["total"][part]) for part, _ in PARTS] + [signed(found["total"]["rest"])]
+            for name, found in splits.items()]
+    text += [table(["case", "transistors (deg)", "model error"] + [LABELS[name] for name, _ in PARTS] + ["rest"],
+                   rows), ""]
+
+    text += ["## The model's stage terms against the transistors'", "",
+             f"A stage's model error may reach {STAGE_BOUND_DEG:g} deg. The core's phase forms in four stages "
+             "(gate, x node, y node, drain), and four errors of that size in one direction make the 1 deg that the "
+             "model row allows on the whole AM-PM.", ""]
+    rows = [[name] + [signed(found[term]["error"]) for term, _, _ in STAGES]
+            + [f"{max(abs(found[term]['error']) for term, _, _ in STAGES):.2f}"] for name, found in splits.items()]
+    text += [table(["case"] + [label for _, label, _ in STAGES] + ["largest (deg)"], rows), ""]
+    text += (["Misses:", ""] + [f"- {miss}" for miss in misses] if misses else
+             [f"No stage is over {STAGE_BOUND_DEG:g} deg." if splits else "No case was split."]) + [""]
+
+    text += ["## Order of the mechanisms", ""]
+    ordered = next((case for case in cases if case.name == order), None)
+    if ordered is None:
+        text += ["Not run in this record." if order in (None, "none") else f"{order} is not among the cases run.", ""]
+    else:
+        subsets = [frozenset(c) for k in range(len(FOUR) + 1) for c in itertools.combinations(FOUR, k)]
+        reads = {subset: get(ordered, variant_name(subset), "read") for subset in subsets}
+        failed = [variant_name(subset) for subset, read in reads.items() if read is None]
+        text += [f"On {ordered.name} every subset of the four mechanisms is switched off, with the partition and "
+                 "the junctions as in the model, and each variant is read at P. A subset with the load retuned "
+                 "searches its coils with its own gate-side changes (held gate capacitance, no drain-gate "
+                 "capacitance) and the kit's traps, at the drive that gives P with those changes alone, so the "
+                 "four subsets with the same gate side share their coils and the stated order reproduces the "
+                 "split above. Along an order a mechanism removes the model's phase change at P before it less "
+                 "the change after it. Over the 24 orders each mechanism's removal spans the range given, and "
+                 "its average over them (the Shapley value) does not depend on the order; the four averages add "
+                 "up to the model's change less the change with all four off.", ""]
+        if failed:
+            text += [f"Not run to the end: the {', '.join(failed)} sweep failed.", ""]
+        else:
+            effects = order_effects({subset: read["total"] for subset, read in reads.items()})
+            rows = []
+            for m in FOUR:
+                numbers = [keep(ordered, "order", f"{m}_{what}_deg", value)
+                           for what, value in zip(("stated", "least", "most", "average"), effects[m])]
+                rows.append([LABELS[m]] + [signed(v) for v in numbers])
+            rows.append(["sum", signed(sum(effects[m][0] for m in FOUR)), "", "",
+                         signed(sum(effects[m][3] for m in FOUR))])
+            text += [table(["mechanism", "stated order (deg)", "least (deg)", "most (deg)", "average (deg)"], rows), ""]
+            rows = [[LABELS[m]] for m in FOUR]
+            for term, _, _ in STAGES:
+                stage = order_effects({subset: read[term] for subset, read in reads.items()})
+                for m, row in zip(FOUR, rows):
+                    row.append(signed(keep(ordered, "order", f"{m}_{term}_average_deg", stage[m][3])))
+            text += ["Each mechanism's average over the orders, stage by stage:", "",
+                     table(["mechanism"] + [label for _, label, _ in STAGES], rows), ""]
+            rows = [["".join("x" if m in subset else "-" for m in FOUR), variant_name(subset),
+                     signed(keep(ordered, "order", f"{variant_name(subset)}_total_deg", reads[subset]["total"]))]
+                    for subset in subsets]
+            text += ["The subsets (x: switched off, in the order gate capacitance, drain-gate feedback, load "
+                     "mistuning, harmonics) and the model's phase change at P with each:", "",
+                     table(["off", "variant", "phase change (deg)"], rows), ""]
 
     if errors:
         text += ["## Failed", ""] + [f"- {name}: {message}" for name, message in errors] + [""]
@@ -750,28 +976,20 @@ def _curves(out, cases, results):
                 for row, change, direction in zip(record["cycles"], record["change"], record["direction"]):
                     writer.writerow(tag(case) + [f"{row[0] * 1e9:.3f}", direction, f"{row[1]:.4f}",
                                                  f"{row[2]:.4f}", f"{change:.4f}"])
-    sweeps = ["transistors", "model", "cap"] + [record for record, _ in MECHANISMS] + [PARTITION[0]]
-    with open(out / "sweeps.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
+    # every sweep's rows, and its stage terms step by step
+    terms = ["input", "gate_a", "gate_b", "x_a", "x_b", "y_a", "y_b", "drain", "output"]
+    with open(out / "sweeps.csv", "w", newline="") as handle, open(out / "budget.csv", "w", newline="") as other:
+        writer, budget = csv.writer(handle), csv.writer(other)
         writer.writerow(["corner", "range", "sweep", "step", "pin_dbm", "pout_dbm", "gain_db", "phase_deg",
                          "hd2_dbc"])
+        budget.writerow(["corner", "range", "sweep", "step", "pout_dbm"] + [f"{term}_deg" for term in terms])
         for case in cases:
-            for name in sweeps:
-                if name in results.get(case.name, {}):
-                    for index, row in enumerate(results[case.name][name]["rows"]):
+            for name, record in results.get(case.name, {}).items():
+                if isinstance(record, dict) and "rows" in record and "terms" in record:
+                    for index, row in enumerate(record["rows"]):
                         writer.writerow(tag(case) + [name, index] + [f"{v:.5g}" for v in row])
-    with open(out / "split.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["corner", "range", "sweep", "curve", "pout_dbm", "deg"])
-        for case in cases:
-            done = results.get(case.name, {})
-            for name in ["transistors", "model"] + [record for record, _ in MECHANISMS] + [PARTITION[0]]:
-                if name in done:
-                    for pout, deg in done[name]["curve"]:
-                        writer.writerow(tag(case) + [name, "phase_change", f"{pout:.4f}", f"{deg:.4f}"])
-                    if name not in ("transistors", "model") and "model" in done:
-                        for pout, deg in removed_curve(done["model"]["curve"], done[name]["curve"]):
-                            writer.writerow(tag(case) + [name, "removed", f"{pout:.4f}", f"{deg:.4f}"])
+                        budget.writerow(tag(case) + [name, index, f"{row[1]:.4f}"]
+                                        + [f"{record['terms'][term][index]:.4f}" for term in terms])
 
 
 def _rel(path):
@@ -822,6 +1040,8 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at a time")
     parser.add_argument("--case", action="append", default=[], metavar="NAME",
                         help="only this corner and range, such as typ_hi (may be given again)")
+    parser.add_argument("--order", default=ORDER_CASE, metavar="NAME",
+                        help=f"the case that runs every subset of the four mechanisms ({ORDER_CASE}; none for no case)")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("-j must be at least 1")
@@ -847,26 +1067,23 @@ def main(argv=None):
              for (corner, range_hi), (header, netlist) in found.items()]
     for case in cases:
         case.wrapper = out / "hd_core.sp"
-    unknown = sorted(set(args.case) - {case.name for case in cases})
+    names = {case.name for case in cases}
+    unknown = sorted(set(args.case) - names)
     if unknown:
         parser.error(f"no case {', '.join(unknown)}")
+    if args.order != "none" and args.order not in names:
+        parser.error(f"no case {args.order} for --order")
     cases = [case for case in cases if not args.case or case.name in args.case]
-    corners = sorted({case.corner for case in cases}, key=CORNERS.index)
-    # every job waits on its fit or on a sweep, never on a slot held by a waiting job, so a pool as
-    # large as the number of jobs can't deadlock
-    with ThreadPoolExecutor(max_workers=16 * len(cases)) as pool:
-        fits = {corner: pool.submit(fit_corner, out, corner, *found[(corner, 1)], osdi, slots) for corner in corners}
-        jobs = {case.name: run_case(case, pool, fits[case.corner]) for case in cases}
-        params = {}
-        for corner, job in fits.items():
-            try:
-                params[corner] = job.result()
-            except RecordError as error:
-                errors.append((f"{corner} fit", str(error)))
+    # jobs are submitted after the jobs they wait on, and the pool has a thread for every job, so a
+    # waiting job never holds back one that it waits on
+    with ThreadPoolExecutor(max_workers=64 * len(cases)) as pool:
+        jobs = {case.name: run_case(case, pool, case.name == args.order) for case in cases}
         for case in cases:
             collect(case, jobs[case.name], results, errors)
+    params = {case.name: case.params for case in cases if case.params is not None}
     command = "make model" if os.environ.get("MAKELEVEL") else "python3 -m haydrive.records " + " ".join(argv or sys.argv[1:])
-    print(write_records(out, cases, results, errors, params, osdi, source, command, time.monotonic() - started))
+    print(write_records(out, cases, results, errors, params, osdi, source, command, time.monotonic() - started,
+                        args.order))
     if errors:
         print(f"records: {len(errors)} failed", file=sys.stderr)
         return 1

@@ -5,12 +5,13 @@ of an amplitude B across 50 ohms is B^2 / 100. Two tones of amplitude A each, A 
 have the complex envelope -2jA cos(dw t) about f0; a cubic a1 x + a3 x^3 turns them into tones of
 a1 A + 9/4 a3 A^3 and third-order products of 3/4 a3 A^3.
 """
+import itertools
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from haydrive import model, records
+from haydrive import model, plots, records
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 2.44e9
@@ -168,14 +169,6 @@ def test_phase_change_is_signed():
     assert curve[-1] == pytest.approx([9.0, -3.96664], abs=1e-5)
 
 
-def test_removed_curve_on_the_base_points():
-    base = np.array([(-20, 0.0), (-10, -1.0), (0, -2.0)])
-    other = np.array([(-20, 0.0), (-5, -0.5)])
-    removed = records.removed_curve(base, other)
-    assert removed[:, 0] == pytest.approx([-20, -10, -5])
-    assert removed[:, 1] == pytest.approx([0.0, -1.0 + 1 / 3, -1.0])
-
-
 CARDS = """* fitted by haydrive.fit
 .model hd_cs_pa hd_fet vt0=0.44 cmin=3e-14 cmax=6e-14 vc=0.56 vw=0.28 cgd=2.1e-14
 .model hd_cu_p hd_fet vt0=0.69
@@ -219,3 +212,134 @@ def test_pwl_pairs_read_units_and_continuation_lines():
     pairs = model.pwl_pairs(text, "bstep step 0 v = pwl(time,")
     assert np.ravel(pairs) == pytest.approx([0, 0, 7.5e-9, 0, 8e-9, 1, 15.5e-9, 1])
     assert model.pwl_pairs(text, "bpav pav 0 v = pwl(v(step),") == [(0, -44), (1, -3.5)]
+
+
+TERMS = ["input", "gate_a", "gate_b", "x_a", "x_b", "y_a", "y_b", "drain", "output"]
+
+
+def terms(seed):
+    rng = np.random.default_rng(seed)
+    found = dict(zip(TERMS, rng.normal(0, 1, len(TERMS))))
+    found["total"] = sum(found[t] for t in ("input", "gate_a", "x_a", "y_a", "drain", "output"))
+    return found
+
+
+def test_split_adds_up_in_every_stage():
+    measured, chain = terms(1), [terms(k) for k in range(2, 9)]
+    found = records.split(measured, chain)
+    parts = ["error", "cfix", "cgd0", "retuned", "short", "cp0", "cjlin", "rest"]
+    for term, _, _ in records.STAGES:
+        row = found[term]
+        assert sum(row[p] for p in parts) == pytest.approx(measured[term], abs=1e-12)
+        assert row["model"] - sum(row[p] for p in parts[1:-1]) == pytest.approx(chain[-1][term], abs=1e-12)
+        # the fifth variant (short) less the sixth is the partition
+        assert row["cp0"] == pytest.approx(chain[4][term] - chain[5][term])
+    # over the stages the parts make the transistors' total
+    assert sum(found["total"][p] for p in parts) == pytest.approx(measured["total"], abs=1e-12)
+    assert found["total"]["model"] == pytest.approx(chain[0]["total"], abs=1e-12)
+    with pytest.raises(records.RecordError, match="6 variants"):
+        records.split(measured, chain[:-1])
+
+
+def test_order_effects_of_additive_mechanisms_do_not_depend_on_the_order():
+    alone = {"cfix": 0.4, "cgd0": -0.1, "retuned": 0.25, "short": 0.05}
+    values = {frozenset(c): 1.0 - sum(alone[m] for m in c)
+              for k in range(5) for c in itertools.combinations(records.FOUR, k)}
+    for m, (stated, least, most, average) in records.order_effects(values).items():
+        assert (stated, least, most, average) == pytest.approx((alone[m],) * 4)
+
+
+def test_order_effects_share_an_interaction_equally():
+    # gate capacitance and load mistuning remove 0.3 deg more together than apart
+    alone = {"cfix": 0.4, "cgd0": -0.1, "retuned": 0.25, "short": 0.05}
+    values = {}
+    for k in range(5):
+        for c in itertools.combinations(records.FOUR, k):
+            both = 0.3 if {"cfix", "retuned"} <= set(c) else 0.0
+            values[frozenset(c)] = 1.0 - sum(alone[m] for m in c) - both
+    effects = records.order_effects(values)
+    assert effects["cfix"][1:] == pytest.approx((0.4, 0.7, 0.55))
+    assert effects["retuned"][1:] == pytest.approx((0.25, 0.55, 0.4))
+    # the stated order switches gate capacitance off first, so load mistuning takes the interaction
+    assert effects["cfix"][0] == pytest.approx(0.4) and effects["retuned"][0] == pytest.approx(0.55)
+    assert effects["short"][1:] == pytest.approx((0.05, 0.05, 0.05))
+    assert sum(e[3] for e in effects.values()) == pytest.approx(values[frozenset()] - values[frozenset(records.FOUR)])
+    assert sum(e[0] for e in effects.values()) == pytest.approx(values[frozenset()] - values[frozenset(records.FOUR)])
+
+
+def test_linear_junction_holds_the_idle_capacitance():
+    card = {"cj": 1e-13, "pb": 0.8, "mj": 0.4}
+    found = records.linear_junction(2.4, card)
+    assert found == pytest.approx({"cj": 1e-13 * 4 ** -0.4, "mj": 0.0})
+    assert records.linear_junction(2.4, {"vt0": 0.4}) == {"cj": 0.0, "mj": 0.0}
+
+
+def test_variants_come_after_what_they_need():
+    chain = records.variants(False)
+    assert [records.variant_name(v) for v in chain] == [
+        "model", "off_cfix", "off_cfix_cgd0", "off_cfix_cgd0_retuned", "off_cfix_cgd0_retuned_short",
+        "off_cfix_cgd0_retuned_short_cp0", "off_cfix_cgd0_retuned_short_cp0_cjlin"]
+    every = records.variants(True)
+    assert len(every) == 18 and len(set(every)) == 18
+    for index, parts in enumerate(every):
+        if "retuned" in parts:
+            assert every.index(parts & {"cfix", "cgd0"}) < index
+    assert records.variant_name({"short", "cfix"}) == "off_cfix_short"
+
+
+def test_drive_at_reads_below_compression():
+    rows = law_rows()
+    # -20 dBm output is -40 dBm input; +9 dBm output is -11 dBm input
+    assert records.drive_at(rows, -20.0) == pytest.approx(-40.0)
+    assert records.drive_at(rows, 9.0) == pytest.approx(-11.0)
+    with pytest.raises(records.RecordError, match="outside"):
+        records.drive_at(rows, 20.0)
+
+
+def split_csv(path, cases):
+    lines = ["corner,range,record,name,value"]
+    for (corner, rng), seed in cases:
+        found = records.split(terms(seed), [terms(seed + k) for k in range(1, 8)])
+        for term, row in found.items():
+            for column, value in row.items():
+                lines.append(f"{corner},{rng},split,{column}_{term}_deg,{value:.6g}")
+        lines.append(f"{corner},{rng},model,gain_db,12.0")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_split_chart_parts_make_the_total(tmp_path):
+    split_csv(tmp_path / "records.csv", [(("typ", "hi"), 10), (("slow_cold", "lo"), 20)])
+    cases, parts, totals = plots.split_parts(tmp_path / "records.csv")
+    assert cases == ["typ hi", "slow_cold lo"]
+    assert len(parts) == 13
+    for k, total in enumerate(totals):
+        assert sum(heights[k] for _, heights in parts) == pytest.approx(total, abs=1e-4)
+    plots.RUN["name"] = "T1"
+    plots.plot_split(tmp_path / "records.csv", tmp_path)
+    assert (tmp_path / "split.png").stat().st_size > 0
+
+
+def test_records_hold_the_split_and_the_order(tmp_path):
+    case = records.Case(tmp_path, "slow_cold", 0, tmp_path / "header.spice", tmp_path / "cells.spice",
+                        tmp_path / "hd_core.osdi", None)
+    chain = [terms(k) for k in range(2, 9)]
+    found = {"transistors": {"read": terms(1), "op1db_dbm": 9.0},
+             "retune_off_cfix_cgd0": {"scale": 1.2, "tried": [(1.0, 20.0), (1.2, 0.05)], "drive_dbm": -9.0},
+             "trap": -91.9, "shorted_load": 0.2}
+    for k, name in enumerate(records.variant_name(v) for v in records.variants(False)):
+        found[name] = {"read": chain[k]}
+    for parts in records.variants(True):
+        found.setdefault(records.variant_name(parts), {"read": terms(30 + len(found))})
+    text = records.write_records(tmp_path, [case], {case.name: found}, [], {}, tmp_path / "hd_core.osdi",
+                                 "0" * 12, "test", 60.0, case.name)
+    assert "unexplained" not in text.lower()
+    assert "P = +6.00 dBm output" in text
+    # the synthetic terms are far apart, so stages are over the bound
+    assert "Misses:" in text and "- slow_cold_lo, x node:" in text
+    assert "| gate capacitance |" in text and "Each mechanism's average over the orders" in text
+    rows = {(r.split(",")[2], r.split(",")[3]): float(r.split(",")[4])
+            for r in (tmp_path / "records.csv").read_text().splitlines()[1:]}
+    parts = ["error", "cfix", "cgd0", "retuned", "short", "cp0", "cjlin", "rest"]
+    assert sum(rows[("split", f"{p}_total_deg")] for p in parts) == pytest.approx(
+        rows[("split", "transistors_total_deg")], abs=1e-4)
+    assert ("order", "cfix_average_deg") in rows

@@ -138,7 +138,8 @@ def plot_split(records, out):
     """Per case a stacked bar of the parts of the transistors' AM-PM at P1dB - 3 dB, from make
     model's records.csv, with the transistors' total marked."""
     cases, parts, totals = split_parts(records)
-    colours = list(plt.get_cmap("tab10").colors[:6]) + [str(g) for g in (0.85, 0.75, 0.65, 0.55, 0.45, 0.35)] + ["white"]
+    tab = plt.get_cmap("tab20").colors
+    colours = [tab[k] for k in (0, 2, 4, 6, 8, 10, 13, 15, 17, 19, 12, 14)] + ["white"]
     fig, axis = plt.subplots(figsize=(7.4, 4.2))
     places = np.arange(len(cases))
     up, down = np.zeros(len(cases)), np.zeros(len(cases))
@@ -150,11 +151,11 @@ def plot_split(records, out):
         up, down = up + np.maximum(heights, 0), down + np.minimum(heights, 0)
     axis.plot(places, totals, "D", color="k", markersize=6, label="transistors' total")
     axis.axhline(0, color="k", lw=0.8)
-    axis.set_xticks(places, [case.replace(" ", ", RANGE=") for case in cases], fontsize=8)
+    axis.set_xticks(places, [case.replace(" ", "\nRANGE=") for case in cases], fontsize=8)
     axis.set_ylabel("phase change, -20 dBm to P1dB - 3 dB (deg)")
     axis.legend(fontsize=6, ncol=1, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axis.grid(True, axis="y", alpha=0.3)
-    axis.set_title(f"AM-PM split along segment A, mechanisms off in turn on the model, run {RUN['name']}", fontsize=9)
+    axis.set_title(f"AM-PM split along segment A, mechanisms off in turn on the model\nrun {RUN['name']}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "split.png", dpi=90, metadata=METADATA)
 

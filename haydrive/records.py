@@ -862,6 +862,10 @@ def write_records(out, cases, results, errors, params, osdi, source, command, se
             rows.append([a[:-2]] + [signed(v) for v in numbers])
         text += ["Branch b beside a:", "",
                  table(["stage", "transistors, a", "transistors, b", "model, a", "model, b"], rows), ""]
+        if not case.range_hi:
+            text += ["In RANGE=lo segment B sits off with its gate at vss, so its gate and x node carry only what "
+                     "couples to them. Their phases are those of small residues, and the model is not held to "
+                     "them.", ""]
         search = get(case, "retune_" + variant_name({"cfix", "cgd0"}))
         shorted = get(case, "shorted_load")
         if search is not None:

@@ -296,7 +296,7 @@ def test_drive_at_reads_below_compression():
         records.drive_at(rows, 20.0)
 
 
-def split_csv(path, cases):
+def split_records(path, cases):
     lines = ["corner,range,record,name,value"]
     for (corner, rng), seed in cases:
         found = records.split(terms(seed), [terms(seed + k) for k in range(1, 8)])
@@ -308,7 +308,7 @@ def split_csv(path, cases):
 
 
 def test_split_chart_parts_make_the_total(tmp_path):
-    split_csv(tmp_path / "records.csv", [(("typ", "hi"), 10), (("slow_cold", "lo"), 20)])
+    split_records(tmp_path / "records.csv", [(("typ", "hi"), 10), (("slow_cold", "lo"), 20)])
     cases, parts, totals = plots.split_parts(tmp_path / "records.csv")
     assert cases == ["typ hi", "slow_cold lo"]
     assert len(parts) == 13

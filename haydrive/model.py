@@ -357,7 +357,17 @@ def compare(folder, header, netlist, params, osdi):
     for term in TERMS:
         print(f"transistor_budget_{term}_deg = {theirs[term]:.4f}")
         print(f"model_budget_{term}_deg = {ours[term]:.4f}")
-    print(f"budget_err_max_deg = {max(abs(ours[term] - theirs[term]) for term in TERMS):.4f}")
+    # in RANGE=lo segment B's gates sit at vss, so its branch terms are phases of a residue
+    compared = [term for term in TERMS if range_hi(header) or not term.endswith("_b")]
+    print(f"budget_err_max_deg = {max(abs(ours[term] - theirs[term]) for term in compared):.4f}")
+
+
+def range_hi(header):
+    """The header's .param range_hi, as a number."""
+    found = re.search(r"^\.param\s+range_hi\s*=\s*(\S+)", Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise ModelError(f"{header}: no .param range_hi, so the sweep has no range")
+    return float(found.group(1))
 
 
 def window_error(model_rows, rows):

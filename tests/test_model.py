@@ -210,3 +210,12 @@ def test_read_cv_fails_when_runs_are_missing(tmp_path):
     path.write_text(" ".join(["1e-15"] * columns) + "\n")
     with pytest.raises(model.ModelError, match="1 AC runs written, 2 planned"):
         model.read_cv(path, [("gate", {}, "gpa"), ("gate", {}, "gpb")])
+
+
+def test_range_hi_is_read_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ range_hi=0.0\n.param vdd=1.2\n.param range_hi=0.0\n")
+    assert model.range_hi(header) == 0.0
+    header.write_text(".param vdd=1.2\n")
+    with pytest.raises(model.ModelError, match="range_hi"):
+        model.range_hi(header)

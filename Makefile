@@ -87,10 +87,11 @@ crossings: $(NETLIST)
 	@cat build/crossings/run/spec/table.md
 
 # the datasheet's PNG plots (doc/*.png) from the runs of the last signoff run (make signoff) and
-# the records of make model; RUN names that run in every plot
+# the records of make model; RUN names that run in its plots, and RECORDS_RUN the make model run
 plots:
 	@test -n "$(RUN)" || { echo "make plots: RUN=NAME names the run the plots come from" >&2; exit 1; }
-	$(PYTHON) -m haydrive.plots build/signoff/haydrive doc $(wildcard build/model/records.csv) --run "$(RUN)"
+	$(PYTHON) -m haydrive.plots build/signoff/haydrive doc $(wildcard build/model/records.csv) --run "$(RUN)" \
+	  $(if $(RECORDS_RUN),--records-run "$(RECORDS_RUN)")
 
 # gm/ID tables of the kit's lv and hv MOS (built, not committed)
 gmid:

@@ -12,7 +12,9 @@ ccee39e, with the shorter drive grid and the model. Run S20 is `.ci/run` on a fr
 that commit, K1 ``make stack`` (schematic) and K2 a 20 us run of the ``stress`` deck's RANGE=0 state
 at slow_cold and typ (a study deck, not kept). Run S22 is `.ci/run` on a fresh clone of commit 02174cb,
 with all three transistor blocks drawn and every whole-driver bench on their extractions (the
-``model`` bench's sweeps on the core's alone).
+``model`` bench's sweeps on the core's alone). Run S25 is `.ci/run` on a fresh clone of commit b3d99f2, with the model
+fitted at each point's own operating point and every block extracted in its sweeps; every row value
+but the model row's equals S22's. Run M4 is ``make model`` on commit bf54d43.
 
 .. list-table::
    :header-rows: 1
@@ -164,8 +166,11 @@ with all three transistor blocks drawn and every whole-driver bench on their ext
    * - R19
      - the model's fit points are the typical RANGE=hi idle at every corner
      - model row
-     - not done here: the fit at each corner's and range's own operating point is later work
-     - S22 ``model``: 0.84 deg at worst (row 1 deg); open
+     - the ``model`` bench reads the whole driver's operating point at the corner and range and fits
+       about it, with every block extracted in its sweeps; it also prints ``ampm_err_window_deg``,
+       the model's phase change against the transistors' over their own window
+     - S25 ``model`` at every corner and range: ``ampm_err_deg`` 0.72 deg at worst (row 1 deg),
+       ``ampm_err_window_deg`` 0.83 deg at worst (fast_cold, hi): met
    * - R20
      - the upper drains' voltage to the substrate is printed nowhere
      - reliability
@@ -177,8 +182,11 @@ with all three transistor blocks drawn and every whole-driver bench on their ext
      - datasheet
      - a phase budget along the signal path in the sweep, terms summing exactly to the signed AM-PM
      - extractor tests: the identity on typed-in phasors, a known answer that catches a doubled or
-       inverted term; S22 prints the budget at every corner and range. The model's mechanisms inside
-       a stage are later work
+       inverted term; S25 prints the budget at every corner and range. M4 (typ and slow_cold, both
+       ranges): the model's error, the mechanisms switched off cumulatively, the partition, the
+       junctions and the rest by stage add up to the transistors' AM-PM in each case; the 16 subsets
+       at slow_cold RANGE=lo give every order (gate capacitance -0.42 to -0.24 deg, drain-gate
+       feedback +0.38 to +0.58 deg over the orders); records tests check that the parts add up
    * - R22
      - the core current's spread row was eased after it failed
      - project row
@@ -193,8 +201,11 @@ with all three transistor blocks drawn and every whole-driver bench on their ext
    * - R24
      - fit failures are printed, never judged
      - model row
-     - not done here: a bound on the fit's residual is later work
-     - open
+     - a fit that does not converge or passes its stated bound (8% current, 6% gate charge, 6.5%
+       junction, 12% delay) fails the bench
+     - fit tests: optimisers stopped before converging and shapes the law can't follow fail, the
+       worst fits of the eight points pass; S25 ``model``: every fit within its bound (5.96, 4.03,
+       4.69 and 8.92% at worst): met
    * - R25
      - without a step node the record's tail becomes a step of its own
      - measurement
@@ -211,7 +222,8 @@ with all three transistor blocks drawn and every whole-driver bench on their ext
      - plots said to come from one run were written by others
      - datasheet
      - ``make plots RUN=NAME`` writes the run's name into every plot from that run's folders
-     - the datasheet's plots from run S22, each titled with it
+     - the datasheet's plots from run S25 and the split's from run M4, each titled with its run;
+       the titles name the three extracted blocks
    * - R28
      - a series switch in B's coupling path moves with drive and loads the input stage
      - design
@@ -223,7 +235,9 @@ with all three transistor blocks drawn and every whole-driver bench on their ext
        drift
      - measurement
      - the extractor's ``--stage`` with branches; figures at both points
-     - S22 ``sweep``, every corner and range; the model's own stage terms are later work
+     - S22 and S25 ``sweep``, every corner and range; S25 ``model`` prints the model's terms
+       beside the transistors' (largest stage difference 0.92 deg, slow_cold RANGE=lo); M4 holds
+       each stage to 0.25 deg and misses it in six stages, listed in ``signoff/pending``
    * - R30
      - a lower-impedance drain trap costs output power
      - stretch row

@@ -57,7 +57,7 @@ def plot_ampm(runs, out):
     bottom.set_xlabel("output power into 50 ohm (dBm)")
     bottom.axhspan(-4, 4, color="0.92", zorder=0)
     top.legend(fontsize=7, ncol=2)
-    top.set_title(f"haydrive AM-AM and AM-PM at 2.44 GHz, run {RUN['name']} (extracted hd_core, other blocks schematic)", fontsize=8)
+    top.set_title(f"haydrive AM-AM and AM-PM at 2.44 GHz, run {RUN['name']} (hd_input, hd_core, hd_bias extracted)", fontsize=8)
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
     fig.tight_layout()
@@ -86,7 +86,7 @@ def plot_sparam(runs, out):
         axis.axvspan(2.40, 2.50, color="0.92", zorder=0)
         axis.grid(True, alpha=0.3)
     top.legend(fontsize=7, ncol=2)
-    top.set_title(f"haydrive small-signal response, run {RUN['name']} (extracted hd_core, other blocks schematic)", fontsize=8)
+    top.set_title(f"haydrive small-signal response, run {RUN['name']} (hd_input, hd_core, hd_bias extracted)", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "sparam.png", dpi=90, metadata=METADATA)
 
@@ -108,7 +108,7 @@ def plot_model(runs, out):
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("output phase change from -20 dBm (deg)")
     axes[0].legend(fontsize=6, ncol=2)
-    fig.suptitle(f"model (red) against the extracted core (blue), the whole driver at 2.44 GHz, run {RUN['name']}", fontsize=9)
+    fig.suptitle(f"model (red) against the transistors (blue, every block extracted), the whole driver at 2.44 GHz, run {RUN['name']}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "model.png", dpi=90, metadata=METADATA)
 
@@ -155,7 +155,7 @@ def plot_split(records, out):
     axis.set_ylabel("phase change, -20 dBm to P1dB - 3 dB (deg)")
     axis.legend(fontsize=6, ncol=1, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axis.grid(True, axis="y", alpha=0.3)
-    axis.set_title(f"AM-PM split along segment A, mechanisms off in turn on the model\nrun {RUN['name']}", fontsize=9)
+    axis.set_title(f"AM-PM split along segment A, mechanisms off cumulatively on the model\nrun {RUN['records']}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "split.png", dpi=90, metadata=METADATA)
 
@@ -166,8 +166,12 @@ def main(argv):
     parser.add_argument("out", help="folder for the PNG files")
     parser.add_argument("records", nargs="?", help="records.csv of make model")
     parser.add_argument("--run", required=True, help="name of the run that made RUNS, for the titles")
+    parser.add_argument("--records-run", help="name of the make model run that wrote RECORDS")
     args = parser.parse_args(argv)
+    if args.records and not args.records_run:
+        parser.error("--records-run names the make model run that wrote RECORDS")
     RUN["name"] = args.run
+    RUN["records"] = args.records_run
     METADATA["Description"] += f", run {args.run}"
     runs, out = Path(args.runs), Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

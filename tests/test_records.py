@@ -314,7 +314,7 @@ def test_split_chart_parts_make_the_total(tmp_path):
     assert len(parts) == 13
     for k, total in enumerate(totals):
         assert sum(heights[k] for _, heights in parts) == pytest.approx(total, abs=1e-4)
-    plots.RUN["name"] = "T1"
+    plots.RUN["records"] = "T1"
     plots.plot_split(tmp_path / "records.csv", tmp_path)
     assert (tmp_path / "split.png").stat().st_size > 0
 

@@ -37,23 +37,21 @@ The IP has no clocked logic, so it has no RTL, no OpenROAD flow and no logic fau
 The three transistor blocks are drawn with the kit's PCells (`layout/hd_input.py`, `layout/hd_core.py`,
 `layout/hd_bias.py`, each with `--png` for its picture in the datasheet). Each passes the kit's
 KLayout DRC and netgen LVS in its own configuration, and every whole-driver bench simulates their Magic
-extractions, but for the `model` bench, whose two sweeps take only the core's (listed in
-`signoff/pending`). The coils, traps and balun have no transistor and stay schematic.
+extractions. The coils, traps and balun have no transistor and stay schematic.
 
 ## Results
 
-Every figure below is from **run S22**: `.ci/run` (its `make test`, so `signoff run` of each
-configuration) on a fresh clone of commit 02174cb, 2026-12-22, with an empty HOME, on 8 cores (27 min 7
+Every figure below is from **run S25**: `.ci/run` (its `make test`, so `signoff run` of each
+configuration) on a fresh clone of commit b3d99f2, 2026-12-23, with an empty HOME, on 8 cores (27 min 20
 s), exit 0. `haydrive` ends SIGNOFF PASS (every gating row met, the start-up fault and the model fault
 caught), and so do `hd_input`, `hd_core` and `hd_bias` (DRC, LVS, extraction, each one's row, each
-one's layout fault caught). Run S23, `.ci/run` on a fresh clone of commit d6bd5e4 (the layout scripts'
-shared helpers and one KLayout run for each block's PCells, with unchanged geometry), gave the same
-value in every row and block figure, with the same verdicts, in 23 min 28 s. The transistor figures are
-from the three extracted blocks, and the model figures from the model (`models/hd_core.va`) fitted at
-the same corner, compared with a sweep of the extracted core under the schematic input stage and bias
-block. `make stack` alone runs on the schematic, since it reads device currents by name. Corners: typ
-(tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_cold (ss, 1.08/3.0 V, -20 C, wcs),
-fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed samples at typ.
+one's layout fault caught). Every row value and block figure equals run S22's (commit 02174cb, the
+same circuit and layout), except the model row, whose fit moved to each corner's and range's own
+operating point. The transistor figures are from the three extracted blocks, and the model figures
+from the model (`models/hd_core.va`) fitted at the same corner and range, compared with the same
+extracted driver. `make stack` alone runs on the schematic, since it reads device currents by name.
+Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_cold (ss, 1.08/3.0 V,
+-20 C, wcs), fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed samples at typ.
 
 | row | limit | typ | worst over corners (where) | status |
 |---|---|---|---|---|
@@ -69,7 +67,7 @@ fast_cold (ff, 1.32/3.6 V, -20 C, bcs); mismatch: 20 fixed-seed samples at typ.
 | tone gain, -30 dBm, RANGE=hi (function) | >= 12 dB | 17.96 dB | 16.56 dB (slow_hot) | met, extracted |
 | gain, RANGE=hi, 20 mismatch samples | >= 12 dB | 17.49 to 18.42 dB | - | met, extracted |
 | supply power, 20 mismatch samples | <= 75 mW | 62.8 to 69.5 mW | - | met, extracted |
-| model AM-PM against transistors, both ranges | <= 1 deg | 0.79 / 0.03 deg | 0.84 deg (fast_cold, hi) | met, model against extracted |
+| model AM-PM against transistors, both ranges | <= 1 deg | 0.49 / 0.02 deg | 0.72 deg (fast_cold, hi) | met, model against extracted |
 | project: least gain over 2.40-2.50 GHz, RANGE=hi | >= 12 dB | 17.77 dB | 16.44 dB (slow_hot) | met, extracted |
 | project: static device voltages, hv / lv | <= 3.3 / 1.5 V | 2.80 / 1.27 V | 3.10 V (fast_cold) / 1.34 V (slow_hot) | met, extracted |
 | project: RF peak 6 dB past P1dB, hv / lv, both ranges | <= 4.5 / 1.65 V | 2.54 / 1.19 V | 2.87 V (fast_cold) / 1.23 V (slow_hot) | met, extracted |
@@ -88,8 +86,13 @@ RANGE=lo at typ, same run: gain 11.61 dB, output P1dB +3.64 dBm, HD2 -64.0 dBc, 
 drive 43.9 mW. mu's least value sits at 0.1 GHz, where it is 1/|S22| of the nearly lossless output
 network. The hv figures are the worst of both hv devices of each stack (the bootstrapped upper
 cascode and the segments' lower cascodes). The `sweep` bench also prints the phase budget along the
-signal path (the datasheet's table), whose terms sum to the signed AM-PM. The design notes give each
-figure's move when the input stage and the bias block went from schematic to extracted.
+signal path (the datasheet's table), whose terms sum to the signed AM-PM. The `model` bench prints,
+beside the locked row, the model's phase change against the transistors' over their own window
+(0.83 deg at most, fast_cold RANGE=hi) and both phase budgets stage by stage. `make model` (run M4,
+commit bf54d43) splits the transistors' AM-PM into the model's error, the four mechanisms switched
+off cumulatively, the channel-charge partition, the drain junctions and what the model keeps by
+stage, which add up to it in every case (datasheet, "Records of the model"). The design notes give
+each figure's move when the input stage and the bias block went from schematic to extracted.
 
 The rows marked "project" are the project's own (not locked): the band's least gain (design review
 R15), the device stress rules (R8, R12, R13), the drains' peak to the substrate (R20), the bias's
@@ -105,12 +108,12 @@ checked, and the design notes keep the failures met on the way.
 ## Open items
 
 `signoff/pending`, which CI prints, lists what is not met, none of it a row that gates: the missed
-stretch row `ampm_lo_stretch` with its best figure and the attempts behind it, `make typ`'s time
-against its 3-minute aim, the parts of design-review findings R3, R5, R6, R7, R18 and R23 that stay open (the
-bias settles with a time constant of 20 to 27 ns, so the sweep compares adjacent windows; R7: the
-drive grid has fine steps over fewer than the top 12 dB), the kit's missing rating for the hv drain
-junction, the `model` bench's sweeps that still take the input stage and bias block from their
-schematics, and CI's 23 min 28 s against its 20-minute aim.
+stretch row `ampm_lo_stretch` with its best figure and the attempts behind it, the parts of
+design-review findings R3, R5, R6, R7, R18 and R23 that stay open (the bias settles with a time
+constant of 20 to 27 ns, so the sweep compares adjacent windows; R7: the drive grid has fine steps
+over fewer than the top 12 dB), the kit's missing rating for the hv drain junction, the six stages
+where the model's phase budget misses its 0.25-degree bound against the transistors' (run M4), and
+CI's time against its 20-minute aim.
 
 ## Use
 
@@ -122,7 +125,7 @@ signed off; SIGNOFF OPEN means that every miss is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make typ` | the S-parameters and the sweep at typical, then a short table of gain, output P1dB, AM-PM and HD2 for RANGE=hi and RANGE=lo (`haydrive/table.py`); 4 min 17 s on a fresh clone of d6bd5e4, 8 cores, the three blocks drawn and extracted first (pending: the aim is 3 min) |
+| `make typ` | the S-parameters and a sweep at typical stopped after its -4.5 dBm step (`haydrive/typ.py`, the sweep bench's figures without the device peaks), then a short table of gain, output P1dB, AM-PM, HD2 and the phase budget for RANGE=hi and RANGE=lo (`haydrive/table.py`); 2 min 30 s on a fresh clone of b3d99f2, 8 cores, the machine otherwise idle, the three blocks drawn and extracted first |
 | `make corners` | every bench at the four corners, with a table of the rows |
 | `make mc` | the mismatch rows: 20 fixed-seed samples at typical |
 | `make layout` | draws `hd_input`, `hd_core` and `hd_bias` (build/gds), runs each one's sign-off (DRC, LVS, extraction and its row), merges their extractions' fingers, then runs the whole driver's |
@@ -131,15 +134,18 @@ signed off; SIGNOFF OPEN means that every miss is on the pending list.
 | `make gmid` | gm/ID tables of the kit's lv and hv MOS (from `gmid/gmid.sp`; built, not committed) |
 | `make stack` | the output stack's DC sweep to 5x idle current at every corner (schematic) |
 | `make trapcap` | the sweep with each trap replaced by a capacitor of equal carrier reactance, at slow_cold |
-| `make model` | fits the output-stage model at typ and slow_cold and runs its records on the whole driver: two-tone, modulated envelope, trap against an equal capacitor, and the four-mechanism AM-PM split (`haydrive/records.py`, build/model/records.md) |
+| `make model` | fits the output-stage model at typ and slow_cold in both ranges and runs its records on the whole driver: two-tone, modulated envelope, trap against an equal capacitor, and the AM-PM split on the phase budget with the mechanisms switched off cumulatively (`haydrive/records.py`, build/model/records.md); 30.4 min on 5 cores (run M4) |
 | `make plots RUN=NAME` | the datasheet's PNG plots from the last `make signoff` run (and `make model`'s records where present), each titled with the run's name |
 | `make test` | the test command: pytest (`tests/`), then `signoff run` on each configuration in `signoff/` |
 | `python3 -m haydrive.ampm RAW --in vin --out voutp,voutn` | per drive step (from a `step` node if saved, else from the input's envelope): input and output power, gain, phase and HD2; then gain_db, op1db_dbm, ampm_deg, hd2_dbc; `--peak NAME=P[,N]` adds a voltage's peak 6 dB past the input P1dB; `--stage NAME=P[,N][/P[,N]]` adds the phase budget along the path (`budget_NAME_deg` at P1dB - 3 dB and at the step of peak drift, summing to `ampm_signed_deg`); `--settle-gap NS` sets how far apart the two windows of the settling check lie |
 
-The `model` bench (`haydrive/model.py`, a command bench on `hd_core`) fits the model at each corner
-from DC and C-V sweeps of the extracted core (`haydrive/fit.py`), then sweeps the whole driver once
-with the model in place of the core and once with the transistors, and prints the difference of
-their AM-PM. CI (`.ci/run`) installs what the project uses, draws the three blocks, compiles the model with
+The `model` bench (`haydrive/model.py`, a command bench on `hd_core`) reads the whole driver's
+operating point at the corner and range, fits the model there from DC and C-V sweeps of the extracted
+core (`haydrive/fit.py`, which fails a fit that does not converge or passes its stated error bound),
+then sweeps the whole driver once with the model in place of the core and once with the
+transistors, every other transistor block extracted. It prints the difference of their AM-PM
+(`ampm_err_deg`, the locked row), the largest difference of their phase change over the
+transistors' own window (`ampm_err_window_deg`), and both phase budgets stage by stage. CI (`.ci/run`) installs what the project uses, draws the three blocks, compiles the model with
 OpenVAF, runs `make test` and prints `signoff/pending`.
 
 ## Files

@@ -6,15 +6,15 @@ joined under a second hv cascode whose gate follows 0.3 of the drain swing. A se
 4.88 GHz sits on each drain, and a lumped lattice balun turns the 300-ohm differential drain load into
 50 ohms, with a second series trap at 4.88 GHz on its output. A replica of two fifths of a segment
 sets the idle current by ratio, from a constant-gm reference. A Verilog-A model of the output stage
-(`models/hd_core.va`), fitted at each corner to the drawn core, stands in for it in the records too
-long for transistors.
+(`models/hd_core.va`), fitted at each corner and range to the drawn core, stands in for it in the
+records too long for transistors.
 
-Every figure on this page is from run **S22** (`.ci/run`, so `signoff run` of the whole driver's
-configuration and of each drawn block's, on a fresh clone of commit 02174cb with an empty HOME), with
+Every figure on this page is from run **S25** (`.ci/run`, so `signoff run` of the whole driver's
+configuration and of each drawn block's, on a fresh clone of commit b3d99f2 with an empty HOME), with
 the three transistor blocks (`hd_input`, `hd_core`, `hd_bias`) simulated from their extracted layouts
 and the coils, traps and balun from their schematics, unless a line names another run or says that it
-comes from the model. Run S23, a fresh clone's `.ci/run` of commit d6bd5e4, whose layout scripts
-draw the same geometry faster, gave the same value in every row and block figure.
+comes from the model. Every row value and block figure of S25 equals run S22's (commit 02174cb, the
+same circuit and layout) except the model row, whose fit and sweeps changed in between.
 
 ## Pins
 
@@ -38,7 +38,7 @@ Temperature -20 to 85 C. No pin is trimmed.
 | 1 | 1 | segments A and B on; every x node raised about 0.25 V above the gate bias by the replica |
 | 1 | 0 | segment B's gates at vss, its cascodes on vcas; the raise is off, so B's idle x node stays within the lv rating |
 
-## Figures (run S22, extracted blocks)
+## Figures (run S25, extracted blocks)
 
 | figure | typ | slow_hot | slow_cold | fast_cold | limit |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ doubled with it, and its 2320 um pmos hangs on the reference's mirror gate; no r
 from the replica's own nodes. With the bias block extracted, slow_cold's start-up went from 0.62 us
 (run S20) to 0.74 us.
 
-## Phase budget (run S22, extracted blocks)
+## Phase budget (run S25, extracted blocks)
 
 The `sweep` bench splits the AM-PM along the signal path: each term is the change, from -20 dBm
 output to 3 dB below P1dB, of one node's phase against the node before it, reading differential node
@@ -102,7 +102,7 @@ slow_cold the x-to-y term is +1.89 against +0.75 degree and the drain term +2.37
 because with segment B off the upper cascode runs at half its current, and the pole at y moves further
 with the class-AB average current. The load and balun add nothing that moves (the output term).
 
-## Device stress (run S22, extracted blocks)
+## Device stress (run S25, extracted blocks)
 
 The project's own rules: static Vds, Vgs and Vgd of every device of the whole driver within 3.3 V
 (hv) and 1.5 V (lv) at EN=0 and at EN=1 in both ranges (the `stress` bench); RF peak Vds within
@@ -123,20 +123,20 @@ Specification (section 2.4); the kit states no operating rating for that junctio
 
 ## Curves
 
-The plots are generated files: `make plots RUN=S22` (`haydrive/plots.py`) writes them from run S22's
-folders, and each plot's title names that run. The split's plot further down comes from the records
-of `make model` (run M3) and has not been drawn again since.
+The plots are generated files: `make plots RUN=S25` (`haydrive/plots.py`) writes them from run S25's
+folders and from the records of `make model` run M4 (the split), and each plot's title names its
+run.
 
 ![AM-AM and AM-PM](ampm.png)
 
-Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S22, `sweep`
+Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S25, `sweep`
 bench, the extractor's per-step rows; extracted blocks). The grey band is the +-4 degree limit; AM-PM is
 read from -20 dBm output to 3 dB below each curve's own P1dB.
 
 ![S-parameters and stability](sparam.png)
 
 Transducer gain and differential S11 from 2.0 to 3.0 GHz, and mu from 0.1 to 10 GHz, both ranges, four
-corners (run S22, `sparam` bench; extracted blocks). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
+corners (run S25, `sparam` bench; extracted blocks). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
 peaks at 2.53 GHz at typical and 2.42 GHz at the slow corners, where the kit's MIM is 10% high; the
 band's least gain is the figure that counts (design review R15).
 
@@ -150,57 +150,74 @@ tanh (section 4.1); a constant drain-gate capacitance (section 4.2); a drain-bul
 resistance in front of all of them; and the drain's share of the channel charge, -cp q_f on the
 drain and its opposite on the source. The last two carry the 10 to 25 ps by which the kit's hv
 devices deliver their drain current late at 2.44 GHz: the inner gate trails its drive by rg times
-its capacitance (rg is fitted at 33 to 38 ohm in run S22; the kit's hv devices carry an rgo of
-35 ohm), and the partition charge adds a delay cp / gm. `models/hd_core.sp` puts one `hd_fet` in the place of each of the core's
+its capacitance, and the partition charge adds a delay cp / gm. `models/hd_core.sp` puts one `hd_fet` in the place of each of the core's
 devices, with the bootstrap's and the replica's kit passives, so the whole driver runs with the model
 and every other block as transistors; the load, traps and balun stay as they are and give the load
 and harmonic phase (sections 4.3 and 4.4). The replica's two devices are segment A's, scaled by 8/20.
 
-The `model` bench fits every device at each corner (`haydrive/fit.py`) from DC sweeps of the
+The `model` bench first reads the whole driver's operating point at the corner and range, with the
+transistors and no drive, and fits every device about it (`haydrive/fit.py`): DC sweeps of the
 extracted core with its inner nodes forced (each device's current over gate, source and drain
-voltages, the others held off) and from AC runs at 2.44 GHz with one node excited at a time (gate
-charge, drain-gate and junction capacitance, and from the drain's charge and in-phase current the
-delay that gives rg and cp), less the model's own passives. Then it sweeps the whole driver once
-with the model and once with the transistors. In these two sweeps the input stage and the bias block
-still run from their schematics (the bench holds only `hd_core`'s extraction), so its transistor
-figures differ from the `sweep` bench's by up to 0.15 dB (gain, P1dB) and 0.34 degree; this is listed in
-`signoff/pending`. Run S22:
+voltages, the others held off) and AC runs at 2.44 GHz with one node excited at a time (gate charge,
+drain-gate and junction capacitance, and from the drain's charge and in-phase current the delay that
+gives rg and cp), less the model's own passives. A fit that does not converge, or whose rms error
+passes its bound, fails the bench:
 
-| corner, RANGE | gain (dB), model / transistors | output P1dB (dBm), model / transistors | AM-PM (deg), model / transistors | difference (deg), limit 1 |
-|---|---|---|---|---|
-| typ, hi | 17.53 / 17.85 | 11.76 / 11.22 | 0.91 / 0.12 | 0.79 |
-| typ, lo | 11.31 / 11.50 | 4.61 / 3.73 | 1.09 / 1.06 | 0.03 |
-| slow_hot, hi | 16.35 / 16.47 | 8.28 / 7.16 | 0.29 / 0.61 | 0.32 |
-| slow_hot, lo | 10.19 / 10.10 | 2.02 / 0.70 | 0.63 / 0.48 | 0.15 |
-| slow_cold, hi | 16.52 / 16.64 | 9.94 / 9.70 | 1.16 / 0.75 | 0.41 |
-| slow_cold, lo | 10.37 / 10.27 | 3.97 / 3.40 | 1.78 / 2.52 | 0.75 |
-| fast_cold, hi | 17.99 / 18.46 | 13.46 / 13.51 | 1.20 / 0.36 | 0.84 |
-| fast_cold, lo | 11.71 / 12.14 | 5.67 / 5.10 | 1.22 / 1.18 | 0.04 |
+| fit | bound | worst in run S25 |
+|---|---|---|
+| drain current | 8% | 5.96% (upper cascode, slow_cold, hi) |
+| gate charge | 6% | 4.03% (lower cascode, fast_cold, lo) |
+| junction | 6.5% | 4.69% (lower cascode, fast_cold, lo) |
+| delay | 12% | 8.92% (segment B's lower cascode, slow_hot, lo) |
 
-The model's AM-PM is within 1 degree of the transistors' at every corner in both ranges (0.84 degree
-at most, fast_cold RANGE=hi). Its gain is within 0.5 dB of the transistors' (0.47 dB low at
-fast_cold RANGE=hi), and its output P1dB from 0.05 dB low to 1.32 dB high (slow_hot RANGE=lo). The
-fitted EKV current's transconductance overshoots the kit's by up to a quarter above about 2 V of
-gate-source voltage (design notes), which would let the model compress late; no run has isolated
-it. In RANGE=hi the model's AM-PM is the larger at three corners of four, by up to 0.84 degree
-(fast_cold). A core with segment B steered between the sides and denser upper cascodes, tried for
-RANGE=lo's linearity, took the model's RANGE=hi error to 1.002 degree at fast_cold (design notes), so
-the model's margin in RANGE=hi is what limits such changes.
+The hv devices' rg is fitted at 31.5 to 37.5 ohm (26.7 to 29.9 ohm for segment B's lower cascodes in
+RANGE=lo, where their source floats); the kit's hv devices carry an rgo of 35 ohm. Then the bench
+sweeps the whole driver once with the model and once with the transistors, the input stage and the
+bias block extracted in both, so its transistor figures equal the `sweep` bench's. The locked row
+compares the two AM-PMs, each read to its own P1dB - 3 dB. Beside it the bench prints the largest
+difference of their phase changes at equal output power over the transistors' own window, and the
+largest difference of their phase budgets, stage by stage at the transistors' P1dB - 3 dB (in
+RANGE=lo without segment B's branch, which carries no signal there). Run S25:
+
+| corner, RANGE | gain (dB), model / transistors | output P1dB (dBm), model / transistors | AM-PM (deg), model / transistors | difference (deg), limit 1 | over the transistors' window (deg) | largest stage difference (deg) |
+|---|---|---|---|---|---|---|
+| typ, hi | 17.64 / 17.97 | 11.48 / 11.07 | 0.61 / 0.12 | 0.49 | 0.60 | 0.21 |
+| typ, lo | 11.42 / 11.62 | 4.49 / 3.64 | 0.84 / 0.87 | 0.02 | 0.26 | 0.45 |
+| slow_hot, hi | 16.52 / 16.57 | 8.12 / 7.01 | 0.12 / 0.70 | 0.59 | 0.75 | 0.50 |
+| slow_hot, lo | 10.31 / 10.20 | 1.87 / 0.58 | 0.48 / 0.35 | 0.13 | 0.04 | 0.31 |
+| slow_cold, hi | 16.64 / 16.74 | 9.64 / 9.47 | 0.90 / 0.45 | 0.45 | 0.38 | 0.50 |
+| slow_cold, lo | 10.43 / 10.38 | 3.79 / 3.23 | 1.67 / 2.18 | 0.51 | 0.79 | 0.92 |
+| fast_cold, hi | 18.15 / 18.60 | 13.11 / 13.39 | 0.84 / 0.11 | 0.72 | 0.83 | 0.77 |
+| fast_cold, lo | 11.89 / 12.28 | 5.57 / 5.03 | 0.88 / 0.98 | 0.11 | 0.30 | 0.66 |
+
+The model's AM-PM is within 1 degree of the transistors' at every corner in both ranges (0.72 degree
+at most, fast_cold RANGE=hi), and so is its phase change over the transistors' own window (0.83
+degree at most). Fitted at the typical RANGE=hi idle at every point, as in run S22, the model was
+0.84 degree off at worst, at the same place. Its gain is within 0.5 dB of the transistors' (0.45 dB
+low at fast_cold RANGE=hi), and its output P1dB from 0.28 dB low to 1.29 dB high (slow_hot RANGE=lo).
+Stage by stage the largest differences lie in the cascodes: at fast_cold RANGE=hi the model's drain
+term leads by 0.77 degree more than the transistors' (+1.97 against +1.21), and at slow_cold RANGE=lo
+its y term leads by 0.92 degree less (+0.98 against +1.89), with the x term 0.49 degree short of the
+transistors' lag. The model's AM-PM sums these with opposite signs, which is why its total can agree
+better than its stages; the records of the model below hold its stages to 0.25 degree. A core with
+segment B steered between the sides and denser upper cascodes, tried for RANGE=lo's linearity, took
+the model's RANGE=hi error to 1.002 degree at fast_cold (design notes, with the model then fitted at
+the typical RANGE=hi idle), so the model's margin in RANGE=hi is what limits such changes.
 
 ![model against transistors](model.png)
 
 Output phase against output power, the model's and the transistors' sweeps of the `model` bench,
-each corner, both ranges (run S22).
+each corner, both ranges (run S25).
 
 ## Layout
 
 The three transistor blocks are drawn with gdstk from the kit's PCells. Each passes the kit's KLayout
 DRC and netgen LVS in its own configuration, with one row on the block alone, and every whole-driver
-bench (the `model` bench's sweeps aside, which take only the core's) simulates its Magic extraction
+bench simulates its Magic extraction
 with the fingers merged into the schematic's multi-finger devices
 (`layout/merge_fingers.py`). In the bias block's netlist the couplings under 0.5 fF are folded to
 ground, each net keeping its capacitance. The pictures are generated by each script's `--png`.
-Figures from run S22.
+Figures from run S25.
 
 | block | script | area (um2) | extracted wiring (fF) | own row | worst (limit) |
 |---|---|---|---|---|---|
@@ -264,49 +281,91 @@ and the drains are far above the knee at P1dB - 3 dB (design review R5).
 
 ## Records of the model
 
-Run M3 is `make model` (13.1 min with eight ngspice runs at a time) on commit 102add0, on the design
-as it was before the output trap and the eight-finger replica (`make model` was not run again), with
-the model fitted at typ and slow_cold from the extracted core; its tables and curves are in build/model/
-(records.md, records.csv). Every figure in this section is from the model, except the transistor
-columns.
+Run M4 is `make model` on commit bf54d43 (30.4 min with five ngspice runs at a time), with the model
+fitted per corner and range from the extracted core at that case's own operating point, and every
+transistor block extracted in the whole driver. Its tables and curves are in build/model/
+(records.md, records.csv, budget.csv). Every figure in this section is from the model, except the
+transistor columns.
 
-The four mechanisms of AM-PM ("Identifying Mechanisms of AM-PM Distortion in Large Signal
-Amplifiers", sections 4.1 to 4.4) are switched off in the model in turn: every device's gate
-capacitance held at its own idle value, the drain-gate capacitance removed, the feed coils scaled
-until the load that the upper cascodes' channel current sees is in phase at P1dB - 3 dB (by 1.17 at
-typ, 1.02 at slow_cold), and each trap made a lossless series LC at exactly 4.88 GHz. Each column is
-the AM-PM that the mechanism removes, the model's signed AM-PM at P1dB - 3 dB less that without it.
+### AM-PM split
 
-| corner, RANGE | gate capacitance | drain-gate feedback | load mistuning | harmonics | sum | model | transistors | transistors less sum |
-|---|---|---|---|---|---|---|---|---|
-| typ, hi | -0.01 | -0.15 | -0.07 | +0.01 | -0.21 | +0.82 | +0.11 | +0.32 |
-| typ, lo | -0.08 | +0.13 | -0.10 | +0.01 | -0.05 | +1.03 | +1.02 | +1.06 |
-| slow_cold, hi | -0.17 | -0.12 | -0.01 | +0.03 | -0.27 | +1.04 | +0.69 | +0.96 |
-| slow_cold, lo | -0.53 | +0.25 | -0.02 | +0.02 | -0.29 | +1.66 | +2.44 | +2.73 |
+The split starts from the phase budget. Every sweep of a case is read at one output power, the
+transistors' own P1dB - 3 dB, as each stage's phase change from -20 dBm output along segment A's
+branch, so the stages add up to the signed AM-PM there. The model's stage terms stand beside the
+transistors', and their difference is the model's error in that stage. Inside the model the
+mechanisms of "Identifying Mechanisms of AM-PM Distortion in Large Signal Amplifiers" (sections 4.1
+to 4.4) are then switched off cumulatively, in this order: every device's gate capacitance held at
+its idle value, the drain-gate capacitance removed, the feed coils scaled until the load that the
+upper cascodes' channel current sees is in phase at the drive that gives that output power (by 1.24
+at typ, 1.08 at slow_cold), and each trap made a lossless series LC at exactly 4.88 GHz. Two parts
+outside the four follow, the drain's share of the channel charge (cp = 0) and the drain junctions
+held at their idle capacitance. What a step removes is the stage's term before it less its term
+after it, and the rest is what the model keeps with all six off, named by its stage. In every stage,
+and so in the total, the model's error, the six removals and the rest add up to the transistors'
+term exactly.
 
-Outside the four, the model also carries the drain's share of the channel charge, which the kit's hv
-devices show; with it removed (cp = 0 in every card) the model's AM-PM rises by 0.26 (typ, hi), 0.24
-(typ, lo), 0.31 (slow_cold, hi) and 0.38 degree (slow_cold, lo).
+| corner, RANGE | transistors | model error | gate capacitance | drain-gate feedback | load mistuning | harmonics | channel-charge partition | drain junctions | rest |
+|---|---|---|---|---|---|---|---|---|---|
+| typ, hi | -0.08 | -0.60 | -0.03 | +0.00 | +0.14 | +0.08 | -0.18 | -0.09 | +0.59 |
+| typ, lo | +0.87 | +0.25 | -0.11 | +0.22 | +0.10 | +0.07 | -0.19 | -0.04 | +0.56 |
+| slow_cold, hi | +0.45 | -0.38 | -0.17 | +0.17 | +0.03 | +0.18 | -0.26 | -0.10 | +0.98 |
+| slow_cold, lo | +2.18 | +0.79 | -0.42 | +0.52 | +0.05 | +0.20 | -0.27 | -0.07 | +1.37 |
+
+Degrees at the transistors' P1dB - 3 dB, each part summed over the stages. By stage, at slow_cold
+RANGE=lo:
+
+| stage | transistors | model | model error | gate capacitance | drain-gate feedback | load mistuning | harmonics | partition | junctions | rest |
+|---|---|---|---|---|---|---|---|---|---|---|
+| input stage | +0.05 | +0.05 | -0.00 | +0.02 | +0.06 | +0.00 | -0.00 | +0.00 | +0.00 | -0.02 |
+| gate | +0.02 | +0.01 | +0.01 | +0.00 | +0.01 | -0.00 | -0.00 | +0.00 | +0.00 | -0.00 |
+| x node | -2.16 | -1.68 | -0.49 | +0.14 | -0.32 | -0.02 | -0.07 | -0.15 | +0.00 | -1.24 |
+| y node | +1.89 | +0.98 | +0.92 | -0.27 | +0.84 | +0.12 | +0.10 | -0.47 | -0.03 | +0.69 |
+| drain | +2.37 | +2.01 | +0.36 | -0.31 | -0.06 | -0.04 | +0.17 | +0.35 | -0.04 | +1.94 |
+| output | +0.00 | +0.00 | -0.00 | -0.00 | +0.00 | -0.00 | -0.00 | +0.00 | -0.00 | +0.00 |
 
 ![AM-PM split](split.png)
 
-Switched off alone, none of the four removes much of the model's AM-PM: the drain-gate feedback
-gives +0.13 and +0.25 degree in RANGE=lo, as the reference has it, and at most 0.15 degree against
-it in RANGE=hi; holding the gate capacitance constant raises the model's AM-PM, by up to 0.53 degree
-(slow_cold, RANGE=lo); retuning the load and shorting 2f0 ideally each move it by 0.10 degree or
-less. The four add up to -0.29 to -0.05 degree against the model's +0.82
-to +1.66, so the sum leaves 1.03 to 1.95 degrees of the model's own AM-PM unexplained, and 0.32 to
-2.73 degrees of the transistors'. The split does not switch off the model's other nonlinear parts,
-the drain junctions' capacitance against the drain swing, the class-AB bias that moves with drive,
-and the input stage, which stays as transistors; what is left lies with them or with the
-mechanisms' interaction, and neither was measured here.
+The largest part is the rest, the model's own drain-current law with every capacitance linear: the
+common source's transfer to x lags by 0.85 to 1.24 degrees with drive, and the two cascodes' terms
+(x to y, y to the drain) lead by 1.44 to 2.63 degrees, which points at the poles at x and y moving
+with the class-AB average current. Of the four mechanisms, drain-gate feedback adds up to +0.52
+degree in RANGE=lo (+0.84 at the y node less 0.32 at x), and holding the gate capacitance constant raises the model's AM-PM by up to 0.42 degree. Retuning
+the load moves it by 0.14 degree at most, and the ideal 2f0 shorts by 0.20 degree. The partition
+offsets 0.18 to 0.27 degree, and the junctions 0.10 degree at most.
+
+The model's stage terms are the check on the split. A stage's error is held to 0.25 degree, four of
+which in one direction would make the 1 degree that `model_ampm` allows. Six stages miss it, all in
+the cascodes: the model's x term lags less than the transistors' (by 0.33 to 0.50 degree at typ
+RANGE=lo and at slow_cold), its y term leads less in RANGE=lo (0.45 degree at typ, 0.92 at slow_cold)
+and its drain term by 0.36 degree at slow_cold RANGE=lo. These are listed in `signoff/pending`.
+
+| corner, RANGE | input stage | gate | x node | y node | drain | output |
+|---|---|---|---|---|---|---|
+| typ, hi | -0.02 | +0.00 | -0.21 | -0.17 | -0.20 | -0.00 |
+| typ, lo | +0.00 | +0.00 | -0.33 | +0.45 | +0.13 | -0.00 |
+| slow_cold, hi | -0.02 | +0.01 | -0.50 | +0.07 | +0.07 | +0.00 |
+| slow_cold, lo | -0.00 | +0.01 | -0.49 | +0.92 | +0.36 | -0.00 |
+
+The model's error by stage, transistors less model (degrees).
+
+The order matters most between the two gate-side mechanisms. At slow_cold RANGE=lo every subset of
+the four was run, which gives all 24 orders:
+
+| mechanism | in the order above | least over the orders | most over the orders | average over the orders |
+|---|---|---|---|---|
+| gate capacitance | -0.42 | -0.42 | -0.24 | -0.33 |
+| drain-gate feedback | +0.52 | +0.38 | +0.58 | +0.47 |
+| load mistuning | +0.05 | -0.01 | +0.05 | +0.01 |
+| harmonics | +0.20 | +0.15 | +0.25 | +0.20 |
+
+### Two-tone, envelope and trap
 
 | corner, RANGE | IM3 at -20 dBm total available (dBc) | IM3 at -10 dBm (dBc) | output power at -10 dBm (dBm) | envelope phase at -10 / -6 dBm (deg) |
 |---|---|---|---|---|
-| typ, hi | -46.3 | -27.8 | 6.72 | +0.74 / +1.55 |
-| typ, lo | -46.2 | -27.7 | 0.50 | +1.43 / +2.96 |
-| slow_cold, hi | -42.5 | -24.6 | 5.47 | +1.14 / +1.92 |
-| slow_cold, lo | -42.2 | -24.5 | -0.67 | +1.83 / +3.35 |
+| typ, hi | -45.6 | -27.3 | 6.90 | +0.57 / +0.94 |
+| typ, lo | -45.6 | -27.2 | 0.69 | +1.26 / +2.62 |
+| slow_cold, hi | -41.7 | -24.0 | 5.67 | +1.06 / +1.76 |
+| slow_cold, lo | -41.4 | -24.0 | -0.50 | +1.92 / +3.37 |
 
 Two tones at 2.44 GHz +- 10 MHz (`benches/two_tone.sp`), total available power in steps from -34 to
 -4 dBm: the worse of the two IM3 products against the tone beside it, and the output envelope's
@@ -315,10 +374,10 @@ IM3 relative to the tones rises 2 dB per dB of drive up to about -16 dBm.
 
 | corner, RANGE | top output power (dBm) | AM-PM rising (deg) | AM-PM falling (deg) | largest rising less falling (deg) |
 |---|---|---|---|---|
-| typ, hi | 7.83 | +0.51 | +0.55 | -0.22 |
-| typ, lo | 1.62 | +0.97 | +1.00 | -0.17 |
-| slow_cold, hi | 6.58 | +0.81 | +0.84 | -0.37 |
-| slow_cold, lo | 0.47 | +1.35 | +1.37 | -0.26 |
+| typ, hi | 8.02 | +0.41 | +0.48 | -0.24 |
+| typ, lo | 1.81 | +0.87 | +0.91 | -0.20 |
+| slow_cold, hi | 6.79 | +0.80 | +0.86 | -0.43 |
+| slow_cold, lo | 0.65 | +1.47 | +1.50 | -0.31 |
 
 A carrier whose available power rises linearly in dB from -44 to -9 dBm in 1 us and falls back
 (`benches/envelope.sp`): AM-PM cycle by cycle against the envelope, from -20 dBm output up, in each
@@ -327,10 +386,10 @@ over a 1 us envelope.
 
 | corner, RANGE | HD2, traps / capacitors (dBc) | AM-PM, traps / capacitors (deg) |
 |---|---|---|
-| typ, hi | -45.0 / -27.3 | 0.82 / 0.72 |
-| typ, lo | -45.5 / -27.6 | 1.03 / 0.97 |
-| slow_cold, hi | -37.2 / -27.5 | 1.04 / 0.89 |
-| slow_cold, lo | -36.9 / -27.0 | 1.66 / 1.56 |
+| typ, hi | -63.8 / -47.4 | 0.61 / 0.53 |
+| typ, lo | -64.1 / -47.6 | 0.84 / 0.78 |
+| slow_cold, hi | -47.9 / -40.6 | 0.90 / 0.76 |
+| slow_cold, lo | -47.5 / -40.1 | 1.67 / 1.56 |
 
-The trap against a 0.709 pF capacitor of equal carrier reactance on each drain, on the model: as on
-the transistors (run S8), the trap takes 10 to 18 dB off HD2 and adds 0.06 to 0.15 degree of AM-PM.
+The traps against a 0.709 pF capacitor of equal carrier reactance on each drain, on the model: as on
+the transistors (run T1), the traps take 7 to 16 dB off HD2 and add 0.06 to 0.14 degree of AM-PM.

@@ -274,6 +274,27 @@ What failed on the way:
 - A grid whose last step was held 13 ns failed the settling check at slow_cold, RANGE=lo; the holds
   from -2 dBm up are what that check needs at slow_cold.
 
+With every transistor block extracted, `make typ` took 4 min 17 s on a fresh clone of d6bd5e4. It
+now runs a sweep of its own (`haydrive/typ.py` writes its configuration and deck under build/typ):
+the sweep bench's deck, its drive stopped after the -4.5 dBm step at 581.5 ns, its post line without
+the device peaks, and the sweep rows repeated on it. At typ the first step past 1 dB compression is
+-5.5 dBm in RANGE=hi and -6.5 dBm in RANGE=lo, so the stop keeps two and four more steps. P1dB is
+interpolated between the steps on either side of 1 dB compression, and every other figure is read
+below it, so the figures match the full sweep's to every printed digit (run F, the sweep bench at
+typ on commit d11ad7e, against make typ on a fresh clone of 1073697):
+
+| figure | RANGE=hi, sweep bench | RANGE=hi, make typ | RANGE=lo, sweep bench | RANGE=lo, make typ |
+|---|---|---|---|---|
+| gain (dB) | 17.9691 | 17.9691 | 11.6201 | 11.6201 |
+| output P1dB (dBm) | 11.0706 | 11.0706 | 3.6399 | 3.6399 |
+| AM-PM (deg) | 0.1240 | 0.1240 | 0.8664 | 0.8664 |
+| HD2 (dBc) | -63.7326 | -63.7326 | -64.0086 | -64.0086 |
+
+The budget terms, the swing probes and the rows of steps 0 to 19 agree to four decimals as well.
+The three blocks are drawn, extracted and merged side by side (`make -j 3`, about 10 s against
+16 s in series). The RANGE=hi transient, 136 s, is still the long pole. On a fresh clone of b3d99f2
+with the machine otherwise idle, `make typ` took 2 min 30 s.
+
 ## make model: the records' first runs
 - The two-tone steps first failed their settling check (0.021 dB between the last two envelope
   periods at slow_cold, RANGE=hi): the gate bias follows the envelope's mean slowly, so the top steps
@@ -293,12 +314,25 @@ listed in `signoff/pending` until the row was met; run S14 then ended SIGNOFF OP
 sweeps stopped at -3.5 dBm, that fault (the replica's common-source device given the segment's card,
 so the segments idle at a fifth of their current) no longer reached 1 dB compression, so the model
 bench failed at every point under it, and a crash is no catch. It was replaced by the replica's
-cascode given the segment's card (tests/faults/model_replica_cascode_card.patch): with the model as
+cascode given the segment's card (a patch since replaced, below): with the model as
 it stands, the model bench completes at all eight points under it and misses at slow_cold RANGE=lo
 (1.37 deg against 1), by the own script above, and run S17 caught it. Two other slips were tried there: the bootstrap's
 lower capacitor drawn at the upper one's size on one side (a step failed the settling check at
 slow_cold RANGE=lo), and the replica's resistor ten times long (the model's segments lost their bias
 at typ RANGE=hi).
+
+Once the model was fitted at each point's own operating point, that fault was no longer caught: its
+largest error was 0.80 deg (slow_cold RANGE=lo), because the fit takes the shifted bias in. The
+replica cascode given the upper cascode's card reached 1.004 deg, too close to count. Two model slips
+were tried in its place: the drain's share of the channel charge with the wrong sign on the drain
+(the model no longer compressed at fast_cold RANGE=hi, 0.97 dB at most, and passed at slow_cold
+RANGE=lo with 0.07 deg) and the lower cascode's drain-gate capacitance read without halving (0.12 and
+0.84 deg, no catch). The fault is now `tests/faults/model_gate_charge_sign.patch`: the ln cosh term
+of the gate charge's tanh integral with the wrong sign, so the model's gate capacitance falls across
+threshold while the fit has it rise. The fit passes its bounds under it, and the row misses at
+slow_cold RANGE=lo, 1.88 deg against 1 (0.05 to 0.70 deg at the seven other points; the model bench
+at all eight points with the patch applied and the model compiled again, as the fault's build line
+does in signoff's copy).
 
 ## RANGE=lo ten times as nonlinear as RANGE=hi: where the phase forms, and a steered segment B not adopted
 - Failed: RANGE=lo's AM-PM is 1.02 deg at typ and 2.44 deg at slow_cold against 0.11 and 0.69 deg in
@@ -492,3 +526,50 @@ the core is extracted in both. None needed a fix beyond the bias block's gate fe
 - Left as drawn: the bias block is 430 x 280 um and sparse, because the 244-finger pmos mirror
   (reference and replica feed interdigitated) sits in one row. Two common-centroid rows would roughly
   halve the block; no row bounds its area.
+
+## The model at its own operating point, and the AM-PM split on the phase budget
+The `model` bench fitted every device at the typical RANGE=hi idle at every corner and range
+(finding R19). It now runs an operating point of the whole driver with the transistors at the run's
+corner and range (bias as in the sweep, no drive), prints it (`op_<node>_v`), and centres every DC
+and C-V sweep on it: the held terminals, the cascode gate offsets and the points where the drain-gate
+capacitances are read. At RANGE=lo segment B's gates sit at 0 V and its x nodes at 1.18 to 1.35 V. The
+bench's whole-driver decks also take hd_input and hd_bias from their extracted netlists (the
+configuration's `extracted` keys), which the S22 bench ran from their schematics.
+
+- Failed (fit bounds): bounds first set from the typical fits alone (6, 5, 5 and 6%) failed the lower
+  cascodes' delay fit at slow_hot RANGE=hi (7.72%) and at slow_cold RANGE=lo (6.82%, segment B, whose
+  x node floats there). Fix: the bounds come from all eight points, about a third above the worst
+  fit of each kind (the worst fits are kept as test cases that must pass):
+
+  | fit | bound | worst of the eight points |
+  |---|---|---|
+  | drain current | 8% | 5.96% (upper cascodes, slow_cold RANGE=hi) |
+  | gate charge | 6% | 4.03% (lower cascodes, fast_cold RANGE=lo) |
+  | junction | 6.5% | 4.69% (lower cascodes, fast_cold RANGE=lo) |
+  | delay | 12% | 8.92% (segment B's lower cascode, slow_hot RANGE=lo) |
+
+- Failed (budget comparison): the bench's largest stage difference read 4 to 12 deg in RANGE=lo. The
+  cause is segment B's branch: with B's gates at vss its x and y terms are phases of a small residue
+  (the transistors' -11.42 and +11.17 deg at slow_cold, nearly cancelling), which the model does not
+  follow. Fix: in RANGE=lo `budget_err_max_deg` leaves out B's terms.
+- Failed (planted fault): see the planted model fault above.
+
+The split switched each mechanism off alone and read every variant at its own P1dB - 3 dB, so its
+terms did not add up (finding R21). `make model` now fits the model per corner and range, reads every
+sweep of a case at one output power (the transistors' own P1dB - 3 dB) stage by stage, and switches
+the mechanisms off cumulatively: gate capacitance held, drain-gate capacitance removed, the load
+retuned, ideal 2f0 shorts, then the channel-charge partition and the drain junctions. Per stage the
+model's error, the six removals and what is left add up to the transistors' term. The coils of the
+retuned load are searched with the gate-side changes only and kept for the later steps, so the
+subsets with the same gate side share one search, and the stated order reproduces the split from the
+16 subsets that give every order. Run M4 (`make model` on commit bf54d43, 30.4 min with five ngspice
+runs at a time) leaves the model's stage terms over the 0.25 deg bound in six places (listed in
+`signoff/pending`); the model's x term lags less than the transistors', and in RANGE=lo its y term
+leads less.
+
+- Slow (CI): with the model bench's operating point, its extracted blocks and the fault's model
+  compiled again, CI took 27 min 20 s (run S25, `.ci/run` on a fresh clone of commit b3d99f2) against
+  23 min 28 s in run S23: the whole driver's rows 606 s against 528 s, its two faults 787 s against
+  600 s. It stays within its 30-minute bound. A shorter `bias_ratio` transient (EN at 0.3 us, 2.3 us
+  without a step limit) gave the same ratio to five digits at typ but took 23 s against 24 s for one
+  run, so it was not kept.

@@ -64,7 +64,8 @@ DEVICES = {
     "hd_cs_r": ("xdut.rg", "0", "xdut.xcore.xr"), "hd_cc_r": ("xdut.rc", "xdut.xcore.xr", "xdut.rc"),
 }
 # switched off in this order, each step on top of those before it: the four mechanisms of chapter 4
-# of the reference, then the parts of the model outside them
+# of "Identifying Mechanisms of AM-PM Distortion in Large Signal Amplifiers", then the parts of the
+# model outside them
 PARTS = [("cfix", "gate capacitance"), ("cgd0", "drain-gate feedback"), ("retuned", "load mistuning"),
          ("short", "harmonics"), ("cp0", "channel-charge partition"), ("cjlin", "drain junctions")]
 LABELS = dict(PARTS)

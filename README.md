@@ -135,7 +135,7 @@ signed off; SIGNOFF OPEN means that every miss is on the pending list.
 | `make stack` | the output stack's DC sweep to 5x idle current at every corner (schematic) |
 | `make trapcap` | the sweep with each trap replaced by a capacitor of equal carrier reactance, at slow_cold |
 | `make model` | fits the output-stage model at typ and slow_cold in both ranges and runs its records on the whole driver: two-tone, modulated envelope, trap against an equal capacitor, and the AM-PM split on the phase budget with the mechanisms switched off cumulatively (`haydrive/records.py`, build/model/records.md); 30.4 min on 5 cores (run M4) |
-| `make plots RUN=NAME` | the datasheet's PNG plots from the last `make signoff` run (and `make model`'s records where present), each titled with the run's name |
+| `make plots RUN=NAME RECORDS_RUN=NAME` | the datasheet's PNG plots from the last `make signoff` run and `make model`'s records where present, each titled with the run that made it |
 | `make test` | the test command: pytest (`tests/`), then `signoff run` on each configuration in `signoff/` |
 | `python3 -m haydrive.ampm RAW --in vin --out voutp,voutn` | per drive step (from a `step` node if saved, else from the input's envelope): input and output power, gain, phase and HD2; then gain_db, op1db_dbm, ampm_deg, hd2_dbc; `--peak NAME=P[,N]` adds a voltage's peak 6 dB past the input P1dB; `--stage NAME=P[,N][/P[,N]]` adds the phase budget along the path (`budget_NAME_deg` at P1dB - 3 dB and at the step of peak drift, summing to `ampm_signed_deg`); `--settle-gap NS` sets how far apart the two windows of the settling check lie |
 

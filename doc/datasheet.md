@@ -123,7 +123,7 @@ Specification (section 2.4); the kit states no operating rating for that junctio
 
 ## Curves
 
-The plots are generated files: `make plots RUN=S25` (`haydrive/plots.py`) writes them from run S25's
+The plots are generated files: `make plots RUN=S25 RECORDS_RUN=M4` (`haydrive/plots.py`) writes them from run S25's
 folders and from the records of `make model` run M4 (the split), and each plot's title names its
 run.
 

@@ -170,8 +170,9 @@ passes its bound, fails the bench:
 | junction | 6.5% | 4.69% (lower cascode, fast_cold, lo) |
 | delay | 12% | 8.92% (segment B's lower cascode, slow_hot, lo) |
 
-The hv devices' rg is fitted at 31.5 to 37.5 ohm (26.7 to 29.9 ohm for segment B's lower cascodes in
-RANGE=lo, where their source floats); the kit's hv devices carry an rgo of 35 ohm. Then the bench
+The hv devices' rg is fitted at 31.5 to 37.5 ohm (26.7 and 29.9 ohm for segment B's lower cascodes
+in RANGE=lo at slow_hot and slow_cold, where their source floats); the kit's hv devices carry an rgo
+of 35 ohm. Then the bench
 sweeps the whole driver once with the model and once with the transistors, the input stage and the
 bias block extracted in both, so its transistor figures equal the `sweep` bench's. The locked row
 compares the two AM-PMs, each read to its own P1dB - 3 dB. Beside it the bench prints the largest

@@ -289,8 +289,7 @@ def main(argv=None):
         osdi = Path(args.osdi)
         if not osdi.is_file():
             raise ModelError(f"{osdi}: the compiled model is missing (make build/models/hd_core.osdi)")
-        if "range_hi" not in header.read_text():
-            raise ModelError(f"{header}: no .param range_hi, so the driver has no range")
+        range_hi(header)  # a header without a range fails before the fit
         params = run_fit(folder, header, netlist, osdi)
         if args.fit_only:
             return 0
@@ -358,7 +357,8 @@ def compare(folder, header, netlist, params, osdi):
         print(f"transistor_budget_{term}_deg = {theirs[term]:.4f}")
         print(f"model_budget_{term}_deg = {ours[term]:.4f}")
     # in RANGE=lo segment B's gates sit at vss, so its branch terms are phases of a residue
-    compared = [term for term in TERMS if range_hi(header) or not term.endswith("_b")]
+    both = range_hi(header) != 0
+    compared = [term for term in TERMS if both or not term.endswith("_b")]
     print(f"budget_err_max_deg = {max(abs(ours[term] - theirs[term]) for term in compared):.4f}")
 
 
@@ -469,10 +469,17 @@ def sweep(run, header, core, osdi=None):
                       "xdut inp inn out en range vdd vddhv 0 haydrive", f".include {run / 'drive.inc'}",
                       ".end", ""])
     ngspice(run, "sweep.sp", deck, osdi=osdi, paths=[cells])
-    vectors = rawfile.read(run / "sweep.raw")
+    rows, terms = read_sweep(run / "sweep.raw")
+    np.savetxt(run / "rows.txt", rows, fmt="%.4f", header="pin_dbm pout_dbm gain_db phase_deg hd2_dbc")
+    return rows, terms
+
+
+def read_sweep(raw):
+    """(rows, stage terms) of a whole-driver sweep's raw file, read as haydrive.ampm reads the sweep
+    bench."""
+    vectors = rawfile.read(raw)
     node = ampm.voltage(vectors, "step")
     rows = ampm.sweep(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"), node)
-    np.savetxt(run / "rows.txt", rows, fmt="%.4f", header="pin_dbm pout_dbm gain_db phase_deg hd2_dbc")
     return rows, ampm.driver_terms(vectors, node)
 
 

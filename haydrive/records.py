@@ -423,10 +423,7 @@ class Case:
         (run / "sweep_drive.inc").write_text(model.sweep_drive()[0])
         deck = self.driver_deck(f"whole-driver sweep ({name})", cells, run / "sweep_drive.inc")
         self.simulate(run, "sweep.sp", deck, with_model)
-        vectors = rawfile.read(run / "sweep.raw")
-        node = ampm.voltage(vectors, "step")
-        rows = ampm.sweep(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"), node)
-        return rows, ampm.driver_terms(vectors, node)
+        return model.read_sweep(run / "sweep.raw")
 
     def bench(self, name):
         """The raw vectors of benches/NAME.sp run with the model."""

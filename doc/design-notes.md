@@ -277,7 +277,9 @@ What failed on the way:
 With every transistor block extracted, `make typ` took 4 min 17 s on a fresh clone of d6bd5e4. It
 now runs a sweep of its own (`haydrive/typ.py` writes its configuration and deck under build/typ):
 the sweep bench's deck, its drive stopped after the -4.5 dBm step at 581.5 ns, its post line without
-the device peaks, and the sweep rows repeated on it. At typ the first step past 1 dB compression is
+the device peaks, and the sweep rows repeated on it. A second bench named `sweep` in that
+configuration was refused, since bench and row names must be unique across included files, so the
+bench is `sweep_typ` and its rows carry that suffix. At typ the first step past 1 dB compression is
 -5.5 dBm in RANGE=hi and -6.5 dBm in RANGE=lo, so the stop keeps two and four more steps. P1dB is
 interpolated between the steps on either side of 1 dB compression, and every other figure is read
 below it, so the figures match the full sweep's to every printed digit (run F, the sweep bench at

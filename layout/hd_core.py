@@ -171,12 +171,15 @@ def label(cell, level, text, x, y, port=True):
 
 
 def klayout(script, **variables):
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    with tempfile.NamedTemporaryFile("w", suffix=".py") as file:
-        file.write(script)
-        file.flush()
+    # The kit's PCell library writes a fixed file name in the temporary folder at start-up, so
+    # KLayout runs in parallel (make -j) race for it: each run gets a folder of its own.
+    with tempfile.TemporaryDirectory() as scratch:
+        environment = dict(os.environ, TMPDIR=scratch,
+                           KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+        file = Path(scratch) / "script.py"
+        file.write_text(script)
         defines = [word for key, value in variables.items() for word in ("-rd", f"{key}={value}")]
-        subprocess.run(["klayout", "-zz", *defines, "-r", file.name], env=environment, check=True,
+        subprocess.run(["klayout", "-zz", *defines, "-r", str(file)], env=environment, check=True,
                        stdout=subprocess.DEVNULL)
 
 

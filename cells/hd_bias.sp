@@ -98,6 +98,9 @@ xibi_pd pbi    pbi    vdd   vdd sg13_lv_pmos w=30u l=0.5u ng=2
 xibi_p  ibi    pbi    vdd   vdd sg13_lv_pmos w=120u l=0.5u ng=8
 * 1 um: EN=0 pulls pbi to vdd against 50 uA at most while the reference stops
 xibi_off pbi   en_lv  vdd   vdd sg13_lv_pmos w=1u l=0.13u
+* 1 um: EN=0 holds ibi, which the mirror no longer drives, at vss, so the input stage's gate
+* bias does not drift by leakage
+xibi_pull ibi  enb_lv vss   vss sg13_lv_nmos w=1u l=0.13u
 
 * rg, the output-stage gate bias
 * 4 pF: 16 ohm at 2.44 GHz beside the 3 kohm feeds

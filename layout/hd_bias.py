@@ -137,6 +137,7 @@ def rows():
         mos("xls_n1", "nmos", "ls_b1", "en_lv", "vss", 4, 0.13),
         mos("xls_n2", "nmos", "ls_b2", "enb_lv", "vss", 4, 0.13),
         mos("xrg_off", "nmos", "rg", "enb_lv", "vss", 2, 0.13),
+        mos("xibi_pull", "nmos", "ibi", "enb_lv", "vss", 1, 0.13),
         mos("xrb_off", "nmos", "rgb", "rangeb_lv", "vss", 2, 0.13),
         mos("xrs_n", "nmos", "rgb", "range_lv", "rg", 4, 0.13),
         mos("xsk_his", "nmos", "sk_hi", "range_lv", "vss", 10, 0.13),

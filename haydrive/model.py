@@ -213,6 +213,9 @@ def cv_deck(header, core, plan, out="cv.txt", real="gv.txt"):
             reals.append(f"g_{node}")
         lines.append(f"wrdata {out} {' '.join(lets)}")
         lines.append(f"wrdata {real} {' '.join(reals)}")
+        # every ac run leaves a plot, and ngspice slows with each one it keeps (77 s against
+        # 2.7 s for the 406 runs of a fit, the same numbers written)
+        lines.append("destroy all")
         lines.append(f"alter @v_{excited}[acmag] = 0")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -279,6 +282,8 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--osdi", default=str(OSDI))
     parser.add_argument("--fit-only", action="store_true")
+    parser.add_argument("--gate-cv", action="store_true",
+                        help="after the fit, only the compiled model's gate C-V against the transistors'")
     args = parser.parse_args(argv)
     try:
         header = Path(_env("SIGNOFF_HEADER"))
@@ -290,8 +295,11 @@ def main(argv=None):
         if not osdi.is_file():
             raise ModelError(f"{osdi}: the compiled model is missing (make build/models/hd_core.osdi)")
         range_hi(header)  # a header without a range fails before the fit
-        params = run_fit(folder, header, netlist, osdi)
+        params, plan = run_fit(folder, header, netlist, osdi)
         if args.fit_only:
+            return 0
+        if args.gate_cv:
+            print(f"gate_cv_err_pct = {100 * gate_cv(folder, header, params, plan, osdi):.3f}")
             return 0
         compare(folder, header, netlist, params, osdi)
     except (ModelError, fit.FitError, ampm.AmpmError, rawfile.RawFileError, OSError) as err:
@@ -309,7 +317,7 @@ def _env(name):
 
 def run_fit(folder, header, netlist, osdi):
     """The driver's operating point, the DC and C-V sweeps of the extracted core and of the model's
-    passives about it, then the fit."""
+    passives about it, then the fit; returns the model cards' file and the C-V plan."""
     op = operating_point(folder / "op", header, netlist)
     for node in PORTS + INNER:
         print(f"op_{node}_v = {op[node]:.4f}")
@@ -331,7 +339,37 @@ def run_fit(folder, header, netlist, osdi):
     params, report = fit.fit_core(sweeps, core, passives, float(_env("SIGNOFF_TEMP")), op, real, real_passives)
     print(report)
     (folder / "params.inc").write_text(fit.model_cards(params))
-    return folder / "params.inc"
+    return folder / "params.inc", plan
+
+
+GATES = ["gpa", "gna", "gpb", "gnb"]
+
+
+def gate_cv(folder, header, params, plan, osdi):
+    """The compiled model's C-V deck at the fit's own points, against the transistors' (gate_cv_error).
+    It runs the model as ngspice does, so a slip in the Verilog-A that the fit's own equations don't
+    share shows here."""
+    model = folder / "fit" / "model.sp"
+    model.write_text(f".include {params}\n.include {WRAPPER}\n")
+    ngspice(folder / "fit", "cv_model.sp", cv_deck(header, model, plan, out="cv_model.txt", real="gv_model.txt"),
+            osdi=osdi)
+    return gate_cv_error(read_cv(folder / "fit" / "cv.txt", plan), read_cv(folder / "fit" / "cv_model.txt", plan))
+
+
+def gate_cv_error(theirs, ours):
+    """The largest, over the four output-stage gates, of the rms difference of the model's gate
+    capacitance (`ours`, a read_cv table) from the transistors' (`theirs`) over the gate sweep, per
+    the transistors' largest."""
+    worst = 0.0
+    for gate in GATES:
+        if ("gate", gate) not in theirs or ("gate", gate) not in ours:
+            raise ModelError(f"the C-V gate sweep with {gate} excited is missing")
+        c = np.array([row[gate] for _, row in theirs[("gate", gate)]])
+        m = np.array([row[gate] for _, row in ours[("gate", gate)]])
+        if len(m) != len(c) or not (np.all(np.isfinite(m)) and np.all(np.isfinite(c)) and np.max(c) > 0):
+            raise ModelError(f"the gate C-V of {gate} is unequal in length, not finite or not positive")
+        worst = max(worst, float(np.sqrt(np.mean((m - c) ** 2)) / np.max(c)))
+    return worst
 
 
 TERMS = ["input", "gate_a", "gate_b", "x_a", "x_b", "y_a", "y_b", "drain", "output"]

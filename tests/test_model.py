@@ -219,3 +219,29 @@ def test_range_hi_is_read_from_the_header(tmp_path):
     header.write_text(".param vdd=1.2\n")
     with pytest.raises(model.ModelError, match="range_hi"):
         model.range_hi(header)
+
+
+def gate_table(scale, points=5):
+    """A read_cv table of the gate sweep: every gate's own capacitance 100 fF times scale[gate]."""
+    return {("gate", gate): [({gate: 0.1 * k}, {gate: 100e-15 * scale.get(gate, 1.0)}) for k in range(points)]
+            for gate in model.GATES}
+
+
+def test_gate_cv_error_is_zero_for_a_model_equal_to_the_transistors():
+    assert model.gate_cv_error(gate_table({}), gate_table({})) == pytest.approx(0.0)
+
+
+def test_gate_cv_error_is_the_worst_gate_in_either_order():
+    theirs = gate_table({})
+    assert model.gate_cv_error(theirs, gate_table({"gpa": 1.10, "gnb": 0.95})) == pytest.approx(0.10)
+    assert model.gate_cv_error(theirs, gate_table({"gpa": 0.95, "gnb": 1.10})) == pytest.approx(0.10)
+
+
+def test_gate_cv_error_fails_on_a_missing_sweep_or_a_nan():
+    theirs = gate_table({})
+    short = dict(theirs)
+    del short[("gate", "gnb")]
+    with pytest.raises(model.ModelError, match="gnb"):
+        model.gate_cv_error(theirs, short)
+    with pytest.raises(model.ModelError, match="gpa"):
+        model.gate_cv_error(theirs, gate_table({"gpa": float("nan")}))

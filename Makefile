@@ -1,5 +1,6 @@
 # haydrive: every user command. `signoff` (the project's sign-off command) runs the benches;
-# ngspice, OpenVAF, KLayout and python3 (numpy, scipy, pytest, gdstk) are needed on PATH.
+# ngspice, OpenVAF, KLayout, xschem and python3 with the packages of requirements.txt are needed on
+# PATH.
 CONFIG  := signoff/haydrive.toml
 CORES   ?= $(shell nproc)
 SIM     := signoff sim $(CONFIG) -j $(CORES)
@@ -10,7 +11,7 @@ GDS     := $(BLOCKS:%=build/gds/%.gds)
 NETLIST := $(BLOCKS:%=build/extracted/%_merged.spice)
 OSDI    := build/models/hd_core.osdi
 
-.PHONY: typ corners mc gmid stack trapcap vcas-shift crossings plots test pytest signoff layout model clean
+.PHONY: typ views corners mc gmid stack trapcap vcas-shift crossings plots test pytest signoff layout model clean
 
 # the drawn blocks, which every whole-driver bench simulates extracted, with their fingers merged
 build/gds/%.gds: layout/%.py
@@ -46,6 +47,12 @@ typ:
 	@echo
 	@echo "Sweep figures from make typ's sweep_typ, stopped after its $(TYP_LAST_DBM) dBm step (no device peaks):"
 	@$(PYTHON) -m haydrive.table build/typ/run --bench sweep_typ
+
+# Touchstone views of the whole driver (build/views, never committed): the sparam bench at the four
+# corners, then one .s3p file for each corner and range
+views: $(NETLIST)
+	$(SIM) sparam --corner $(CORNERS) --samples 0 --out build/views/run
+	$(PYTHON) -m haydrive.touchstone build/views/run build/views
 
 # every bench at the four corners, and a table of the rows
 corners: $(NETLIST)
@@ -105,7 +112,8 @@ gmid:
 # the README's test command: unit tests, then the sign-off of every configuration
 test: pytest signoff
 
-pytest:
+# test_touchstone runs the sparam bench on the extracted blocks
+pytest: $(NETLIST)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(NETLIST) $(OSDI)

@@ -1,4 +1,4 @@
-* sparam: gain, gain step, differential S11 and mu of the whole driver, both ranges
+* sparam: gain, gain step, differential S11, S22, reverse isolation and mu of the whole driver, both ranges
 * Ports 1 (inp) and 2 (inn) form the 100-ohm differential input, port 3 (out) the 50-ohm output;
 * mixed-mode from the single-ended matrix, d = (1 - 2)/sqrt2 and c = (1 + 2)/sqrt2, so the transducer
 * gain is |Ssd|^2.
@@ -41,6 +41,18 @@ foreach r 1 0
   let ispeak = mag(ssd) ge vecmax(mag(ssd))
   let val = mean(ispeak*real(frequency))*length(ispeak)/1e9
   set peak_{$r} = "$&val"
+  * output match and reverse isolation over the band, and the differential S11 at the carrier.
+  * The isolation is kept positive: the band's largest |Sds| in dB, negated.
+  let val = db(sdd11[44])
+  set s11c_{$r} = "$&val"
+  let val = vecmax(db(s_3_3[40,50]))
+  set s22_{$r} = "$&val"
+  let reverse = (s_1_3 - s_2_3)/sqrt(2)
+  let val = -vecmax(db(reverse[40,50]))
+  set iso_{$r} = "$&val"
+  * the single-ended three-port matrix for the Touchstone view, here and over 0.1-10 GHz; wrdata
+  * gives each complex vector as two columns, real then imaginary, under its name
+  wrdata sparam3_band_{$r}.dat s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
   * 0.1 to 10 GHz for mu
   sp dec 40 0.1e9 10e9
   let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
@@ -60,6 +72,7 @@ foreach r 1 0
   let mucm = (1 - mag(scc11)^2) / (mag(s_3_3 - dc*(real(scc11) - j(imag(scc11)))) + mag(scs*ssc))
   let val = vecmin(mucm)
   set mucm_{$r} = "$&val"
+  wrdata sparam3_wide_{$r}.dat s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
 end
 let step = $gain_1 - $gain_0
 * the worse of the two ranges: max(a, b) = (a + b + |a - b|)/2
@@ -74,5 +87,11 @@ echo "mu_lo = $mu_0"
 echo "mu_cm_hi = $mucm_1"
 echo "mu_cm_lo = $mucm_0"
 echo "peak_ghz_hi = $peak_1"
+echo "s11_carrier_hi_db = $s11c_1"
+echo "s11_carrier_lo_db = $s11c_0"
+echo "s22_hi_db = $s22_1"
+echo "s22_lo_db = $s22_0"
+echo "iso_hi_db = $iso_1"
+echo "iso_lo_db = $iso_0"
 .endc
 .end

@@ -1,7 +1,8 @@
 """Gain, output P1dB, AM-PM and HD2 of both ranges, from the sweep runs of a `signoff sim` folder.
 
 The phase budget follows when the sweeps printed one: each stage's phase change from -20 dBm output,
-at P1dB - 3 dB and at the step of peak drift, in both ranges.
+at P1dB - 3 dB and at the step of peak drift, in both ranges. Segment B's branch terms are given in
+RANGE=hi only, since in RANGE=lo B's gates sit at vss and its terms are phases of a residue.
 
     python3 -m haydrive.table OUT [--corner typ] [--bench sweep]
 
@@ -91,10 +92,17 @@ def table(out, corner="typ", bench="sweep"):
             raise TableError(f"{out / 'spec' / 'values.csv'}: no row at {corner} range_hi={range_hi:g} "
                              f"({label}): did its sweep run?")
         log = out / "spec" / bench / folders[range_hi] / "post.log"
-        found = logs[label] = figures(log)
+        found = figures(log)
         cells = [f"{value(found, name, log):.{decimals}f}" for _, name, decimals in COLUMNS]
+        logs[label] = found if range_hi else {name: text for name, text in found.items() if not segment_b(name)}
         lines.append("| " + " | ".join([label] + cells) + " |")
     return lines + budget(logs)
+
+
+def segment_b(name):
+    """Whether a printed figure is a term of segment B's branch (budget_x_b_deg, budget_x_b_peak_deg)."""
+    match = re.fullmatch(r"budget_(\w+?)(_peak)?_deg", name)
+    return bool(match) and match[1].endswith("_b")
 
 
 def budget(logs):

@@ -172,6 +172,65 @@ def test_budget_follows_the_table(tmp_path, capsys):
     ]
 
 
+# segment B's branch where B carries no signal (RANGE=lo): large and opposite at x and y
+BRANCH_B_LO = """budget_gate_b_deg = 0.0005
+budget_x_b_deg = -6.4307
+budget_y_b_deg = 5.7245
+budget_gate_b_peak_deg = 0.0005
+budget_x_b_peak_deg = -6.4307
+budget_y_b_peak_deg = 5.7245
+"""
+
+BRANCH_B_HI = """budget_gate_b_deg = 0.0213
+budget_y_b_deg = 0.3002
+budget_gate_b_peak_deg = 0.0131
+budget_y_b_peak_deg = 0.0512
+"""
+
+
+def test_budget_gives_segment_b_in_range_hi_only(tmp_path, capsys):
+    hi = HI + BUDGET_HI + BRANCH_B_HI
+    lo = LO + BUDGET_LO + BRANCH_B_LO
+    assert table.main([str(make_out(tmp_path / "typ", hi=hi, lo=lo))]) == 0
+    assert capsys.readouterr().out.splitlines()[len(EXPECTED) + 3:] == [
+        "| input | -0.004 | -0.004 | 0.000 | -0.030 |",
+        "| x_a | -1.600 | -1.600 | -1.394 | -1.500 |",
+        "| x_b | -1.627 | -1.627 | - | - |",
+        "| gate_b | 0.021 | 0.013 | - | - |",
+        "| y_b | 0.300 | 0.051 | - | - |",
+        "| sum (signed AM-PM) | 0.111 | 0.111 | 1.015 | -1.200 |",
+    ]
+
+
+def test_segment_b_only_in_range_lo_gives_no_row(tmp_path, capsys):
+    out = make_out(tmp_path / "typ", hi=HI + BUDGET_HI, lo=LO + BUDGET_LO + BRANCH_B_LO)
+    assert table.main([str(out)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert not any(line.startswith(("| gate_b ", "| y_b ")) for line in lines)
+    assert "| x_b | -1.627 | -1.627 | - | - |" in lines
+
+
+def test_range_lo_keeps_segment_a_and_the_common_terms(tmp_path, capsys):
+    lo = LO + BRANCH_B_LO + "budget_y_a_deg = 0.6984\nbudget_y_a_peak_deg = 0.7001\n"
+    hi = HI + "budget_y_a_deg = 0.2731\nbudget_y_a_peak_deg = 0.0270\n" + BRANCH_B_HI
+    assert table.main([str(make_out(tmp_path / "typ", hi=hi, lo=lo))]) == 0
+    assert capsys.readouterr().out.splitlines()[len(EXPECTED) + 3:] == [
+        "| y_a | 0.273 | 0.027 | 0.698 | 0.700 |",
+        "| gate_b | 0.021 | 0.013 | - | - |",
+        "| y_b | 0.300 | 0.051 | - | - |",
+        "| sum (signed AM-PM) | - | - | - | - |",
+    ]
+
+
+@pytest.mark.parametrize("name, branch_b", [
+    ("budget_x_b_deg", True), ("budget_x_b_peak_deg", True), ("budget_gate_b_deg", True),
+    ("budget_x_a_deg", False), ("budget_x_a_peak_deg", False), ("budget_drain_deg", False),
+    ("ampm_signed_deg", False), ("gain_db", False), ("budget_x_b", False),
+])
+def test_segment_b_terms(name, branch_b):
+    assert table.segment_b(name) is branch_b
+
+
 # ---- make typ's own sweep: the sweep bench stopped after a drive step ----
 
 def test_drive_stopped_after_the_step():

@@ -17,7 +17,6 @@ import argparse
 import csv
 import hashlib
 import itertools
-import math
 import os
 import re
 import shutil
@@ -31,19 +30,17 @@ from pathlib import Path
 import numpy as np
 
 from haydrive import ampm, fit, model, rawfile
+from haydrive.envelope import cycles, envelope_record
+from haydrive.record_base import F0, RecordError
+from haydrive.split import (BRANCH_B, FEED_COIL_NH, FOUR, LABELS, PARTS, STAGES, drive_at, feed_coils,
+                            linear_junction, order_effects, phase_change, read_cards, split, trap_cap, trap_short,
+                            variant_name, variants, with_values)
+from haydrive.two_tone import OFFSET, two_tone, two_tone_record
 
 ROOT = model.ROOT
 BENCHES = ROOT / "benches"
-F0 = 2.44e9
-OFFSET = 10e6           # each two-tone tone sits this far from f0
-RSOURCE = 100.0
-RLOAD = 50.0
 CORNERS = ("typ", "slow_cold")
 RANGES = (1, 0)
-SPAN = 9                # two-tone products are fitted up to f0 + 9 offsets, in four zones
-ENVELOPE_FLOOR = 0.1    # envelope points below this share of the peak carry no phase
-IM3_SETTLE_DB = 0.1     # two-tone IM3 may move this much between a step's last two periods
-IM3_FLOOR_DBC = -60.0   # below it IM3 is not held to IM3_SETTLE_DB
 RETUNE_DEG = 0.1        # the retuned drain load's phase at the reading drive
 RETUNE_TRIES = 8
 RETUNE_CYCLES = 8
@@ -63,323 +60,11 @@ DEVICES = {
     "hd_cu_n": ("xdut.xcore.gun", "xdut.xcore.yn", "xdut.dn"),
     "hd_cs_r": ("xdut.rg", "0", "xdut.xcore.xr"), "hd_cc_r": ("xdut.rc", "xdut.xcore.xr", "xdut.rc"),
 }
-# switched off in this order, each step on top of those before it: the four mechanisms of chapter 4
-# of "Identifying Mechanisms of AM-PM Distortion in Large Signal Amplifiers", then the parts of the
-# model outside them
-PARTS = [("cfix", "gate capacitance"), ("cgd0", "drain-gate feedback"), ("retuned", "load mistuning"),
-         ("short", "harmonics"), ("cp0", "channel-charge partition"), ("cjlin", "drain junctions")]
-LABELS = dict(PARTS)
-FOUR = [name for name, _ in PARTS[:4]]
-# branch a of the budget (segment A): its terms, and what the last variant leaves in each
-STAGES = [("input", "input stage", "input stage"), ("gate_a", "gate", "gate rest"),
-          ("x_a", "x node", "x node"), ("y_a", "y node", "y node"), ("drain", "drain", "drain rest"),
-          ("output", "output", "output")]
-BRANCH_B = ("gate_b", "x_b", "y_b")
 # A stage's model error (transistors less model) may reach 0.25 deg. The core's phase forms in four
 # stages (gate, x, y, drain), and four errors of this size in one direction make the 1 deg that the
 # model row allows on the whole AM-PM, so a larger one is no longer small against what the row judges.
 STAGE_BOUND_DEG = 0.25
 ORDER_CASE = "slow_cold_lo"
-FEED_COIL_NH = 3.3
-FEED_COIL_NH = 3.3
-
-
-class RecordError(RuntimeError):
-    """A record that can't be made: the message says which and why."""
-
-
-def dbm(watts):
-    return 10 * np.log10(watts / 1e-3)
-
-
-# two-tone
-
-def products():
-    """(zone, k) of every product m f0 + k offset that two tones at f0 +- offset make, zones 0 to 3."""
-    found = []
-    for m in range(4):
-        for k in range(-SPAN, SPAN + 1):
-            if (k - m) % 2 == 0 and (m > 0 or k >= 0):
-                found.append((m, k))
-    return found
-
-
-def tone_fit(t, v, ta, tb, f0=F0, offset=OFFSET):
-    """{k: complex amplitude} of the first zone's products f0 + k offset over [ta, tb].
-
-    Over half the beat period the zones of odd and even order are not orthogonal, so every product
-    of zones 0 to 3 is fitted together, by least squares weighted as in haydrive.ampm.
-    """
-    lo, hi = np.searchsorted(t, ta, side="left"), np.searchsorted(t, tb, side="right")
-    tw, vw, weight = ampm.window(t[lo:hi], v[lo:hi], ta, tb)
-    columns, first = [], {}
-    for m, k in products():
-        f = m * f0 + k * offset
-        if f == 0:
-            columns.append(np.ones_like(tw))
-            continue
-        first[(m, k)] = len(columns)
-        columns += [np.cos(2 * np.pi * f * tw), np.sin(2 * np.pi * f * tw)]
-    basis = np.column_stack(columns)
-    if len(tw) < 2 * basis.shape[1]:
-        raise RecordError(f"{len(tw)} time points in [{ta:.4g}, {tb:.4g}] s: too few for the two-tone fit")
-    root = np.sqrt(weight)
-    coef, *_ = np.linalg.lstsq(basis * root[:, None], vw * root, rcond=None)
-    return {k: coef[i] - 1j * coef[i + 1] for (m, k), i in first.items() if m == 1}
-
-
-def tones(t, vin, vout, ta, tb, f0=F0, offset=OFFSET, rsource=RSOURCE, rload=RLOAD):
-    x = tone_fit(t, vin, ta, tb, f0, offset)
-    y = tone_fit(t, vout, ta, tb, f0, offset)
-    if min(abs(x[-1]), abs(x[1]), abs(y[-1]), abs(y[1])) == 0:
-        raise RecordError(f"a tone is missing in the window ending at {tb:.4g} s")
-    pin = dbm((abs(x[-1]) ** 2 + abs(x[1]) ** 2) / (8 * rsource))
-    pout = dbm((abs(y[-1]) ** 2 + abs(y[1]) ** 2) / (2 * rload))
-    floor = lambda a: max(a, 1e-15)
-    return {"pin_dbm": pin, "pout_dbm": pout, "gain_db": pout - pin,
-            "im3_low_dbc": 20 * np.log10(floor(abs(y[-3])) / abs(y[-1])),
-            "im3_high_dbc": 20 * np.log10(floor(abs(y[3])) / abs(y[1])),
-            "input": x, "output": y}
-
-
-def two_tone(t, vin, vout, node, f0=F0, offset=OFFSET, rsource=RSOURCE, rload=RLOAD):
-    """Per drive step the tones() of its last envelope period, which must agree with the period before."""
-    period = 1 / (2 * offset)
-    found = []
-    for index, start, end in ampm.steps(t, node):
-        if end - 2 * period < start:
-            raise RecordError(f"two-tone step {index} holds {(end - start) / period:.2f} envelope periods: "
-                              "too short for two")
-        before = tones(t, vin, vout, end - 2 * period, end - period, f0, offset, rsource, rload)
-        last = tones(t, vin, vout, end - period, end, f0, offset, rsource, rload)
-        for k in (-1, 1):
-            moved = (last["output"][k] / last["input"][k]) / (before["output"][k] / before["input"][k])
-            db, deg = 20 * np.log10(abs(moved)), np.degrees(np.angle(moved))
-            if abs(db) > ampm.SETTLE_DB or abs(deg) > ampm.SETTLE_DEG:
-                raise RecordError(f"two-tone step {index} is unsettled: the tone at f0 {k:+d} offset moves "
-                                  f"{db:+.3f} dB and {deg:+.3f} deg between its last two envelope periods")
-        for side in ("im3_low_dbc", "im3_high_dbc"):
-            if max(last[side], before[side]) > IM3_FLOOR_DBC and abs(last[side] - before[side]) > IM3_SETTLE_DB:
-                raise RecordError(f"two-tone step {index} is unsettled: {side} moves "
-                                  f"{last[side] - before[side]:+.3f} dB between its last two envelope periods")
-        found.append(last)
-    if len(found) < 2:
-        raise RecordError("a two-tone run needs at least two steps")
-    return found
-
-
-def envelope_curve(step, reference, offset=OFFSET, rsource=RSOURCE, rload=RLOAD, points=400):
-    """(pin_dbm, pout_dbm, phase_deg, rising) over one envelope period of a two-tone step.
-
-    The phase is the output envelope's against the input envelope as the driver's small-signal
-    response `reference` ({k: H} of the tones at f0 + k offset) would pass it. This takes out the
-    small-signal group delay, which turns the two tones 3.6 deg apart (typ, hi). Powers are
-    instantaneous (envelope) powers.
-    """
-    tau = np.arange(points) / (2 * offset * points)
-    beat = {k: np.exp(2j * np.pi * k * offset * tau) for k in step["output"]}
-    x = sum(step["input"][k] * beat[k] for k in (-1, 1))
-    linear = sum(reference[k] * step["input"][k] * beat[k] for k in (-1, 1))
-    y = sum(step["output"][k] * beat[k] for k in step["output"])
-    keep = np.abs(x) >= ENVELOPE_FLOOR * np.abs(x).max()
-    rising = np.gradient(np.abs(x)) > 0
-    return (dbm(np.abs(x[keep]) ** 2 / (8 * rsource)), dbm(np.abs(y[keep]) ** 2 / (2 * rload)),
-            np.degrees(np.angle(y[keep] / linear[keep])), rising[keep])
-
-
-def two_tone_record(steps, offset=OFFSET):
-    """Rows per step (pin, pout, gain, im3 low, im3 high, envelope phase at its peak) and the curves."""
-    first = steps[0]
-    reference = {k: first["output"][k] / first["input"][k] for k in (-1, 1)}
-    rows, curves = [], []
-    for index, step in enumerate(steps):
-        pin, pout, phase, rising = envelope_curve(step, reference, offset)
-        peak = np.argmax(pin)
-        rows.append((step["pin_dbm"], step["pout_dbm"], step["gain_db"], step["im3_low_dbc"],
-                     step["im3_high_dbc"], phase[peak]))
-        curves += [(index, a, b, c, "rising" if r else "falling") for a, b, c, r in zip(pin, pout, phase, rising)]
-    return np.array(rows), curves
-
-
-# modulated envelope
-
-def cycles(t, vin, vout, f0=F0, rsource=RSOURCE, rload=RLOAD):
-    """Per whole carrier cycle (time at its middle, pin_dbm, pout_dbm, phase_deg), phase unwrapped."""
-    count = int((t[-1] - t[0]) * f0 * (1 + 1e-12))
-    if count < 2:
-        raise RecordError(f"the record holds {count} carrier cycles")
-    edges = t[0] + np.arange(count + 1) / f0
-    rows = []
-    for a, b in zip(edges[:-1], edges[1:]):
-        lo, hi = np.searchsorted(t, a, side="left"), np.searchsorted(t, b, side="right")
-        if hi - lo < ampm.MIN_POINTS_PER_CYCLE:
-            raise RecordError(f"the cycle at {a:.4g} s has {hi - lo} time points: fewer than "
-                              f"{ampm.MIN_POINTS_PER_CYCLE}")
-        tw, xw, weight = ampm.window(t[lo:hi], vin[lo:hi], a, b)
-        _, ow, _ = ampm.window(t[lo:hi], vout[lo:hi], a, b)
-        x1 = ampm.fit(tw, xw, f0, weight)[1]
-        y1 = ampm.fit(tw, ow, f0, weight)[1]
-        if x1 == 0 or y1 == 0:
-            raise RecordError(f"no carrier in the cycle at {a:.4g} s")
-        rows.append(((a + b) / 2, dbm(abs(x1) ** 2 / (8 * rsource)), dbm(abs(y1) ** 2 / (2 * rload)),
-                     np.angle(y1 / x1)))
-    rows = np.array(rows)
-    rows[:, 3] = np.degrees(np.unwrap(rows[:, 3]))
-    return rows
-
-
-def envelope_record(rows):
-    """AM-PM of a rising and falling envelope, from cycles(): each cycle's phase change against the
-    rising envelope's phase at -20 dBm output, and the figures over the cycles from -20 dBm output
-    up: each direction's largest change (signed) and the largest difference between them at equal
-    input power (signed, rising minus falling), with the input power where it lies."""
-    pin, pout, phase = rows[:, 1], rows[:, 2], rows[:, 3]
-    apex = int(np.argmax(pin))
-    if apex == 0 or apex == len(pin) - 1:
-        raise RecordError("the envelope does not rise and fall")
-    rising, falling = np.arange(apex + 1), np.arange(apex, len(pin))
-    lo = ampm.AMPM_FROM_DBM
-    if pout[rising].min() > lo or pout[falling].min() > lo:
-        raise RecordError(f"the envelope stays above {lo:g} dBm output in one direction")
-    order = rising[np.argsort(pout[rising])]
-    change = phase - np.interp(lo, pout[order], phase[order])
-    read = pout >= lo
-    biggest = lambda part: change[part][np.argmax(np.abs(change[part]))]
-    up, down = rising[read[rising]], falling[read[falling]]
-    grid = np.linspace(max(pin[up].min(), pin[down].min()), pin[apex], 400)
-    by = lambda part: np.interp(grid, pin[part][np.argsort(pin[part])], change[part][np.argsort(pin[part])])
-    difference = by(up) - by(down)
-    k = int(np.argmax(np.abs(difference)))
-    figures = {"top_pin_dbm": pin[apex], "top_pout_dbm": pout[apex], "ampm_rising_deg": biggest(up),
-               "ampm_falling_deg": biggest(down), "largest_difference_deg": difference[k],
-               "difference_at_pin_dbm": grid[k]}
-    direction = np.where(np.arange(len(pin)) <= apex, "rising", "falling")
-    return figures, change, direction
-
-
-# sweeps
-
-def phase_change(rows):
-    """(curve, op1db, end): the phase change from -20 dBm output up to op1db - 3 dB as (pout, deg)
-    rows, and its signed value at op1db - 3 dB (ampm_deg of haydrive.ampm is the largest magnitude)."""
-    pout, phase = rows[:, 1], rows[:, 3]
-    i, f = ampm.compression_point(rows)
-    op1db = pout[i - 1] + f * (pout[i] - pout[i - 1])
-    lo, hi = ampm.AMPM_FROM_DBM, op1db - 3.0
-    at = lambda x: np.interp(x, pout[:i + 1], phase[:i + 1])
-    inside = (pout[:i + 1] > lo) & (pout[:i + 1] < hi)
-    curve = np.array([(lo, 0.0)] + [(p, at(p) - at(lo)) for p in pout[:i + 1][inside]] + [(hi, at(hi) - at(lo))])
-    return curve, op1db, at(hi) - at(lo)
-
-
-
-
-# model cards
-
-def read_cards(text):
-    """{card: {parameter: value}} of every .model card, '+' lines joined."""
-    cards = {}
-    for line in model.logical_lines(text):
-        fields = line.split()
-        if fields and fields[0].lower() == ".model":
-            try:
-                cards[fields[1].lower()] = {k.lower(): float(v) for k, v in (f.split("=") for f in fields[3:])}
-            except ValueError:
-                raise RecordError(f"unreadable model card: {line[:80]!r}")
-    return cards
-
-
-def with_values(text, values):
-    """The cards of `text` with parameters set or added: values = {card: {parameter: value}}."""
-    lines, seen = [], set()
-    for line in model.logical_lines(text):
-        fields = line.split()
-        if fields and fields[0].lower() == ".model" and fields[1].lower() in values:
-            name = fields[1].lower()
-            pairs = dict(f.split("=") for f in fields[3:])
-            pairs.update({k: f"{v:.6g}" for k, v in values[name].items()})
-            line = " ".join(fields[:3] + [f"{k}={v}" for k, v in pairs.items()])
-            seen.add(name)
-        lines.append(line)
-    missing = sorted(set(values) - seen)
-    if missing:
-        raise RecordError(f"no model card for {', '.join(missing)}")
-    return "\n".join(lines) + "\n"
-
-
-def feed_coils(text, scale):
-    """hd_balun.sp with both feed coils scaled."""
-    pattern = re.compile(r"^(xlf[pn]\s+\S+\s+\S+\s+hd_coil\s+l=)([0-9.]+)n\b", re.M)
-    found = pattern.findall(text)
-    if len(found) != 2:
-        raise RecordError(f"hd_balun.sp: {len(found)} feed coils found, expected xlfp and xlfn")
-    return pattern.sub(lambda m: f"{m.group(1)}{float(m.group(2)) * scale:.6g}n", text)
-
-
-
-def linear_junction(vdb, card):
-    """cj and mj that hold a card's drain junction at its capacitance at vdb (mj = 0 leaves the
-    charge cj v_db, which is linear)."""
-    found = {"pb": 0.8, "mj": 0.4, **card}
-    return {"cj": float(fit.junction_capacitance(vdb, found)) if found.get("cj", 0.0) > 0 else 0.0, "mj": 0.0}
-
-
-def variant_name(parts):
-    """The folder of the model variant with `parts` switched off, named in the stated order."""
-    return "off_" + "_".join(name for name, _ in PARTS if name in parts) if parts else "model"
-
-
-def drive_at(rows, pout_dbm):
-    """The available input power at which a sweep's output reaches pout_dbm, below compression."""
-    i, _ = ampm.compression_point(rows)
-    pin, pout = rows[:i + 1, 0], rows[:i + 1, 1]
-    if not pout[0] <= pout_dbm <= pout[-1]:
-        raise RecordError(f"{pout_dbm:.2f} dBm output is outside the sweep's {pout[0]:.2f} to {pout[-1]:.2f} dBm")
-    return float(np.interp(pout_dbm, pout, pin))
-
-
-# split
-
-def split(transistors, chain):
-    """{term: {column: deg}} of branch a at the reading point, and "total" over its stages.
-
-    transistors and every entry of chain are terms read at that point (terms_at), chain running from
-    the model through each variant of PARTS in turn. The columns are the transistors' term, the
-    model's, the model's error (transistors less model), what each part removes (its variant's
-    predecessor less it) and the rest (the last variant's term), so that in every stage the error,
-    the removals and the rest add up to the transistors' term.
-    """
-    if len(chain) != len(PARTS) + 1:
-        raise RecordError(f"the split needs the model and {len(PARTS)} variants, got {len(chain)} sweeps")
-    found = {}
-    for term, _, _ in STAGES:
-        row = {"transistors": transistors[term], "model": chain[0][term],
-               "error": transistors[term] - chain[0][term]}
-        for (name, _), before, after in zip(PARTS, chain, chain[1:]):
-            row[name] = before[term] - after[term]
-        row["rest"] = chain[-1][term]
-        found[term] = row
-    found["total"] = {column: sum(found[term][column] for term, _, _ in STAGES) for column in found["input"]}
-    return found
-
-
-def order_effects(values, stated=tuple(FOUR)):
-    """{mechanism: (stated, least, most, average)} of what a mechanism removes, over every order.
-
-    values maps each subset (frozenset) of the mechanisms to the model's phase change with that
-    subset switched off. Along an order a mechanism removes the value before it less the value with
-    it; the average over every order is its Shapley value, and the four averages add up to the
-    model's value less the value with all of them off.
-    """
-    mechanisms = list(stated)
-    taken = {m: {} for m in mechanisms}
-    for order in itertools.permutations(mechanisms):
-        before = frozenset()
-        for m in order:
-            taken[m][order] = values[before] - values[before | {m}]
-            before = before | {m}
-    return {m: (taken[m][tuple(stated)], min(taken[m].values()), max(taken[m].values()),
-                sum(taken[m].values()) / math.factorial(len(mechanisms))) for m in mechanisms}
 
 
 # runs
@@ -568,132 +253,112 @@ def fit_case(case):
     return case.folder / "params.inc"
 
 
-def trap_cap():
-    return (".subckt hd_trap d vss\n"
-            "* 0.709 pF, the trap's carrier reactance, drawn as in benches/trapcap.sp\n"
-            "xc d vss cap_cmim w=21.69u l=21.69u\n"
-            ".ends hd_trap\n")
+def fitted(case):
+    case.params = fit_case(case)
+    return case.params
 
 
-def trap_short(reactance):
-    """A lossless series lc resonant at exactly 2 f0 with the given reactance at f0."""
-    w = 2 * np.pi * F0
-    inductance = -reactance / (3 * w)
-    if inductance <= 0:
-        raise RecordError(f"the trap's reactance at f0 is {reactance:+.2f} ohm: not capacitive")
-    capacitance = 1 / (4 * w ** 2 * inductance)
-    return (".subckt hd_trap d vss\n"
-            f"* lossless, at exactly {2 * F0 / 1e9:g} GHz, {reactance:.2f} ohm at the carrier as the corner's trap\n"
-            f"l1 d t {inductance:.6g}\n"
-            f"c1 t vss {capacitance:.6g}\n"
-            ".ends hd_trap\n")
+def reading_point(jobs):
+    return jobs["transistors"].result()["op1db_dbm"] - 3.0
 
 
-def variants(order):
-    """Every set of parts switched off that a case runs, each after the sets it needs.
+def sweep_figures(rows, terms, jobs=None):
+    """ampm's figures of a sweep with its signed AM-PM, and with jobs its terms at the reading point."""
+    curve, op1db, end = phase_change(rows)
+    result = ampm.figures(rows)
+    result.update(signed_ampm_deg=end, curve=curve, rows=rows, terms=terms)
+    if jobs is not None:
+        result["read"] = ampm.terms_at(rows, terms, reading_point(jobs))
+    return result
 
-    The cumulative chain of PARTS always; with `order`, every subset of the four mechanisms too.
-    """
-    found = [frozenset(name for name, _ in PARTS[:k]) for k in range(len(PARTS) + 1)]
-    if order:
-        found += [frozenset(c) for k in range(len(FOUR) + 1) for c in itertools.combinations(FOUR, k)]
-    return sorted(dict.fromkeys(found), key=len)
+
+def after_fit(jobs, work, *args):
+    def job():
+        jobs["fit"].result()
+        return work(*args)
+    return job
+
+
+def two_tone_job(case):
+    vectors = case.bench("two_tone")
+    steps = two_tone(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"),
+                     ampm.voltage(vectors, "step"))
+    rows, curves = two_tone_record(steps)
+    return {"rows": rows, "curves": curves}
+
+
+def envelope_job(case):
+    vectors = case.bench("envelope")
+    rows = cycles(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"))
+    figures, change, direction = envelope_record(rows)
+    return {"figures": figures, "cycles": rows, "change": change, "direction": direction}
+
+
+def transistors_job(case):
+    rows, terms = case.sweep("transistors", [case.netlist], with_model=False)
+    result = sweep_figures(rows, terms)
+    result["read"] = ampm.terms_at(rows, terms, result["op1db_dbm"] - 3.0)
+    return result
+
+
+def retune_key(parts):
+    # the coils are searched with the gate-side changes only, and kept as the shorts, the
+    # partition and the junctions are added, so that every variant with the same gate side
+    # shares its coils
+    return "retune_" + variant_name(parts & {"cfix", "cgd0"})
+
+
+def edits(jobs, parts):
+    found = {}
+    if "short" in parts:
+        found["hd_trap.sp"] = trap_short(jobs["trap"].result())
+    if "retuned" in parts:
+        scale = jobs[retune_key(parts)].result()["scale"]
+        found["hd_balun.sp"] = feed_coils((ROOT / "cells" / "hd_balun.sp").read_text(), scale)
+    return found
+
+
+def variant_job(case, jobs, parts):
+    cards = case.cards(parts, jobs["idle"].result())
+    return sweep_figures(*case.sweep(variant_name(parts), case.model_core(cards), edits(jobs, parts)), jobs=jobs)
+
+
+def search_job(case, jobs, gate_side):
+    drive = drive_at(jobs[variant_name(gate_side)].result()["rows"], reading_point(jobs))
+    core = case.model_core(case.cards(gate_side, jobs["idle"].result()))
+    scale, tried = case.retune(case.folder / "retune" / variant_name(gate_side), drive, core)
+    return {"scale": scale, "tried": tried, "drive_dbm": drive}
+
+
+def shorted_load_job(case, jobs):
+    # the retuned load again with the ideal shorts in: what the shorts leave of its phase
+    gate_side = frozenset({"cfix", "cgd0"})
+    found = jobs[retune_key(gate_side)].result()
+    core = case.model_core(case.cards(gate_side, jobs["idle"].result()))
+    return case.drain_angle(case.folder / "retune" / "shorted", found["scale"], found["drive_dbm"], core,
+                            {"hd_trap.sp": trap_short(jobs["trap"].result())})
+
+
+def cap_job(case, jobs):
+    return sweep_figures(*case.sweep("cap", edits={"hd_trap.sp": trap_cap()}), jobs=jobs)
 
 
 def run_case(case, pool, order=False):
     """{record: future} of every run of one case, each submitted after the runs it waits on, so that
     a job only ever waits on a job that has started or ended."""
     jobs = {}
-
-    def fitted():
-        case.params = fit_case(case)
-        return case.params
-
-    def reading_point():
-        return jobs["transistors"].result()["op1db_dbm"] - 3.0
-
-    def figures(rows, terms, read=True):
-        curve, op1db, end = phase_change(rows)
-        result = ampm.figures(rows)
-        result.update(signed_ampm_deg=end, curve=curve, rows=rows, terms=terms)
-        if read:
-            result["read"] = ampm.terms_at(rows, terms, reading_point())
-        return result
-
-    def after_fit(work):
-        def job():
-            jobs["fit"].result()
-            return work()
-        return job
-
-    def two_tone_job():
-        vectors = case.bench("two_tone")
-        steps = two_tone(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"),
-                         ampm.voltage(vectors, "step"))
-        rows, curves = two_tone_record(steps)
-        return {"rows": rows, "curves": curves}
-
-    def envelope_job():
-        vectors = case.bench("envelope")
-        rows = cycles(vectors["time"], ampm.voltage(vectors, "sp,sn"), ampm.voltage(vectors, "out"))
-        figures, change, direction = envelope_record(rows)
-        return {"figures": figures, "cycles": rows, "change": change, "direction": direction}
-
-    def transistors():
-        rows, terms = case.sweep("transistors", [case.netlist], with_model=False)
-        result = figures(rows, terms, read=False)
-        result["read"] = ampm.terms_at(rows, terms, result["op1db_dbm"] - 3.0)
-        return result
-
-    def edits(parts):
-        found = {}
-        if "short" in parts:
-            found["hd_trap.sp"] = trap_short(jobs["trap"].result())
-        if "retuned" in parts:
-            scale = jobs[retune_key(parts)].result()["scale"]
-            found["hd_balun.sp"] = feed_coils((ROOT / "cells" / "hd_balun.sp").read_text(), scale)
-        return found
-
-    def retune_key(parts):
-        # the coils are searched with the gate-side changes only, and kept as the shorts, the
-        # partition and the junctions are added, so that every variant with the same gate side
-        # shares its coils
-        return "retune_" + variant_name(parts & {"cfix", "cgd0"})
-
-    def variant(parts):
-        def job():
-            cards = case.cards(parts, jobs["idle"].result())
-            return figures(*case.sweep(variant_name(parts), case.model_core(cards), edits(parts)))
-        return job
-
-    def search(gate_side):
-        def job():
-            drive = drive_at(jobs[variant_name(gate_side)].result()["rows"], reading_point())
-            core = case.model_core(case.cards(gate_side, jobs["idle"].result()))
-            scale, tried = case.retune(case.folder / "retune" / variant_name(gate_side), drive, core)
-            return {"scale": scale, "tried": tried, "drive_dbm": drive}
-        return job
-
-    def shorted_load():
-        # the retuned load again with the ideal shorts in: what the shorts leave of its phase
-        gate_side = frozenset({"cfix", "cgd0"})
-        found = jobs[retune_key(gate_side)].result()
-        core = case.model_core(case.cards(gate_side, jobs["idle"].result()))
-        return case.drain_angle(case.folder / "retune" / "shorted", found["scale"], found["drive_dbm"], core,
-                                {"hd_trap.sp": trap_short(jobs["trap"].result())})
-
-    jobs["fit"] = pool.submit(fitted)
-    jobs["transistors"] = pool.submit(transistors)
-    jobs["idle"] = pool.submit(after_fit(case.idle))
-    jobs["trap"] = pool.submit(after_fit(case.trap_reactance))
+    jobs["fit"] = pool.submit(fitted, case)
+    jobs["transistors"] = pool.submit(transistors_job, case)
+    jobs["idle"] = pool.submit(after_fit(jobs, case.idle))
+    jobs["trap"] = pool.submit(after_fit(jobs, case.trap_reactance))
     for parts in variants(order):
         if "retuned" in parts and retune_key(parts) not in jobs:
-            jobs[retune_key(parts)] = pool.submit(after_fit(search(parts & {"cfix", "cgd0"})))
-        jobs[variant_name(parts)] = pool.submit(after_fit(variant(parts)))
-    jobs["shorted_load"] = pool.submit(after_fit(shorted_load))
-    jobs["cap"] = pool.submit(after_fit(lambda: figures(*case.sweep("cap", edits={"hd_trap.sp": trap_cap()}))))
-    jobs["envelope"] = pool.submit(after_fit(envelope_job))
-    jobs["two_tone"] = pool.submit(after_fit(two_tone_job))
+            jobs[retune_key(parts)] = pool.submit(after_fit(jobs, search_job, case, jobs, parts & {"cfix", "cgd0"}))
+        jobs[variant_name(parts)] = pool.submit(after_fit(jobs, variant_job, case, jobs, parts))
+    jobs["shorted_load"] = pool.submit(after_fit(jobs, shorted_load_job, case, jobs))
+    jobs["cap"] = pool.submit(after_fit(jobs, cap_job, case, jobs))
+    jobs["envelope"] = pool.submit(after_fit(jobs, envelope_job, case))
+    jobs["two_tone"] = pool.submit(after_fit(jobs, two_tone_job, case))
     return jobs
 
 
@@ -713,19 +378,24 @@ def table(head, rows):
     return "\n".join(lines)
 
 
-def write_records(out, cases, results, errors, params, osdi, source, command, seconds, order=None):
-    """Write records.md, records.csv and the curves, and return the text of records.md."""
-    flat = []
 
-    def get(case, record, key=None):
-        done = results.get(case.name, {}).get(record)
+class Ledger:
+    """The results of every case, and the numbers kept for records.csv in the order they were kept."""
+
+    def __init__(self, results):
+        self.results, self.rows = results, []
+
+    def get(self, case, record, key=None):
+        done = self.results.get(case.name, {}).get(record)
         return done if done is None or key is None else done.get(key)
 
-    def keep(case, record, name, number):
+    def keep(self, case, record, name, number):
         if number is not None:
-            flat.append((case.corner, "hi" if case.range_hi else "lo", record, name, f"{number:.6g}"))
+            self.rows.append((case.corner, "hi" if case.range_hi else "lo", record, name, f"{number:.6g}"))
         return number
 
+
+def heading(ledger, cases, params, osdi, source, command, seconds):
     text = ["# Records of the output-stage model", "",
             f"The Verilog-A model (models/hd_core.va, sha256 {source}, compiled to {_rel(osdi)}) stands in "
             "for hd_core in the whole driver, with the cards fitted for each case from the extracted core at "
@@ -737,217 +407,275 @@ def write_records(out, cases, results, errors, params, osdi, source, command, se
              "the largest magnitude of the change over that range. Every sweep is benches/sweep_drive.inc "
              f"stopped at {model.sweep_drive()[1] * 1e9:g} ns, after its {SWEEP_LAST_DBM:g} dBm step.", ""]
     text += [table(["case", "records", "ngspice time (min)"],
-                   [[case.name, str(len(results.get(case.name, {}))), case.seconds / 60] for case in cases]), ""]
+                   [[case.name, str(len(ledger.results.get(case.name, {}))), case.seconds / 60] for case in cases]),
+             ""]
+    return text
 
-    text += ["## Single-tone sweep", ""]
+
+def single_tone_section(ledger, cases):
+    text = ["## Single-tone sweep", ""]
     rows, far = [], []
     for case in cases:
         for record in ("model", "transistors"):
             rows.append([case.name, record] + [
-                keep(case, record, key, get(case, record, key)) for key in ("gain_db", "op1db_dbm", "ampm_deg")]
-                + [signed(keep(case, record, "signed_ampm_deg", get(case, record, "signed_ampm_deg"))),
-                   keep(case, record, "hd2_dbc", get(case, record, "hd2_dbc"))])
-        mine, theirs = get(case, "model", "ampm_deg"), get(case, "transistors", "ampm_deg")
+                ledger.keep(case, record, key, ledger.get(case, record, key))
+                for key in ("gain_db", "op1db_dbm", "ampm_deg")]
+                + [signed(ledger.keep(case, record, "signed_ampm_deg", ledger.get(case, record, "signed_ampm_deg"))),
+                   ledger.keep(case, record, "hd2_dbc", ledger.get(case, record, "hd2_dbc"))])
+        mine, theirs = ledger.get(case, "model", "ampm_deg"), ledger.get(case, "transistors", "ampm_deg")
         if mine is not None and theirs is not None and abs(mine - theirs) > 1.0:
             far.append(f"{case.name} ({mine:.2f} against {theirs:.2f} deg)")
     text += [table(["case", "core", "gain (dB)", "OP1dB (dBm)", "AM-PM (deg)", "signed AM-PM (deg)",
                     "HD2 (dBc)"], rows), ""]
     if far:
         text += ["The model's AM-PM is more than 1 deg from the transistors' at " + ", ".join(far) + ".", ""]
+    return text
 
-    text += ["## Two-tone", "",
-             f"Two equal tones at {F0 / 1e9:g} GHz +- {OFFSET / 1e6:g} MHz (benches/two_tone.sp), in steps of "
-             "total available power. Powers are the total of both tones, and each IM3 is the third-order "
-             "product against the tone beside it. The envelope phase is the output envelope's phase at the "
-             "envelope peak, against the input envelope as the small-signal driver passes it (the first step), "
-             "so it shows AM-PM as the two-tone sees it. two_tone_envelope.csv has it along the envelope.", ""]
+
+def two_tone_section(ledger, cases):
+    text = ["## Two-tone", "",
+            f"Two equal tones at {F0 / 1e9:g} GHz +- {OFFSET / 1e6:g} MHz (benches/two_tone.sp), in steps of "
+            "total available power. Powers are the total of both tones, and each IM3 is the third-order "
+            "product against the tone beside it. The envelope phase is the output envelope's phase at the "
+            "envelope peak, against the input envelope as the small-signal driver passes it (the first step), "
+            "so it shows AM-PM as the two-tone sees it. two_tone_envelope.csv has it along the envelope.", ""]
+    names = ("pin_dbm", "pout_dbm", "gain_db", "im3_low_dbc", "im3_high_dbc", "envelope_phase_deg")
     for case in cases:
-        record = get(case, "two_tone")
+        record = ledger.get(case, "two_tone")
         text += [f"{case.name}:", ""]
         if record is None:
             text += ["failed", ""]
             continue
         rows = []
-        names = ("pin_dbm", "pout_dbm", "gain_db", "im3_low_dbc", "im3_high_dbc", "envelope_phase_deg")
         for index, row in enumerate(record["rows"]):
             for name, number in zip(names, row):
-                keep(case, "two_tone", f"step{index}_{name}", number)
+                ledger.keep(case, "two_tone", f"step{index}_{name}", number)
             rows.append([f"{row[0]:.1f}", row[1], row[2], f"{row[3]:.1f}", f"{row[4]:.1f}", signed(row[5])])
         text += [table(["Pin (dBm)", "Pout (dBm)", "gain (dB)", "IM3 low (dBc)", "IM3 high (dBc)",
                         "envelope phase (deg)"], rows), ""]
+    return text
 
-    text += ["## Modulated envelope", "",
-             "A 2.44 GHz carrier whose available power rises linearly in dB from -44 to -9 dBm in 1 us and falls "
-             "back in 1 us (benches/envelope.sp). Each cycle's output phase is taken against its input, less the "
-             "rising envelope's phase at -20 dBm output. AM-PM is the largest change from -20 dBm output up "
-             "in each direction, and the difference is rising less falling at equal input power, largest "
-             "where given.", ""]
+
+def envelope_section(ledger, cases):
+    text = ["## Modulated envelope", "",
+            "A 2.44 GHz carrier whose available power rises linearly in dB from -44 to -9 dBm in 1 us and falls "
+            "back in 1 us (benches/envelope.sp). Each cycle's output phase is taken against its input, less the "
+            "rising envelope's phase at -20 dBm output. AM-PM is the largest change from -20 dBm output up "
+            "in each direction, and the difference is rising less falling at equal input power, largest "
+            "where given.", ""]
     rows = []
     for case in cases:
-        figures = (get(case, "envelope") or {}).get("figures", {})
-        numbers = [keep(case, "envelope", name, figures.get(name)) for name in
+        figures = (ledger.get(case, "envelope") or {}).get("figures", {})
+        numbers = [ledger.keep(case, "envelope", name, figures.get(name)) for name in
                    ("top_pout_dbm", "ampm_rising_deg", "ampm_falling_deg", "largest_difference_deg",
                     "difference_at_pin_dbm")]
         rows.append([case.name, numbers[0], signed(numbers[1]), signed(numbers[2]), signed(numbers[3]), numbers[4]])
     text += [table(["case", "top Pout (dBm)", "AM-PM rising (deg)", "AM-PM falling (deg)",
                     "largest difference (deg)", "at Pin (dBm)"], rows), ""]
+    return text
 
-    text += ["## Trap against an equal capacitor", "",
-             "The sweep with the 2f0 traps, and with each trap replaced by 0.709 pF (cap_cmim, the trap's "
-             "reactance at the carrier, as in benches/trapcap.sp), both on the model.", ""]
+
+def trap_section(ledger, cases):
+    text = ["## Trap against an equal capacitor", "",
+            "The sweep with the 2f0 traps, and with each trap replaced by 0.709 pF (cap_cmim, the trap's "
+            "reactance at the carrier, as in benches/trapcap.sp), both on the model.", ""]
     rows = []
     for case in cases:
-        numbers = {(record, key): keep(case, "trapcap", f"{record}_{key}", get(case, record, key))
+        numbers = {(record, key): ledger.keep(case, "trapcap", f"{record}_{key}", ledger.get(case, record, key))
                    for record in ("model", "cap") for key in ("hd2_dbc", "ampm_deg", "signed_ampm_deg")}
         rows.append([case.name, numbers["model", "hd2_dbc"], numbers["cap", "hd2_dbc"], numbers["model", "ampm_deg"],
                      numbers["cap", "ampm_deg"], signed(numbers["model", "signed_ampm_deg"]),
                      signed(numbers["cap", "signed_ampm_deg"])])
     text += [table(["case", "HD2, traps (dBc)", "HD2, capacitors (dBc)", "AM-PM, traps (deg)",
                     "AM-PM, capacitors (deg)", "signed, traps (deg)", "signed, capacitors (deg)"], rows), ""]
+    return text
 
-    text += ["## Phase budget and the AM-PM split", "",
-             "Every sweep of a case is read at one output power P, the transistors' own OP1dB - 3 dB, as the "
-             "change of each stage's phase from -20 dBm output to P (haydrive.ampm, terms_at). The stages follow "
-             "branch a, through segment A: the input stage (its drain against the source EMF), the gate (segment "
-             "A's gate against the input stage's drain), the x node (A's x against its gate), the y node (y "
-             "against A's x), the drain (against y) and the output (the load against the drain). Along the "
-             "branch they add up to the output's phase change. Branch b passes segment B's gate and x node and "
-             "shares every other node, so it differs from a only in how the phase from the input stage's drain "
-             "to y is shared among its gate, x and y terms, whose sum is a's.", "",
-             "The model's parts are then switched off cumulatively in a stated order, each variant on top of "
-             "those before it, after chapter 4 of \"Identifying Mechanisms of AM-PM Distortion in Large Signal "
-             "Amplifiers\": the gate capacitance held at each device's value at idle (section 4.1), the "
-             "drain-gate capacitance removed (4.2), the feed coils scaled until the load that the upper "
-             "cascodes' channel current sees is in phase at the drive that gives P with the first two off "
-             "(4.3), and each trap made a lossless series LC at exactly 4.88 GHz with the trap's own reactance "
-             "at the carrier (4.4). Outside the four follow the drain's share of the channel charge (cp = 0) "
-             "and the drain junctions, held at their idle capacitance (cj (1 + vdb/pb)^-mj at each device's "
-             "idle drain-bulk voltage, with mj = 0). The coils found with the first two off are kept for every "
-             "later step. What a step removes in a stage is that stage's term before it less its term after it, "
-             "and the rest is the last variant's term, named by its stage. The model error is the transistors' "
-             "term less the model's, so in every row the model error, the six removals and the rest add up to "
-             "the transistors' term.", ""]
+
+def split_section(ledger, cases, splits, misses):
+    """The phase budget and split of every case, each case's split added to splits and its misses to misses."""
+    text = ["## Phase budget and the AM-PM split", "",
+            "Every sweep of a case is read at one output power P, the transistors' own OP1dB - 3 dB, as the "
+            "change of each stage's phase from -20 dBm output to P (haydrive.ampm, terms_at). The stages follow "
+            "branch a, through segment A: the input stage (its drain against the source EMF), the gate (segment "
+            "A's gate against the input stage's drain), the x node (A's x against its gate), the y node (y "
+            "against A's x), the drain (against y) and the output (the load against the drain). Along the "
+            "branch they add up to the output's phase change. Branch b passes segment B's gate and x node and "
+            "shares every other node, so it differs from a only in how the phase from the input stage's drain "
+            "to y is shared among its gate, x and y terms, whose sum is a's.", "",
+            "The model's parts are then switched off cumulatively in a stated order, each variant on top of "
+            "those before it, after chapter 4 of \"Identifying Mechanisms of AM-PM Distortion in Large Signal "
+            "Amplifiers\": the gate capacitance held at each device's value at idle (section 4.1), the "
+            "drain-gate capacitance removed (4.2), the feed coils scaled until the load that the upper "
+            "cascodes' channel current sees is in phase at the drive that gives P with the first two off "
+            "(4.3), and each trap made a lossless series LC at exactly 4.88 GHz with the trap's own reactance "
+            "at the carrier (4.4). Outside the four follow the drain's share of the channel charge (cp = 0) "
+            "and the drain junctions, held at their idle capacitance (cj (1 + vdb/pb)^-mj at each device's "
+            "idle drain-bulk voltage, with mj = 0). The coils found with the first two off are kept for every "
+            "later step. What a step removes in a stage is that stage's term before it less its term after it, "
+            "and the rest is the last variant's term, named by its stage. The model error is the transistors' "
+            "term less the model's, so in every row the model error, the six removals and the rest add up to "
+            "the transistors' term.", ""]
     chain_names = [variant_name(frozenset(name for name, _ in PARTS[:k])) for k in range(len(PARTS) + 1)]
-    columns = ["transistors", "model", "error"] + [name for name, _ in PARTS] + ["rest"]
-    heads = ["stage", "transistors (deg)", "model (deg)", "model error"] + [LABELS[name] for name, _ in PARTS] + ["rest"]
-    splits, misses = {}, []
     for case in cases:
         text += [f"### {case.name}", ""]
-        reads = [get(case, name, "read") for name in chain_names]
-        measured = get(case, "transistors", "read")
+        reads = [ledger.get(case, name, "read") for name in chain_names]
+        measured = ledger.get(case, "transistors", "read")
         if measured is None or None in reads:
             missing = [name for name, read in zip(["transistors"] + chain_names, [measured] + reads) if read is None]
             text += [f"Not split: the {', '.join(missing)} sweep failed.", ""]
             continue
-        point = keep(case, "split", "reading_pout_dbm", get(case, "transistors", "op1db_dbm") - 3.0)
+        point = ledger.keep(case, "split", "reading_pout_dbm", ledger.get(case, "transistors", "op1db_dbm") - 3.0)
         found = splits[case.name] = split(measured, reads)
         text += [f"P = {point:+.2f} dBm output. The transistors' phase change there is "
                  f"{measured['total']:+.2f} deg and the model's {reads[0]['total']:+.2f} deg.", ""]
-        rows = []
-        for term, label, rest in STAGES + [("total", "sum over the stages", "")]:
-            for column in columns:
-                keep(case, "split", f"{column}_{term}_deg", found[term][column])
-            rows.append([label if term == "total" else f"{label} ({term})"]
-                        + [signed(found[term][column]) for column in columns])
-            if term != "total" and abs(found[term]["error"]) > STAGE_BOUND_DEG:
-                misses.append(f"{case.name}, {label}: {found[term]['error']:+.2f} deg (transistors "
-                              f"{found[term]['transistors']:+.2f}, model {found[term]['model']:+.2f})")
-        text += [table(heads, rows), ""]
-        rows = []
-        for a, b in zip(("gate_a", "x_a", "y_a"), BRANCH_B):
-            numbers = [keep(case, "branch_b", f"{who}_{term}_deg", read[term])
-                       for who, read in (("transistors", measured), ("model", reads[0])) for term in (a, b)]
-            rows.append([a[:-2]] + [signed(v) for v in numbers])
-        text += ["Branch b beside a:", "",
-                 table(["stage", "transistors, a", "transistors, b", "model, a", "model, b"], rows), ""]
-        if not case.range_hi:
-            text += ["In RANGE=lo segment B sits off with its gate at vss, so its gate and x node carry only what "
-                     "couples to them. Their phases are those of small residues, and the model is not held to "
-                     "them.", ""]
-        search = get(case, "retune_" + variant_name({"cfix", "cgd0"}))
-        shorted = get(case, "shorted_load")
-        if search is not None:
-            scale = keep(case, "split", "feed_coil_scale", search["scale"])
-            keep(case, "split", "retune_pin_dbm", search["drive_dbm"])
-            keep(case, "split", "drain_load_phase_deg", search["tried"][0][1])
-            keep(case, "split", "trap_reactance_ohm", get(case, "trap"))
-            line = (f"The feed coils were scaled by {scale:.4f} ({FEED_COIL_NH * scale:.3f} nH) in {len(search['tried'])} "
-                    f"runs at {search['drive_dbm']:.2f} dBm available, from a drain load phase of "
-                    f"{search['tried'][0][1]:+.2f} deg. The ideal traps have {get(case, 'trap'):.2f} ohm at the carrier")
-            if shorted is not None:
-                keep(case, "split", "shorted_load_phase_deg", shorted)
-                line += f", and with them in place the retuned load's phase is {shorted:+.2f} deg"
-            text += [line + ".", ""]
+        text += stage_table(ledger, case, found, misses)
+        text += branch_table(ledger, case, measured, reads[0])
+        text += retune_lines(ledger, case)
+    return text
 
-    text += ["### Summary", "",
-             "Each part summed over the stages of branch a. The model error, the six removals and the rest add "
-             "up to the transistors' phase change at P.", ""]
+
+def stage_table(ledger, case, found, misses):
+    columns = ["transistors", "model", "error"] + [name for name, _ in PARTS] + ["rest"]
+    heads = ["stage", "transistors (deg)", "model (deg)", "model error"] + [LABELS[name] for name, _ in PARTS] + ["rest"]
+    rows = []
+    for term, label, rest in STAGES + [("total", "sum over the stages", "")]:
+        for column in columns:
+            ledger.keep(case, "split", f"{column}_{term}_deg", found[term][column])
+        rows.append([label if term == "total" else f"{label} ({term})"]
+                    + [signed(found[term][column]) for column in columns])
+        if term != "total" and abs(found[term]["error"]) > STAGE_BOUND_DEG:
+            misses.append(f"{case.name}, {label}: {found[term]['error']:+.2f} deg (transistors "
+                          f"{found[term]['transistors']:+.2f}, model {found[term]['model']:+.2f})")
+    return [table(heads, rows), ""]
+
+
+def branch_table(ledger, case, measured, modelled):
+    rows = []
+    for a, b in zip(("gate_a", "x_a", "y_a"), BRANCH_B):
+        numbers = [ledger.keep(case, "branch_b", f"{who}_{term}_deg", read[term])
+                   for who, read in (("transistors", measured), ("model", modelled)) for term in (a, b)]
+        rows.append([a[:-2]] + [signed(v) for v in numbers])
+    text = ["Branch b beside a:", "",
+            table(["stage", "transistors, a", "transistors, b", "model, a", "model, b"], rows), ""]
+    if not case.range_hi:
+        text += ["In RANGE=lo segment B sits off with its gate at vss, so its gate and x node carry only what "
+                 "couples to them. Their phases are those of small residues, and the model is not held to "
+                 "them.", ""]
+    return text
+
+
+def retune_lines(ledger, case):
+    search = ledger.get(case, "retune_" + variant_name({"cfix", "cgd0"}))
+    shorted = ledger.get(case, "shorted_load")
+    if search is None:
+        return []
+    scale = ledger.keep(case, "split", "feed_coil_scale", search["scale"])
+    ledger.keep(case, "split", "retune_pin_dbm", search["drive_dbm"])
+    ledger.keep(case, "split", "drain_load_phase_deg", search["tried"][0][1])
+    ledger.keep(case, "split", "trap_reactance_ohm", ledger.get(case, "trap"))
+    line = (f"The feed coils were scaled by {scale:.4f} ({FEED_COIL_NH * scale:.3f} nH) in {len(search['tried'])} "
+            f"runs at {search['drive_dbm']:.2f} dBm available, from a drain load phase of "
+            f"{search['tried'][0][1]:+.2f} deg. The ideal traps have {ledger.get(case, 'trap'):.2f} ohm at the carrier")
+    if shorted is not None:
+        ledger.keep(case, "split", "shorted_load_phase_deg", shorted)
+        line += f", and with them in place the retuned load's phase is {shorted:+.2f} deg"
+    return [line + ".", ""]
+
+
+def summary_section(splits):
+    text = ["### Summary", "",
+            "Each part summed over the stages of branch a. The model error, the six removals and the rest add "
+            "up to the transistors' phase change at P.", ""]
     rows = [[name, signed(found["total"]["transistors"]), signed(found["total"]["error"])]
             + [signed(found["total"][part]) for part, _ in PARTS] + [signed(found["total"]["rest"])]
             for name, found in splits.items()]
     text += [table(["case", "transistors (deg)", "model error"] + [LABELS[name] for name, _ in PARTS] + ["rest"],
                    rows), ""]
+    return text
 
-    text += ["## The model's stage terms against the transistors'", "",
-             f"A stage's model error may reach {STAGE_BOUND_DEG:g} deg. The core's phase forms in four stages "
-             "(gate, x node, y node, drain), and four errors of that size in one direction make the 1 deg that the "
-             "model row allows on the whole AM-PM.", ""]
+
+def stage_terms_section(splits, misses):
+    text = ["## The model's stage terms against the transistors'", "",
+            f"A stage's model error may reach {STAGE_BOUND_DEG:g} deg. The core's phase forms in four stages "
+            "(gate, x node, y node, drain), and four errors of that size in one direction make the 1 deg that the "
+            "model row allows on the whole AM-PM.", ""]
     rows = [[name] + [signed(found[term]["error"]) for term, _, _ in STAGES]
             + [f"{max(abs(found[term]['error']) for term, _, _ in STAGES):.2f}"] for name, found in splits.items()]
     text += [table(["case"] + [label for _, label, _ in STAGES] + ["largest (deg)"], rows), ""]
     text += (["Misses:", ""] + [f"- {miss}" for miss in misses] if misses else
              [f"No stage is over {STAGE_BOUND_DEG:g} deg." if splits else "No case was split."]) + [""]
+    return text
 
-    text += ["## Order of the mechanisms", ""]
+
+def order_section(ledger, cases, order):
+    text = ["## Order of the mechanisms", ""]
     ordered = next((case for case in cases if case.name == order), None)
     if ordered is None:
-        text += ["Not run in this record." if order in (None, "none") else f"{order} is not among the cases run.", ""]
-    else:
-        subsets = [frozenset(c) for k in range(len(FOUR) + 1) for c in itertools.combinations(FOUR, k)]
-        reads = {subset: get(ordered, variant_name(subset), "read") for subset in subsets}
-        failed = [variant_name(subset) for subset, read in reads.items() if read is None]
-        text += [f"On {ordered.name} every subset of the four mechanisms is switched off, with the partition and "
-                 "the junctions as in the model, and each variant is read at P. A subset with the load retuned "
-                 "searches its coils with its own gate-side changes (held gate capacitance, no drain-gate "
-                 "capacitance) and the kit's traps, at the drive that gives P with those changes alone, so the "
-                 "four subsets with the same gate side share their coils and the stated order reproduces the "
-                 "split above. Along an order a mechanism removes the model's phase change at P before it less "
-                 "the change after it. Over the 24 orders each mechanism's removal spans the range given, and "
-                 "its average over them (the Shapley value) does not depend on the order; the four averages add "
-                 "up to the model's change less the change with all four off.", ""]
-        if failed:
-            text += [f"Not run to the end: the {', '.join(failed)} sweep failed.", ""]
-        else:
-            effects = order_effects({subset: read["total"] for subset, read in reads.items()})
-            rows = []
-            for m in FOUR:
-                numbers = [keep(ordered, "order", f"{m}_{what}_deg", value)
-                           for what, value in zip(("stated", "least", "most", "average"), effects[m])]
-                rows.append([LABELS[m]] + [signed(v) for v in numbers])
-            rows.append(["sum", signed(sum(effects[m][0] for m in FOUR)), "", "",
-                         signed(sum(effects[m][3] for m in FOUR))])
-            text += [table(["mechanism", "stated order (deg)", "least (deg)", "most (deg)", "average (deg)"], rows), ""]
-            rows = [[LABELS[m]] for m in FOUR]
-            for term, _, _ in STAGES:
-                stage = order_effects({subset: read[term] for subset, read in reads.items()})
-                for m, row in zip(FOUR, rows):
-                    row.append(signed(keep(ordered, "order", f"{m}_{term}_average_deg", stage[m][3])))
-            text += ["Each mechanism's average over the orders, stage by stage:", "",
-                     table(["mechanism"] + [label for _, label, _ in STAGES], rows), ""]
-            rows = [["".join("x" if m in subset else "-" for m in FOUR), variant_name(subset),
-                     signed(keep(ordered, "order", f"{variant_name(subset)}_total_deg", reads[subset]["total"]))]
-                    for subset in subsets]
-            text += ["The subsets (x: switched off, in the order gate capacitance, drain-gate feedback, load "
-                     "mistuning, harmonics) and the model's phase change at P with each:", "",
-                     table(["off", "variant", "phase change (deg)"], rows), ""]
+        reason = "Not run in this record." if order in (None, "none") else f"{order} is not among the cases run."
+        return text + [reason, ""]
+    subsets = [frozenset(c) for k in range(len(FOUR) + 1) for c in itertools.combinations(FOUR, k)]
+    reads = {subset: ledger.get(ordered, variant_name(subset), "read") for subset in subsets}
+    failed = [variant_name(subset) for subset, read in reads.items() if read is None]
+    text += [f"On {ordered.name} every subset of the four mechanisms is switched off, with the partition and "
+             "the junctions as in the model, and each variant is read at P. A subset with the load retuned "
+             "searches its coils with its own gate-side changes (held gate capacitance, no drain-gate "
+             "capacitance) and the kit's traps, at the drive that gives P with those changes alone, so the "
+             "four subsets with the same gate side share their coils and the stated order reproduces the "
+             "split above. Along an order a mechanism removes the model's phase change at P before it less "
+             "the change after it. Over the 24 orders each mechanism's removal spans the range given, and "
+             "its average over them (the Shapley value) does not depend on the order; the four averages add "
+             "up to the model's change less the change with all four off.", ""]
+    if failed:
+        return text + [f"Not run to the end: the {', '.join(failed)} sweep failed.", ""]
+    return text + order_tables(ledger, ordered, subsets, reads)
 
+
+def order_tables(ledger, ordered, subsets, reads):
+    effects = order_effects({subset: read["total"] for subset, read in reads.items()})
+    rows = []
+    for m in FOUR:
+        numbers = [ledger.keep(ordered, "order", f"{m}_{what}_deg", value)
+                   for what, value in zip(("stated", "least", "most", "average"), effects[m])]
+        rows.append([LABELS[m]] + [signed(v) for v in numbers])
+    rows.append(["sum", signed(sum(effects[m][0] for m in FOUR)), "", "",
+                 signed(sum(effects[m][3] for m in FOUR))])
+    text = [table(["mechanism", "stated order (deg)", "least (deg)", "most (deg)", "average (deg)"], rows), ""]
+    rows = [[LABELS[m]] for m in FOUR]
+    for term, _, _ in STAGES:
+        stage = order_effects({subset: read[term] for subset, read in reads.items()})
+        for m, row in zip(FOUR, rows):
+            row.append(signed(ledger.keep(ordered, "order", f"{m}_{term}_average_deg", stage[m][3])))
+    text += ["Each mechanism's average over the orders, stage by stage:", "",
+             table(["mechanism"] + [label for _, label, _ in STAGES], rows), ""]
+    rows = [["".join("x" if m in subset else "-" for m in FOUR), variant_name(subset),
+             signed(ledger.keep(ordered, "order", f"{variant_name(subset)}_total_deg", reads[subset]["total"]))]
+            for subset in subsets]
+    text += ["The subsets (x: switched off, in the order gate capacitance, drain-gate feedback, load "
+             "mistuning, harmonics) and the model's phase change at P with each:", "",
+             table(["off", "variant", "phase change (deg)"], rows), ""]
+    return text
+
+
+def write_records(out, cases, results, errors, params, osdi, source, command, seconds, order=None):
+    """Write records.md, records.csv and the curves, and return the text of records.md."""
+    ledger = Ledger(results)
+    splits, misses = {}, []
+    text = heading(ledger, cases, params, osdi, source, command, seconds)
+    text += single_tone_section(ledger, cases)
+    text += two_tone_section(ledger, cases)
+    text += envelope_section(ledger, cases)
+    text += trap_section(ledger, cases)
+    text += split_section(ledger, cases, splits, misses)
+    text += summary_section(splits)
+    text += stage_terms_section(splits, misses)
+    text += order_section(ledger, cases, order)
     if errors:
         text += ["## Failed", ""] + [f"- {name}: {message}" for name, message in errors] + [""]
     (out / "records.md").write_text("\n".join(text))
     with open(out / "records.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "range", "record", "name", "value"])
-        writer.writerows(flat)
+        writer.writerows(ledger.rows)
     _curves(out, cases, results)
     return "\n".join(text)
 

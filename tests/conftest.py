@@ -101,3 +101,14 @@ def raw(tmp_path):
     def make(table, binary=True, **options):
         return write_raw(tmp_path / f"sweep{next(count)}.raw", sweep_waves(table, **options), binary)
     return make
+
+
+# the terms of a phase budget along the two branches, from a seed, adding up along branch a
+BUDGET_TERMS = ["input", "gate_a", "gate_b", "x_a", "x_b", "y_a", "y_b", "drain", "output"]
+
+
+def budget_terms(seed):
+    rng = np.random.default_rng(seed)
+    found = dict(zip(BUDGET_TERMS, rng.normal(0, 1, len(BUDGET_TERMS))))
+    found["total"] = sum(found[t] for t in ("input", "gate_a", "x_a", "y_a", "drain", "output"))
+    return found

@@ -11,7 +11,7 @@ GDS     := $(BLOCKS:%=build/gds/%.gds)
 NETLIST := $(BLOCKS:%=build/extracted/%_merged.spice)
 OSDI    := build/models/hd_core.osdi
 
-.PHONY: typ views corners mc gmid stack trapcap vcas-shift crossings plots test pytest signoff layout model clean
+.PHONY: typ views evm-memory corners mc gmid stack trapcap vcas-shift crossings plots test pytest signoff layout model clean
 
 # the drawn blocks, which every whole-driver bench simulates extracted, with their fingers merged
 build/gds/%.gds: layout/%.py
@@ -54,9 +54,27 @@ views: $(NETLIST)
 	$(SIM) sparam --corner $(CORNERS) --samples 0 --out build/views/run
 	$(PYTHON) -m haydrive.touchstone build/views/run build/views
 
+# the EVM estimate against the driver's memory, once and outside CI: the sweep at typical in both
+# ranges gives the memoryless estimate's -40 dB power, and a 16-tone multitone of the frame's 20 MHz
+# span runs through the whole driver (extracted blocks) at that power, each tone divided by the
+# driver's small-signal gain at its own frequency; the tone EVM is printed beside the estimate. The
+# sweep runs as a bench of its own, in a configuration under build/, since the sweep bench's rows
+# hold each range to its own limits and --at gives both ranges to every row.
+evm-memory: $(NETLIST)
+	mkdir -p build/evm
+	printf '%s\n' 'include = "signoff/haydrive.toml"' '[[bench]]' 'name = "sweep_evm"' 'deck = "benches/sweep.sp"' \
+	  'post = "python3 -m haydrive.evm $$SIGNOFF_DIR/sweep.raw --in sp,sn --out out --step-node step"' \
+	  'minutes = 40' > build/evm/evm.toml
+	signoff sim build/evm/evm.toml sweep_evm --corner typ --at range_hi=0,1 --samples 0 -j $(CORES) --out build/evm/sweep
+	signoff sim build/evm/evm.toml multitone --corner typ --at range_hi=0,1 \
+	  $$($(PYTHON) -m haydrive.multitone drive build/evm/sweep --sweep-bench sweep_evm) --samples 0 -j $(CORES) \
+	  --out build/evm/multitone
+	$(PYTHON) -m haydrive.multitone compare build/evm/sweep build/evm/multitone --sweep-bench sweep_evm \
+	  | tee build/evm/compare.md
+
 # every bench at the four corners, and a table of the rows
 corners: $(NETLIST)
-	$(SIM) sparam sweep idle startup tone stress --corner $(CORNERS) --samples 0 --out build/corners
+	$(SIM) sparam sweep idle startup tone stress noise ip3 --corner $(CORNERS) --samples 0 --out build/corners
 	@cat build/corners/spec/table.md
 
 # the mismatch rows: 20 fixed-seed samples at typical

@@ -52,7 +52,10 @@ the phase of --out against --in. That sum is an identity and checks nothing, and
 is where it puts the phase. Relative to its value at -20 dBm output, each term's signed change is
 printed at op1db - 3 dB as budget_<term>_deg, with their sum ampm_signed_deg, and again at the step
 that sets ampm_deg as budget_<term>_peak_deg and ampm_signed_peak_deg, with that step's output power
-ampm_peak_pout_dbm (op1db - 3 dB itself when the range's end sets it). For this driver
+ampm_peak_pout_dbm (op1db - 3 dB itself when the range's end sets it). Each term's gain change in dB
+follows at the same two points, after every figure above, as budget_<term>_gain_db and
+budget_<term>_peak_gain_db, with the sweep's own gain change gain_change_db and gain_change_peak_db,
+which the terms of every branch add up to. For this driver
 
     --stage input=xdut.xin.dp,xdut.xin.dn --stage gate=xdut.gpa,xdut.gna/xdut.gpb,xdut.gnb
     --stage x=xdut.xcore.xpa,xdut.xcore.xna/xdut.xcore.xpb,xdut.xcore.xnb
@@ -394,18 +397,30 @@ def stage_terms(chain):
     stage, with _a, _b, ... where this stage or the one before is split. Along every branch the
     terms add up to the phase of the output against the input.
     """
+    return {label: np.degrees(np.unwrap(np.angle(ratio))) for label, ratio in _stage_ratios(chain).items()}
+
+
+def stage_gains(chain):
+    """{term: voltage gain in dB, one a step} along a signal path, named as stage_terms() names them.
+
+    Along every branch the terms add up to the gain of the output against the input.
+    """
+    return {label: 20 * np.log10(np.abs(ratio)) for label, ratio in _stage_ratios(chain).items()}
+
+
+def _stage_ratios(chain):
+    """{term: phasor of a stage against the one before it on the same branch, one a step}."""
     widths = {len(branches) for _, branches in chain if len(branches) > 1}
     if len(widths) > 1:
         raise AmpmError(f"split stages have {' and '.join(map(str, sorted(widths)))} branches: "
                         "every split must have as many")
-    terms = {}
+    ratios = {}
     for (_, before), (name, after) in zip(chain, chain[1:]):
         count = max(len(before), len(after))
         for b in range(count):
-            ratio = after[min(b, len(after) - 1)] / before[min(b, len(before) - 1)]
             label = f"{name}_{chr(ord('a') + b)}" if count > 1 else name
-            terms[label] = np.degrees(np.unwrap(np.angle(ratio)))
-    return terms
+            ratios[label] = after[min(b, len(after) - 1)] / before[min(b, len(before) - 1)]
+    return ratios
 
 
 def budget(rows, terms):
@@ -414,7 +429,25 @@ def budget(rows, terms):
     Gives budget_<term>_deg and ampm_signed_deg at op1db - 3 dB, then budget_<term>_peak_deg,
     ampm_signed_peak_deg and ampm_peak_pout_dbm at the step that sets ampm_deg.
     """
-    pout, phase = rows[:, 1], rows[:, 3]
+    result, peak = _changes(rows, terms, "deg", "ampm_signed", rows[:, 3])
+    result["ampm_peak_pout_dbm"] = peak(rows[:, 1])
+    return result
+
+
+def gain_budget(rows, gains):
+    """Each stage's gain change from lo (-20 dBm output) to op1db - 3 dB and to the step of peak
+    drift, read at the same points as budget().
+
+    Gives budget_<term>_gain_db and gain_change_db (the rows' own gain change, which the terms of
+    every branch add up to), then budget_<term>_peak_gain_db and gain_change_peak_db.
+    """
+    return _changes(rows, gains, "gain_db", "gain_change", rows[:, 2], total_unit="db")[0]
+
+
+def _changes(rows, terms, unit, total_name, total, total_unit=None):
+    """({budget_<term><suffix>_<unit>: change, <total_name><suffix>_<total_unit>: change}, peak): each
+    term's and the total's change from lo (-20 dBm output) to op1db - 3 dB (suffix "") and to the step
+    of peak drift (suffix _peak), with peak the reader of that step."""
     _, lo, hi, at = ampm_range(rows)
     step, _ = drift_peak(rows)
     end = lambda y: at(hi, y)
@@ -422,10 +455,9 @@ def budget(rows, terms):
     result = {}
     for read, suffix in ((end, ""), (peak, "_peak")):
         for name, term in terms.items():
-            result[f"budget_{name}{suffix}_deg"] = read(term) - at(lo, term)
-        result[f"ampm_signed{suffix}_deg"] = read(phase) - at(lo, phase)
-    result["ampm_peak_pout_dbm"] = peak(pout)
-    return result
+            result[f"budget_{name}{suffix}_{unit}"] = read(term) - at(lo, term)
+        result[f"{total_name}{suffix}_{total_unit or unit}"] = read(total) - at(lo, total)
+    return result, peak
 
 
 def terms_at(rows, terms, pout_dbm):
@@ -454,9 +486,15 @@ def terms_at(rows, terms, pout_dbm):
 def chain(t, vin, vout, node, stages, f0=2.44e9, cycles=4):
     """stage_terms() of the path from vin through `stages` ([(name, [voltage of each branch])]) to
     vout, each voltage's phasor read at every step as sweep() reads --in and --out."""
+    return stage_terms(path_phasors(t, vin, vout, node, stages, f0, cycles))
+
+
+def path_phasors(t, vin, vout, node, stages, f0=2.44e9, cycles=4):
+    """The path that stage_terms() and stage_gains() take: (name, [V1 a step of each branch]) from
+    vin through `stages` to vout."""
     read = lambda v: phasors(t, v, node, f0, cycles)
     path = [("in", [read(vin)])] + [(name, [read(v) for v in branches]) for name, branches in stages]
-    return stage_terms(path + [("output", [read(vout)])])
+    return path + [("output", [read(vout)])]
 
 
 # the driver's budget nodes, as the sweep bench's post line gives them (--stage)
@@ -514,11 +552,8 @@ def _held(t, node, index):
     return (t >= start) & (t <= end)
 
 
-def main(argv=None):
-    summary, _, details = __doc__.partition("\n\n")
-    parser = argparse.ArgumentParser(prog="python3 -m haydrive.ampm", description=summary,
-                                     epilog=details.partition("\n\n")[2],
-                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+def sweep_arguments(parser):
+    """The options that say how a sweep's raw file is read into step rows (haydrive.evm takes them too)."""
     parser.add_argument("raw", help="ngspice raw file of the sweep transient")
     parser.add_argument("--in", dest="inp", required=True, help="source EMF, P[,N]")
     parser.add_argument("--out", required=True, help="voltage across the load, P[,N]")
@@ -531,6 +566,29 @@ def main(argv=None):
     parser.add_argument("--settle-gap", type=float, default=SETTLE_GAP * 1e9, metavar="NS",
                         help="time from the end of the earlier settling window to the start of the last "
                              "(ns; default 0, adjacent windows)")
+
+
+def check_sweep_arguments(parser, args):
+    if args.f0 <= 0 or args.rsource <= 0 or args.rload <= 0 or args.cycles < 1:
+        parser.error("--f0, --rsource, --rload and --cycles must be positive")
+    if args.settle_gap < 0:
+        parser.error("--settle-gap must not be negative")
+
+
+def step_source(vectors, t, vin, step_node=None, f0=2.44e9):
+    """(node, what it is) that marks the steps: the step node if given or saved, else the input's
+    envelope."""
+    if step_node is None and not {"step", "v(step)"} & set(vectors):
+        return envelope_node(t, vin, f0), "the input's envelope"
+    return _step_node(vectors, step_node or "step"), "the step node"
+
+
+def main(argv=None):
+    summary, _, details = __doc__.partition("\n\n")
+    parser = argparse.ArgumentParser(prog="python3 -m haydrive.ampm", description=summary,
+                                     epilog=details.partition("\n\n")[2],
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    sweep_arguments(parser)
     parser.add_argument("--probe", action="append", default=[], metavar="NAME=P[,N]",
                         help="also print NAME = the fundamental amplitude of P[,N] at op1db (volts, peak)")
     parser.add_argument("--peak", action="append", default=[], metavar="NAME=P[,N]",
@@ -539,18 +597,12 @@ def main(argv=None):
     parser.add_argument("--stage", action="append", default=[], metavar="NAME=P[,N][/P[,N]...]",
                         help="a node of the phase budget, in order from --in to --out; branches split by /")
     args = parser.parse_args(argv)
-    if args.f0 <= 0 or args.rsource <= 0 or args.rload <= 0 or args.cycles < 1:
-        parser.error("--f0, --rsource, --rload and --cycles must be positive")
-    if args.settle_gap < 0:
-        parser.error("--settle-gap must not be negative")
+    check_sweep_arguments(parser, args)
     try:
         vectors = rawfile.read(args.raw)
         t = vectors["time"]
         vin, vout = voltage(vectors, args.inp), voltage(vectors, args.out)
-        if args.step_node is None and not {"step", "v(step)"} & set(vectors):
-            node, source = envelope_node(t, vin, args.f0), "the input's envelope"
-        else:
-            node, source = _step_node(vectors, args.step_node or "step"), "the step node"
+        node, source = step_source(vectors, t, vin, args.step_node, args.f0)
         stages = [(name, [_stage_voltage(vectors, name, b, spec) for b, spec in enumerate(specs)])
                   for name, specs in _stage_specs(args.stage)]
         rows = sweep(t, vin, vout, node, args.f0, args.rsource, args.rload, args.cycles,
@@ -567,7 +619,9 @@ def main(argv=None):
         if stresses:
             result.update(_peaks(t, node, rows, stresses, taken=set(result)))
         if stages:
-            result.update(budget(rows, chain(t, vin, vout, node, stages, args.f0, args.cycles)))
+            path = path_phasors(t, vin, vout, node, stages, args.f0, args.cycles)
+            result.update(budget(rows, stage_terms(path)))
+            result.update(gain_budget(rows, stage_gains(path)))
     except (rawfile.RawFileError, AmpmError, OSError) as error:
         print(f"ampm: {error}", file=sys.stderr)
         return 1

@@ -8,10 +8,12 @@
 Writes OUT/ampm.png (gain and output phase against output power, both ranges, each corner, from the
 sweep bench's per-step rows), OUT/sparam.png (transducer gain and differential S11 against
 frequency, both ranges, each corner, and mu from 0.1 to 10 GHz, from the sparam bench's data files)
-OUT/model.png (the output phase of the model bench's two sweeps, model and transistors) and, given
+OUT/model.png (the output phase of the model bench's two sweeps, model and transistors), OUT/evm.png
+(the memoryless EVM estimate of the 802.11 frame against average output power, both ranges, each
+corner, from the sweep bench's post) and, given
 RECORDS, OUT/split.png (the parts of the transistors' AM-PM, from the model's split). Every
-transistor curve is from the extracted hd_core with every other block schematic, and the plots say
-so.
+transistor curve is from the three extracted blocks (hd_input, hd_core, hd_bias), and the plots
+say so.
 """
 import argparse
 import sys
@@ -113,6 +115,46 @@ def plot_model(runs, out):
     fig.savefig(out / "model.png", dpi=90, metadata=METADATA)
 
 
+EVM_HEADER = "pout_dBm  evm_dB  amam_dB  ampm_dB"
+
+
+def evm_rows(path):
+    """(pout_dbm, evm_db, amam_db, ampm_db) of the EVM table in a sweep post.log (haydrive.evm)."""
+    lines = Path(path).read_text().splitlines()
+    if EVM_HEADER not in lines:
+        raise SystemExit(f"plots: {path} holds no EVM table")
+    rows = []
+    for line in lines[lines.index(EVM_HEADER) + 1:]:
+        words = line.split()
+        if len(words) != 4:
+            break
+        try:
+            rows.append([float(w) for w in words])
+        except ValueError:
+            raise SystemExit(f"plots: {path}: unreadable EVM row {line!r}") from None
+    if len(rows) < 2:
+        raise SystemExit(f"plots: {path} holds fewer than two EVM rows")
+    return np.array(rows).T
+
+
+def plot_evm(runs, out):
+    fig, axis = plt.subplots(figsize=(6.4, 4.2))
+    for corner in CORNERS:
+        for rng, (label, colour) in RANGES.items():
+            pout, level, _, _ = evm_rows(runs / "spec/sweep" / f"{corner}_range_hi_{rng}" / "post.log")
+            axis.plot(pout, level, STYLE[corner], color=colour, label=f"{label} {corner}")
+    for level in (-35, -40):
+        axis.axhline(level, color="k", lw=0.6)
+    axis.set_xlabel("average output power into 50 ohm (dBm)")
+    axis.set_ylabel("EVM, 64-QAM data tones (dB)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title(f"haydrive EVM of a 20 MHz 802.11 frame, memoryless estimate from the sweep, run {RUN['name']}\n"
+                   "(hd_input, hd_core, hd_bias extracted)", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "evm.png", dpi=90, metadata=METADATA)
+
+
 def split_parts(records):
     """(cases, parts, totals) of the AM-PM split in make model's records.csv: parts lists (label,
     [deg per case]), which add up in each case to the transistors' phase change at P1dB - 3 dB in
@@ -178,6 +220,7 @@ def main(argv):
     plot_ampm(runs, out)
     plot_sparam(runs, out)
     plot_model(runs, out)
+    plot_evm(runs, out)
     if args.records:
         plot_split(args.records, out)
     return 0

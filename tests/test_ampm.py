@@ -664,8 +664,12 @@ STAGES = ["--stage", "input=ip,in", "--stage", "gate=gpa,gna/gpb,gnb", "--stage"
           "--stage", "y=yp,yn", "--stage", "drain=dp,dn"]
 
 
-def budget_vectors(path):
-    """The law sweep's vectors with the stages' node pairs, each carrying its phase against the input."""
+def budget_vectors(path, levels=None):
+    """The law sweep's vectors with the stages' node pairs, each carrying its phase against the input.
+
+    levels {node: dB per unit u} makes each node follow the input's amplitude, moved by that many dB
+    per unit u (none given: every node holds its amplitude).
+    """
     vectors = rawfile.read(path)
     t, step = vectors["time"], vectors["step"]
     pins = np.array(LAW_PINS, dtype=float)
@@ -680,7 +684,11 @@ def budget_vectors(path):
     pairs = {"input": ("ip", "in"), "ga": ("gpa", "gna"), "gb": ("gpb", "gnb"), "xa": ("xpa", "xna"),
              "xb": ("xpb", "xnb"), "y": ("yp", "yn"), "d": ("dp", "dn")}
     theta = np.radians(20.0)  # the input's own phase in sweep_waves
+    # the EMF's amplitude against the first step's, as sweep_waves blends it over the edges
+    follow = np.interp(step, np.arange(len(pins)), 10 ** ((pins - pins[0]) / 20))
     for amplitude, (key, (p, n)) in zip(np.linspace(0.1, 0.7, len(pairs)), pairs.items()):
+        if levels is not None:
+            amplitude = amplitude * follow * 10 ** (levels.get(key, 0.0) * u / 20)
         swing = amplitude * np.cos(W * t + theta + np.radians(phases[key]))
         vectors[f"v({p})"], vectors[f"v({n})"] = 0.5 + swing / 2, 0.5 - swing / 2
     return vectors
@@ -694,9 +702,11 @@ def test_budget_known_answer_through_the_command(raw, writer, tmp_path):
                (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}
     names = [f"budget_{name}_deg" for name in ("input", "gate_a", "gate_b", "x_a", "x_b", "y_a", "y_b", "drain",
                                                 "output")]
+    gains = [name.replace("_deg", "_gain_db") for name in names]
     assert list(figures) == ["gain_db", "op1db_dbm", "ampm_deg", "hd2_dbc", *names, "ampm_signed_deg",
                              *[name.replace("_deg", "_peak_deg") for name in names], "ampm_signed_peak_deg",
-                             "ampm_peak_pout_dbm"]
+                             "ampm_peak_pout_dbm", *gains, "gain_change_db",
+                             *[name.replace("_gain_db", "_peak_gain_db") for name in gains], "gain_change_peak_db"]
     for term, drift in BUDGET_DRIFT.items():
         # -0.4 * 0.793328 = -0.317331 and so on
         assert figures[f"budget_{term}_deg"] == pytest.approx(drift * 0.793328, abs=2e-4), term
@@ -707,6 +717,70 @@ def test_budget_known_answer_through_the_command(raw, writer, tmp_path):
     for branch in "ab":
         chain = ("input", f"gate_{branch}", f"x_{branch}", f"y_{branch}", "drain", "output")
         assert sum(figures[f"budget_{name}_deg"] for name in chain) == pytest.approx(-3.966641, abs=1e-3)
+
+
+# Gain terms on the order table, typed in so that they add up to its gain (15 dB to step 4, then 14.5,
+# 14, 13). -20 dBm output lies 1/6 of the way from step 1 to step 2, the range's end 4/7 of the way from
+# step 4 to step 5, and the drift peaks at step 3.
+ORDER_GAINS = {"first": np.array([2, 2, 2.6, 3, 3.5, 1, 0, 0.0]),
+               "second": np.array([13, 13, 12.4, 12, 11.5, 13.5, 14, 13.0])}
+
+
+def test_gain_budget_at_the_range_end_and_at_the_peak_step():
+    got = ampm.gain_budget(ORDER_ROWS, ORDER_GAINS)
+    # at -20 dBm: first 2.1, second 12.9; at the end: first 3.5 - 2.5 * 4/7, second 11.5 + 2 * 4/7
+    assert got["budget_first_gain_db"] == pytest.approx(-1 / 35, abs=1e-9)   # 2.071429 - 2.1
+    assert got["budget_second_gain_db"] == pytest.approx(-9 / 35, abs=1e-9)  # 12.642857 - 12.9
+    assert got["gain_change_db"] == pytest.approx(-2 / 7, abs=1e-9)          # 15 - 0.5 * 4/7 - 15
+    assert got["budget_first_peak_gain_db"] == pytest.approx(0.9, abs=1e-9)  # step 3: 3 - 2.1
+    assert got["budget_second_peak_gain_db"] == pytest.approx(-0.9, abs=1e-9)
+    assert got["gain_change_peak_db"] == pytest.approx(0.0, abs=1e-9)
+    assert list(got) == ["budget_first_gain_db", "budget_second_gain_db", "gain_change_db",
+                         "budget_first_peak_gain_db", "budget_second_peak_gain_db", "gain_change_peak_db"]
+
+
+def test_stage_gains_of_typed_in_phasors():
+    def node(amplitude, degrees):
+        return np.asarray(amplitude) * np.exp(1j * np.radians(degrees))
+    chain = [("in", [node([1.0, 1.0], [0, 0])]),
+             ("gate", [node([0.5, 0.5], [10, 12]), node([0.25, 0.2], [-170, 175])]),
+             ("output", [node([2.0, 1.0], [30, 29])])]
+    gains = ampm.stage_gains(chain)
+    assert list(gains) == ["gate_a", "gate_b", "output_a", "output_b"]
+    assert gains["gate_a"] == pytest.approx([-6.020600, -6.020600], abs=1e-6)   # 20 log10(0.5)
+    assert gains["gate_b"] == pytest.approx([-12.041200, -13.979400], abs=1e-6)  # 0.25, 0.2
+    assert gains["output_a"] == pytest.approx([12.041200, 6.020600], abs=1e-6)  # 2 / 0.5, 1 / 0.5
+    assert gains["output_b"] == pytest.approx([18.061800, 13.979400], abs=1e-6)  # 2 / 0.25, 1 / 0.2
+    # the phases of the same chain are untouched by the gains
+    assert ampm.stage_terms(chain)["gate_b"] == pytest.approx([-170, 175 - 360], abs=1e-9)
+
+
+# Node levels against the input in dB per unit u, on the law sweep, whose gain is flat up to the range's
+# end (pin -11 dBm): each term's change is its own level change times 0.793328, the output's takes the
+# drain's back, and every branch sums to the sweep's gain change, 0.
+LEVELS = {"input": -0.3, "ga": 0.2, "gb": -0.5, "xa": 1.0, "xb": 0.4, "y": -0.6, "d": 0.8}
+GAIN_TERMS = {"input": -0.3, "gate_a": 0.5, "gate_b": -0.2, "x_a": 0.8, "x_b": 0.9, "y_a": -1.6, "y_b": -1.0,
+              "drain": 1.4, "output": -0.8}
+
+
+def test_gain_budget_known_answer_through_the_command(raw, writer, tmp_path):
+    path = writer(tmp_path / "levels.raw", budget_vectors(raw(law()), LEVELS))
+    done = run(path, "--in", "inp,inn", "--out", "outp,outn", *STAGES)
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}
+    for term, level in GAIN_TERMS.items():
+        # -0.3 * 0.793328 = -0.237998 and so on
+        assert figures[f"budget_{term}_gain_db"] == pytest.approx(level * 0.793328, abs=2e-4), term
+        assert figures[f"budget_{term}_peak_gain_db"] == pytest.approx(level * 0.793328, abs=2e-4), term
+    assert figures["gain_change_db"] == pytest.approx(0.0, abs=2e-4)
+    for branch in "ab":
+        chain = ("input", f"gate_{branch}", f"x_{branch}", f"y_{branch}", "drain", "output")
+        assert sum(figures[f"budget_{name}_gain_db"] for name in chain) == pytest.approx(figures["gain_change_db"],
+                                                                                         abs=1e-3)
+    # the phase terms are those of the sweep with fixed levels
+    for term, drift in BUDGET_DRIFT.items():
+        assert figures[f"budget_{term}_deg"] == pytest.approx(drift * 0.793328, abs=2e-4), term
 
 
 @pytest.mark.parametrize("stage, message", [

@@ -1,0 +1,41 @@
+"""The datasheet's EVM plot reads the EVM table that haydrive.evm prints in the sweep's post.log."""
+import pytest
+
+from haydrive import plots
+
+TABLE = """gain_db = 17.9
+evm: a memoryless estimate, from the sweep's AM-AM and AM-PM; the driver's memory is not in it
+pout_dBm  evm_dB  amam_dB  ampm_dB
+ -13.822  -62.24   -62.35   -78.55
+ -12.825  -60.50   -60.60   -76.96
+evm_papr_db = 9.7792
+"""
+
+
+def test_evm_rows_stop_at_the_figures(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text(TABLE)
+    pout, level, amam, ampm = plots.evm_rows(path)
+    assert list(pout) == [-13.822, -12.825]
+    assert list(level) == [-62.24, -60.50]
+    assert list(ampm) == [-78.55, -76.96]
+
+
+@pytest.mark.parametrize("text", ["gain_db = 17.9\n", TABLE.replace(" -12.825  -60.50   -60.60   -76.96\n", ""),
+                                  TABLE.replace("-60.50", "nan?")])
+def test_missing_short_or_garbled_evm_table_fails(tmp_path, text):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        plots.evm_rows(path)
+
+
+def test_evm_plot_of_every_corner_and_range(tmp_path):
+    for corner in plots.CORNERS:
+        for rng in (1, 0):
+            folder = tmp_path / "spec/sweep" / f"{corner}_range_hi_{rng}"
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(TABLE)
+    plots.RUN["name"] = "T1"
+    plots.plot_evm(tmp_path, tmp_path)
+    assert (tmp_path / "evm.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

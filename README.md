@@ -117,8 +117,9 @@ CI's time against its 20-minute aim.
 
 ## Use
 
-Needs: ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy,
-scipy and gdstk (and matplotlib for `make plots`), and `signoff`, the project's sign-off command, which draws no
+Needs: ngspice 45, OpenVAF, KLayout, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
+the packages of `requirements.txt` (numpy, scipy, gdstk, matplotlib, scikit-rf, pytest; `.ci/run`
+installs them into a fresh virtual environment), and `signoff`, the project's sign-off command, which draws no
 layout and writes no bench but runs the benches at the corners of the locked limits, checks the drawn
 blocks (DRC, LVS, extraction) and judges every row. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every miss is on the pending list.
@@ -127,6 +128,8 @@ signed off; SIGNOFF OPEN means that every miss is on the pending list.
 |---|---|
 | `make typ` | the S-parameters and a sweep at typical stopped after its -4.5 dBm step (`haydrive/typ.py`, the sweep bench's figures without the device peaks), then a short table of gain, output P1dB, AM-PM, HD2 and the phase budget for RANGE=hi and RANGE=lo (`haydrive/table.py`); 2 min 30 s on a fresh clone of b3d99f2, 8 cores, the machine otherwise idle, the three blocks drawn and extracted first |
 | `make corners` | every bench at the four corners, with a table of the rows |
+| `make views` | the `sparam` bench at the four corners, then a three-port Touchstone file (inp, inn, out, 50 ohm each, 0.1 to 10 GHz) for each corner and range under build/views (`haydrive/touchstone.py`; generated, not committed); the xschem symbol of the top is `xschem/haydrive.sym` |
+| `make evm-memory` | the sweep at typical in both ranges, then a 16-tone multitone of the 802.11 frame's 20 MHz span through the whole driver at the power where the memoryless EVM estimate reads -40 dB, each tone divided by the small-signal gain at its own frequency; prints the tone EVM beside the estimate and the delay (`haydrive/multitone.py`) |
 | `make mc` | the mismatch rows: 20 fixed-seed samples at typical |
 | `make layout` | draws `hd_input`, `hd_core` and `hd_bias` (build/gds), runs each one's sign-off (DRC, LVS, extraction and its row), merges their extractions' fingers, then runs the whole driver's |
 | `make crossings` | the short benches once at the crossings of the specification's ranges (a configuration under build/) |
@@ -137,7 +140,7 @@ signed off; SIGNOFF OPEN means that every miss is on the pending list.
 | `make model` | fits the output-stage model at typ and slow_cold in both ranges and runs its records on the whole driver: two-tone, modulated envelope, trap against an equal capacitor, and the AM-PM split on the phase budget with the mechanisms switched off cumulatively (`haydrive/records.py`, build/model/records.md); 30.4 min on 5 cores (run M4) |
 | `make plots RUN=NAME RECORDS_RUN=NAME` | the datasheet's PNG plots from the last `make signoff` run and `make model`'s records where present, each titled with the run that made it |
 | `make test` | the test command: pytest (`tests/`), then `signoff run` on each configuration in `signoff/` |
-| `python3 -m haydrive.ampm RAW --in vin --out voutp,voutn` | per drive step (from a `step` node if saved, else from the input's envelope): input and output power, gain, phase and HD2; then gain_db, op1db_dbm, ampm_deg, hd2_dbc; `--peak NAME=P[,N]` adds a voltage's peak 6 dB past the input P1dB; `--stage NAME=P[,N][/P[,N]]` adds the phase budget along the path (`budget_NAME_deg` at P1dB - 3 dB and at the step of peak drift, summing to `ampm_signed_deg`); `--settle-gap NS` sets how far apart the two windows of the settling check lie |
+| `python3 -m haydrive.ampm RAW --in vin --out voutp,voutn` | per drive step (from a `step` node if saved, else from the input's envelope): input and output power, gain, phase and HD2; then gain_db, op1db_dbm, ampm_deg, hd2_dbc; `--peak NAME=P[,N]` adds a voltage's peak 6 dB past the input P1dB; `--stage NAME=P[,N][/P[,N]]` adds the phase budget along the path (`budget_NAME_deg` at P1dB - 3 dB and at the step of peak drift, summing to `ampm_signed_deg`, then each stage's gain change `budget_NAME_gain_db`, summing to `gain_change_db`); `--settle-gap NS` sets how far apart the two windows of the settling check lie |
 
 The `model` bench (`haydrive/model.py`, a command bench on `hd_core`) reads the whole driver's
 operating point at the corner and range, fits the model there from DC and C-V sweeps of the extracted
@@ -152,10 +155,12 @@ OpenVAF, runs `make test` and prints `signoff/pending`.
 
 `cells/` blocks · `layout/` the three blocks' gdstk scripts and the finger merge · `models/` the output
 stage's Verilog-A device and the subcircuit that puts it in place of `hd_core` · `benches/` ngspice
-decks (sparam, sweep, idle, startup, tone, stress, range_toggle; core_idle, input_match and bias_ratio
-for the blocks alone; stack and trapcap studies; two-tone and
-envelope records) · `haydrive/` the AM-PM extractor, the model's fit, bench and records, the stress
-read-out, the raw-file reader, the short table, the gm/ID table script and the plots ·
+decks (sparam, sweep, idle, startup, tone, stress, range_toggle, noise, ip3; core_idle, input_match
+and bias_ratio for the blocks alone; stack, trapcap and multitone studies; two-tone and
+envelope records) · `haydrive/` the AM-PM extractor, the model's fit, bench and records (split by
+record: two-tone, envelope, AM-PM split), the stress read-out, the noise, intercept and EVM readers,
+the multitone study, the Touchstone writer, the raw-file reader, the short table, CI's bench-time
+sum, the gm/ID table script and the plots · `xschem/` the top's symbol ·
 `gmid/` the gm/ID sweep deck · `signoff/` the configurations, the locked limits (copies, never
 edited), the pending list · `tests/` pytest, `tests/cases/` the project's own test inputs,
 `tests/faults/` planted patches · `doc/` datasheet, review table, design notes, plots.

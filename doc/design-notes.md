@@ -575,3 +575,81 @@ leads less.
   600 s. It stays within its 30-minute bound. A shorter `bias_ratio` transient (EN at 0.3 us, 2.3 us
   without a step limit) gave the same ratio to five digits at typ but took 23 s against 24 s for one
   run, so it was not kept.
+
+## CI on a new machine: pytest stopped at collection (finding R31)
+- Failed: on a machine without matplotlib `.ci/run` stopped at pytest's collection, since
+  `tests/test_records.py` imports `haydrive.plots`; the developers' machine had it installed by hand,
+  so CI passed there. Fix: `requirements.txt` names every package the project imports (numpy, scipy,
+  gdstk, matplotlib, scikit-rf, pytest), and `.ci/run` installs it into a fresh virtual environment
+  made in a temporary folder and puts that first on PATH, so signoff's post commands and the command
+  benches run in it too; a package missing from the file now fails on every machine.
+- Failed while doing it: `make -j 3` of the three layouts failed one KLayout run with
+  FileNotFoundError on `/tmp/via_stack_code_pre.py`: the kit's PCell library writes a fixed file name
+  in the temporary folder, and the parallel runs raced for it. Fix: each KLayout run gets a temporary
+  folder of its own (`layout/hd_core.py`).
+
+## CI's cost: a planted fault that reran the whole model bench (finding R32)
+- Failed: the planted model fault reran the whole model bench (operating point, DC and C-V sweeps,
+  fit, model sweep, transistor sweep) at eight points, 3,698 core-seconds of the 9,263 that the whole
+  driver's configuration summed in a `signoff run` of commit d10ee34 while designing (six runs at a
+  time, the machine also loaded by other work).
+- Fix: the `model_cv` bench runs the fit alone and holds the compiled model's gate C-V against the
+  extracted core's at the fit's own points (row `model_gate_cv`, 6% bound, the fit's own for the gate
+  charge); the fault is aimed at that row. The slip moves it from 1.2% (typical, clean) to 26.4 to
+  27.7% at the eight points, while the fit passes its bounds; the model row and its bench stay.
+- Found on the way: the C-V deck kept the plot of each of its AC runs in memory, and every later run
+  grew slower; dropping each plot once it is read (`destroy all`) took a fit's C-V sweep from 77 s to
+  2.7 s with byte-identical data.
+
+## EN=0: `ibi` driven by nothing (finding R34)
+- Failed: at EN=0 the input stage's bias node `ibi` had no driver once its pmos mirror was pulled
+  off, so its gate bias decayed through its own diode by leakage, and the EN=0 supply current read at
+  0.95 us (11.73 uA at typical) was still moving.
+- Fix: an lv nmos (1 um / 0.13 um) pulls `ibi` to vss at EN=0 (`cells/hd_bias.sp`, drawn in
+  `layout/hd_bias.py`, DRC and LVS clean), and the `startup` bench fails an EN=0 current that moves
+  by more than 1% + 10 nA between 0.5 and 0.95 us. While designing (`signoff sim startup`, extracted
+  blocks): 5.52 uA settled at typical, 4.28 uA at slow_cold; start-up 0.5999 us at typical (0.5959
+  before) and 0.736 us at slow_cold. The model bench's figures moved in the fourth digit with the
+  bias block's new extraction (typical RANGE=hi: ampm_err_deg 0.4866 to 0.4867, the window figure
+  0.5960 to 0.5988).
+
+## Noise: the source at the corner's temperature, and the solver (finding D5)
+- ngspice takes every resistor's noise at the circuit's temperature, so the 50-ohm source resistors
+  would have been 358 K at slow_hot and 253 K at the cold corners, and the noise figure, defined
+  with the source at 290 K, would have read up to about 0.6 dB off. A resistor's `temp=` is no fix in
+  ngspice 45 (it acts as an offset from tnom). Fix: the source resistors and the load are `noisy=0`,
+  the input-referred density is the driver's own, and `haydrive/noise.py` adds the source's 4kT0 x
+  100 ohm (T0 = 290 K) by arithmetic; a test holds a noiseless gain to 0 dB and a matched attenuator
+  to its loss.
+- ngspice 45 runs no `.noise` on KLU, so the deck sets `.option sparse`, and the reader fails a log
+  whose analyses name another solver.
+- The post fails a block whose rppd or MOS makes no noise: at typical, 2.44 GHz, the quietest block's
+  loudest MOS (in `hd_bias`) gives -57 dB of the output noise, the input stage's rppd -9 dB.
+
+## Output match: S22 only -4.3 to -9.9 dB
+- The lattice balun and the drain tanks are tuned for the output's power and its AM-PM, not for a
+  50-ohm output match: the `sparam` run (while designing) reads the worst S22 over 2.40 to 2.50 GHz
+  at -6.6 dB at typical and -4.3 dB at fast_cold, worst at 2.40 GHz, where the output looks like
+  about 20 ohm with a capacitive part. The specification sets no output match, so the figures are
+  printed as rows with no limit; a lineup that needs a better S22 takes it in the next stage's match.
+
+## The intercept bench: the bias still moved after 50 ns
+- Failed: with 50 ns for the bias before the two windows, IM3 moved 0.08 dB from one envelope period
+  to the next (slow_cold, RANGE=hi), against the reader's 0.1 dB bound with little margin, since the
+  bias network partly follows the 10 MHz envelope. Fix: 100 ns, after which the move is 0.015 dB.
+
+## EVM: booking the band's delay as memory (finding D4)
+- A multitone divided by one complex gain books the driver's group delay (about 0.3 ns from the drain
+  tank) as memory, about -39 dB across 20 MHz. Fix: each tone is divided by the driver's small-signal
+  gain at its own frequency, read from a tone set 20 dB lower in the same run, and the delay is
+  printed; a test with a pure delay reads no memory. The low set still carries a hundredth of the
+  test level's third-order distortion, which the reader's docstring states (0.09 dB of EVM).
+- The frame is oversampled four times before the gain table, since a 64-point frame at 20 Msps would
+  fold about a quarter of the third-order regrowth onto the data tones.
+
+## The xschem symbol: an empty subcircuit
+- Failed: the first symbol, without `spice_sym_def`, made xschem write an empty `.subckt haydrive`
+  into its netlist, which would redefine the IP in any deck that includes both. Fix: the symbol's
+  `spice_sym_def` holds one comment line in place of the body, so the netlist keeps the instance and
+  the testbench includes `cells/haydrive.sp` and its blocks. xschem's exit status is 0 whatever the
+  netlist holds, so the test reads the instance line and compares its pins with the subcircuit's.

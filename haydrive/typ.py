@@ -5,8 +5,9 @@
 DIR receives typ.toml, a configuration that includes signoff/haydrive.toml and adds the bench
 sweep_typ, and that bench's deck (sweep.sp with sweep_drive.inc). The deck is benches/sweep.sp with
 benches/sweep_drive.inc stopped at the end of the DBM step (haydrive.model.sweep_drive) and without
-the whole sweep's device peaks. The bench runs the sweep bench's post line without its --peak
-options, since those need a step 6 dB past the input P1dB. Every row of the sweep bench on a figure
+the whole sweep's device peaks. The bench runs the first command of the sweep bench's post line, the
+extractor, without its --peak options, since those need a step 6 dB past the input P1dB; the EVM
+estimate that follows it needs the whole sweep's top steps and is left out too. Every row of the sweep bench on a figure
 that the short sweep still gives (gain, output P1dB, AM-PM, HD2) is repeated on sweep_typ.
 """
 import argparse
@@ -98,7 +99,10 @@ def configuration(folder, stop, last_dbm):
     sweep = [bench for bench in benches if bench["name"] == "sweep"]
     if len(sweep) != 1 or "post" not in sweep[0]:
         raise TypError(f"{CONFIG}: no single sweep bench with a post line")
-    post = PEAK_OPTION.sub("", sweep[0]["post"])
+    extractor = sweep[0]["post"].split(" && ")[0]
+    if not extractor.startswith("python3 -m haydrive.ampm "):
+        raise TypError(f"{CONFIG}: the sweep bench's post line does not start with haydrive.ampm")
+    post = PEAK_OPTION.sub("", extractor)
     if "--peak" in post:
         raise TypError(f"{CONFIG}: the sweep bench's --peak options could not all be left out")
     where = f"make typ's sweep, stopped at {stop * 1e9:g} ns after its {last_dbm:g} dBm step"

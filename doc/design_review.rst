@@ -2,7 +2,8 @@ Design review
 =============
 
 Each row is a finding of the design review of the architecture (R1 to R10), of its review after the
-first cut (R11 to R16) or of the review of the built specification (R17 to R30): the failing case, how severe it was, the fix, and the test or run that shows
+first cut (R11 to R16), of the review of the built specification (R17 to R30) or of the review of the
+datasheet's revision (R31 to R34, D4 and D5): the failing case, how severe it was, the fix, and the test or run that shows
 the fix holding, with its result. Run S1 is `.ci/run` on a fresh clone of commit 1a1e6c3 (first cut,
 schematic). Run S6 is `.ci/run` on a fresh clone of commit a690a05 (extracted ``hd_core``, every
 other block schematic); runs C1 (``make crossings``), S7 (``make stack``), S8 (``make trapcap``) and V1
@@ -14,7 +15,10 @@ at slow_cold and typ (a study deck, not kept). Run S22 is `.ci/run` on a fresh c
 with all three transistor blocks drawn and every whole-driver bench on their extractions (the
 ``model`` bench's sweeps on the core's alone). Run S25 is `.ci/run` on a fresh clone of commit b3d99f2, with the model
 fitted at each point's own operating point and every block extracted in its sweeps; every row value
-but the model row's equals S22's. Run M4 is ``make model`` on commit bf54d43.
+but the model row's equals S22's. Run M4 is ``make model`` on commit bf54d43. Run S27 is `.ci/run`
+on a fresh clone of commit 84626e2 (the noise, intercept and EVM benches, the R34 device, CI's fresh
+environment); runs P1 (``make typ``), E1 (``make evm-memory``) and M5 (``make model``) are on the same
+commit.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +226,7 @@ but the model row's equals S22's. Run M4 is ``make model`` on commit bf54d43.
      - plots said to come from one run were written by others
      - datasheet
      - ``make plots RUN=NAME`` writes the run's name into every plot from that run's folders
-     - the datasheet's plots from run S25 and the split's from run M4, each titled with its run;
+     - the datasheet's plots from run S27 and the split's from run M5, each titled with its run;
        the titles name the three extracted blocks
    * - R28
      - a series switch in B's coupling path moves with drive and loads the input stage
@@ -245,3 +249,61 @@ but the model row's equals S22's. Run M4 is ``make model`` on commit bf54d43.
      - S20 ``sweep``: OP1dB at slow_hot 7.12 dBm against 7.15 dBm in S17 (limit +5 dBm), 7.01 dBm in
        S22 with all blocks extracted; a 1.0 nH
        drain trap would have cost 1.2 dB of it (attempts in the design notes)
+   * - R31
+     - on a machine without matplotlib, pytest stopped at collection, since ``tests/test_records.py``
+       imports ``haydrive.plots``; CI never installed it
+     - CI
+     - ``requirements.txt`` names every package the project imports; ``.ci/run`` installs it into a
+       fresh virtual environment, first on PATH for the benches' post commands and command benches;
+       the README's Needs list names the file
+     - S27: ``.ci/run`` on a fresh clone with an empty HOME built its environment from the file
+       alone; pytest collected and passed 382 tests, and the four configurations ended SIGNOFF PASS
+   * - R32
+     - CI's summed bench time about 9,500 core-seconds, the planted model fault rerunning the whole
+       model bench at eight points
+     - CI
+     - the fault is aimed at the ``model_cv`` bench (the fit alone, and the compiled model's gate C-V
+       against the extracted core's, row ``model_gate_cv``), the model row and bench kept; the C-V
+       deck drops each AC run's plot (77 s to 2.7 s a fit, the same data); ``.ci/run`` prints its
+       wall time and the benches' summed core-seconds (``haydrive.benchtime``)
+     - S27: 934 s of wall time on 8 cores and 5,920 core-seconds over the benches (aims 20 min and
+       6,000); the model fault caught by ``model_gate_cv`` (26.4 to 27.7% against 6%) in 72
+       core-seconds; every row value that S25 also had is shown unchanged to its printed digits but
+       those the R34 device moved (design notes). The model bench's transistor sweep still repeats
+       the sweep bench's up to -3.5 dBm (1,148 core-seconds), listed in ``signoff/pending``
+   * - R33
+     - ``make typ`` printed segment B's branch terms in RANGE=lo, where B carries no signal
+     - measurement
+     - ``haydrive/table.py`` prints B's branch only in RANGE=hi
+     - ``tests/test_table.py`` (B's terms absent in RANGE=lo, present in RANGE=hi); run P1, ``make
+       typ`` on commit 84626e2, prints ``-`` for gate_b, x_b and y_b in RANGE=lo
+   * - R34
+     - at EN=0 ``ibi`` was driven by nothing, and the EN=0 current (11.7 uA at typ) was read before it
+       settled
+     - design
+     - an lv nmos (1 um / 0.13 um) pulls ``ibi`` to vss at EN=0, drawn in ``layout/hd_bias.py``; the
+       ``startup`` bench fails an EN=0 current that moves more than 1% + 10 nA between 0.5 and 0.95 us
+     - S27 ``startup``: the EN=0 current settled at every corner (5.52, 4.41, 4.28 and 7.06 uA at
+       typ, slow_hot, slow_cold and fast_cold, within 0.5 nA between 0.5 and 0.95 us), against 11.7 uA
+       at typ before; start-up 0.74 us at worst; the bias block's DRC and LVS pass; the moved rows
+       are in the design notes
+   * - D4
+     - a multitone divided by one complex gain books the driver's group delay as memory; a 64-point
+       frame at 20 Msps folds third-order regrowth onto the data tones
+     - measurement
+     - each tone divided by the small-signal gain at its own frequency, from a tone set 20 dB lower in
+       the same run, the delay printed; the OFDM frame oversampled four times before the gain table
+     - ``tests/test_multitone.py`` (a pure delay of either sign and a gain slope read no memory; a
+       known cubic reads as computed, twice the cubic 6 dB worse) and ``tests/test_evm.py`` (a known
+       AM-PM law and AM-AM law against a direct computation); run E1: group delay 0.51 ns in both
+       ranges, the tone EVM on transistors -39.38 dB (RANGE=hi) and -41.41 dB (RANGE=lo) against
+       -42.75 and -42.57 dB through the memoryless table
+   * - D5
+     - ngspice takes the source resistors' noise at the corner's temperature, while noise figure is
+       defined with the source at 290 K
+     - measurement
+     - the source resistors and the load ``noisy=0``, the noise figure 1 + the input-referred density
+       over 4kT0 x 100 ohm with T0 = 290 K
+     - ``tests/test_noise.py`` (a noiseless gain reads 0 dB, a matched attenuator its loss, a hot one
+       against a source at T0); S27 ``noise``: at 2.44 GHz, RANGE=hi, 4.01 dB at typ, 4.70 dB at slow_hot
+       and 3.78 dB at slow_cold, following the devices' temperature with the source held at 290 K

@@ -41,13 +41,15 @@ extractions. The coils, traps and balun have no transistor and stay schematic.
 
 ## Results
 
-Every figure below is from **run S25**: `.ci/run` (its `make test`, so `signoff run` of each
-configuration) on a fresh clone of commit b3d99f2, 2026-12-23, with an empty HOME, on 8 cores (27 min 20
-s), exit 0. `haydrive` ends SIGNOFF PASS (every gating row met, the start-up fault and the model fault
-caught), and so do `hd_input`, `hd_core` and `hd_bias` (DRC, LVS, extraction, each one's row, each
-one's layout fault caught). Every row value and block figure equals run S22's (commit 02174cb, the
-same circuit and layout), except the model row, whose fit moved to each corner's and range's own
-operating point. The transistor figures are from the three extracted blocks, and the model figures
+Every figure below is from **run S27**: `.ci/run` (its `make test`, so `signoff run` of each
+configuration) on a fresh clone of commit 84626e2, 2026-12-23, with an empty HOME, in its own fresh
+virtual environment from `requirements.txt`, on 8 cores: 934 s (15 min 34 s) of wall time and 5,920
+core-seconds summed over the benches, exit 0. `haydrive` ends SIGNOFF PASS (every gating row met, the
+start-up fault and the model fault caught), and so do `hd_input`, `hd_core` and `hd_bias` (DRC, LVS,
+extraction, each one's row, each one's layout fault caught). Against run S25 (commit b3d99f2) the
+bias block gained the lv nmos that holds `ibi` at EN=0: the mismatch samples, the bias block's ratio
+and area and a few figures in their last digit moved (design notes), every other row value is
+unchanged. The transistor figures are from the three extracted blocks, and the model figures
 from the model (`models/hd_core.va`) fitted at the same corner and range, compared with the same
 extracted driver. `make stack` alone runs on the schematic, since it reads device currents by name.
 Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_cold (ss, 1.08/3.0 V,
@@ -65,22 +67,35 @@ Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_c
 | mu 0.1-10 GHz, RANGE=hi and lo | > 1 | 1.013 | 1.011 (fast_cold) | met, extracted |
 | start-up, bias within 1% after EN | <= 1 us | 0.60 us | 0.74 us (slow_cold) | met, extracted |
 | tone gain, -30 dBm, RANGE=hi (function) | >= 12 dB | 17.96 dB | 16.56 dB (slow_hot) | met, extracted |
-| gain, RANGE=hi, 20 mismatch samples | >= 12 dB | 17.49 to 18.42 dB | - | met, extracted |
-| supply power, 20 mismatch samples | <= 75 mW | 62.8 to 69.5 mW | - | met, extracted |
+| gain, RANGE=hi, 20 mismatch samples | >= 12 dB | 17.62 to 18.40 dB | - | met, extracted |
+| supply power, 20 mismatch samples | <= 75 mW | 64.0 to 69.6 mW | - | met, extracted |
 | model AM-PM against transistors, both ranges | <= 1 deg | 0.49 / 0.02 deg | 0.72 deg (fast_cold, hi) | met, model against extracted |
+| project: model gate C-V against the extracted core, both ranges | <= 6% | 1.16 / 1.19% | 1.37% (fast_cold, lo) | met, compiled model against extracted |
 | project: least gain over 2.40-2.50 GHz, RANGE=hi | >= 12 dB | 17.77 dB | 16.44 dB (slow_hot) | met, extracted |
 | project: static device voltages, hv / lv | <= 3.3 / 1.5 V | 2.80 / 1.27 V | 3.10 V (fast_cold) / 1.34 V (slow_hot) | met, extracted |
 | project: RF peak 6 dB past P1dB, hv / lv, both ranges | <= 4.5 / 1.65 V | 2.54 / 1.19 V | 2.87 V (fast_cold) / 1.23 V (slow_hot) | met, extracted |
 | project: hv peak over the whole sweep, both ranges | < 5.0 V | 2.56 V | 2.92 V (fast_cold) | met, extracted |
 | project: upper drains' peak to vss, whole sweep and 6 dB past P1dB, both ranges | < 12 V (junction breakdown) | 5.31 V | 6.18 V (fast_cold, hi) | met, extracted |
 | project: bias settling after a RANGE edge, both directions | <= 1 us | 0.25 us | 0.29 us (slow_hot) | met, extracted |
-| project: core idle current, 20 samples, within 10% of typical | 12.19 to 14.90 mA | 12.67 to 14.18 mA | - | met, extracted |
-| project: core idle current sigma/mean, 20 samples | <= 3.3% | 2.64% | - | met, extracted |
+| project: core idle current, 20 samples, within 10% of typical | 12.19 to 14.90 mA | 12.93 to 14.20 mA | - | met, extracted |
+| project: core idle current sigma/mean, 20 samples | <= 3.3% | 2.38% | - | met, extracted |
 | block: S11 of `hd_input` alone | <= -9 dB | -11.70 dB | -10.98 dB (slow_hot) | met, extracted |
 | block: replica tracking in `hd_core` | +-5% | - | -0.23% to +0.48% | met, extracted |
-| block: `hd_bias` rc to ibi current ratio, 20 samples at typ | +-10% | -3.88% to +0.95% | - | met, extracted |
+| block: `hd_bias` rc to ibi current ratio, 20 samples at typ | +-10% | -4.16% to +0.42% | - | met, extracted |
 | stretch: AM-PM both ranges | <= 2 deg | 0.12 / 0.87 deg | 2.18 deg (slow_cold, lo) | missed at slow_cold lo |
 | stretch: HD2 at P1dB - 3 dB | <= -40 dBc | -63.7 / -64.0 dBc | -46.9 dBc (slow_cold, lo) | met |
+
+The datasheet's figures with no limit, same run, RANGE=hi / RANGE=lo (the datasheet has every corner):
+
+| figure | typ | range over the corners |
+|---|---|---|
+| noise figure at 2.44 GHz (source at 290 K) | 4.01 / 4.37 dB | 3.47 (fast_cold) to 5.17 dB (slow_hot, lo) |
+| output noise density at 2.44 GHz | -152.0 / -158.0 dBm/Hz | -159.4 to -152.0 dBm/Hz |
+| worst S22, 2.40-2.50 GHz | -6.60 / -6.64 dB | -9.94 to -4.33 dB (fast_cold, hi) |
+| least reverse isolation, 2.40-2.50 GHz | 81.3 / 78.7 dB | 78.5 (slow_cold, lo) to 82.0 dB |
+| OIP3, two tones 10 MHz apart on transistors | 17.66 / 11.01 dBm | 8.01 (slow_cold, lo) to 19.63 dBm |
+| average output at -40 dB EVM, 802.11 64-QAM frame, memoryless | +0.47 / -7.36 dBm | -10.30 (slow_hot, lo) to +3.39 dBm |
+| average output at -35 dB EVM, same | +3.59 / -4.24 dBm | -7.24 (slow_hot, lo) to +6.00 dBm |
 
 RANGE=lo at typ, same run: gain 11.61 dB, output P1dB +3.64 dBm, HD2 -64.0 dBc, supply power with no
 drive 43.9 mW. mu's least value sits at 0.1 GHz, where it is 1/|S22| of the nearly lossless output
@@ -88,8 +103,8 @@ network. The hv figures are the worst of both hv devices of each stack (the boot
 cascode and the segments' lower cascodes). The `sweep` bench also prints the phase budget along the
 signal path (the datasheet's table), whose terms sum to the signed AM-PM. The `model` bench prints,
 beside the locked row, the model's phase change against the transistors' over their own window
-(0.83 deg at most, fast_cold RANGE=hi) and both phase budgets stage by stage. `make model` (run M4,
-commit bf54d43) splits the transistors' AM-PM into the model's error, the four mechanisms switched
+(0.83 deg at most, fast_cold RANGE=hi) and both phase budgets stage by stage. `make model` (run M5,
+commit 84626e2) splits the transistors' AM-PM into the model's error, the four mechanisms switched
 off cumulatively, the channel-charge partition, the drain junctions and what the model keeps by
 stage, which add up to it in every case (datasheet, "Records of the model"). The design notes give
 each figure's move when the input stage and the bias block went from schematic to extracted.
@@ -112,8 +127,10 @@ stretch row `ampm_lo_stretch` with its best figure and the attempts behind it, t
 design-review findings R3, R5, R6, R7, R18 and R23 that stay open (the bias settles with a time
 constant of 20 to 27 ns, so the sweep compares adjacent windows; R7: the drive grid has fine steps
 over fewer than the top 12 dB), the kit's missing rating for the hv drain junction, the six stages
-where the model's phase budget misses its 0.25-degree bound against the transistors' (run M4), and
-CI's time against its 20-minute aim.
+where the model's phase budget misses its 0.25-degree bound against the transistors' (run M5), the
+model bench's transistor sweep that repeats part of the sweep bench's (R32; CI's two aims are met),
+and the output detector, which is not built yet. The EVM figures are a memoryless estimate, which
+the multitone of run E1 finds 1.2 to 3.4 dB optimistic at the -40 dB point (datasheet).
 
 ## Use
 
@@ -137,7 +154,7 @@ signed off; SIGNOFF OPEN means that every miss is on the pending list.
 | `make gmid` | gm/ID tables of the kit's lv and hv MOS (from `gmid/gmid.sp`; built, not committed) |
 | `make stack` | the output stack's DC sweep to 5x idle current at every corner (schematic) |
 | `make trapcap` | the sweep with each trap replaced by a capacitor of equal carrier reactance, at slow_cold |
-| `make model` | fits the output-stage model at typ and slow_cold in both ranges and runs its records on the whole driver: two-tone, modulated envelope, trap against an equal capacitor, and the AM-PM split on the phase budget with the mechanisms switched off cumulatively (`haydrive/records.py`, build/model/records.md); 30.4 min on 5 cores (run M4) |
+| `make model` | fits the output-stage model at typ and slow_cold in both ranges and runs its records on the whole driver: two-tone, modulated envelope, trap against an equal capacitor, and the AM-PM split on the phase budget with the mechanisms switched off cumulatively (`haydrive/records.py`, build/model/records.md); 35.7 min with four ngspice runs at a time (run M5, commit 84626e2) |
 | `make plots RUN=NAME RECORDS_RUN=NAME` | the datasheet's PNG plots from the last `make signoff` run and `make model`'s records where present, each titled with the run that made it |
 | `make test` | the test command: pytest (`tests/`), then `signoff run` on each configuration in `signoff/` |
 | `python3 -m haydrive.ampm RAW --in vin --out voutp,voutn` | per drive step (from a `step` node if saved, else from the input's envelope): input and output power, gain, phase and HD2; then gain_db, op1db_dbm, ampm_deg, hd2_dbc; `--peak NAME=P[,N]` adds a voltage's peak 6 dB past the input P1dB; `--stage NAME=P[,N][/P[,N]]` adds the phase budget along the path (`budget_NAME_deg` at P1dB - 3 dB and at the step of peak drift, summing to `ampm_signed_deg`, then each stage's gain change `budget_NAME_gain_db`, summing to `gain_change_db`); `--settle-gap NS` sets how far apart the two windows of the settling check lie |

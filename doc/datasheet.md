@@ -9,12 +9,13 @@ sets the idle current by ratio, from a constant-gm reference. A Verilog-A model 
 (`models/hd_core.va`), fitted at each corner and range to the drawn core, stands in for it in the
 records too long for transistors.
 
-Every figure on this page is from run **S25** (`.ci/run`, so `signoff run` of the whole driver's
-configuration and of each drawn block's, on a fresh clone of commit b3d99f2 with an empty HOME), with
+Every figure on this page is from run **S27** (`.ci/run`, so `signoff run` of the whole driver's
+configuration and of each drawn block's, on a fresh clone of commit 84626e2 with an empty HOME), with
 the three transistor blocks (`hd_input`, `hd_core`, `hd_bias`) simulated from their extracted layouts
 and the coils, traps and balun from their schematics, unless a line names another run or says that it
-comes from the model. Every row value and block figure of S25 equals run S22's (commit 02174cb, the
-same circuit and layout) except the model row, whose fit and sweeps changed in between.
+comes from the model. Against run S25 (commit b3d99f2) the bias block gained the device that holds
+`ibi` at EN=0, which moved the EN=0 current, some static device voltages, the mismatch samples and a
+few model figures in their last printed digit; the design notes list every move.
 
 ## Pins
 
@@ -34,11 +35,11 @@ Temperature -20 to 85 C. No pin is trimmed.
 
 | EN | RANGE | state |
 |---|---|---|
-| 0 | either | reference off, every output gate at vss, vcas held at 1.25 to 1.33 V, 4.3 to 7.6 uA from both supplies |
+| 0 | either | reference off, every output gate and `ibi` at vss, vcas held at 1.25 to 1.33 V, 4.3 to 7.1 uA from both supplies |
 | 1 | 1 | segments A and B on; every x node raised about 0.25 V above the gate bias by the replica |
 | 1 | 0 | segment B's gates at vss, its cascodes on vcas; the raise is off, so B's idle x node stays within the lv rating |
 
-## Figures (run S25, extracted blocks)
+## Figures (run S27, extracted blocks)
 
 | figure | typ | slow_hot | slow_cold | fast_cold | limit |
 |---|---|---|---|---|---|
@@ -58,16 +59,15 @@ Temperature -20 to 85 C. No pin is trimmed.
 | start-up after EN, within 1% (us) | 0.60 | 0.70 | 0.74 | 0.51 | <= 1 |
 | bias settling after RANGE falls / rises, within 1% (us) | 0.25 / 0.12 | 0.29 / 0.15 | 0.25 / 0.24 | 0.24 / 0.09 | <= 1 (project) |
 | supply power, no drive, RANGE=hi / lo (mW) | 66.2 / 43.9 | | | | <= 75 (typ, RANGE=hi) |
-| EN=0 supply current (uA), see below | 11.7 | 5.0 | 4.3 | 7.4 | |
+| EN=0 supply current, settled (uA) | 5.52 | 4.41 | 4.28 | 7.06 | |
 
-Mismatch, 20 fixed-seed samples at typ: gain 17.49 to 18.42 dB, supply power 62.8 to 69.5 mW,
-output-stage idle current 12.67 to 14.18 mA (13.51 mA without mismatch; sigma over mean 2.64%, the
+Mismatch, 20 fixed-seed samples at typ: gain 17.62 to 18.40 dB, supply power 64.0 to 69.6 mW,
+output-stage idle current 12.93 to 14.20 mA (13.51 mA without mismatch; sigma over mean 2.38%, the
 project's row 3.3%).
 
-At EN=0 `ibi` floats, and the `startup` bench reads the supply current 0.95 us into a run that starts
-at EN=0; the reading moved from 5.8 to 11.7 uA at typ when the input stage and the bias block were
-extracted (run S20, the sign-off of commit 2509a43 with both from their schematics, and run S22), and no run has shown where that node settles (design notes). No row
-bounds this current.
+At EN=0 an lv nmos holds `ibi` at vss. The `startup` bench starts at EN=0 and reads the supply
+current at 0.5 and 0.95 us, and fails a reading that still moves by more than 1% + 10 nA between the
+two; every corner settles to within 0.5 nA. No row bounds this current.
 
 Start-up is slower than with the four-finger replica, which gave 0.46 us at slow_hot and 0.48 us at
 slow_cold on otherwise the same design (the `startup` bench while designing). The replica's feed
@@ -75,7 +75,7 @@ doubled with it, and its 2320 um pmos hangs on the reference's mirror gate; no r
 from the replica's own nodes. With the bias block extracted, slow_cold's start-up went from 0.62 us
 (run S20) to 0.74 us.
 
-## Phase budget (run S25, extracted blocks)
+## Phase budget (run S27, extracted blocks)
 
 The `sweep` bench splits the AM-PM along the signal path: each term is the change, from -20 dBm
 output to 3 dB below P1dB, of one node's phase against the node before it, reading differential node
@@ -89,8 +89,8 @@ differs. The terms sum to the signed AM-PM exactly.
 | typ, lo | +0.00 | +0.02 | -1.42 | +0.70 | +1.57 | +0.00 | +0.87 |
 | slow_hot, hi | +0.02 | +0.01 | -1.26 / -1.30 | -0.19 / -0.15 | +0.72 | -0.01 | -0.70 |
 | slow_hot, lo | +0.01 | +0.01 | -0.99 | +0.21 | +1.11 | +0.00 | +0.35 |
-| slow_cold, hi | +0.11 | +0.02 | -2.25 / -2.36 | +0.75 / +0.86 | +1.80 | +0.01 | +0.45 |
-| slow_cold, lo | +0.05 | +0.02 | -2.16 | +1.89 | +2.37 | +0.00 | +2.18 |
+| slow_cold, hi | +0.11 | +0.02 | -2.25 / -2.36 | +0.75 / +0.86 | +1.81 | +0.01 | +0.45 |
+| slow_cold, lo | +0.05 | +0.02 | -2.16 | +1.90 | +2.37 | +0.00 | +2.18 |
 | fast_cold, hi | +0.02 | +0.03 | -1.92 / -1.93 | +0.77 / +0.77 | +1.21 | +0.01 | +0.11 |
 | fast_cold, lo | -0.02 | +0.02 | -1.67 | +0.95 | +1.70 | +0.00 | +0.98 |
 
@@ -98,11 +98,11 @@ In RANGE=lo segment B's gate is at vss, so its branch terms (large and opposite 
 signal and are left out. The input stage and the gate network move the phase by 0.13 degree at most.
 In every case the common source's transfer to x lags by 1 to 2.3 degrees with drive, and the two
 cascodes (x to y, y to the drain) lead by more. RANGE=lo differs from RANGE=hi in the cascodes: at
-slow_cold the x-to-y term is +1.89 against +0.75 degree and the drain term +2.37 against +1.80,
+slow_cold the x-to-y term is +1.90 against +0.75 degree and the drain term +2.37 against +1.81,
 because with segment B off the upper cascode runs at half its current, and the pole at y moves further
 with the class-AB average current. The load and balun add nothing that moves (the output term).
 
-## Device stress (run S25, extracted blocks)
+## Device stress (run S27, extracted blocks)
 
 The project's own rules: static Vds, Vgs and Vgd of every device of the whole driver within 3.3 V
 (hv) and 1.5 V (lv) at EN=0 and at EN=1 in both ranges (the `stress` bench); RF peak Vds within
@@ -113,30 +113,156 @@ Specification (section 2.4); the kit states no operating rating for that junctio
 
 | device stress (V) | typ | slow_hot | slow_cold | fast_cold | rule |
 |---|---|---|---|---|---|
-| static hv, worst abs(Vds) | 2.43 | 2.18 | 2.28 | 2.64 | 3.3 |
+| static hv, worst abs(Vds) | 2.39 | 2.17 | 2.28 | 2.67 | 3.3 |
 | static hv, worst abs(Vgs) or abs(Vgd) | 2.80 | 2.53 | 2.45 | 3.10 | 3.3 |
-| static lv, worst abs(Vds), abs(Vgs) or abs(Vgd) | 1.28 | 1.34 | 1.22 | 1.32 | 1.5 |
+| static lv, worst abs(Vds), abs(Vgs) or abs(Vgd) | 1.27 | 1.34 | 1.22 | 1.32 | 1.5 |
 | RF hv peak 6 dB past P1dB, RANGE=hi / lo | 2.54 / 1.78 | 2.10 / 1.56 | 2.30 / 1.67 | 2.87 / 2.10 | 4.5 |
 | RF lv peak 6 dB past P1dB, RANGE=hi / lo | 1.19 / 1.05 | 1.23 / 1.16 | 1.15 / 1.13 | 1.14 / 1.08 | 1.65 |
 | hv peak over the whole sweep, RANGE=hi / lo | 2.56 / 1.88 | 2.16 / 1.59 | 2.34 / 1.69 | 2.92 / 2.23 | 5.0 |
-| drain to vss over the whole sweep, RANGE=hi / lo | 5.31 / 4.27 | 4.45 / 3.73 | 4.65 / 3.82 | 6.18 / 4.82 | 12 (breakdown) |
+| drain to vss over the whole sweep, RANGE=hi / lo | 5.31 / 4.27 | 4.45 / 3.72 | 4.65 / 3.82 | 6.18 / 4.82 | 12 (breakdown) |
+
+## Noise (run S27, extracted blocks)
+
+The `noise` bench runs `.noise` from the 50-ohm output back to a floating 100-ohm differential
+source, with the source's two 50-ohm resistors and the load noiseless, so the input-referred density
+is the driver's own at every corner. The noise figure is 1 + that density over 4kT0 x 100 ohm with
+T0 = 290 K, and the output density is the power into the load with the source at T0 added. The
+analyses run on the Sparse solver, since ngspice 45 runs no `.noise` on KLU.
+
+| figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| noise figure at 2.40 GHz, RANGE=hi (dB) | 4.01 | 4.69 | 3.78 | 3.47 |
+| noise figure at 2.44 GHz, RANGE=hi (dB) | 4.01 | 4.70 | 3.78 | 3.47 |
+| noise figure at 2.50 GHz, RANGE=hi (dB) | 4.02 | 4.72 | 3.80 | 3.47 |
+| output noise density at 2.44 GHz, RANGE=hi (dBm/Hz) | -152.0 | -152.7 | -153.4 | -152.0 |
+| noise figure at 2.40 GHz, RANGE=lo (dB) | 4.37 | 5.15 | 4.16 | 3.76 |
+| noise figure at 2.44 GHz, RANGE=lo (dB) | 4.37 | 5.17 | 4.18 | 3.76 |
+| noise figure at 2.50 GHz, RANGE=lo (dB) | 4.39 | 5.20 | 4.20 | 3.76 |
+| output noise density at 2.44 GHz, RANGE=lo (dBm/Hz) | -158.0 | -158.6 | -159.4 | -158.0 |
+
+The input stage sets the noise figure. At 2.44 GHz in RANGE=hi its loudest MOS and its loudest rppd
+each give 7.5 to 9.3 dB less than the whole output noise, the output stage's loudest device 15.5 to
+16.3 dB less and the bias block's loudest rppd 28.4 to 28.9 dB less, over the corners. The noise
+figure follows the devices' temperature (4.70 dB at slow_hot, 3.78 dB at slow_cold), while the source
+stays at 290 K. RANGE=lo reads 0.3 to 0.5 dB higher: with 6 dB less gain
+the output stage's share of the output noise rises (its loudest device from -16.3 to -10.9 dB at
+typical). The bench fails a block whose rppd or MOS makes no noise.
+
+## Output match and isolation (run S27, extracted blocks)
+
+From the `sparam` run, 50-ohm reference at the output and 100-ohm differential at the input.
+
+| figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| worst S22, 2.40-2.50 GHz, RANGE=hi (dB) | -6.60 | -9.94 | -9.79 | -4.33 |
+| worst S22, 2.40-2.50 GHz, RANGE=lo (dB) | -6.64 | -9.93 | -9.88 | -4.37 |
+| least reverse isolation, 2.40-2.50 GHz, RANGE=hi (dB) | 81.3 | 80.8 | 80.8 | 82.0 |
+| least reverse isolation, 2.40-2.50 GHz, RANGE=lo (dB) | 78.7 | 78.9 | 78.5 | 79.0 |
+| differential S11 at 2.44 GHz, RANGE=hi / lo (dB) | -12.69 / -12.47 | -11.49 / -11.37 | -11.89 / -11.76 | -13.29 / -12.97 |
+
+The output is matched for power and AM-PM, not for a 50-ohm return. S22 is worst at the band's lower
+edge, 2.40 GHz, at every corner, where the output's resistance is 19 to 26 ohm and its reactance
+-1 ohm (slow corners) to -35 ohm (fast_cold), read from the Touchstone views of the same run. No limit applies to either figure.
+Isolation is the inverse of the output-to-differential-input transmission.
+
+## Intercept (run S27, extracted blocks)
+
+The `ip3` bench drives two equal tones at 2.44 GHz +- 5 MHz, -30 and then -25 dBm available each,
+through the whole driver on transistors. IM3 at 2f1 - f2 and 2f2 - f1 is read against the tone
+beside it, each run's last two envelope periods must agree, and the intercept is the lower side's,
+Pout + (Pout - P_IM3) / 2 at -30 dBm.
+
+| figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| OIP3, RANGE=hi (dBm) | 17.66 | 15.20 | 14.47 | 19.63 |
+| output a tone / IM3 at -30 dBm a tone, RANGE=hi | -12.05 dBm / -59.5 dBc | -13.46 dBm / -57.3 dBc | -13.28 dBm / -55.5 dBc | -11.41 dBm / -62.2 dBc |
+| IM3 slope from -30 to -25 dBm, RANGE=hi | 2.99 | 3.00 | 2.99 | 2.99 |
+| OIP3, RANGE=lo (dBm) | 11.01 | 8.86 | 8.01 | 12.58 |
+| output a tone / IM3 at -30 dBm a tone, RANGE=lo | -18.40 dBm / -58.9 dBc | -19.83 dBm / -57.4 dBc | -19.65 dBm / -55.3 dBc | -17.74 dBm / -60.7 dBc |
+| IM3 slope from -30 to -25 dBm, RANGE=lo | 3.00 | 3.00 | 2.99 | 3.00 |
+
+Both levels sit in the 3:1 region, and the intercept read at -25 dBm agrees with the one at -30 dBm
+within 0.03 dB. OIP3 lies 5.0 (slow_cold) to 8.2 dB (slow_hot) above the output P1dB in RANGE=hi. The model's two-tone
+record (below) uses tones 10 MHz apart and is a separate figure.
+
+## EVM of an 802.11 frame (run S27, extracted blocks)
+
+`haydrive/evm.py` passes a fixed-seed frame of the 20 MHz 802.11 numerology (64-point FFT, 52 used
+tones with four BPSK pilots, 64-QAM on the 48 data tones, 0.8 us guard, 48 symbols, oversampled four
+times; 9.78 dB peak to average) through the driver's gain and phase against input amplitude, as each
+step of the `sweep` bench measured them. The output is normalised by one least-squares complex gain,
+and the error is taken on the data tones after the FFT, with no pilot tracking. This is a memoryless
+estimate: what the driver remembers of the envelope is not in it (see the multitone below).
+
+| figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| EVM 4 dB below OP1dB, RANGE=hi (dB at dBm average) | -26.9 at 7.07 | -27.9 at 3.01 | -27.6 at 5.47 | -25.7 at 9.39 |
+| EVM 9 dB below OP1dB, RANGE=hi | -37.6 at 2.07 | -36.8 at -1.99 | -36.4 at 0.47 | -38.3 at 4.39 |
+| EVM 14 dB below OP1dB, RANGE=hi | -44.9 at -2.93 | -45.2 at -6.99 | -42.3 at -4.53 | -45.8 at -0.61 |
+| average output at -35 dB EVM, RANGE=hi (dBm) | 3.59 | -0.85 | 1.67 | 6.00 |
+| average output at -40 dB EVM, RANGE=hi (dBm) | 0.47 | -4.03 | -2.83 | 3.39 |
+| EVM 4 dB below OP1dB, RANGE=lo (dB at dBm average) | -27.4 at -0.36 | -27.9 at -3.42 | -26.7 at -0.77 | -27.1 at 1.03 |
+| EVM 9 dB below OP1dB, RANGE=lo | -36.9 at -5.36 | -36.9 at -8.42 | -35.1 at -5.77 | -37.1 at -3.97 |
+| EVM 14 dB below OP1dB, RANGE=lo | -45.1 at -10.36 | -45.7 at -13.42 | -42.1 at -10.77 | -45.5 at -8.97 |
+| average output at -35 dB EVM, RANGE=lo (dBm) | -4.24 | -7.24 | -5.72 | -2.81 |
+| average output at -40 dB EVM, RANGE=lo (dBm) | -7.36 | -10.30 | -9.40 | -5.73 |
+
+![EVM against average output power](evm.png)
+
+EVM against average output power, both ranges, four corners (run S27, the `sweep` bench's steps;
+extracted blocks). The lines mark -35 and -40 dB.
+
+The estimate is also printed with each law alone. The AM-AM alone reaches -40 dB within 0.1 dB of
+the same power in RANGE=hi at every corner, so compression sets the EVM there; the AM-PM alone
+reaches -40 dB only at 8.8 dBm or above. In RANGE=lo the AM-PM counts more: at slow_cold the AM-AM alone
+reaches -40 dB at -8.74 dBm and the AM-PM alone at -5.68 dBm, against -9.40 dBm for both.
+
+The driver's memory is read against the estimate by `make evm-memory` (run E1 on commit 84626e2, at
+typical, extracted blocks). Sixteen equal tones at 2.44 GHz + k 1.25 MHz (k = -8 to -1 and 1 to 8, the
+frame's 20 MHz span, fixed-seed phases) run through the whole driver on transistors, first 20 dB
+below the test level and then at it, at the drive where the frame's estimate reads -40 dB. Each
+output tone is divided by the driver's small-signal gain at its own frequency, taken from the low
+level of the same run, so the driver's delay and the band's slope are not counted as distortion.
+The same tones passed through the sweep's gain table give the memoryless figure beside it.
+
+| RANGE | average output, transistors / table (dBm) | tone EVM, transistors (dB) | tone EVM, memoryless table (dB) | small-signal gain (dB) | group delay (ns) |
+|---|---|---|---|---|---|
+| hi | 0.48 / 0.47 | -39.38 | -42.75 | 17.97 | 0.507 |
+| lo | -7.35 / -7.36 | -41.41 | -42.57 | 11.62 | 0.510 |
+
+The transistors read 3.4 dB worse than the memoryless table in RANGE=hi and 1.2 dB worse in
+RANGE=lo, so the driver's memory is not small at the -40 dB point, and the estimate above is
+optimistic by about that much. The low level still carries a hundredth of the test level's
+third-order distortion, which reads the tone EVM 0.09 dB low. The multitone's figures differ from the
+frame's at the same power because sixteen tones have another amplitude distribution than the frame;
+only the two columns of one row compare.
+
+## Views
+
+`make views` runs the `sparam` bench at the four corners and writes a three-port Touchstone file for
+each corner and range (build/views/haydrive_CORNER_hi.s3p and _lo.s3p, ports inp, inn and out, 50
+ohm each, 0.1 to 10 GHz with the 2.0 to 3.0 GHz band on a finer grid). The files are generated and
+never committed. A test reads one back with scikit-rf and finds the differential gain and S11 at
+2.44 GHz equal to the bench's printed figures. `xschem/haydrive.sym` is the top's symbol with its
+eight pins, so the IP can be placed in an xschem schematic; the netlisted instance carries the pins
+in the subcircuit's order, and the testbench includes `cells/haydrive.sp`.
 
 ## Curves
 
-The plots are generated files: `make plots RUN=S25 RECORDS_RUN=M4` (`haydrive/plots.py`) writes them from run S25's
-folders and from the records of `make model` run M4 (the split), and each plot's title names its
+The plots are generated files: `make plots RUN=S27 RECORDS_RUN=M5` (`haydrive/plots.py`) writes them from run S27's
+folders and from the records of `make model` run M5 (the split), and each plot's title names its
 run.
 
 ![AM-AM and AM-PM](ampm.png)
 
-Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S25, `sweep`
+Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S27, `sweep`
 bench, the extractor's per-step rows; extracted blocks). The grey band is the +-4 degree limit; AM-PM is
 read from -20 dBm output to 3 dB below each curve's own P1dB.
 
 ![S-parameters and stability](sparam.png)
 
 Transducer gain and differential S11 from 2.0 to 3.0 GHz, and mu from 0.1 to 10 GHz, both ranges, four
-corners (run S25, `sparam` bench; extracted blocks). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
+corners (run S27, `sparam` bench; extracted blocks). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
 peaks at 2.53 GHz at typical and 2.42 GHz at the slow corners, where the kit's MIM is 10% high; the
 band's least gain is the figure that counts (design review R15).
 
@@ -163,7 +289,7 @@ drain-gate and junction capacitance, and from the drain's charge and in-phase cu
 gives rg and cp), less the model's own passives. A fit that does not converge, or whose rms error
 passes its bound, fails the bench:
 
-| fit | bound | worst in run S25 |
+| fit | bound | worst in run S27 |
 |---|---|---|
 | drain current | 8% | 5.96% (upper cascode, slow_cold, hi) |
 | gate charge | 6% | 4.03% (lower cascode, fast_cold, lo) |
@@ -178,7 +304,7 @@ bias block extracted in both, so its transistor figures equal the `sweep` bench'
 compares the two AM-PMs, each read to its own P1dB - 3 dB. Beside it the bench prints the largest
 difference of their phase changes at equal output power over the transistors' own window, and the
 largest difference of their phase budgets, stage by stage at the transistors' P1dB - 3 dB (in
-RANGE=lo without segment B's branch, which carries no signal there). Run S25:
+RANGE=lo without segment B's branch, which carries no signal there). Run S27:
 
 | corner, RANGE | gain (dB), model / transistors | output P1dB (dBm), model / transistors | AM-PM (deg), model / transistors | difference (deg), limit 1 | over the transistors' window (deg) | largest stage difference (deg) |
 |---|---|---|---|---|---|---|
@@ -186,10 +312,10 @@ RANGE=lo without segment B's branch, which carries no signal there). Run S25:
 | typ, lo | 11.42 / 11.62 | 4.49 / 3.64 | 0.84 / 0.87 | 0.02 | 0.26 | 0.45 |
 | slow_hot, hi | 16.52 / 16.57 | 8.12 / 7.01 | 0.12 / 0.70 | 0.59 | 0.75 | 0.50 |
 | slow_hot, lo | 10.31 / 10.20 | 1.87 / 0.58 | 0.48 / 0.35 | 0.13 | 0.04 | 0.31 |
-| slow_cold, hi | 16.64 / 16.74 | 9.64 / 9.47 | 0.90 / 0.45 | 0.45 | 0.38 | 0.50 |
+| slow_cold, hi | 16.64 / 16.74 | 9.64 / 9.47 | 0.90 / 0.45 | 0.44 | 0.37 | 0.50 |
 | slow_cold, lo | 10.43 / 10.38 | 3.79 / 3.23 | 1.67 / 2.18 | 0.51 | 0.79 | 0.92 |
 | fast_cold, hi | 18.15 / 18.60 | 13.11 / 13.39 | 0.84 / 0.11 | 0.72 | 0.83 | 0.77 |
-| fast_cold, lo | 11.89 / 12.28 | 5.57 / 5.03 | 0.88 / 0.98 | 0.11 | 0.30 | 0.66 |
+| fast_cold, lo | 11.89 / 12.28 | 5.57 / 5.03 | 0.88 / 0.98 | 0.10 | 0.30 | 0.66 |
 
 The model's AM-PM is within 1 degree of the transistors' at every corner in both ranges (0.72 degree
 at most, fast_cold RANGE=hi), and so is its phase change over the transistors' own window (0.83
@@ -208,7 +334,7 @@ the typical RANGE=hi idle), so the model's margin in RANGE=hi is what limits suc
 ![model against transistors](model.png)
 
 Output phase against output power, the model's and the transistors' sweeps of the `model` bench,
-each corner, both ranges (run S25).
+each corner, both ranges (run S27).
 
 ## Layout
 
@@ -218,13 +344,13 @@ bench simulates its Magic extraction
 with the fingers merged into the schematic's multi-finger devices
 (`layout/merge_fingers.py`). In the bias block's netlist the couplings under 0.5 fF are folded to
 ground, each net keeping its capacitance. The pictures are generated by each script's `--png`.
-Figures from run S25.
+Figures from run S27.
 
 | block | script | area (um2) | extracted wiring (fF) | own row | worst (limit) |
 |---|---|---|---|---|---|
 | `hd_input` | `layout/hd_input.py` | 42211 | 602 | S11 of the stage alone, 2.40-2.50 GHz | -10.98 dB at slow_hot (<= -9 dB) |
 | `hd_core` | `layout/hd_core.py` | 7916 | 525 | replica tracking | -0.23% to +0.48% over the corners (+-5%) |
-| `hd_bias` | `layout/hd_bias.py` | 119977 | 3132 | rc to ibi current ratio, 20 mismatch samples at typ | -3.88% to +0.95% (+-10%) |
+| `hd_bias` | `layout/hd_bias.py` | 120277 | 3151 | rc to ibi current ratio, 20 mismatch samples at typ | -4.16% to +0.42% (+-10%) |
 
 ![hd_input layout](hd_input_layout.png)
 
@@ -253,7 +379,7 @@ one 244-finger pmos row, placed symmetrically with dummies at both ends; the ibi
 centroid; the reference resistor has a dummy on each side, and the divider and hold resistors are
 chains of straight segments. The pin logic, level shifter and start-up sit in the bottom rows and the
 four MIMs along the top edge. The segment gate feeds leave on short tracks of their own, about 1.5 fF
-each. The block is sparse (430 x 280 um), because the 244-finger row sets its width.
+each. The lv nmos that holds `ibi` at EN=0 sits in the pin-logic rows. The block is sparse (461 x 261 um), because the 244-finger row sets its width.
 
 ## The traps
 
@@ -282,11 +408,13 @@ and the drains are far above the knee at P1dB - 3 dB (design review R5).
 
 ## Records of the model
 
-Run M4 is `make model` on commit bf54d43 (30.4 min with five ngspice runs at a time), with the model
+Run M5 is `make model` on commit 84626e2 (35.7 min with four ngspice runs at a time), with the model
 fitted per corner and range from the extracted core at that case's own operating point, and every
 transistor block extracted in the whole driver. Its tables and curves are in build/model/
 (records.md, records.csv, budget.csv). Every figure in this section is from the model, except the
-transistor columns.
+transistor columns. Its tables equal those of run M4 (commit bf54d43, before the records were split
+by record and before the R34 device) to their printed digits, but for the model error at slow_cold
+RANGE=hi, -0.37 against -0.38 degree.
 
 ### AM-PM split
 
@@ -309,7 +437,7 @@ term exactly.
 |---|---|---|---|---|---|---|---|---|---|
 | typ, hi | -0.08 | -0.60 | -0.03 | +0.00 | +0.14 | +0.08 | -0.18 | -0.09 | +0.59 |
 | typ, lo | +0.87 | +0.25 | -0.11 | +0.22 | +0.10 | +0.07 | -0.19 | -0.04 | +0.56 |
-| slow_cold, hi | +0.45 | -0.38 | -0.17 | +0.17 | +0.03 | +0.18 | -0.26 | -0.10 | +0.98 |
+| slow_cold, hi | +0.45 | -0.37 | -0.17 | +0.17 | +0.03 | +0.18 | -0.26 | -0.10 | +0.98 |
 | slow_cold, lo | +2.18 | +0.79 | -0.42 | +0.52 | +0.05 | +0.20 | -0.27 | -0.07 | +1.37 |
 
 Degrees at the transistors' P1dB - 3 dB, each part summed over the stages. By stage, at slow_cold

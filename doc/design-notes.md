@@ -596,7 +596,11 @@ leads less.
 - Fix: the `model_cv` bench runs the fit alone and holds the compiled model's gate C-V against the
   extracted core's at the fit's own points (row `model_gate_cv`, 6% bound, the fit's own for the gate
   charge); the fault is aimed at that row. The slip moves it from 1.2% (typical, clean) to 26.4 to
-  27.7% at the eight points, while the fit passes its bounds; the model row and its bench stay.
+  27.7% at the eight points, while the fit passes its bounds; the model row and its bench stay. In
+  run S27 the fault took 72 core-seconds and CI as a whole 934 s on 8 cores and 5,920 core-seconds,
+  with the noise, intercept and EVM benches added (the aims are 20 min and 6,000). The model bench's
+  transistor sweep still repeats the sweep bench's up to -3.5 dBm, 1,148 of those core-seconds,
+  because signoff runs every bench on its own with no order between them (`signoff/pending`).
 - Found on the way: the C-V deck kept the plot of each of its AC runs in memory, and every later run
   grew slower; dropping each plot once it is read (`destroy all`) took a fit's C-V sweep from 77 s to
   2.7 s with byte-identical data.
@@ -612,6 +616,17 @@ leads less.
   before) and 0.736 us at slow_cold. The model bench's figures moved in the fourth digit with the
   bias block's new extraction (typical RANGE=hi: ampm_err_deg 0.4866 to 0.4867, the window figure
   0.5960 to 0.5988).
+- Moves in run S27 against run S25, at their printed digits: the EN=0 current 11.7, 5.0, 4.3 and
+  7.4 uA to 5.52, 4.41, 4.28 and 7.06 uA (typ, slow_hot, slow_cold, fast_cold), now settled; the
+  static hv Vds 2.43 to 2.39 V at typ and 2.64 to 2.67 V at fast_cold, the static lv figure 1.28 to
+  1.27 V at typ (the stress bench's EN=0 state); model_ampm 0.45 to 0.44 deg at slow_cold RANGE=hi and
+  0.11 to 0.10 deg at fast_cold RANGE=lo; the bias block's area 119977 to 120277 um2, its wiring 3132
+  to 3151 fF and its ratio over 20 samples -3.88..+0.95% to -4.16..+0.42%; the driver's mismatch
+  samples, gain 17.49..18.42 to 17.62..18.40 dB, supply power 62.8..69.5 to 64.0..69.6 mW, core idle
+  current 12.67..14.18 to 12.93..14.20 mA, sigma over mean 2.64% to 2.38%. The nominal gain, power
+  and idle current did not move, so the samples' move is in the draws: with a device added to the
+  bias block's netlist the same seeds give the devices other draws (not separated by a run). Every
+  other row value of S25 stands unchanged in S27.
 
 ## Noise: the source at the corner's temperature, and the solver (finding D5)
 - ngspice takes every resistor's noise at the circuit's temperature, so the 50-ohm source resistors
@@ -628,9 +643,9 @@ leads less.
 
 ## Output match: S22 only -4.3 to -9.9 dB
 - The lattice balun and the drain tanks are tuned for the output's power and its AM-PM, not for a
-  50-ohm output match: the `sparam` run (while designing) reads the worst S22 over 2.40 to 2.50 GHz
-  at -6.6 dB at typical and -4.3 dB at fast_cold, worst at 2.40 GHz, where the output looks like
-  about 20 ohm with a capacitive part. The specification sets no output match, so the figures are
+  50-ohm output match: run S27 reads the worst S22 over 2.40 to 2.50 GHz at -6.6 dB at typical and
+  -4.3 dB at fast_cold, worst at 2.40 GHz at every corner, where the output's resistance is 19 to 26
+  ohm and its reactance -1 to -35 ohm (the Touchstone views of the same run). The specification sets no output match, so the figures are
   printed as rows with no limit; a lineup that needs a better S22 takes it in the next stage's match.
 
 ## The intercept bench: the bias still moved after 50 ns
@@ -646,6 +661,17 @@ leads less.
   test level's third-order distortion, which the reader's docstring states (0.09 dB of EVM).
 - The frame is oversampled four times before the gain table, since a 64-point frame at 20 Msps would
   fold about a quarter of the third-order regrowth onto the data tones.
+- Failed: with the EVM estimate in the sweep bench's post, `make typ` failed, since its short sweep
+  (stopped after the -4.5 dBm step) runs the same post and the frame's peaks at the first back-off
+  lie past its last step. Fix: `make typ` runs only the extractor, the first command of that line.
+- Failed: the first `make evm-memory` ran the sweep bench itself with both ranges given by `--at`,
+  so every sweep row was judged in both ranges and `op1db_hi` failed the command at RANGE=lo. Fix:
+  the target writes a configuration under build/ with a sweep bench of its own that no row names.
+- Found: the multitone through the transistors reads worse than the memoryless estimate at the same
+  power, by 3.4 dB in RANGE=hi and 1.2 dB in RANGE=lo at typical (`make evm-memory`, run E1), so
+  the driver's memory is not negligible
+  at the -40 dB point. The estimate stays the datasheet's EVM at every corner, with the multitone's
+  figures beside it at typical.
 
 ## The xschem symbol: an empty subcircuit
 - Failed: the first symbol, without `spice_sym_def`, made xschem write an empty `.subckt haydrive`

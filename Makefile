@@ -6,26 +6,42 @@ CORES   ?= $(shell nproc)
 SIM     := signoff sim $(CONFIG) -j $(CORES)
 CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON  ?= python3
-BLOCKS  := hd_input hd_core hd_bias
+BLOCKS  := hd_input hd_core hd_bias hd_detect
 GDS     := $(BLOCKS:%=build/gds/%.gds)
 NETLIST := $(BLOCKS:%=build/extracted/%_merged.spice)
 OSDI    := build/models/hd_core.osdi
 
-.PHONY: typ views evm-memory corners mc gmid stack trapcap vcas-shift crossings plots test pytest signoff layout model clean
+.PHONY: typ views evm-memory detect-law detect-loading corners mc gmid stack trapcap vcas-shift crossings plots test pytest signoff layout model clean
 
 # the drawn blocks, which every whole-driver bench simulates extracted, with their fingers merged
 build/gds/%.gds: layout/%.py
 	$(PYTHON) layout/$*.py
 
-# hd_input and hd_bias draw with hd_core's helpers
-build/gds/hd_input.gds build/gds/hd_bias.gds: layout/hd_core.py
+# hd_input, hd_bias and hd_detect draw with hd_core's helpers
+build/gds/hd_input.gds build/gds/hd_bias.gds build/gds/hd_detect.gds: layout/hd_core.py
 
 build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
-	signoff extract signoff/$*.toml $*
+	signoff extract $(EXTRACT_$*) $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@ $(FOLD_$*)
 
-# the bias block's sub-femtofarad couplings, folded to ground, cost the sweep a third of its time
-FOLD_hd_bias := --fold-below 0.5
+# each block is extracted through its own configuration, but hd_detect's names the merged netlist
+# that this rule writes, so it goes through a bare one under build/
+EXTRACT_hd_input  := signoff/hd_input.toml
+EXTRACT_hd_core   := signoff/hd_core.toml
+EXTRACT_hd_bias   := signoff/hd_bias.toml
+EXTRACT_hd_detect := build/extract/hd_detect.toml
+
+build/extract/hd_detect.toml:
+	mkdir -p $(@D)
+	printf '%s\n' 'kind = "analog"' 'kit = "ihp-sg13g2"' '[library]' 'cells = ["hd_detect"]' \
+	  'layout = "build/gds/{cell}.gds"' 'schematic = "cells/{cell}.sp"' 'parasitics = "c"' > $@
+
+build/extracted/hd_detect_merged.spice: build/extract/hd_detect.toml
+
+# the sub-femtofarad couplings of the bias block and the detector, folded to ground: unfolded they cost
+# the sweep a third of its time and the detector's law run half of its own
+FOLD_hd_bias   := --fold-below 0.5
+FOLD_hd_detect := --fold-below 0.5
 
 # the output-stage model, compiled for ngspice
 $(OSDI): models/hd_core.va
@@ -71,6 +87,31 @@ evm-memory: $(NETLIST)
 	  --out build/evm/multitone
 	$(PYTHON) -m haydrive.multitone compare build/evm/sweep build/evm/multitone --sweep-bench sweep_evm \
 	  | tee build/evm/compare.md
+
+# the output detector's typical law (benches/detect_typ_law.json, committed), through which the
+# detect bench reads each corner's drift and the sweep reads the driver's own detector: the detect
+# bench at typ, extracted, in a configuration under build/ whose bench takes no reference
+detect-law: build/extracted/hd_detect_merged.spice
+	mkdir -p build/detect-law
+	printf '%s\n' 'include = "signoff/hd_detect.toml"' '[[bench]]' 'name = "detect_typ"' 'deck = "benches/detect_law.sp"' \
+	  'post = "python3 -m haydrive.detect $$SIGNOFF_DIR/detect_law.raw --write-law $$SIGNOFF_DIR/law.json"' \
+	  > build/detect-law/detect-law.toml
+	signoff sim build/detect-law/detect-law.toml detect_typ --corner typ --samples 0 --out build/detect-law/run
+	$(PYTHON) -c 'import json, sys; law = json.load(open(sys.argv[1])); \
+	  law["generated"] = "by make detect-law, from the detect bench at typ on the extracted hd_detect; not edited"; \
+	  open(sys.argv[2], "w").write(json.dumps(law, indent=1) + "\n")' \
+	  build/detect-law/run/spec/detect_typ/typ/law.json benches/detect_typ_law.json
+
+# the output detector's loading of the driver, once and outside CI (design notes): gain, AM-PM and
+# S22 at typ and slow_cold in both ranges, with hd_detect on out and with a copy of the top that has
+# none (haydrive/loading.py writes it and its configuration under build/)
+detect-loading: $(NETLIST)
+	$(PYTHON) -m haydrive.loading write build/detect-loading
+	signoff sim build/detect-loading/loading.toml sparam sparam_bare --corner typ,slow_cold --samples 0 -j $(CORES) \
+	  --out build/detect-loading/sparam
+	signoff sim build/detect-loading/loading.toml sweep_ampm sweep_bare --corner typ,slow_cold --at range_hi=0,1 \
+	  --samples 0 -j $(CORES) --out build/detect-loading/sweep
+	$(PYTHON) -m haydrive.loading compare build/detect-loading | tee build/detect-loading/compare.md
 
 # every bench at the four corners, and a table of the rows
 corners: $(NETLIST)

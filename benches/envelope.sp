@@ -3,7 +3,7 @@
 * about 3 dB below the input P1dB at every corner (-10.5 to -8.5 dBm in the sweep). The output phase
 * is read cycle by cycle against the input. parameter range_hi is 1 for RANGE=hi, 0 for RANGE=lo.
 .include ../cells/haydrive.sp
-xdut inp inn out en range vdd vddhv 0 haydrive
+xdut inp inn out det detref en range vdd vddhv 0 haydrive
 
 vdd   vdd   0 {vdd}
 vddhv vddhv 0 {vddhv}

@@ -8,7 +8,7 @@
 * RANGE=lo.
 .param ptone=-30
 .include ../cells/haydrive.sp
-xdut inp inn out en range vdd vddhv 0 haydrive
+xdut inp inn out det detref en range vdd vddhv 0 haydrive
 
 vdd   vdd   0 {vdd}
 vddhv vddhv 0 {vddhv}

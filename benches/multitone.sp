@@ -6,7 +6,7 @@
 * parameter range_hi is 1 for RANGE=hi, 0 for RANGE=lo; mt_hi_dbm and mt_lo_dbm give the test
 * level's total average available power in each range (make evm-memory sets them).
 .include ../cells/haydrive.sp
-xdut inp inn out en range vdd vddhv 0 haydrive
+xdut inp inn out det detref en range vdd vddhv 0 haydrive
 
 vdd   vdd   0 {vdd}
 vddhv vddhv 0 {vddhv}

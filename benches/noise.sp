@@ -19,7 +19,7 @@ rsp   sp inp 50 noisy=0
 rsn   sn inn 50 noisy=0
 lsp   sp 0 1
 rload out 0 50 noisy=0
-xdut inp inn out en range vdd vddhv 0 haydrive
+xdut inp inn out det detref en range vdd vddhv 0 haydrive
 
 .control
 foreach r 1 0

@@ -13,7 +13,7 @@ rrng  rng_s range 1k
 rsp   inp 0 50
 rsn   inn 0 50
 rload out 0 50
-xdut inp inn out en range vdd vddhv 0 haydrive
+xdut inp inn out det detref en range vdd vddhv 0 haydrive
 * probes at the top level, the supply current as a voltage (1 V per A)
 bvcas   vcas   0 v = v(xdut.vcas)
 brg     rg     0 v = v(xdut.rg)

@@ -14,7 +14,7 @@ rrng  rng_s range 1k
 vp1 inp 0 dc 0 ac 1 portnum 1 z0 50
 vp2 inn 0 dc 0 ac 1 portnum 2 z0 50
 vp3 out 0 dc 0 ac 1 portnum 3 z0 50
-xdut inp inn out en range vdd vddhv 0 haydrive
+xdut inp inn out det detref en range vdd vddhv 0 haydrive
 
 .control
 set wr_singlescale

@@ -17,7 +17,7 @@ rrng  rng_s range 1k
 rsp   inp 0 50
 rsn   inn 0 50
 rload out 0 50
-xdut inp inn out en range vdd vddhv 0 haydrive
+xdut inp inn out det detref en range vdd vddhv 0 haydrive
 
 .control
 save v(xdut.gpa) v(xdut.vcas) i(vdd) i(vddhv) l.xdut.xbal.xlfp.l1#branch l.xdut.xbal.xlfn.l1#branch

@@ -11,7 +11,7 @@ rrng  rng_s range 1k
 rsp   inp 0 50
 rsn   inn 0 50
 rload out 0 50
-xdut inp inn out en range vdd vddhv 0 haydrive
+xdut inp inn out det detref en range vdd vddhv 0 haydrive
 
 .control
 * ngspice cuts every listed line at 4 kB and warns once a line: only the long .model cards are cut

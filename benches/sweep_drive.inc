@@ -46,14 +46,14 @@ rsn   sn inn 50
 rload out 0 50
 
 .control
-save v(sp) v(sn) v(out) v(step) v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(xdut.xin.dp) v(xdut.xin.dn) v(xdut.dp) v(xdut.dn) v(xdut.xcore.yp) v(xdut.xcore.yn) v(xdut.xcore.xpa) v(xdut.xcore.xpb) v(xdut.xcore.xna) v(xdut.xcore.xnb)
+save v(sp) v(sn) v(out) v(det) v(detref) v(step) v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(xdut.xin.dp) v(xdut.xin.dn) v(xdut.dp) v(xdut.dn) v(xdut.xcore.yp) v(xdut.xcore.yn) v(xdut.xcore.xpa) v(xdut.xcore.xpb) v(xdut.xcore.xna) v(xdut.xcore.xnb)
 * 64 points a cycle over 808 ns: 126k points
 * Fewer points detune the 2 f0 trap, because gear integration adds series reactance that grows
 * as the square of the time step (1.4 ohm against the trap's 3.1 ohm at 64 points). At 48 points
 * HD2 rose by 1.8 dB and AM-PM by 0.1 deg (typ, RANGE=lo).
 let ts = 1/(64*2.44e9)
 tran $&ts 808n 0 $&ts
-write sweep.raw v(sp) v(sn) v(out) v(step) v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(xdut.xin.dp) v(xdut.xin.dn) v(xdut.dp) v(xdut.dn) v(xdut.xcore.yp) v(xdut.xcore.yn) v(xdut.xcore.xpa) v(xdut.xcore.xpb) v(xdut.xcore.xna) v(xdut.xcore.xnb)
+write sweep.raw v(sp) v(sn) v(out) v(det) v(detref) v(step) v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(xdut.xin.dp) v(xdut.xin.dn) v(xdut.dp) v(xdut.dn) v(xdut.xcore.yp) v(xdut.xcore.yn) v(xdut.xcore.xpa) v(xdut.xcore.xpb) v(xdut.xcore.xna) v(xdut.xcore.xnb)
 
 * peak vds over the whole sweep
 * upper cascodes: drain - y; lower cascodes: y - x; lv: x and the input-stage drains

@@ -16,7 +16,7 @@ vsn   sn 0 dc 0 sin(0 -14.142m 2.44e9)
 rsp   sp inp 50
 rsn   sn inn 50
 rload out 0 50
-xdut inp inn out en range vdd vddhv 0 haydrive
+xdut inp inn out det detref en range vdd vddhv 0 haydrive
 
 .control
 save v(out) v(sp) v(sn)

@@ -5,7 +5,7 @@
 * feeds 6.4 ns, vcas filter 40 ns) partly follows a 20 MHz envelope, as it would in a measurement at
 * this spacing. parameter range_hi is 1 for RANGE=hi, 0 for RANGE=lo.
 .include ../cells/haydrive.sp
-xdut inp inn out en range vdd vddhv 0 haydrive
+xdut inp inn out det detref en range vdd vddhv 0 haydrive
 
 vdd   vdd   0 {vdd}
 vddhv vddhv 0 {vddhv}

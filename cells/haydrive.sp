@@ -4,8 +4,9 @@
 .include hd_bias.sp
 .include hd_trap.sp
 .include hd_balun.sp
+.include hd_detect.sp
 
-.subckt haydrive inp inn out en range vdd vddhv vss
+.subckt haydrive inp inn out det detref en range vdd vddhv vss
 * input stage
 xin    inp inn gpa gna gpb gnb ibi vdd vss                     hd_input
 * output stage and bias replica
@@ -17,4 +18,6 @@ xtrapp dp vss hd_trap
 xtrapn dn vss hd_trap
 * drain feeds and balun into the 50-ohm load
 xbal   dp dn out vddhv vss                                     hd_balun
+* output power and envelope detector on the 50-ohm output
+xdet   out det detref en vdd vss                               hd_detect
 .ends haydrive

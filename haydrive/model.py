@@ -4,8 +4,8 @@
 
 It runs as signoff's command bench with cell = "hd_core", from the project's root, and reads the
 corner from SIGNOFF_HEADER (whose .param range_hi sets the range), SIGNOFF_NETLIST (hd_core as
-extracted), SIGNOFF_TEMP and SIGNOFF_DIR. The input stage and the bias block are taken extracted,
-from the `extracted` keys of signoff/haydrive.toml.
+extracted), SIGNOFF_TEMP and SIGNOFF_DIR. The input stage, the bias block and the detector are taken
+extracted, from the `extracted` keys of signoff/haydrive.toml.
 In DIR it first reads the whole driver's operating point with no drive, then runs the DC and C-V
 sweeps of hd_core and of the model's own passives about that point, fits every device
 (haydrive.fit), then the whole driver's sweep (benches/sweep_drive.inc, up to -3.5 dBm available)
@@ -33,7 +33,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "models" / "hd_core.osdi"
 WRAPPER = ROOT / "models" / "hd_core.sp"
 CONFIG = ROOT / "signoff" / "haydrive.toml"
-DRAWN = ("hd_input", "hd_bias")
+DRAWN = ("hd_input", "hd_bias", "hd_detect")
 KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 F0 = 2.44e9
 PORTS = ["gpa", "gna", "gpb", "gnb", "vcas", "dp", "dn", "rg", "rc"]
@@ -68,7 +68,7 @@ def op_deck(header, cells):
             inside = False
     saved = " ".join(f"v(xdut.{ref(node)})" for node in PORTS + INNER)
     return "\n".join(["* operating point of the whole driver, no drive", f".include {header}",
-                      f".include {cells / 'haydrive.sp'}", "xdut inp inn out en range vdd vddhv 0 haydrive",
+                      f".include {cells / 'haydrive.sp'}", "xdut inp inn out det detref en range vdd vddhv 0 haydrive",
                       *kept, ".control", "op", f"write op.raw {saved}", ".endc", ".end", ""])
 
 
@@ -442,9 +442,9 @@ def extracted_blocks(config=None):
 
 
 def driver_cells(run, core, edits=None):
-    """A copy of cells/ in run/cells whose hd_core.sp includes the files `core`, whose hd_input.sp
-    and hd_bias.sp include their extracted netlists, with the files of `edits` ({name: text})
-    replaced."""
+    """A copy of cells/ in run/cells whose hd_core.sp includes the files `core`, whose hd_input.sp,
+    hd_bias.sp and hd_detect.sp include their extracted netlists, with the files of `edits`
+    ({name: text}) replaced."""
     blocks = extracted_blocks()
     cells = run / "cells"
     if cells.exists():
@@ -504,7 +504,7 @@ def sweep(run, header, core, osdi=None):
     (run / "drive.inc").write_text(sweep_drive()[0])
     deck = "\n".join([f"* whole-driver sweep, hd_core from {', '.join(str(p) for p in core)}",
                       f".include {header}", f".include {cells / 'haydrive.sp'}",
-                      "xdut inp inn out en range vdd vddhv 0 haydrive", f".include {run / 'drive.inc'}",
+                      "xdut inp inn out det detref en range vdd vddhv 0 haydrive", f".include {run / 'drive.inc'}",
                       ".end", ""])
     ngspice(run, "sweep.sp", deck, osdi=osdi, paths=[cells])
     rows, terms = read_sweep(run / "sweep.raw")

@@ -104,7 +104,7 @@ def included(path, seen=None):
     return seen
 
 
-def extractions(tmp_path, names=("hd_input", "hd_bias")):
+def extractions(tmp_path, names=("hd_input", "hd_bias", "hd_detect")):
     config = tmp_path / "haydrive.toml"
     entries = []
     for name in names:
@@ -121,7 +121,7 @@ def test_driver_cells_define_each_block_once_with_every_drawn_block_extracted(mo
     core.write_text(".subckt hd_core a b\nr1 a b 1\n.ends hd_core\n")
     cells = model.driver_cells(tmp_path / "run", [core])
     files = included(cells / "haydrive.sp")
-    for name in ("hd_input", "hd_bias", "hd_core"):
+    for name in ("hd_input", "hd_bias", "hd_detect", "hd_core"):
         defined = [f for f in files if re.search(rf"^\.subckt {name} ", f.read_text(), re.M)]
         assert len(defined) == 1, name
         assert defined[0].parent == tmp_path

@@ -280,8 +280,9 @@ def test_configuration_bench(tmp_path):
     assert bench["name"] == "sweep_typ"
     assert (ROOT / bench["deck"]).resolve() == (folder / "sweep.sp").resolve()
     assert "--peak" in sweep["post"] and "--peak" not in bench["post"]
-    extractor, evm = sweep["post"].split(" && ")
+    extractor, evm, detector = sweep["post"].split(" && ")
     assert evm.startswith("python3 -m haydrive.evm ") and "haydrive.evm" not in bench["post"]
+    assert detector.startswith("python3 -m haydrive.detect --in-driver ") and "haydrive.detect" not in bench["post"]
     assert bench["post"] == " ".join(w for k, w in enumerate(extractor.split())
                                      if w != "--peak" and extractor.split()[k - 1] != "--peak")
     assert "--stage y=xdut.xcore.yp,xdut.xcore.yn" in bench["post"]

@@ -59,7 +59,7 @@ def problems(symbol, folder):
 
 
 def test_subckt_ports():
-    assert subckt_ports() == ["inp", "inn", "out", "en", "range", "vdd", "vddhv", "vss"]
+    assert subckt_ports() == ["inp", "inn", "out", "det", "detref", "en", "range", "vdd", "vddhv", "vss"]
 
 
 def test_symbol_netlists_in_the_order_of_the_subckt(tmp_path):
@@ -73,11 +73,11 @@ def test_symbol_is_a_subcircuit_with_the_pinlist_format():
     assert 'format="@name @pinlist @symname"' in header
     assert any(line.startswith("spice_sym_def=") for line in header)
     directions = {match[5]: match[6] for match in PIN.finditer(text)}
-    assert directions == {"inp": "in", "inn": "in", "out": "out", "en": "in", "range": "in",
+    assert directions == {"inp": "in", "inn": "in", "out": "out", "det": "out", "detref": "out", "en": "in", "range": "in",
                           "vdd": "inout", "vddhv": "inout", "vss": "inout"}
 
 
-# ---- copies with two pins swapped, cut short or missing must fail ----
+# copies with two pins swapped, cut short or missing must fail
 
 def pin_lines(text):
     lines = text.splitlines()
@@ -130,7 +130,7 @@ def test_swapped_records_show_in_the_instance(tmp_path):
     copy.write_text(swap_records(SYMBOL.read_text(), "inp", "inn"))
     nets, error = placed_nets(copy, tmp_path / "placed")
     assert error is None
-    assert nets == ["inn", "inp", "out", "en", "range", "vdd", "vddhv", "vss"]
+    assert nets == ["inn", "inp", "out", "det", "detref", "en", "range", "vdd", "vddhv", "vss"]
 
 
 def test_missing_symbol_fails(tmp_path):

@@ -307,3 +307,31 @@ commit.
      - ``tests/test_noise.py`` (a noiseless gain reads 0 dB, a matched attenuator its loss, a hot one
        against a source at T0); S27 ``noise``: at 2.44 GHz, RANGE=hi, 4.01 dB at typ, 4.70 dB at slow_hot
        and 3.78 dB at slow_cold, following the devices' temperature with the source held at 290 K
+   * - D1
+     - a weak-inversion follower slews at I_b/C, so a 40 MHz pole follows only about 26 mV of
+       envelope at the top of the range, and one pole leaves 22% carrier ripple at -15 dBm
+     - function
+     - the follower's own capacitor at 0.19 pF (0.38 pF held the top to 39 MHz at slow_hot); a
+       two-section rppd and cap_cmim low-pass to det and to detref
+     - run X2 (``signoff sim`` of the ``detect`` bench at slow_hot on commit 9d45e91's extracted
+       block): 47.4 MHz at +10 dBm and 50.9 MHz at -15 dBm, ripple 0.014%; run X1 (the four corners,
+       extracted, before the couplings were folded): 46.4 to 66.1 MHz at the top, 51.0 to 93.0 MHz at
+       the bottom, ripple 0.009 to 0.038%
+   * - D2
+     - a passive tap gives about 0.5 mV at -15 dBm against a pair offset of about 1 mV, and the corners
+       carry no mismatch
+     - function
+     - a gain stage (common source with tail and cascode) ahead of follower a, follower b on a divider
+       for the top; the range read over 20 mismatch samples, each on its own law fitted in power
+     - run X3 (``signoff sim`` of ``signoff/hd_detect.toml`` with 20 samples, extracted, before the
+       couplings were folded), re-read with the committed fit: 33 to 34 dB in every sample, the whole
+       bench from -20 to +14 dBm in 19 of them; the range row of run S28 (``.ci/run`` on a fresh clone
+       of 9d45e91) if it finished (closing note)
+   * - D3
+     - a detector read on the sweep's 8 ns steps reads low at the bottom of its range
+     - measurement
+     - the law read on the ``detect`` bench's own 40 ns steps, each step's last two windows 10 ns
+       apart held within 0.05 dB; the driver's sweep read through the typical law only on its steps
+       held 35 ns or more
+     - ``tests/test_detect.py`` (an exponential creep on one step fails, a small one passes); runs X1
+       and X2 passed the check at every step

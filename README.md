@@ -19,7 +19,8 @@ Distortion in Large Signal Amplifiers", section 4.4).
                                              EN level shifter, RANGE switch]<-- en, range
 ```
 
-Blocks marked `*` are drawn, and the whole driver is simulated from their extracted layouts.
+Blocks marked `*` are drawn, and the whole driver is simulated from their extracted layouts. The
+output detector `hd_detect` (drawn) sits on `out` and gives `det` and `detref`.
 
 | block | file | what it is |
 |---|---|---|
@@ -29,7 +30,8 @@ Blocks marked `*` are drawn, and the whole driver is simulated from their extrac
 | `hd_trap` | `cells/hd_trap.sp` | 2.0 nH + 0.53 pF to ground, resonant at 4.88 GHz; 0.71 pF at the carrier |
 | `hd_balun` | `cells/hd_balun.sp` | 3.3 nH drain feed coils, DC blocks, lumped lattice balun from 300 ohm differential to 50 ohm, and a second series trap at 4.88 GHz on the 50-ohm output, which shorts the common-mode 2f0 that the lattice passes |
 | `hd_coil` | `cells/hd_coil.sp` | a coil as L with the series loss of Q = 10 at 2.44 GHz (the kit has no inductor model) |
-| `haydrive` | `cells/haydrive.sp` | the top: the five blocks and two traps; ports `inp inn out en range vdd vddhv vss` |
+| `hd_detect` | `cells/hd_detect.sp`, drawn by `layout/hd_detect.py` | output power and envelope detector on `out`: a 51 fF tap, a gain stage ahead of follower a, follower b on a divider for the top, their twin with no RF, two-section rppd and cap_cmim low-pass filters to `det` and `detref` |
+| `haydrive` | `cells/haydrive.sp` | the top: the six blocks and two traps; ports `inp inn out det detref en range vdd vddhv vss` |
 
 EN and RANGE are static 1.2 V CMOS pins acting on transistor switches and a transistor level shifter.
 The IP has no clocked logic, so it has no RTL, no OpenROAD flow and no logic fault.
@@ -129,7 +131,9 @@ constant of 20 to 27 ns, so the sweep compares adjacent windows; R7: the drive g
 over fewer than the top 12 dB), the kit's missing rating for the hv drain junction, the six stages
 where the model's phase budget misses its 0.25-degree bound against the transistors' (run M5), the
 model bench's transistor sweep that repeats part of the sweep bench's (R32; CI's two aims are met),
-and the output detector, which is not built yet. The EVM figures are a memoryless estimate, which
+and the detector's second instance with the envelope compensator, which is not built. The output
+detector's figures are in the datasheet (its design runs); run S28, `.ci/run` on a fresh clone of
+9d45e91 with the detector in place, is the one that signs it off. The EVM figures are a memoryless estimate, which
 the multitone of run E1 finds 1.2 to 3.4 dB optimistic at the -40 dB point (datasheet).
 
 ## Use
@@ -147,6 +151,8 @@ signed off; SIGNOFF OPEN means that every miss is on the pending list.
 | `make corners` | every bench at the four corners, with a table of the rows |
 | `make views` | the `sparam` bench at the four corners, then a three-port Touchstone file (inp, inn, out, 50 ohm each, 0.1 to 10 GHz) for each corner and range under build/views (`haydrive/touchstone.py`; generated, not committed); the xschem symbol of the top is `xschem/haydrive.sym` |
 | `make evm-memory` | the sweep at typical in both ranges, then a 16-tone multitone of the 802.11 frame's 20 MHz span through the whole driver at the power where the memoryless EVM estimate reads -40 dB, each tone divided by the small-signal gain at its own frequency; prints the tone EVM beside the estimate and the delay (`haydrive/multitone.py`) |
+| `make detect-law` | the output detector's typical law (`benches/detect_typ_law.json`, generated, committed) from the `detect_law` bench at typ |
+| `make detect-loading` | gain, AM-PM and S22 at typ and slow_cold with the detector on `out` and without it (`haydrive/loading.py`) |
 | `make mc` | the mismatch rows: 20 fixed-seed samples at typical |
 | `make layout` | draws `hd_input`, `hd_core` and `hd_bias` (build/gds), runs each one's sign-off (DRC, LVS, extraction and its row), merges their extractions' fingers, then runs the whole driver's |
 | `make crossings` | the short benches once at the crossings of the specification's ranges (a configuration under build/) |

@@ -23,6 +23,7 @@ few model figures in their last printed digit; the design notes list every move.
 |---|---|---|---|
 | inp, inn | RF input | AC-coupled | 100-ohm differential input |
 | out | RF output | AC-coupled | 50-ohm single-ended output (lattice balun) |
+| det, detref | analog output | about 0.3 to 0.6 V | output detector and its reference; an ADC reads det - detref (high impedance, through the detector's rppd filters) |
 | en | static CMOS | 0 / vdd | 1: on; 0: reference off, all gates at vss, vcas held near 1.3 V |
 | range | static CMOS | 0 / vdd | 1: RANGE=hi, segments A and B; 0: RANGE=lo, segment A alone |
 | vdd | supply | 1.08 to 1.32 V | input stage, bias mirrors, pin buffers |
@@ -30,6 +31,37 @@ few model figures in their last printed digit; the design notes list every move.
 | vss | ground | 0 | one substrate ground |
 
 Temperature -20 to 85 C. No pin is trimmed.
+
+## Output detector
+
+`hd_detect` sits on `out` through a 51 fF tap. A tail-fed common source with a cascode amplifies the
+tap for the bottom of the range and drives follower a; follower b reads a capacitive divider from the
+tap for the top. Their twin, four times their size at the same current density, takes the gain
+stage's drain low-passed to its mean, so det - detref cancels the DC level. Each output passes a
+two-section rppd and cap_cmim low-pass. EN=0 turns the reference and the gain stage off.
+
+The law is fitted as 20 log10(det - detref) in dBV, a polynomial of degree 4 in P/10 (P the output
+power in dBm), weighted to least squares in power. The typical law is `benches/detect_typ_law.json`
+(written by `make detect-law`). Figures from the design runs named in the design notes (X1: the four
+corners, extracted, couplings not folded; X2: slow_hot on the committed block):
+
+| figure | limit | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| range within 1 dB of the corner's law (dB, X1) | >= 25 | 34 | 34 | 34 | 34 |
+| envelope bandwidth at +10 dBm (MHz, X1) | >= 40 | 58.8 | 46.4 | 53.1 | 66.1 |
+| envelope bandwidth at -15 dBm (MHz, X1) | >= 40 | 70.5 | 51.0 | 57.9 | 93.0 |
+| ripple at -15 dBm (% of swing, X1) | <= 1 | 0.018 | 0.009 | 0.010 | 0.038 |
+| supply current (mA, X1) | <= 1 | 0.580 | 0.419 | 0.411 | 0.783 |
+| EN=0 current (uA, X1) | < 1 | 0.011 | 0.035 | 0.0002 | 0.007 |
+| largest lv voltage at +16.5 dBm (V, X1) | <= 1.5 | 1.299 | 1.381 | 1.436 | 1.320 |
+| swing of det - detref over the range (mV, X1) | | 170.9 | 142.6 | 155.2 | 199.5 |
+
+The range reaches both ends of the bench (-20 and +14 dBm) at every corner, so the figure is a lower
+bound; over 20 mismatch samples at typ it is 33 to 34 dB (X3, re-read with the committed fit). The
+drift through the typical law at slow_hot is -6.8 dB at the bottom and -1.4 dB at the top (X2). The
+detector changes the driver's gain by 0.026 dB at most, its AM-PM by 0.030 degree and its S22 by
+0.13 dB (`make detect-loading`, design notes). Every figure of this table is a row of
+`signoff/haydrive.toml` at every corner in CI; run S28's values are the ones that sign off.
 
 ## Modes
 

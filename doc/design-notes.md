@@ -679,3 +679,37 @@ leads less.
   `spice_sym_def` holds one comment line in place of the body, so the netlist keeps the instance and
   the testbench includes `cells/haydrive.sp` and its blocks. xschem's exit status is 0 whatever the
   netlist holds, so the test reads the instance line and compares its pins with the subcircuit's.
+
+## The output detector (findings D1 to D3)
+Runs named here: X1 is `signoff sim` of the `detect` bench at the four corners, X3 the `detect_law`
+bench over 20 mismatch samples at typ, both on the extracted block before its sub-femtofarad
+couplings were folded; X2 is the `detect` bench of `signoff/haydrive.toml` at slow_hot on the
+committed block (9d45e91).
+- Failed: the envelope bandwidth at the top of the range was 38.7 MHz at slow_hot (extracted), with
+  0.38 pF on follower a's source. The follower conducts only on the carrier's peaks there, so its
+  pole falls. Fix: 0.19 pF on a, b and the twin's sources in proportion; 46.4 MHz at slow_hot in X1,
+  47.4 MHz in X2, and the ripple stays under 0.04%.
+- Failed: the common source's gate-to-drain voltage reached 1.503 V at slow_cold's +16.5 dBm step
+  with a 58 fF tap. Fix: a 51 fF tap (0.41 of out at the gate); 1.436 V at slow_cold in X1, and
+  about 30 fF on out.
+- Failed: a law fitted by least squares in dBV was bent by samples whose pair offset takes
+  det - detref near zero at -20 dBm: one sample read 17 dB, another had a law that turned over above
+  +14 dBm and gave no range at all. Fix: the fit is weighted to least squares in power (each step by
+  the inverse of the law's slope there, four passes), and a law that turns over near an end only
+  shortens the range. X3 re-read: 33 to 34 dB in every sample.
+- Tried and not adopted: followers at l = 1 um for a smaller offset halved the swing (78 to 100 mV)
+  and left the -20 dBm step unsettled at slow_hot (schematic).
+- Cost: the unmerged extraction took 7 min a sample (228 fingers as devices). Merged fingers took it
+  to 130 s, and couplings under 0.5 fF folded to ground (as for the bias block) to 68 s, with the
+  swing at typ moving from 170.88 to 170.61 mV and the ripple from 0.018 to 0.027%. A law run at 16
+  points a carrier cycle instead of 32 saved nothing (44 against 47 s, schematic), since the step is
+  set by the solver's error control. These are the three attempts on CI's time that the detector
+  adds; CI's time with it is run S28's (closing note and `signoff/pending`).
+- Loading of the driver (`make detect-loading`, typ and slow_cold, extracted blocks, the detector's
+  couplings not yet folded), with the detector against the same top without it: small-signal gain
+  -0.026 dB at worst (typ), the sweep's gain -0.023 dB, AM-PM to P1dB - 3 dB -0.024 deg (typ,
+  RANGE=hi) and +0.030 deg (slow_cold, RANGE=hi), S22 +0.127 dB at worst (typ, RANGE=lo); every
+  change within its budget (0.05 dB, 0.05 deg, 0.5 dB).
+- The drift through the typical law is large at the hot corner: -6.8 dB at the bottom of the range
+  and -1.4 dB at the top at slow_hot (X2), since the followers' conversion gain falls with
+  temperature. A power loop with no calibration sees that; it is printed, not a limit.

@@ -29,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from haydrive import ampm, rawfile
+from haydrive import ampm, netlist, rawfile
 
 F0 = 2.44e9
 TOLERANCE_DB = 1.0
@@ -265,26 +265,10 @@ def carrier_ripple(t, v, ta, tb, f0=F0, harmonics=HARMONICS):
 
 # device peaks
 
-def _cards(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DetectError(f"{path}: can't read the netlist ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise DetectError(f"{path}: garbled netlist (not text)") from None
-    cards = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("+") and cards:
-            cards[-1] += " " + line.lstrip()[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            cards.append(line)
-    return [card.lower().split() for card in cards]
-
-
 def lv_devices(cells, subckt):
     """(ports, [(instance, drain, gate, source)]) of the lv MOS in one .subckt of a netlist."""
     ports, devices, inside = None, [], False
-    for words in _cards(cells):
+    for words in netlist.cards(cells, DetectError):
         if words[0] == ".subckt" and len(words) > 1 and words[1] == subckt.lower() and ports is None:
             ports, inside = [w for w in words[2:] if "=" not in w], True
         elif words[0] == ".ends" and inside:
@@ -306,7 +290,7 @@ def lv_devices(cells, subckt):
 
 def instance(deck, block):
     """(nets, subckt) of the instance named block in a deck."""
-    for words in _cards(deck):
+    for words in netlist.cards(deck, DetectError):
         if words[0] == block.lower():
             names = [w for w in words[1:] if "=" not in w]
             return names[:-1], names[-1]

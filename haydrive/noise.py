@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from haydrive import rawfile
+from haydrive import netlist, rawfile
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -90,21 +90,8 @@ def figures(vectors, rsource=100.0, rload=50.0, tag="", frequencies=FREQUENCIES,
 
 def instances(path, subckt):
     """{instance name: subcircuit or model} of one .subckt in a netlist, names in lower case."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NoiseError(f"{path}: can't read the netlist ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise NoiseError(f"{path}: garbled netlist (not text)") from None
-    cards = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("+") and cards:
-            cards[-1] += " " + line.lstrip()[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            cards.append(line)
     found, inside = None, False
-    for card in cards:
-        words = card.lower().split()
+    for words in netlist.cards(path, NoiseError):
         if words[0] == ".subckt" and len(words) > 1 and words[1] == subckt.lower() and found is None:
             found, inside = {}, True
         elif words[0] == ".ends" and inside:
@@ -112,7 +99,7 @@ def instances(path, subckt):
         elif inside and words[0].startswith("x"):
             names = [w for w in words[1:] if "=" not in w]
             if len(names) < 2:
-                raise NoiseError(f"{path}: garbled instance line {card[:40]!r}")
+                raise NoiseError(f"{path}: garbled instance line {' '.join(words)[:40]!r}")
             found[words[0]] = names[-1]
     if found is None:
         raise NoiseError(f"{path}: no .subckt {subckt}")

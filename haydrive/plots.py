@@ -10,10 +10,11 @@ sweep bench's per-step rows), OUT/sparam.png (transducer gain and differential S
 frequency, both ranges, each corner, and mu from 0.1 to 10 GHz, from the sparam bench's data files)
 OUT/model.png (the output phase of the model bench's two sweeps, model and transistors), OUT/evm.png
 (the memoryless EVM estimate of the 802.11 frame against average output power, both ranges, each
-corner, from the sweep bench's post) and, given
-RECORDS, OUT/split.png (the parts of the transistors' AM-PM, from the model's split). Every
-transistor curve is from the three extracted blocks (hd_input, hd_core, hd_bias), and the plots
-say so.
+corner, from the sweep bench's post), OUT/detect.png (the output detector's det - detref against output
+power at each corner, with the corner's fitted law and the error of the power read back through it,
+from the detect bench's post) and, given RECORDS, OUT/split.png (the parts of the transistors' AM-PM,
+from the model's split). Every transistor curve is from the extracted blocks (hd_input, hd_core,
+hd_bias and hd_detect), and the plots say so.
 """
 import argparse
 import sys
@@ -202,6 +203,47 @@ def plot_split(records, out):
     fig.savefig(out / "split.png", dpi=90, metadata=METADATA)
 
 
+def detect_rows(path):
+    """(p_dbm, det_mv, read_back_db, law) of a detect bench's post.log: the step rows between its table
+    header and its fitted law, and the law's coefficients (a0, a1, ... against P/10)."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        first = next(k for k, line in enumerate(lines) if line.split()[:2] == ["P_dBm", "det-detref_mV"])
+        last = next(k for k, line in enumerate(lines) if k > first and line.startswith("law: "))
+    except StopIteration:
+        raise SystemExit(f"plots: {path} holds no detector table and law") from None
+    try:
+        rows = np.array([[float(w) for w in line.split()[:3]] for line in lines[first + 1:last]])
+        law = [float(c) for c in lines[last].split()[1].split(",")]
+    except (ValueError, IndexError):
+        raise SystemExit(f"plots: {path}: garbled detector table") from None
+    if len(rows) < 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
+        raise SystemExit(f"plots: {path}: garbled or short detector table")
+    return rows[:, 0], rows[:, 1], rows[:, 2], law
+
+
+def plot_detect(runs, out):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True, height_ratios=(2, 1))
+    for corner in CORNERS:
+        power, det, error, law = detect_rows(runs / "spec/detect" / corner / "post.log")
+        colour = top.plot(power, det, "o", ms=3, label=corner)[0].get_color()
+        fine = np.linspace(power[0], power[-1], 200)
+        top.plot(fine, 1e3 * 10 ** (np.polyval(law[::-1], fine / 10) / 20), STYLE[corner], color=colour, lw=0.8)
+        bottom.plot(power, error, STYLE[corner], color=colour, marker=".", ms=3)
+    top.set_yscale("log")
+    top.set_ylabel("det - detref (mV)")
+    bottom.set_ylabel("power read back\nthrough the law (dB)")
+    bottom.set_xlabel("output power into 50 ohm (dBm)")
+    bottom.axhspan(-1, 1, color="0.92", zorder=0)
+    bottom.set_ylim(-3, 3)
+    top.legend(fontsize=7, title="points: steps; lines: the corner's law", title_fontsize=7)
+    top.set_title(f"hd_detect law at 2.44 GHz, detect bench, run {RUN['name']} (hd_detect extracted)", fontsize=8)
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3, which="both")
+    fig.tight_layout()
+    fig.savefig(out / "detect.png", dpi=90, metadata=METADATA)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m haydrive.plots")
     parser.add_argument("runs", help="signoff output folder (build/signoff/haydrive)")
@@ -221,6 +263,7 @@ def main(argv):
     plot_sparam(runs, out)
     plot_model(runs, out)
     plot_evm(runs, out)
+    plot_detect(runs, out)
     if args.records:
         plot_split(args.records, out)
     return 0

@@ -39,3 +39,41 @@ def test_evm_plot_of_every_corner_and_range(tmp_path):
     plots.RUN["name"] = "T1"
     plots.plot_evm(tmp_path, tmp_path)
     assert (tmp_path / "evm.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+DETECT = """  P_dBm  det-detref_mV  read_back_dB  typ_law_dB
+ -20.00         2.1000        -0.400      -0.500
+ -19.00         2.6000         0.100       0.200
+ -18.00         3.2000         0.050       0.100
+law: -53.6,8.0,0.1,0,0  (a0,a1,... of 20 log10(det - detref) against P/10)
+range_db = 34.0000
+"""
+
+
+def test_detect_rows_read_the_table_and_law(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text(DETECT)
+    power, det, error, law = plots.detect_rows(path)
+    assert list(power) == [-20.0, -19.0, -18.0]
+    assert list(det) == [2.1, 2.6, 3.2]
+    assert list(error) == [-0.4, 0.1, 0.05]
+    assert law == [-53.6, 8.0, 0.1, 0.0, 0.0]
+
+
+@pytest.mark.parametrize("text", ["range_db = 34.0000\n", DETECT.replace("law: ", "lawless "),
+                                  DETECT.replace("2.6000", "nan?"), DETECT.replace("-53.6,", "x,")])
+def test_missing_or_garbled_detect_table_fails(tmp_path, text):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        plots.detect_rows(path)
+
+
+def test_detect_plot_of_every_corner(tmp_path):
+    for corner in plots.CORNERS:
+        folder = tmp_path / "spec/detect" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(DETECT)
+    plots.RUN["name"] = "T1"
+    plots.plot_detect(tmp_path, tmp_path)
+    assert (tmp_path / "detect.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

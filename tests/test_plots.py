@@ -1,4 +1,5 @@
-"""The datasheet's EVM plot reads the EVM table that haydrive.evm prints in the sweep's post.log."""
+"""The datasheet's EVM and detector plots read the tables that haydrive.evm and haydrive.detect print in
+the benches' post.log."""
 import pytest
 
 from haydrive import plots
@@ -19,15 +20,6 @@ def test_evm_rows_stop_at_the_figures(tmp_path):
     assert list(pout) == [-13.822, -12.825]
     assert list(level) == [-62.24, -60.50]
     assert list(ampm) == [-78.55, -76.96]
-
-
-@pytest.mark.parametrize("text", ["gain_db = 17.9\n", TABLE.replace(" -12.825  -60.50   -60.60   -76.96\n", ""),
-                                  TABLE.replace("-60.50", "nan?")])
-def test_missing_short_or_garbled_evm_table_fails(tmp_path, text):
-    path = tmp_path / "post.log"
-    path.write_text(text)
-    with pytest.raises(SystemExit):
-        plots.evm_rows(path)
 
 
 def test_evm_plot_of_every_corner_and_range(tmp_path):
@@ -60,13 +52,18 @@ def test_detect_rows_read_the_table_and_law(tmp_path):
     assert law == [-53.6, 8.0, 0.1, 0.0, 0.0]
 
 
-@pytest.mark.parametrize("text", ["range_db = 34.0000\n", DETECT.replace("law: ", "lawless "),
-                                  DETECT.replace("2.6000", "nan?"), DETECT.replace("-53.6,", "x,")])
-def test_missing_or_garbled_detect_table_fails(tmp_path, text):
+BROKEN = [("evm_rows", "gain_db = 17.9\n"), ("evm_rows", TABLE.replace(" -12.825  -60.50   -60.60   -76.96\n", "")),
+          ("evm_rows", TABLE.replace("-60.50", "nan?")), ("detect_rows", "range_db = 34.0000\n"),
+          ("detect_rows", DETECT.replace("law: ", "lawless ")), ("detect_rows", DETECT.replace("2.6000", "nan?")),
+          ("detect_rows", DETECT.replace("-53.6,", "x,"))]
+
+
+@pytest.mark.parametrize("reader, text", BROKEN)
+def test_missing_short_or_garbled_table_fails(tmp_path, reader, text):
     path = tmp_path / "post.log"
     path.write_text(text)
     with pytest.raises(SystemExit):
-        plots.detect_rows(path)
+        getattr(plots, reader)(path)
 
 
 def test_detect_plot_of_every_corner(tmp_path):

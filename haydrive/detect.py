@@ -392,8 +392,8 @@ def figures(rows, law, reference=None, ripple_dbm=-15.0, load_top_dbm=10.0, path
             raise DetectError(f"{path}: at {lost:+.1f} dBm the reference law reads nothing within "
                               f"{DRIFT_REACH_DB:g} dB: no drift")
         result["drift_db"] = worst(through[own])
-        result["drift_low_db"] = float(through[own].min())
-        result["drift_high_db"] = float(through[own].max())
+        result["drift_min_db"] = float(through[own].min())
+        result["drift_max_db"] = float(through[own].max())
     swing = last[powers == high][0] - last[powers == low][0]
     near = np.nonzero(np.abs(powers - ripple_dbm) < 0.05)[0]
     if not len(near):

@@ -26,8 +26,9 @@ F0 = 2.44e9
 MATCH_HZ = 1e3         # a figure's frequency must be one of the analysis points, to this
 GAIN_AGREE = 1e-3      # onoise / inoise must equal the ac gain to this share
 # A device makes noise when its share of the output noise power at f0 is at least this (-90 dB). The
-# quietest block's loudest device of a kind (a bias MOS) sits at -52 to -58 dB over the corners,
-# while a source switched off in its model gives exactly zero.
+# quietest block's loudest device of a kind (an output detector MOS, seen only through its tap) sits
+# at -54 to -63 dB over the corners and ranges, while a source switched off in its model gives
+# exactly zero.
 NOISY_SHARE = 1e-9
 KINDS = {"rppd": re.compile(r"rppd$"), "MOS": re.compile(r"sg13_(lv|hv)_[np]mos$")}
 

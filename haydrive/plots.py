@@ -60,7 +60,7 @@ def plot_ampm(runs, out):
     bottom.set_xlabel("output power into 50 ohm (dBm)")
     bottom.axhspan(-4, 4, color="0.92", zorder=0)
     top.legend(fontsize=7, ncol=2)
-    top.set_title(f"haydrive AM-AM and AM-PM at 2.44 GHz, run {RUN['name']} (hd_input, hd_core, hd_bias extracted)", fontsize=8)
+    top.set_title(f"haydrive AM-AM and AM-PM at 2.44 GHz, run {RUN['name']} (every block with transistors extracted)", fontsize=8)
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
     fig.tight_layout()
@@ -89,7 +89,7 @@ def plot_sparam(runs, out):
         axis.axvspan(2.40, 2.50, color="0.92", zorder=0)
         axis.grid(True, alpha=0.3)
     top.legend(fontsize=7, ncol=2)
-    top.set_title(f"haydrive small-signal response, run {RUN['name']} (hd_input, hd_core, hd_bias extracted)", fontsize=8)
+    top.set_title(f"haydrive small-signal response, run {RUN['name']} (every block with transistors extracted)", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "sparam.png", dpi=90, metadata=METADATA)
 
@@ -151,7 +151,7 @@ def plot_evm(runs, out):
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     axis.set_title(f"haydrive EVM of a 20 MHz 802.11 frame, memoryless estimate from the sweep, run {RUN['name']}\n"
-                   "(hd_input, hd_core, hd_bias extracted)", fontsize=8)
+                   "(every block with transistors extracted)", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "evm.png", dpi=90, metadata=METADATA)
 

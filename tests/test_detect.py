@@ -169,8 +169,8 @@ def test_drift_is_the_reference_law_shift(tmp_path):
     found = printed(run(path, f"--reference={reference}").stdout)
     # the reference reads every level 2.5 dB high, so the range through it is empty of steps within 1 dB
     assert found["drift_db"] == pytest.approx(2.5, abs=1e-4)
-    assert found["drift_low_db"] == pytest.approx(2.5, abs=1e-4)
-    assert found["drift_high_db"] == pytest.approx(2.5, abs=1e-4)
+    assert found["drift_min_db"] == pytest.approx(2.5, abs=1e-4)
+    assert found["drift_max_db"] == pytest.approx(2.5, abs=1e-4)
     assert found["range_typ_law_db"] == 0
     assert found["range_db"] == 34
 

@@ -316,7 +316,9 @@ commit.
      - run X2 (``signoff sim`` of the ``detect`` bench at slow_hot on commit 9d45e91's extracted
        block): 47.4 MHz at +10 dBm and 50.9 MHz at -15 dBm, ripple 0.014%; run X1 (the four corners,
        extracted, before the couplings were folded): 46.4 to 66.1 MHz at the top, 51.0 to 93.0 MHz at
-       the bottom, ripple 0.009 to 0.038%
+       the bottom, ripple 0.009 to 0.038%; run S29 (``.ci/run`` on a fresh clone of 53dd616, the
+       driver's ``detect`` bench at the four corners): 47.4 to 66.5 MHz at the top, 50.9 to 92.8 MHz
+       at the bottom, ripple 0.014 to 0.051%
    * - D2
      - a passive tap gives about 0.5 mV at -15 dBm against a pair offset of about 1 mV, and the corners
        carry no mismatch
@@ -325,13 +327,13 @@ commit.
        for the top; the range read over 20 mismatch samples, each on its own law fitted in power
      - run X3 (``signoff sim`` of ``signoff/hd_detect.toml`` with 20 samples, extracted, before the
        couplings were folded), re-read with the committed fit: 33 to 34 dB in every sample, the whole
-       bench from -20 to +14 dBm in 19 of them; the range row of run S28 (``.ci/run`` on a fresh clone
-       of 9d45e91) if it finished (closing note)
+       bench from -20 to +14 dBm in 19 of them; run S29, the range row of ``signoff/hd_detect.toml``:
+       33 to 34 dB over the 20 samples (least at sample 5), and 34 dB at each corner in the driver
    * - D3
      - a detector read on the sweep's 8 ns steps reads low at the bottom of its range
      - measurement
      - the law read on the ``detect`` bench's own 40 ns steps, each step's last two windows 10 ns
        apart held within 0.05 dB; the driver's sweep read through the typical law only on its steps
        held 35 ns or more
-     - ``tests/test_detect.py`` (an exponential creep on one step fails, a small one passes); runs X1
-       and X2 passed the check at every step
+     - ``tests/test_detect.py`` (an exponential creep on one step fails, a small one passes); runs X1,
+       X2 and S29 passed the check at every step

@@ -43,15 +43,18 @@ extractions. The coils, traps and balun have no transistor and stay schematic.
 
 ## Results
 
-Every figure below is from **run S27**: `.ci/run` (its `make test`, so `signoff run` of each
-configuration) on a fresh clone of commit 84626e2, 2026-12-23, with an empty HOME, in its own fresh
-virtual environment from `requirements.txt`, on 8 cores: 934 s (15 min 34 s) of wall time and 5,920
+Every figure below is from **run S29**: `.ci/run` (its `make test`, so `signoff run` of each
+configuration) on a fresh clone of commit 53dd616, 2026-12-23, with an empty HOME, in its own fresh
+virtual environment from `requirements.txt`, on 8 cores: 1680 s (28 min 0 s) of wall time and 11,193
 core-seconds summed over the benches, exit 0. `haydrive` ends SIGNOFF PASS (every gating row met, the
-start-up fault and the model fault caught), and so do `hd_input`, `hd_core` and `hd_bias` (DRC, LVS,
-extraction, each one's row, each one's layout fault caught). Against run S25 (commit b3d99f2) the
-bias block gained the lv nmos that holds `ibi` at EN=0: the mismatch samples, the bias block's ratio
-and area and a few figures in their last digit moved (design notes), every other row value is
-unchanged. The transistor figures are from the three extracted blocks, and the model figures
+start-up fault and the model fault caught, the detector's rows met), and so do `hd_input`, `hd_core`,
+`hd_bias` and `hd_detect` (DRC, LVS, extraction, each one's row, each one's layout fault caught).
+Against run S27 (commit 84626e2) the output power detector `hd_detect` was added to the driver. It
+senses `out` through a 51 fF tap and drives the pins det and detref. Its loading moves the driver's
+figures slightly. The largest moves are in HD2 at typ (-63.7 to -66.3 dBc in RANGE=hi, -64.0 to
+-65.3 dBc in RANGE=lo), in the supply power with no drive (66.2 to 66.9 mW in RANGE=hi, which now
+includes the detector's own 0.58 mA) and in the worst S22 at typ (-6.60 to -6.47 dB in RANGE=hi).
+The transistor figures are from the four extracted blocks, and the model figures
 from the model (`models/hd_core.va`) fitted at the same corner and range, compared with the same
 extracted driver. `make stack` alone runs on the schematic, since it reads device currents by name.
 Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_cold (ss, 1.08/3.0 V,
@@ -59,33 +62,39 @@ Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_c
 
 | row | limit | typ | worst over corners (where) | status |
 |---|---|---|---|---|
-| gain at 2.44 GHz, RANGE=hi | >= 12 dB | 17.96 dB | 16.60 dB (slow_hot) | met, extracted |
+| gain at 2.44 GHz, RANGE=hi | >= 12 dB | 17.93 dB | 16.60 dB (slow_hot) | met, extracted |
 | gain step hi to lo | 6 +- 1.5 dB | 6.35 dB | 6.32 to 6.37 dB | met, extracted |
-| output P1dB, RANGE=hi | >= +5 dBm | +11.07 dBm | +7.01 dBm (slow_hot) | met, extracted |
-| AM-PM to P1dB - 3 dB, RANGE=hi | <= 4 deg | 0.12 deg | 0.70 deg (slow_hot) | met, extracted |
-| AM-PM to P1dB - 3 dB, RANGE=lo | <= 4 deg | 0.87 deg | 2.18 deg (slow_cold) | met, extracted |
+| output P1dB, RANGE=hi | >= +5 dBm | +11.05 dBm | +7.01 dBm (slow_hot) | met, extracted |
+| AM-PM to P1dB - 3 dB, RANGE=hi | <= 4 deg | 0.10 deg | 0.69 deg (slow_hot) | met, extracted |
+| AM-PM to P1dB - 3 dB, RANGE=lo | <= 4 deg | 0.87 deg | 2.19 deg (slow_cold) | met, extracted |
 | differential S11, 2.40-2.50 GHz, both ranges | <= -9 dB | -12.43 dB | -11.33 dB (slow_hot) | met, extracted |
-| supply power, no drive, RANGE=hi | <= 75 mW (typ) | 66.2 mW | - | met, extracted |
-| mu 0.1-10 GHz, RANGE=hi and lo | > 1 | 1.013 | 1.011 (fast_cold) | met, extracted |
-| start-up, bias within 1% after EN | <= 1 us | 0.60 us | 0.74 us (slow_cold) | met, extracted |
-| tone gain, -30 dBm, RANGE=hi (function) | >= 12 dB | 17.96 dB | 16.56 dB (slow_hot) | met, extracted |
-| gain, RANGE=hi, 20 mismatch samples | >= 12 dB | 17.62 to 18.40 dB | - | met, extracted |
-| supply power, 20 mismatch samples | <= 75 mW | 64.0 to 69.6 mW | - | met, extracted |
-| model AM-PM against transistors, both ranges | <= 1 deg | 0.49 / 0.02 deg | 0.72 deg (fast_cold, hi) | met, model against extracted |
+| supply power, no drive, RANGE=hi | <= 75 mW (typ) | 66.9 mW | - | met, extracted |
+| mu 0.1-10 GHz, RANGE=hi and lo | > 1 | 1.014 | 1.011 (fast_cold) | met, extracted |
+| start-up, bias within 1% after EN | <= 1 us | 0.60 us | 0.73 us (slow_cold) | met, extracted |
+| tone gain, -30 dBm, RANGE=hi (function) | >= 12 dB | 17.94 dB | 16.57 dB (slow_hot) | met, extracted |
+| gain, RANGE=hi, 20 mismatch samples | >= 12 dB | 17.59 to 18.38 dB | - | met, extracted |
+| supply power, 20 mismatch samples | <= 75 mW | 64.7 to 70.3 mW | - | met, extracted |
+| model AM-PM against transistors, both ranges | <= 1 deg | 0.55 / 0.02 deg | 0.72 deg (fast_cold, hi) | met, model against extracted |
 | project: model gate C-V against the extracted core, both ranges | <= 6% | 1.16 / 1.19% | 1.37% (fast_cold, lo) | met, compiled model against extracted |
-| project: least gain over 2.40-2.50 GHz, RANGE=hi | >= 12 dB | 17.77 dB | 16.44 dB (slow_hot) | met, extracted |
+| project: least gain over 2.40-2.50 GHz, RANGE=hi | >= 12 dB | 17.73 dB | 16.46 dB (slow_hot) | met, extracted |
 | project: static device voltages, hv / lv | <= 3.3 / 1.5 V | 2.80 / 1.27 V | 3.10 V (fast_cold) / 1.34 V (slow_hot) | met, extracted |
 | project: RF peak 6 dB past P1dB, hv / lv, both ranges | <= 4.5 / 1.65 V | 2.54 / 1.19 V | 2.87 V (fast_cold) / 1.23 V (slow_hot) | met, extracted |
 | project: hv peak over the whole sweep, both ranges | < 5.0 V | 2.56 V | 2.92 V (fast_cold) | met, extracted |
-| project: upper drains' peak to vss, whole sweep and 6 dB past P1dB, both ranges | < 12 V (junction breakdown) | 5.31 V | 6.18 V (fast_cold, hi) | met, extracted |
+| project: upper drains' peak to vss, whole sweep and 6 dB past P1dB, both ranges | < 12 V (junction breakdown) | 5.32 V | 6.19 V (fast_cold, hi) | met, extracted |
 | project: bias settling after a RANGE edge, both directions | <= 1 us | 0.25 us | 0.29 us (slow_hot) | met, extracted |
 | project: core idle current, 20 samples, within 10% of typical | 12.19 to 14.90 mA | 12.93 to 14.20 mA | - | met, extracted |
 | project: core idle current sigma/mean, 20 samples | <= 3.3% | 2.38% | - | met, extracted |
+| project: detector range within 1 dB of the corner's own law | >= 25 dB | 34 dB | 34 dB (every corner) | met, extracted |
+| project: detector envelope bandwidth at +10 / -15 dBm | >= 40 MHz | 58.3 / 70.4 MHz | 47.4 / 50.9 MHz (slow_hot) | met, extracted |
+| project: detector carrier ripple at -15 dBm, of its swing | <= 1% | 0.027% | 0.051% (fast_cold) | met, extracted |
+| project: detector supply current, EN=1 / EN=0 | <= 1 mA / < 1 uA | 0.580 mA / 0.011 uA | 0.783 mA (fast_cold) / 0.035 uA (slow_hot) | met, extracted |
+| project: detector lv device voltages at +16.5 dBm | <= 1.5 V | 1.30 V | 1.44 V (slow_cold) | met, extracted |
 | block: S11 of `hd_input` alone | <= -9 dB | -11.70 dB | -10.98 dB (slow_hot) | met, extracted |
 | block: replica tracking in `hd_core` | +-5% | - | -0.23% to +0.48% | met, extracted |
 | block: `hd_bias` rc to ibi current ratio, 20 samples at typ | +-10% | -4.16% to +0.42% | - | met, extracted |
-| stretch: AM-PM both ranges | <= 2 deg | 0.12 / 0.87 deg | 2.18 deg (slow_cold, lo) | missed at slow_cold lo |
-| stretch: HD2 at P1dB - 3 dB | <= -40 dBc | -63.7 / -64.0 dBc | -46.9 dBc (slow_cold, lo) | met |
+| block: `hd_detect` range within 1 dB of its own law, 20 samples at typ | >= 25 dB | 33 to 34 dB | - | met, extracted |
+| stretch: AM-PM both ranges | <= 2 deg | 0.10 / 0.87 deg | 2.19 deg (slow_cold, lo) | missed at slow_cold lo |
+| stretch: HD2 at P1dB - 3 dB | <= -40 dBc | -66.3 / -65.3 dBc | -46.7 dBc (slow_cold, lo) | met |
 
 The datasheet's figures with no limit, same run, RANGE=hi / RANGE=lo (the datasheet has every corner):
 
@@ -93,19 +102,19 @@ The datasheet's figures with no limit, same run, RANGE=hi / RANGE=lo (the datash
 |---|---|---|
 | noise figure at 2.44 GHz (source at 290 K) | 4.01 / 4.37 dB | 3.47 (fast_cold) to 5.17 dB (slow_hot, lo) |
 | output noise density at 2.44 GHz | -152.0 / -158.0 dBm/Hz | -159.4 to -152.0 dBm/Hz |
-| worst S22, 2.40-2.50 GHz | -6.60 / -6.64 dB | -9.94 to -4.33 dB (fast_cold, hi) |
-| least reverse isolation, 2.40-2.50 GHz | 81.3 / 78.7 dB | 78.5 (slow_cold, lo) to 82.0 dB |
-| OIP3, two tones 10 MHz apart on transistors | 17.66 / 11.01 dBm | 8.01 (slow_cold, lo) to 19.63 dBm |
-| average output at -40 dB EVM, 802.11 64-QAM frame, memoryless | +0.47 / -7.36 dBm | -10.30 (slow_hot, lo) to +3.39 dBm |
-| average output at -35 dB EVM, same | +3.59 / -4.24 dBm | -7.24 (slow_hot, lo) to +6.00 dBm |
+| worst S22, 2.40-2.50 GHz | -6.47 / -6.51 dB | -9.91 to -4.23 dB (fast_cold, hi) |
+| least reverse isolation, 2.40-2.50 GHz | 81.3 / 78.7 dB | 78.4 (slow_cold, lo) to 82.0 dB |
+| OIP3, two tones 10 MHz apart on transistors | 17.62 / 10.98 dBm | 8.02 (slow_cold, lo) to 19.53 dBm |
+| average output at -40 dB EVM, 802.11 64-QAM frame, memoryless | +0.45 / -7.40 dBm | -10.30 (slow_hot, lo) to +3.34 dBm |
+| average output at -35 dB EVM, same | +3.58 / -4.27 dBm | -7.24 (slow_hot, lo) to +5.96 dBm |
 
-RANGE=lo at typ, same run: gain 11.61 dB, output P1dB +3.64 dBm, HD2 -64.0 dBc, supply power with no
-drive 43.9 mW. mu's least value sits at 0.1 GHz, where it is 1/|S22| of the nearly lossless output
+RANGE=lo at typ, same run: gain 11.58 dB, output P1dB +3.61 dBm, HD2 -65.3 dBc, supply power with no
+drive 44.6 mW. mu's least value sits at 0.1 GHz, where it is 1/|S22| of the nearly lossless output
 network. The hv figures are the worst of both hv devices of each stack (the bootstrapped upper
 cascode and the segments' lower cascodes). The `sweep` bench also prints the phase budget along the
 signal path (the datasheet's table), whose terms sum to the signed AM-PM. The `model` bench prints,
 beside the locked row, the model's phase change against the transistors' over their own window
-(0.83 deg at most, fast_cold RANGE=hi) and both phase budgets stage by stage. `make model` (run M5,
+(0.84 deg at most, fast_cold RANGE=hi) and both phase budgets stage by stage. `make model` (run M5,
 commit 84626e2) splits the transistors' AM-PM into the model's error, the four mechanisms switched
 off cumulatively, the channel-charge partition, the drain junctions and what the model keeps by
 stage, which add up to it in every case (datasheet, "Records of the model"). The design notes give
@@ -113,7 +122,8 @@ each figure's move when the input stage and the bias block went from schematic t
 
 The rows marked "project" are the project's own (not locked): the band's least gain (design review
 R15), the device stress rules (R8, R12, R13), the drains' peak to the substrate (R20), the bias's
-settling after a RANGE edge (R18) and the core current's spread (R14, R22). The crossings
+settling after a RANGE edge (R18), the core current's spread (R14, R22) and the output detector's
+limits (D1 to D3, datasheet "Output detector"). The crossings
 (`make crossings`, run C1 on commit a690a05: ff at 85 C and 1.08/3.0 V, ss with bcs passives, ff with
 wcs passives) met every row of the four short benches: gain 16.88 dB and band gain 16.53 dB at
 worst, step 6.35 to 6.42 dB, S11 -11.59 dB, mu 1.011, idle power 64.8 mW, start-up 0.50 us, tone
@@ -130,11 +140,12 @@ design-review findings R3, R5, R6, R7, R18 and R23 that stay open (the bias sett
 constant of 20 to 27 ns, so the sweep compares adjacent windows; R7: the drive grid has fine steps
 over fewer than the top 12 dB), the kit's missing rating for the hv drain junction, the six stages
 where the model's phase budget misses its 0.25-degree bound against the transistors' (run M5), the
-model bench's transistor sweep that repeats part of the sweep bench's (R32; CI's two aims are met),
-and the detector's second instance with the envelope compensator, which is not built. The output
-detector's figures are in the datasheet (its design runs); run S28, `.ci/run` on a fresh clone of
-9d45e91 with the detector in place, is the one that signs it off. The EVM figures are a memoryless estimate, which
-the multitone of run E1 finds 1.2 to 3.4 dB optimistic at the -40 dB point (datasheet).
+model bench's transistor sweep that repeats part of the sweep bench's (R32), and the detector's second
+instance with the envelope compensator, which is not built. CI's two aims (20 min on 8 cores, 6,000
+core-seconds), met in run S27, are missed with the detector in place (run S29: 1680 s, 11,193
+core-seconds), since it adds about half to every transient of the whole driver. The EVM figures are a
+memoryless estimate, which the multitone of run E1 finds 1.2 to 3.4 dB optimistic at the -40 dB point
+(datasheet).
 
 ## Use
 

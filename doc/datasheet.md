@@ -9,13 +9,16 @@ sets the idle current by ratio, from a constant-gm reference. A Verilog-A model 
 (`models/hd_core.va`), fitted at each corner and range to the drawn core, stands in for it in the
 records too long for transistors.
 
-Every figure on this page is from run **S27** (`.ci/run`, so `signoff run` of the whole driver's
-configuration and of each drawn block's, on a fresh clone of commit 84626e2 with an empty HOME), with
-the three transistor blocks (`hd_input`, `hd_core`, `hd_bias`) simulated from their extracted layouts
-and the coils, traps and balun from their schematics, unless a line names another run or says that it
-comes from the model. Against run S25 (commit b3d99f2) the bias block gained the device that holds
-`ibi` at EN=0, which moved the EN=0 current, some static device voltages, the mismatch samples and a
-few model figures in their last printed digit; the design notes list every move.
+Every figure on this page is from run **S29** (`.ci/run`, so `signoff run` of the whole driver's
+configuration and of each drawn block's, on a fresh clone of commit 53dd616 with an empty HOME), with
+the four transistor blocks (`hd_input`, `hd_core`, `hd_bias`, `hd_detect`) simulated from their
+extracted layouts and the coils, traps and balun from their schematics, unless a line names another
+run or says that it comes from the model. Against run S25 (commit b3d99f2) the bias block gained the
+device that holds `ibi` at EN=0, which moved the EN=0 current, some static device voltages, the
+mismatch samples and a few model figures in their last printed digit (run S27, commit 84626e2). The
+driver then gained the output detector on `out`, which moved the gain by 0.06 dB, the AM-PM by 0.10
+degree, HD2 by 2.6 dB, S22 by 0.13 dB and OIP3 by 0.10 dB at most against run S27, and added 0.7 mW
+of supply power; the noise figure and S11 stayed as they were. The design notes list every move.
 
 ## Pins
 
@@ -42,26 +45,44 @@ two-section rppd and cap_cmim low-pass. EN=0 turns the reference and the gain st
 
 The law is fitted as 20 log10(det - detref) in dBV, a polynomial of degree 4 in P/10 (P the output
 power in dBm), weighted to least squares in power. The typical law is `benches/detect_typ_law.json`
-(written by `make detect-law`). Figures from the design runs named in the design notes (X1: the four
-corners, extracted, couplings not folded; X2: slow_hot on the committed block):
+(written by `make detect-law`). The figures are from run S29, the driver's `detect` bench on the
+extracted block at each corner:
 
 | figure | limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| range within 1 dB of the corner's law (dB, X1) | >= 25 | 34 | 34 | 34 | 34 |
-| envelope bandwidth at +10 dBm (MHz, X1) | >= 40 | 58.8 | 46.4 | 53.1 | 66.1 |
-| envelope bandwidth at -15 dBm (MHz, X1) | >= 40 | 70.5 | 51.0 | 57.9 | 93.0 |
-| ripple at -15 dBm (% of swing, X1) | <= 1 | 0.018 | 0.009 | 0.010 | 0.038 |
-| supply current (mA, X1) | <= 1 | 0.580 | 0.419 | 0.411 | 0.783 |
-| EN=0 current (uA, X1) | < 1 | 0.011 | 0.035 | 0.0002 | 0.007 |
-| largest lv voltage at +16.5 dBm (V, X1) | <= 1.5 | 1.299 | 1.381 | 1.436 | 1.320 |
-| swing of det - detref over the range (mV, X1) | | 170.9 | 142.6 | 155.2 | 199.5 |
+| range within 1 dB of the corner's own law (dB) | >= 25 | 34 | 34 | 34 | 34 |
+| envelope bandwidth at +10 dBm (MHz) | >= 40 | 58.3 | 47.4 | 54.0 | 66.5 |
+| envelope bandwidth at -15 dBm (MHz) | >= 40 | 70.4 | 50.9 | 57.9 | 92.8 |
+| carrier ripple at -15 dBm (% of swing) | <= 1 | 0.027 | 0.014 | 0.016 | 0.051 |
+| supply current, EN=1 (mA) | <= 1 | 0.580 | 0.419 | 0.411 | 0.783 |
+| supply current, EN=0 (uA) | < 1 | 0.011 | 0.035 | 0.0002 | 0.007 |
+| largest lv device voltage at +16.5 dBm (V) | <= 1.5 | 1.298 | 1.380 | 1.435 | 1.320 |
+| swing of det - detref over the range (mV) | | 170.6 | 142.2 | 154.8 | 199.3 |
+| drift through the typical law at -20 / +14 dBm (dB) | | -0.16 / -0.16 | -1.98 / -4.64 | +0.89 / -2.00 | +0.60 / +1.88 |
+| largest drift over the range (dB, where) | | +0.21 (+2 dBm) | -6.79 (+11 dBm) | -4.82 (+9 dBm) | +6.26 (+5 dBm) |
 
 The range reaches both ends of the bench (-20 and +14 dBm) at every corner, so the figure is a lower
-bound; over 20 mismatch samples at typ it is 33 to 34 dB (X3, re-read with the committed fit). The
-drift through the typical law at slow_hot is -6.8 dB at the bottom and -1.4 dB at the top (X2). The
-detector changes the driver's gain by 0.026 dB at most, its AM-PM by 0.030 degree and its S22 by
-0.13 dB (`make detect-loading`, design notes). Every figure of this table is a row of
-`signoff/haydrive.toml` at every corner in CI; run S28's values are the ones that sign off.
+bound. Over the 20 mismatch samples at typ (`signoff/hd_detect.toml`, the `detect_law` bench on the
+extracted block) it is 34 dB in 19 samples and 33 dB in one, whose pair offset leaves 0.10 mV of
+det - detref at -20 dBm against 2.4 mV at the typical corner. Over the samples det - detref at
+-20 dBm spans 0.10 to 4.69 mV and the swing 168.8 to 173.4 mV.
+
+The drift is the error of the power read through the typical law at another corner. It follows the
+followers' conversion gain, which falls with temperature, and is largest in the upper half of the
+range, where the law flattens. A power loop with no calibration sees it. Read through the typical law by the
+driver's own sweep, the detector tracks the output power within -0.18 dB (RANGE=hi) and -0.55 dB
+(RANGE=lo) at typ over the steps held 35 ns or more, and within -6.7 to +6.5 dB over the corners.
+
+![hd_detect law](detect.png)
+
+The law at each corner, det - detref against output power (points) with the corner's own fit
+(lines), and the power read back through that fit (run S29, `detect` bench, extracted;
+`make plots RUN=S29`).
+
+The detector changes the driver's gain by 0.026 dB at most, its AM-PM by 0.030 degree and its S22 by
+0.13 dB at typ and slow_cold (`make detect-loading`, design notes). At fast_cold, which the loading
+study leaves out, the same benches give -0.055 dB of gain and +0.093 degree of AM-PM in RANGE=hi
+(run X5), beyond the budgets of 0.05 dB and 0.05 degree (`signoff/pending`).
 
 ## Modes
 
@@ -71,43 +92,44 @@ detector changes the driver's gain by 0.026 dB at most, its AM-PM by 0.030 degre
 | 1 | 1 | segments A and B on; every x node raised about 0.25 V above the gate bias by the replica |
 | 1 | 0 | segment B's gates at vss, its cascodes on vcas; the raise is off, so B's idle x node stays within the lv rating |
 
-## Figures (run S27, extracted blocks)
+## Figures (run S29, extracted blocks)
 
 | figure | typ | slow_hot | slow_cold | fast_cold | limit |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz, RANGE=hi (dB) | 17.96 | 16.60 | 16.77 | 18.56 | >= 12 |
-| gain at 2.44 GHz, RANGE=lo (dB) | 11.61 | 10.23 | 10.41 | 12.24 | |
-| gain step hi - lo (dB) | 6.35 | 6.37 | 6.36 | 6.32 | 4.5 to 7.5 |
-| least gain 2.40-2.50 GHz, RANGE=hi (dB) | 17.77 | 16.44 | 16.62 | 18.24 | >= 12 (project) |
-| tone gain, -30 dBm available, RANGE=hi (dB) | 17.96 | 16.56 | 16.73 | 18.60 | >= 12 |
-| output P1dB, RANGE=hi (dBm) | 11.07 | 7.01 | 9.47 | 13.39 | >= +5 |
-| output P1dB, RANGE=lo (dBm) | 3.64 | 0.58 | 3.23 | 5.03 | |
-| AM-PM to P1dB - 3 dB, RANGE=hi (deg) | 0.12 | 0.70 | 0.45 | 0.11 | <= 4 (stretch 2) |
-| AM-PM to P1dB - 3 dB, RANGE=lo (deg) | 0.87 | 0.35 | 2.18 | 0.98 | <= 4 (stretch 2) |
-| HD2 at P1dB - 3 dB, RANGE=hi (dBc) | -63.7 | -51.6 | -47.7 | -55.4 | stretch -40 |
-| HD2 at P1dB - 3 dB, RANGE=lo (dBc) | -64.0 | -50.4 | -46.9 | -56.5 | stretch -40 |
+| gain at 2.44 GHz, RANGE=hi (dB) | 17.93 | 16.60 | 16.78 | 18.50 | >= 12 |
+| gain at 2.44 GHz, RANGE=lo (dB) | 11.58 | 10.23 | 10.41 | 12.18 | |
+| gain step hi - lo (dB) | 6.35 | 6.37 | 6.37 | 6.32 | 4.5 to 7.5 |
+| least gain 2.40-2.50 GHz, RANGE=hi (dB) | 17.73 | 16.46 | 16.64 | 18.18 | >= 12 (project) |
+| tone gain, -30 dBm available, RANGE=hi (dB) | 17.94 | 16.57 | 16.74 | 18.54 | >= 12 |
+| output P1dB, RANGE=hi (dBm) | 11.05 | 7.01 | 9.46 | 13.35 | >= +5 |
+| output P1dB, RANGE=lo (dBm) | 3.61 | 0.58 | 3.22 | 4.97 | |
+| AM-PM to P1dB - 3 dB, RANGE=hi (deg) | 0.10 | 0.69 | 0.48 | 0.21 | <= 4 (stretch 2) |
+| AM-PM to P1dB - 3 dB, RANGE=lo (deg) | 0.87 | 0.35 | 2.19 | 0.99 | <= 4 (stretch 2) |
+| HD2 at P1dB - 3 dB, RANGE=hi (dBc) | -66.3 | -51.1 | -47.4 | -54.8 | stretch -40 |
+| HD2 at P1dB - 3 dB, RANGE=lo (dBc) | -65.3 | -50.3 | -46.7 | -56.5 | stretch -40 |
 | worst differential S11, 2.40-2.50 GHz, both ranges (dB) | -12.43 | -11.33 | -11.72 | -12.95 | <= -9 |
-| least mu, 0.1-10 GHz, both ranges | 1.013 | 1.016 | 1.016 | 1.011 | > 1 |
-| start-up after EN, within 1% (us) | 0.60 | 0.70 | 0.74 | 0.51 | <= 1 |
-| bias settling after RANGE falls / rises, within 1% (us) | 0.25 / 0.12 | 0.29 / 0.15 | 0.25 / 0.24 | 0.24 / 0.09 | <= 1 (project) |
-| supply power, no drive, RANGE=hi / lo (mW) | 66.2 / 43.9 | | | | <= 75 (typ, RANGE=hi) |
-| EN=0 supply current, settled (uA) | 5.52 | 4.41 | 4.28 | 7.06 | |
+| least mu, 0.1-10 GHz, both ranges | 1.014 | 1.017 | 1.017 | 1.011 | > 1 |
+| start-up after EN, within 1% (us) | 0.60 | 0.70 | 0.73 | 0.51 | <= 1 |
+| bias settling after RANGE falls / rises, within 1% (us) | 0.25 / 0.12 | 0.29 / 0.15 | 0.24 / 0.24 | 0.24 / 0.09 | <= 1 (project) |
+| supply power, no drive, RANGE=hi / lo (mW) | 66.9 / 44.6 | | | | <= 75 (typ, RANGE=hi) |
+| EN=0 supply current, settled (uA) | 5.53 | 4.44 | 4.34 | 7.07 | |
 
-Mismatch, 20 fixed-seed samples at typ: gain 17.62 to 18.40 dB, supply power 64.0 to 69.6 mW,
+Mismatch, 20 fixed-seed samples at typ: gain 17.59 to 18.38 dB, supply power 64.7 to 70.3 mW,
 output-stage idle current 12.93 to 14.20 mA (13.51 mA without mismatch; sigma over mean 2.38%, the
 project's row 3.3%).
 
 At EN=0 an lv nmos holds `ibi` at vss. The `startup` bench starts at EN=0 and reads the supply
 current at 0.5 and 0.95 us, and fails a reading that still moves by more than 1% + 10 nA between the
-two; every corner settles to within 0.5 nA. No row bounds this current.
+two; typ, slow_hot and fast_cold settle to within 0.5 nA, and slow_cold still moves by 10 nA
+(0.2%). No row bounds this current.
 
 Start-up is slower than with the four-finger replica, which gave 0.46 us at slow_hot and 0.48 us at
 slow_cold on otherwise the same design (the `startup` bench while designing). The replica's feed
 doubled with it, and its 2320 um pmos hangs on the reference's mirror gate; no run has separated that
 from the replica's own nodes. With the bias block extracted, slow_cold's start-up went from 0.62 us
-(run S20) to 0.74 us.
+(run S20) to 0.73 us.
 
-## Phase budget (run S27, extracted blocks)
+## Phase budget (run S29, extracted blocks)
 
 The `sweep` bench splits the AM-PM along the signal path: each term is the change, from -20 dBm
 output to 3 dB below P1dB, of one node's phase against the node before it, reading differential node
@@ -117,24 +139,27 @@ differs. The terms sum to the signed AM-PM exactly.
 
 | corner, RANGE | input stage | gate | x (A / B) | y (A / B) | drain | output | total |
 |---|---|---|---|---|---|---|---|
-| typ, hi | +0.04 | +0.02 | -1.63 / -1.66 | +0.27 / +0.30 | +1.22 | -0.00 | -0.08 |
-| typ, lo | +0.00 | +0.02 | -1.42 | +0.70 | +1.57 | +0.00 | +0.87 |
-| slow_hot, hi | +0.02 | +0.01 | -1.26 / -1.30 | -0.19 / -0.15 | +0.72 | -0.01 | -0.70 |
-| slow_hot, lo | +0.01 | +0.01 | -0.99 | +0.21 | +1.11 | +0.00 | +0.35 |
-| slow_cold, hi | +0.11 | +0.02 | -2.25 / -2.36 | +0.75 / +0.86 | +1.81 | +0.01 | +0.45 |
-| slow_cold, lo | +0.05 | +0.02 | -2.16 | +1.90 | +2.37 | +0.00 | +2.18 |
-| fast_cold, hi | +0.02 | +0.03 | -1.92 / -1.93 | +0.77 / +0.77 | +1.21 | +0.01 | +0.11 |
-| fast_cold, lo | -0.02 | +0.02 | -1.67 | +0.95 | +1.70 | +0.00 | +0.98 |
+| typ, hi | +0.04 | +0.02 | -1.63 / -1.66 | +0.25 / +0.28 | +1.18 | +0.09 | -0.05 |
+| typ, lo | +0.00 | +0.02 | -1.42 | +0.70 | +1.55 | +0.03 | +0.87 |
+| slow_hot, hi | +0.02 | +0.01 | -1.26 / -1.30 | -0.21 / -0.17 | +0.69 | +0.06 | -0.69 |
+| slow_hot, lo | +0.01 | +0.01 | -0.99 | +0.21 | +1.09 | +0.02 | +0.35 |
+| slow_cold, hi | +0.11 | +0.02 | -2.24 / -2.36 | +0.72 / +0.84 | +1.75 | +0.11 | +0.48 |
+| slow_cold, lo | +0.05 | +0.02 | -2.16 | +1.90 | +2.33 | +0.05 | +2.19 |
+| fast_cold, hi | +0.02 | +0.03 | -1.92 / -1.93 | +0.78 / +0.79 | +1.20 | +0.10 | +0.21 |
+| fast_cold, lo | -0.02 | +0.02 | -1.67 | +0.96 | +1.69 | +0.01 | +0.99 |
 
 In RANGE=lo segment B's gate is at vss, so its branch terms (large and opposite at x and y) carry no
-signal and are left out. The input stage and the gate network move the phase by 0.13 degree at most.
+signal and are left out. The input stage and the gate network move the phase by 0.14 degree at most.
 In every case the common source's transfer to x lags by 1 to 2.3 degrees with drive, and the two
-cascodes (x to y, y to the drain) lead by more. RANGE=lo differs from RANGE=hi in the cascodes: at
-slow_cold the x-to-y term is +1.90 against +0.75 degree and the drain term +2.37 against +1.81,
-because with segment B off the upper cascode runs at half its current, and the pole at y moves further
-with the class-AB average current. The load and balun add nothing that moves (the output term).
+cascodes (x to y, y to the drain) lead, by more than that lag in RANGE=lo and at the cold corners and
+by less at typ and slow_hot in RANGE=hi, where the total is negative. RANGE=lo differs from RANGE=hi
+in the cascodes: at slow_cold the x-to-y term is +1.90 against +0.72 degree and the drain term +2.33
+against +1.75, because with segment B off the upper cascode runs at half its current, and the pole at
+y moves further with the class-AB average current. The output term (the load and balun, with the
+detector's tap on `out`) leads by 0.06 to 0.11 degree in RANGE=hi and by 0.05 degree at most in
+RANGE=lo. In run S27, before the detector, it was within 0.01 degree.
 
-## Device stress (run S27, extracted blocks)
+## Device stress (run S29, extracted blocks)
 
 The project's own rules: static Vds, Vgs and Vgd of every device of the whole driver within 3.3 V
 (hv) and 1.5 V (lv) at EN=0 and at EN=1 in both ranges (the `stress` bench); RF peak Vds within
@@ -146,14 +171,14 @@ Specification (section 2.4); the kit states no operating rating for that junctio
 | device stress (V) | typ | slow_hot | slow_cold | fast_cold | rule |
 |---|---|---|---|---|---|
 | static hv, worst abs(Vds) | 2.39 | 2.17 | 2.28 | 2.67 | 3.3 |
-| static hv, worst abs(Vgs) or abs(Vgd) | 2.80 | 2.53 | 2.45 | 3.10 | 3.3 |
+| static hv, worst abs(Vgs) or abs(Vgd) | 2.80 | 2.53 | 2.46 | 3.10 | 3.3 |
 | static lv, worst abs(Vds), abs(Vgs) or abs(Vgd) | 1.27 | 1.34 | 1.22 | 1.32 | 1.5 |
-| RF hv peak 6 dB past P1dB, RANGE=hi / lo | 2.54 / 1.78 | 2.10 / 1.56 | 2.30 / 1.67 | 2.87 / 2.10 | 4.5 |
+| RF hv peak 6 dB past P1dB, RANGE=hi / lo | 2.54 / 1.78 | 2.11 / 1.56 | 2.31 / 1.68 | 2.87 / 2.09 | 4.5 |
 | RF lv peak 6 dB past P1dB, RANGE=hi / lo | 1.19 / 1.05 | 1.23 / 1.16 | 1.15 / 1.13 | 1.14 / 1.08 | 1.65 |
-| hv peak over the whole sweep, RANGE=hi / lo | 2.56 / 1.88 | 2.16 / 1.59 | 2.34 / 1.69 | 2.92 / 2.23 | 5.0 |
-| drain to vss over the whole sweep, RANGE=hi / lo | 5.31 / 4.27 | 4.45 / 3.72 | 4.65 / 3.82 | 6.18 / 4.82 | 12 (breakdown) |
+| hv peak over the whole sweep, RANGE=hi / lo | 2.56 / 1.88 | 2.17 / 1.59 | 2.35 / 1.69 | 2.92 / 2.23 | 5.0 |
+| drain to vss over the whole sweep, RANGE=hi / lo | 5.32 / 4.27 | 4.46 / 3.73 | 4.66 / 3.83 | 6.19 / 4.82 | 12 (breakdown) |
 
-## Noise (run S27, extracted blocks)
+## Noise (run S29, extracted blocks)
 
 The `noise` bench runs `.noise` from the 50-ohm output back to a floating 100-ohm differential
 source, with the source's two 50-ohm resistors and the load noiseless, so the input-referred density
@@ -180,24 +205,24 @@ stays at 290 K. RANGE=lo reads 0.3 to 0.5 dB higher: with 6 dB less gain
 the output stage's share of the output noise rises (its loudest device from -16.3 to -10.9 dB at
 typical). The bench fails a block whose rppd or MOS makes no noise.
 
-## Output match and isolation (run S27, extracted blocks)
+## Output match and isolation (run S29, extracted blocks)
 
 From the `sparam` run, 50-ohm reference at the output and 100-ohm differential at the input.
 
 | figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| worst S22, 2.40-2.50 GHz, RANGE=hi (dB) | -6.60 | -9.94 | -9.79 | -4.33 |
-| worst S22, 2.40-2.50 GHz, RANGE=lo (dB) | -6.64 | -9.93 | -9.88 | -4.37 |
+| worst S22, 2.40-2.50 GHz, RANGE=hi (dB) | -6.47 | -9.91 | -9.76 | -4.23 |
+| worst S22, 2.40-2.50 GHz, RANGE=lo (dB) | -6.51 | -9.90 | -9.84 | -4.26 |
 | least reverse isolation, 2.40-2.50 GHz, RANGE=hi (dB) | 81.3 | 80.8 | 80.8 | 82.0 |
-| least reverse isolation, 2.40-2.50 GHz, RANGE=lo (dB) | 78.7 | 78.9 | 78.5 | 79.0 |
+| least reverse isolation, 2.40-2.50 GHz, RANGE=lo (dB) | 78.7 | 78.8 | 78.4 | 79.1 |
 | differential S11 at 2.44 GHz, RANGE=hi / lo (dB) | -12.69 / -12.47 | -11.49 / -11.37 | -11.89 / -11.76 | -13.29 / -12.97 |
 
 The output is matched for power and AM-PM, not for a 50-ohm return. S22 is worst at the band's lower
-edge, 2.40 GHz, at every corner, where the output's resistance is 19 to 26 ohm and its reactance
--1 ohm (slow corners) to -35 ohm (fast_cold), read from the Touchstone views of the same run. No limit applies to either figure.
+edge, 2.40 GHz, at every corner, where the output's resistance is 18 to 26 ohm and its reactance
+-2 ohm (slow corners) to -35 ohm (fast_cold), read from the Touchstone views of the same run. No limit applies to either figure.
 Isolation is the inverse of the output-to-differential-input transmission.
 
-## Intercept (run S27, extracted blocks)
+## Intercept (run S29, extracted blocks)
 
 The `ip3` bench drives two equal tones at 2.44 GHz +- 5 MHz, -30 and then -25 dBm available each,
 through the whole driver on transistors. IM3 at 2f1 - f2 and 2f2 - f1 is read against the tone
@@ -206,18 +231,18 @@ Pout + (Pout - P_IM3) / 2 at -30 dBm.
 
 | figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| OIP3, RANGE=hi (dBm) | 17.66 | 15.20 | 14.47 | 19.63 |
-| output a tone / IM3 at -30 dBm a tone, RANGE=hi | -12.05 dBm / -59.5 dBc | -13.46 dBm / -57.3 dBc | -13.28 dBm / -55.5 dBc | -11.41 dBm / -62.2 dBc |
+| OIP3, RANGE=hi (dBm) | 17.62 | 15.19 | 14.45 | 19.53 |
+| output a tone / IM3 at -30 dBm a tone, RANGE=hi | -12.07 dBm / -59.4 dBc | -13.45 dBm / -57.3 dBc | -13.27 dBm / -55.4 dBc | -11.47 dBm / -62.1 dBc |
 | IM3 slope from -30 to -25 dBm, RANGE=hi | 2.99 | 3.00 | 2.99 | 2.99 |
-| OIP3, RANGE=lo (dBm) | 11.01 | 8.86 | 8.01 | 12.58 |
-| output a tone / IM3 at -30 dBm a tone, RANGE=lo | -18.40 dBm / -58.9 dBc | -19.83 dBm / -57.4 dBc | -19.65 dBm / -55.3 dBc | -17.74 dBm / -60.7 dBc |
-| IM3 slope from -30 to -25 dBm, RANGE=lo | 3.00 | 3.00 | 2.99 | 3.00 |
+| OIP3, RANGE=lo (dBm) | 10.98 | 8.86 | 8.02 | 12.52 |
+| output a tone / IM3 at -30 dBm a tone, RANGE=lo | -18.42 dBm / -58.8 dBc | -19.82 dBm / -57.3 dBc | -19.64 dBm / -55.3 dBc | -17.79 dBm / -60.7 dBc |
+| IM3 slope from -30 to -25 dBm, RANGE=lo | 3.00 | 3.00 | 2.99 | 3.01 |
 
 Both levels sit in the 3:1 region, and the intercept read at -25 dBm agrees with the one at -30 dBm
 within 0.03 dB. OIP3 lies 5.0 (slow_cold) to 8.2 dB (slow_hot) above the output P1dB in RANGE=hi. The model's two-tone
 record (below) uses tones 10 MHz apart and is a separate figure.
 
-## EVM of an 802.11 frame (run S27, extracted blocks)
+## EVM of an 802.11 frame (run S29, extracted blocks)
 
 `haydrive/evm.py` passes a fixed-seed frame of the 20 MHz 802.11 numerology (64-point FFT, 52 used
 tones with four BPSK pilots, 64-QAM on the 48 data tones, 0.8 us guard, 48 symbols, oversampled four
@@ -228,26 +253,26 @@ estimate: what the driver remembers of the envelope is not in it (see the multit
 
 | figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| EVM 4 dB below OP1dB, RANGE=hi (dB at dBm average) | -26.9 at 7.07 | -27.9 at 3.01 | -27.6 at 5.47 | -25.7 at 9.39 |
-| EVM 9 dB below OP1dB, RANGE=hi | -37.6 at 2.07 | -36.8 at -1.99 | -36.4 at 0.47 | -38.3 at 4.39 |
-| EVM 14 dB below OP1dB, RANGE=hi | -44.9 at -2.93 | -45.2 at -6.99 | -42.3 at -4.53 | -45.8 at -0.61 |
-| average output at -35 dB EVM, RANGE=hi (dBm) | 3.59 | -0.85 | 1.67 | 6.00 |
-| average output at -40 dB EVM, RANGE=hi (dBm) | 0.47 | -4.03 | -2.83 | 3.39 |
-| EVM 4 dB below OP1dB, RANGE=lo (dB at dBm average) | -27.4 at -0.36 | -27.9 at -3.42 | -26.7 at -0.77 | -27.1 at 1.03 |
-| EVM 9 dB below OP1dB, RANGE=lo | -36.9 at -5.36 | -36.9 at -8.42 | -35.1 at -5.77 | -37.1 at -3.97 |
-| EVM 14 dB below OP1dB, RANGE=lo | -45.1 at -10.36 | -45.7 at -13.42 | -42.1 at -10.77 | -45.5 at -8.97 |
-| average output at -35 dB EVM, RANGE=lo (dBm) | -4.24 | -7.24 | -5.72 | -2.81 |
-| average output at -40 dB EVM, RANGE=lo (dBm) | -7.36 | -10.30 | -9.40 | -5.73 |
+| EVM 4 dB below OP1dB, RANGE=hi (dB at dBm average) | -26.9 at 7.05 | -27.9 at 3.01 | -27.6 at 5.46 | -25.7 at 9.35 |
+| EVM 9 dB below OP1dB, RANGE=hi | -37.6 at 2.05 | -36.8 at -1.99 | -36.4 at 0.46 | -38.3 at 4.35 |
+| EVM 14 dB below OP1dB, RANGE=hi | -44.9 at -2.95 | -45.1 at -6.99 | -42.2 at -4.54 | -45.8 at -0.65 |
+| average output at -35 dB EVM, RANGE=hi (dBm) | 3.58 | -0.85 | 1.65 | 5.96 |
+| average output at -40 dB EVM, RANGE=hi (dBm) | 0.45 | -4.04 | -2.86 | 3.34 |
+| EVM 4 dB below OP1dB, RANGE=lo (dB at dBm average) | -27.4 at -0.39 | -27.9 at -3.42 | -26.7 at -0.78 | -27.1 at 0.97 |
+| EVM 9 dB below OP1dB, RANGE=lo | -36.9 at -5.39 | -36.9 at -8.42 | -35.0 at -5.78 | -37.1 at -4.03 |
+| EVM 14 dB below OP1dB, RANGE=lo | -45.1 at -10.39 | -45.7 at -13.42 | -42.1 at -10.78 | -45.5 at -9.03 |
+| average output at -35 dB EVM, RANGE=lo (dBm) | -4.27 | -7.24 | -5.74 | -2.87 |
+| average output at -40 dB EVM, RANGE=lo (dBm) | -7.40 | -10.30 | -9.41 | -5.80 |
 
 ![EVM against average output power](evm.png)
 
-EVM against average output power, both ranges, four corners (run S27, the `sweep` bench's steps;
+EVM against average output power, both ranges, four corners (run S29, the `sweep` bench's steps;
 extracted blocks). The lines mark -35 and -40 dB.
 
 The estimate is also printed with each law alone. The AM-AM alone reaches -40 dB within 0.1 dB of
 the same power in RANGE=hi at every corner, so compression sets the EVM there; the AM-PM alone
-reaches -40 dB only at 8.8 dBm or above. In RANGE=lo the AM-PM counts more: at slow_cold the AM-AM alone
-reaches -40 dB at -8.74 dBm and the AM-PM alone at -5.68 dBm, against -9.40 dBm for both.
+reaches -40 dB only at 8.75 dBm or above. In RANGE=lo the AM-PM counts more: at slow_cold the AM-AM alone
+reaches -40 dB at -8.76 dBm and the AM-PM alone at -5.70 dBm, against -9.41 dBm for both.
 
 The driver's memory is read against the estimate by `make evm-memory` (run E1 on commit 84626e2, at
 typical, extracted blocks). Sixteen equal tones at 2.44 GHz + k 1.25 MHz (k = -8 to -1 and 1 to 8, the
@@ -281,21 +306,22 @@ in the subcircuit's order, and the testbench includes `cells/haydrive.sp`.
 
 ## Curves
 
-The plots are generated files: `make plots RUN=S27 RECORDS_RUN=M5` (`haydrive/plots.py`) writes them from run S27's
-folders and from the records of `make model` run M5 (the split), and each plot's title names its
-run.
+The plots are generated files (`haydrive/plots.py`), and each plot's title names its run.
+`make plots RUN=S29` wrote ampm.png, sparam.png, model.png and evm.png from run S29's folders. The
+split (split.png) is from the records of `make model` run M5, written by
+`make plots RUN=S27 RECORDS_RUN=M5`.
 
 ![AM-AM and AM-PM](ampm.png)
 
-Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S27, `sweep`
+Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S29, `sweep`
 bench, the extractor's per-step rows; extracted blocks). The grey band is the +-4 degree limit; AM-PM is
 read from -20 dBm output to 3 dB below each curve's own P1dB.
 
 ![S-parameters and stability](sparam.png)
 
 Transducer gain and differential S11 from 2.0 to 3.0 GHz, and mu from 0.1 to 10 GHz, both ranges, four
-corners (run S27, `sparam` bench; extracted blocks). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
-peaks at 2.53 GHz at typical and 2.42 GHz at the slow corners, where the kit's MIM is 10% high; the
+corners (run S29, `sparam` bench; extracted blocks). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
+peaks at 2.53 GHz at typical and 2.43 GHz at the slow corners, where the kit's MIM is 10% high; the
 band's least gain is the figure that counts (design review R15).
 
 ## The output-stage model
@@ -321,7 +347,7 @@ drain-gate and junction capacitance, and from the drain's charge and in-phase cu
 gives rg and cp), less the model's own passives. A fit that does not converge, or whose rms error
 passes its bound, fails the bench:
 
-| fit | bound | worst in run S27 |
+| fit | bound | worst in run S29 |
 |---|---|---|
 | drain current | 8% | 5.96% (upper cascode, slow_cold, hi) |
 | gate charge | 6% | 4.03% (lower cascode, fast_cold, lo) |
@@ -331,32 +357,32 @@ passes its bound, fails the bench:
 The hv devices' rg is fitted at 31.5 to 37.5 ohm (26.7 and 29.9 ohm for segment B's lower cascodes
 in RANGE=lo at slow_hot and slow_cold, where their source floats); the kit's hv devices carry an rgo
 of 35 ohm. Then the bench
-sweeps the whole driver once with the model and once with the transistors, the input stage and the
-bias block extracted in both, so its transistor figures equal the `sweep` bench's. The locked row
-compares the two AM-PMs, each read to its own P1dB - 3 dB. Beside it the bench prints the largest
+sweeps the whole driver once with the model and once with the transistors, the input stage, the
+bias block and the detector extracted in both, so its transistor figures equal the `sweep` bench's.
+The locked row compares the two AM-PMs, each read to its own P1dB - 3 dB. Beside it the bench prints the largest
 difference of their phase changes at equal output power over the transistors' own window, and the
 largest difference of their phase budgets, stage by stage at the transistors' P1dB - 3 dB (in
-RANGE=lo without segment B's branch, which carries no signal there). Run S27:
+RANGE=lo without segment B's branch, which carries no signal there). Run S29:
 
 | corner, RANGE | gain (dB), model / transistors | output P1dB (dBm), model / transistors | AM-PM (deg), model / transistors | difference (deg), limit 1 | over the transistors' window (deg) | largest stage difference (deg) |
 |---|---|---|---|---|---|---|
-| typ, hi | 17.64 / 17.97 | 11.48 / 11.07 | 0.61 / 0.12 | 0.49 | 0.60 | 0.21 |
-| typ, lo | 11.42 / 11.62 | 4.49 / 3.64 | 0.84 / 0.87 | 0.02 | 0.26 | 0.45 |
-| slow_hot, hi | 16.52 / 16.57 | 8.12 / 7.01 | 0.12 / 0.70 | 0.59 | 0.75 | 0.50 |
-| slow_hot, lo | 10.31 / 10.20 | 1.87 / 0.58 | 0.48 / 0.35 | 0.13 | 0.04 | 0.31 |
-| slow_cold, hi | 16.64 / 16.74 | 9.64 / 9.47 | 0.90 / 0.45 | 0.44 | 0.37 | 0.50 |
-| slow_cold, lo | 10.43 / 10.38 | 3.79 / 3.23 | 1.67 / 2.18 | 0.51 | 0.79 | 0.92 |
-| fast_cold, hi | 18.15 / 18.60 | 13.11 / 13.39 | 0.84 / 0.11 | 0.72 | 0.83 | 0.77 |
-| fast_cold, lo | 11.89 / 12.28 | 5.57 / 5.03 | 0.88 / 0.98 | 0.10 | 0.30 | 0.66 |
+| typ, hi | 17.61 / 17.95 | 11.45 / 11.05 | 0.65 / 0.10 | 0.55 | 0.60 | 0.22 |
+| typ, lo | 11.39 / 11.60 | 4.46 / 3.61 | 0.85 / 0.87 | 0.02 | 0.26 | 0.46 |
+| slow_hot, hi | 16.52 / 16.58 | 8.11 / 7.01 | 0.14 / 0.69 | 0.55 | 0.76 | 0.50 |
+| slow_hot, lo | 10.32 / 10.21 | 1.87 / 0.58 | 0.49 / 0.35 | 0.13 | 0.04 | 0.31 |
+| slow_cold, hi | 16.65 / 16.75 | 9.63 / 9.46 | 0.93 / 0.48 | 0.45 | 0.38 | 0.50 |
+| slow_cold, lo | 10.43 / 10.39 | 3.77 / 3.22 | 1.68 / 2.19 | 0.51 | 0.79 | 0.92 |
+| fast_cold, hi | 18.09 / 18.55 | 13.05 / 13.35 | 0.92 / 0.21 | 0.72 | 0.84 | 0.79 |
+| fast_cold, lo | 11.83 / 12.22 | 5.51 / 4.97 | 0.89 / 0.99 | 0.11 | 0.30 | 0.66 |
 
 The model's AM-PM is within 1 degree of the transistors' at every corner in both ranges (0.72 degree
-at most, fast_cold RANGE=hi), and so is its phase change over the transistors' own window (0.83
+at most, fast_cold RANGE=hi), and so is its phase change over the transistors' own window (0.84
 degree at most). Fitted at the typical RANGE=hi idle at every point, as in run S22, the model was
 0.84 degree off at worst, at the same place. Its gain is within 0.5 dB of the transistors' (0.45 dB
-low at fast_cold RANGE=hi), and its output P1dB from 0.28 dB low to 1.29 dB high (slow_hot RANGE=lo).
+low at fast_cold RANGE=hi), and its output P1dB from 0.30 dB low to 1.28 dB high (slow_hot RANGE=lo).
 Stage by stage the largest differences lie in the cascodes: at fast_cold RANGE=hi the model's drain
-term leads by 0.77 degree more than the transistors' (+1.97 against +1.21), and at slow_cold RANGE=lo
-its y term leads by 0.92 degree less (+0.98 against +1.89), with the x term 0.49 degree short of the
+term leads by 0.79 degree more than the transistors' (+1.99 against +1.20), and at slow_cold RANGE=lo
+its y term leads by 0.92 degree less (+0.97 against +1.90), with the x term 0.48 degree short of the
 transistors' lag. The model's AM-PM sums these with opposite signs, which is why its total can agree
 better than its stages; the records of the model below hold its stages to 0.25 degree. A core with
 segment B steered between the sides and denser upper cascodes, tried for RANGE=lo's linearity, took
@@ -366,23 +392,23 @@ the typical RANGE=hi idle), so the model's margin in RANGE=hi is what limits suc
 ![model against transistors](model.png)
 
 Output phase against output power, the model's and the transistors' sweeps of the `model` bench,
-each corner, both ranges (run S27).
+each corner, both ranges (run S29).
 
 ## Layout
 
-The three transistor blocks are drawn with gdstk from the kit's PCells. Each passes the kit's KLayout
+The four transistor blocks are drawn with gdstk from the kit's PCells. Each passes the kit's KLayout
 DRC and netgen LVS in its own configuration, with one row on the block alone, and every whole-driver
-bench simulates its Magic extraction
-with the fingers merged into the schematic's multi-finger devices
-(`layout/merge_fingers.py`). In the bias block's netlist the couplings under 0.5 fF are folded to
-ground, each net keeping its capacitance. The pictures are generated by each script's `--png`.
-Figures from run S27.
+bench simulates its Magic extraction with the fingers merged into the schematic's multi-finger
+devices (`layout/merge_fingers.py`). In the netlists of the bias block and the detector the couplings
+under 0.5 fF are folded to ground, each net keeping its capacitance. The pictures are generated by
+each script's `--png`. Figures from run S29 (the same as run S27's for the first three blocks).
 
 | block | script | area (um2) | extracted wiring (fF) | own row | worst (limit) |
 |---|---|---|---|---|---|
 | `hd_input` | `layout/hd_input.py` | 42211 | 602 | S11 of the stage alone, 2.40-2.50 GHz | -10.98 dB at slow_hot (<= -9 dB) |
 | `hd_core` | `layout/hd_core.py` | 7916 | 525 | replica tracking | -0.23% to +0.48% over the corners (+-5%) |
 | `hd_bias` | `layout/hd_bias.py` | 120277 | 3151 | rc to ibi current ratio, 20 mismatch samples at typ | -4.16% to +0.42% (+-10%) |
+| `hd_detect` | `layout/hd_detect.py` | 15202 | 611 | range within 1 dB of its own law, 20 mismatch samples at typ | 33 dB in sample 5, 34 dB in the others (>= 25 dB) |
 
 ![hd_input layout](hd_input_layout.png)
 
@@ -412,6 +438,19 @@ centroid; the reference resistor has a dummy on each side, and the divider and h
 chains of straight segments. The pin logic, level shifter and start-up sit in the bottom rows and the
 four MIMs along the top edge. The segment gate feeds leave on short tracks of their own, about 1.5 fF
 each. The lv nmos that holds `ibi` at EN=0 sits in the pin-logic rows. The block is sparse (461 x 261 um), because the 244-finger row sets its width.
+
+![hd_detect layout](hd_detect_layout.png)
+
+`hd_detect`: rows over metal 2 channels of one line a net, from the bottom: the bias rows (the
+reference and replica resistors as chains of straight segments, the enable switches) with the bias
+MIMs beside them, three rows of tail and mirror fingers, the sink row, the follower row, the gain
+stage's gate resistors and low-pass, and the gain stage under the tap MIM at the top. Followers a and
+b and their twin are two-finger units in common centroid with a dummy at each end, and their sinks
+follow the same order in the row below, b's odd finger alone between two dummies in the middle. The
+rppd segments of the det filter stand at the left end of the sink row and those of detref at its
+right, their MIMs above them, and a substrate tie ring surrounds the block. The planted layout fault
+straps one of the twin's sink units to follower a's source, which draws without a clash and fails
+LVS.
 
 ## The traps
 

@@ -704,12 +704,43 @@ committed block (9d45e91).
   swing at typ moving from 170.88 to 170.61 mV and the ripple from 0.018 to 0.027%. A law run at 16
   points a carrier cycle instead of 32 saved nothing (44 against 47 s, schematic), since the step is
   set by the solver's error control. These are the three attempts on CI's time that the detector
-  adds; CI's time with it is run S28's (closing note and `signoff/pending`).
+  adds.
+- Cost in the whole driver (run X4: `signoff sim` of the `ip3` bench at typ, both ranges, on commit
+  fd10436, beside a copy whose top leaves the detector out with det and detref tied to ground
+  through 1 Gohm, both runs at once): 374.5 core-seconds (193 s of wall time) with the detector
+  against 244.9 (127 s) without, over the same 46,856 time points. The detector adds 24 MOS to the
+  driver's 67 and 44 rppd segments, each a three-terminal r3_cmc with a thermal node, so every
+  transient of the driver costs about half as much again. OIP3 moved from 17.659 to 17.618 dBm
+  (RANGE=hi) and from 11.007 to 10.980 dBm (RANGE=lo) with it. CI with the detector, run S29
+  (`.ci/run` on a fresh clone of 53dd616): 1,680 s and 11,193 core-seconds, against 934 s and 5,920
+  in run S27 without it, so both aims are missed (`signoff/pending`).
+- Failed: the first planted layout fault started the right half of the sink row one unit late. The
+  layout script then refused to draw (its own metal 3 clash check, cs against vdd), and signoff
+  counts a fault whose build fails as no catch, so `hd_detect` ended SIGNOFF FAIL on its faults in
+  run S28 (`.ci/run` on a fresh clone of 9d45e91). Fix: the patch straps the first unit of the sink
+  row, one of the twin's, to follower a's source line. The script draws it without a clash, and LVS
+  finds xsa with 6 fingers and xst with 18 against 4 and 20 (`signoff run signoff/hd_detect.toml
+  --only lvs,faults`, then run S29).
 - Loading of the driver (`make detect-loading`, typ and slow_cold, extracted blocks, the detector's
   couplings not yet folded), with the detector against the same top without it: small-signal gain
   -0.026 dB at worst (typ), the sweep's gain -0.023 dB, AM-PM to P1dB - 3 dB -0.024 deg (typ,
   RANGE=hi) and +0.030 deg (slow_cold, RANGE=hi), S22 +0.127 dB at worst (typ, RANGE=lo); every
   change within its budget (0.05 dB, 0.05 deg, 0.5 dB).
-- The drift through the typical law is large at the hot corner: -6.8 dB at the bottom of the range
-  and -1.4 dB at the top at slow_hot (X2), since the followers' conversion gain falls with
-  temperature. A power loop with no calibration sees that; it is printed, not a limit.
+- The drift through the typical law is large at the hot corner: at slow_hot it is -2.0 dB at
+  -20 dBm and reaches -6.8 dB at +11 dBm, where the law flattens (run S29), since the followers'
+  conversion gain falls with temperature. A power loop with no calibration sees that; it is printed,
+  not a limit. Run X2's reading was first written as -6.8 dB at the bottom and -1.4 dB at the top:
+  those are the least and the greatest drift over the range, not its ends.
+- Moves in run S29 against run S27, which differ by the detector on `out` (with its pins) and
+  nothing else in the driver, at their printed digits: gain at 2.44 GHz, RANGE=hi, 17.96 to 17.93 dB
+  at typ and 18.56 to 18.50 dB at fast_cold; AM-PM to P1dB - 3 dB, RANGE=hi, 0.12 to 0.10 deg at
+  typ, 0.45 to 0.48 at slow_cold and 0.11 to 0.21 at fast_cold, where the phase budget's output term
+  grew from within 0.01 deg to +0.10 deg; RANGE=lo at slow_cold 2.18 to 2.19 deg; HD2 at typ -63.7 to
+  -66.3 dBc (RANGE=hi); worst S22 at typ -6.60 to -6.47 dB; OIP3 at fast_cold 19.63 to 19.53 dBm;
+  supply power with no drive 66.2 to 66.9 mW (the detector's 0.58 mA); the model row at typ
+  RANGE=hi 0.49 to 0.55 deg. The noise figure and S11 did not move. The datasheet gives every corner.
+- Open: at fast_cold the detector's loading exceeds the budgets of 0.05 dB and 0.05 deg, which the
+  loading study holds at typ and slow_cold only. Run X5 (the study's four benches at fast_cold, both
+  ranges, on commit 53dd616's blocks): small-signal gain -0.055 dB in both ranges, the sweep's gain
+  -0.054 dB, AM-PM to P1dB - 3 dB +0.093 deg in RANGE=hi (0.112 to 0.205 deg) and +0.009 deg in
+  RANGE=lo, S22 +0.10 dB. No run has split the move by device (`signoff/pending`).

@@ -68,9 +68,9 @@ det - detref at -20 dBm against 2.4 mV at the typical corner. Over the samples d
 -20 dBm spans 0.10 to 4.69 mV and the swing 168.8 to 173.4 mV.
 
 The drift is the error of the power read through the typical law at another corner. It follows the
-followers' conversion gain, which falls with temperature, and is largest in the upper half of the
-range, where the law flattens. A power loop with no calibration sees it. Read through the typical law by the
-driver's own sweep, the detector tracks the output power within -0.18 dB (RANGE=hi) and -0.55 dB
+followers' conversion gain, which falls at the slow corners and with temperature, and is largest in
+the upper half of the range, where the law flattens. A power loop with no calibration sees it. Read
+through the typical law by the driver's own sweep, the detector tracks the output power within -0.18 dB (RANGE=hi) and -0.55 dB
 (RANGE=lo) at typ over the steps held 35 ns or more, and within -6.7 to +6.5 dB over the corners.
 
 ![hd_detect law](detect.png)

@@ -18,7 +18,9 @@ fitted at each point's own operating point and every block extracted in its swee
 but the model row's equals S22's. Run M4 is ``make model`` on commit bf54d43. Run S27 is `.ci/run`
 on a fresh clone of commit 84626e2 (the noise, intercept and EVM benches, the R34 device, CI's fresh
 environment); runs P1 (``make typ``), E1 (``make evm-memory``) and M5 (``make model``) are on the same
-commit.
+commit. Run S29 is `.ci/run` on a fresh clone of commit 53dd616, with the output detector drawn,
+extracted and on the driver's output; runs X1 to X5 are the detector's design runs, named in the
+design notes.
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +228,8 @@ commit.
      - plots said to come from one run were written by others
      - datasheet
      - ``make plots RUN=NAME`` writes the run's name into every plot from that run's folders
-     - the datasheet's plots from run S27 and the split's from run M5, each titled with its run;
-       the titles name the three extracted blocks
+     - the datasheet's plots from run S29 and the split's from run M5, each titled with its run;
+       the titles say that every block with transistors is extracted
    * - R28
      - a series switch in B's coupling path moves with drive and loads the input stage
      - design

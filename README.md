@@ -36,8 +36,8 @@ output detector `hd_detect` (drawn) sits on `out` and gives `det` and `detref`.
 EN and RANGE are static 1.2 V CMOS pins acting on transistor switches and a transistor level shifter.
 The IP has no clocked logic, so it has no RTL, no OpenROAD flow and no logic fault.
 
-The three transistor blocks are drawn with the kit's PCells (`layout/hd_input.py`, `layout/hd_core.py`,
-`layout/hd_bias.py`, each with `--png` for its picture in the datasheet). Each passes the kit's
+The four transistor blocks are drawn with the kit's PCells (`layout/hd_input.py`, `layout/hd_core.py`,
+`layout/hd_bias.py`, `layout/hd_detect.py`, each with `--png` for its picture in the datasheet). Each passes the kit's
 KLayout DRC and netgen LVS in its own configuration, and every whole-driver bench simulates their Magic
 extractions. The coils, traps and balun have no transistor and stay schematic.
 

@@ -267,22 +267,15 @@ def carrier_ripple(t, v, ta, tb, f0=F0, harmonics=HARMONICS):
 
 def lv_devices(cells, subckt):
     """(ports, [(instance, drain, gate, source)]) of the lv MOS in one .subckt of a netlist."""
-    ports, devices, inside = None, [], False
-    for words in netlist.cards(cells, DetectError):
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == subckt.lower() and ports is None:
-            ports, inside = [w for w in words[2:] if "=" not in w], True
-        elif words[0] == ".ends" and inside:
-            inside = False
-        elif inside and words[0].startswith("x"):
-            names = [w for w in words[1:] if "=" not in w]
-            if LV_MODELS.search(names[-1]):
-                if len(names) != 5:
-                    raise DetectError(f"{cells}: {words[0]} has {len(names) - 1} terminals, a MOS has four")
-                devices.append((words[0], *names[:3]))
-    if ports is None:
-        raise DetectError(f"{cells}: no .subckt {subckt}")
-    if inside:
-        raise DetectError(f"{cells}: .subckt {subckt} has no .ends (truncated)")
+    ports, found = netlist.subckt(cells, subckt, DetectError)
+    devices = []
+    for name, names in found:
+        if not names:
+            raise DetectError(f"{cells}: garbled instance line {name!r}")
+        if LV_MODELS.search(names[-1]):
+            if len(names) != 5:
+                raise DetectError(f"{cells}: {name} has {len(names) - 1} terminals, a MOS has four")
+            devices.append((name, *names[:3]))
     if not devices:
         raise DetectError(f"{cells}: .subckt {subckt} has no lv MOS")
     return ports, devices

@@ -1,4 +1,4 @@
-"""The cards of a SPICE netlist, read for the instances of one subcircuit (noise and detector checks)."""
+"""The cards of a SPICE netlist, and the instances of one subcircuit (noise and detector checks)."""
 
 from pathlib import Path
 
@@ -19,3 +19,21 @@ def cards(path, error):
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line)
     return [line.lower().split() for line in lines]
+
+
+def subckt(path, name, error):
+    """(ports, [(instance, positional words)]) of the first .subckt `name` in the netlist at `path`,
+    its subcircuit instances only, in lower case. A missing or truncated .subckt raises `error`."""
+    ports, found, inside = None, [], False
+    for words in cards(path, error):
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower() and ports is None:
+            ports, inside = [w for w in words[2:] if "=" not in w], True
+        elif words[0] == ".ends" and inside:
+            inside = False
+        elif inside and words[0].startswith("x"):
+            found.append((words[0], [w for w in words[1:] if "=" not in w]))
+    if ports is None:
+        raise error(f"{path}: no .subckt {name}")
+    if inside:
+        raise error(f"{path}: .subckt {name} has no .ends (truncated)")
+    return ports, found

@@ -91,21 +91,11 @@ def figures(vectors, rsource=100.0, rload=50.0, tag="", frequencies=FREQUENCIES,
 
 def instances(path, subckt):
     """{instance name: subcircuit or model} of one .subckt in a netlist, names in lower case."""
-    found, inside = None, False
-    for words in netlist.cards(path, NoiseError):
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == subckt.lower() and found is None:
-            found, inside = {}, True
-        elif words[0] == ".ends" and inside:
-            inside = False
-        elif inside and words[0].startswith("x"):
-            names = [w for w in words[1:] if "=" not in w]
-            if len(names) < 2:
-                raise NoiseError(f"{path}: garbled instance line {' '.join(words)[:40]!r}")
-            found[words[0]] = names[-1]
-    if found is None:
-        raise NoiseError(f"{path}: no .subckt {subckt}")
-    if inside:
-        raise NoiseError(f"{path}: .subckt {subckt} has no .ends (truncated)")
+    found = {}
+    for name, names in netlist.subckt(path, subckt, NoiseError)[1]:
+        if len(names) < 2:
+            raise NoiseError(f"{path}: garbled instance line {' '.join([name, *names])[:40]!r}")
+        found[name] = names[-1]
     return found
 
 

@@ -97,8 +97,8 @@ def compare(folder, corners):
             for name, with_bench, bare_bench, heading, decimals in ROWS:
                 key = name.format(range=label)
                 values = []
-                for bench, run in ((with_bench, "sparam" if with_bench == "sparam" else "sweep"),
-                                   (bare_bench, "sparam" if bare_bench.startswith("sparam") else "sweep")):
+                for bench in (with_bench, bare_bench):
+                    run = "sparam" if bench.startswith("sparam") else "sweep"
                     found = place(folder / run, bench, corner, range_hi)
                     if key not in found:
                         raise LoadingError(f"{folder / run}: {bench} at {corner} range_hi={range_hi} "

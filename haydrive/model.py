@@ -36,6 +36,8 @@ CONFIG = ROOT / "signoff" / "haydrive.toml"
 DRAWN = ("hd_input", "hd_bias", "hd_detect")
 KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 F0 = 2.44e9
+# the whole driver as every deck here places it, on the benches' node names
+TOP = "xdut inp inn out det detref en range vdd vddhv 0 haydrive"
 PORTS = ["gpa", "gna", "gpb", "gnb", "vcas", "dp", "dn", "rg", "rc"]
 INNER = ["xpa", "xpb", "xna", "xnb", "yp", "yn", "gup", "gun", "xr"]
 SIM_MINUTES = 40
@@ -68,7 +70,7 @@ def op_deck(header, cells):
             inside = False
     saved = " ".join(f"v(xdut.{ref(node)})" for node in PORTS + INNER)
     return "\n".join(["* operating point of the whole driver, no drive", f".include {header}",
-                      f".include {cells / 'haydrive.sp'}", "xdut inp inn out det detref en range vdd vddhv 0 haydrive",
+                      f".include {cells / 'haydrive.sp'}", TOP,
                       *kept, ".control", "op", f"write op.raw {saved}", ".endc", ".end", ""])
 
 
@@ -504,7 +506,7 @@ def sweep(run, header, core, osdi=None):
     (run / "drive.inc").write_text(sweep_drive()[0])
     deck = "\n".join([f"* whole-driver sweep, hd_core from {', '.join(str(p) for p in core)}",
                       f".include {header}", f".include {cells / 'haydrive.sp'}",
-                      "xdut inp inn out det detref en range vdd vddhv 0 haydrive", f".include {run / 'drive.inc'}",
+                      TOP, f".include {run / 'drive.inc'}",
                       ".end", ""])
     ngspice(run, "sweep.sp", deck, osdi=osdi, paths=[cells])
     rows, terms = read_sweep(run / "sweep.raw")

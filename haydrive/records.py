@@ -99,7 +99,7 @@ class Case:
 
     def driver_deck(self, title, cells, drive, params=()):
         return "\n".join([f"* {title}", f".include {self.header}", *params, f".include {cells / 'haydrive.sp'}",
-                          "xdut inp inn out det detref en range vdd vddhv 0 haydrive", f".include {drive}", ".end", ""])
+                          model.TOP, f".include {drive}", ".end", ""])
 
     def sweep(self, name, core=None, edits=None, with_model=True):
         """(rows, terms) of the sweep bench, hd_core from `core` (the model by default), cells edited."""
@@ -128,7 +128,7 @@ class Case:
         cells = self.cells(run, self.model_core())
         deck = "\n".join([
             "* idle operating point of the driver with the model", f".include {self.header}",
-            f".include {cells / 'haydrive.sp'}", "xdut inp inn out det detref en range vdd vddhv 0 haydrive",
+            f".include {cells / 'haydrive.sp'}", model.TOP,
             "vdd   vdd   0 {vdd}", "vddhv vddhv 0 {vddhv}", "ven   en_s  0 {vdd}", "ren   en_s  en 1k",
             "vrng  rng_s 0 {vdd*range_hi}", "rrng  rng_s range 1k", "rsp   inp 0 50", "rsn   inn 0 50",
             "rload out 0 50", ".control", "op", "write idle.raw", ".endc", ".end", ""])

@@ -66,7 +66,7 @@ Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_c
 | gain step hi to lo | 6 +- 1.5 dB | 6.35 dB | 6.32 to 6.37 dB | met, extracted |
 | output P1dB, RANGE=hi | >= +5 dBm | +11.05 dBm | +7.01 dBm (slow_hot) | met, extracted |
 | AM-PM to P1dB - 3 dB, RANGE=hi | <= 4 deg | 0.10 deg | 0.69 deg (slow_hot) | met, extracted |
-| AM-PM to P1dB - 3 dB, RANGE=lo | <= 4 deg | 0.87 deg | 2.19 deg (slow_cold) | met, extracted |
+| AM-PM to P1dB - 3 dB, RANGE=lo | <= 4 deg | 0.87 deg | 2.19 deg (slow_cold); larger, within 4 deg, at slow transistors, -20 C, vdd 1.32 V and vddhv 3.0 V, outside the four corners | met, extracted |
 | differential S11, 2.40-2.50 GHz, both ranges | <= -9 dB | -12.43 dB | -11.33 dB (slow_hot) | met, extracted |
 | supply power, no drive, RANGE=hi | <= 75 mW (typ) | 66.9 mW | - | met, extracted |
 | mu 0.1-10 GHz, RANGE=hi and lo | > 1 | 1.014 | 1.011 (fast_cold) | met, extracted |
@@ -93,7 +93,7 @@ Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_c
 | block: replica tracking in `hd_core` | +-5% | - | -0.23% to +0.48% | met, extracted |
 | block: `hd_bias` rc to ibi current ratio, 20 samples at typ | +-10% | -4.16% to +0.42% | - | met, extracted |
 | block: `hd_detect` range within 1 dB of its own law, 20 samples at typ | >= 25 dB | 33 to 34 dB | - | met, extracted |
-| stretch: AM-PM both ranges | <= 2 deg | 0.10 / 0.87 deg | 2.19 deg (slow_cold, lo) | missed at slow_cold lo |
+| stretch: AM-PM both ranges | <= 2 deg | 0.10 / 0.87 deg | 2.19 deg (slow_cold, lo) | missed at slow_cold lo, and further at slow transistors, -20 C, vdd 1.32 V and vddhv 3.0 V |
 | stretch: HD2 at P1dB - 3 dB | <= -40 dBc | -66.3 / -65.3 dBc | -46.7 dBc (slow_cold, lo) | met |
 
 The datasheet's figures with no limit, same run, RANGE=hi / RANGE=lo (the datasheet has every corner):

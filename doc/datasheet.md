@@ -114,6 +114,9 @@ study leaves out, the same benches give -0.055 dB of gain and +0.093 degree of A
 | supply power, no drive, RANGE=hi / lo (mW) | 66.9 / 44.6 | | | | <= 75 (typ, RANGE=hi) |
 | EN=0 supply current, settled (uA) | 5.53 | 4.44 | 4.34 | 7.07 | |
 
+RANGE=lo's AM-PM rises with vdd and falls with vddhv, so within the pin table's ranges it is largest at
+slow transistors, -20 C, vdd 1.32 V and vddhv 3.0 V, where it stays within 4 degrees.
+
 Mismatch, 20 fixed-seed samples at typ: gain 17.59 to 18.38 dB, supply power 64.7 to 70.3 mW,
 output-stage idle current 12.93 to 14.20 mA (13.51 mA without mismatch; sigma over mean 2.38%, the
 project's row 3.3%).

@@ -66,6 +66,8 @@ PAD = 0.26
 PART_GAP = 1.0
 RES_GAP = 1.5
 ROW_GAP = 0.8
+TIE = 0.6                # a substrate tie strip's active height
+TIE_GAP = 0.4            # a gate bar or a line to the tie strip's metal
 RISER = 0.3
 SPACE = 0.25             # the script's own check, a little over the metal rules
 TAB = 1.8                # top metal tab, and the metal 3 to 5 pads of both plates
@@ -276,6 +278,18 @@ def row(nets, cells, items, x, y, below, above=(), reach=None):
                            bottom=y - depth(below), lines=lines, devices=devices, places=places)
 
 
+def tie(nets, x0, x1, y, reach):
+    """A substrate tie strip of active from x0 to x1, its bottom at y, contacted all along and strapped on
+    metal 1 and metal 2, the metal 2 reaching the x of each of reach."""
+    top = nets.top
+    rect(top, ACTIV, x0, y, x1, y + TIE)
+    rect(top, PSD, x0 - 0.1, y - 0.1, x1 + 0.1, y + TIE + 0.1)
+    metal(top, 1, x0 + 0.03, y + 0.03, x1 - 0.03, y + TIE - 0.03)
+    cuts(top, CONT, x0 + 0.1, y + 0.1, x1 - 0.1, y + TIE - 0.1, CONT_SIZE, 0.5)
+    nets.wire("vss", 2, min([x0] + reach) - 0.4, y, max([x1] + reach) + 0.4, y + TIE)
+    cuts(top, (VIA[1], 0), x0 + 0.1, y + 0.1, x1 - 0.1, y + TIE - 0.1)
+
+
 def mim(nets, cells, name, x, y, top_up=False, bottom_up=False, flip=False):
     """A mim at (x, y), a top metal tab from the top plate at its left and a metal 5 tab from the bottom
     plate at its right (the other way round with flip), each ending in a pad of metal 3 to 5 below the
@@ -338,8 +352,9 @@ def build(library):
     # The det filter is on the left, and the detref filter mirrors it with a gap in place of xrbs.
     left = [chain("xr2a"), chain("xrbs"), chain("xra"), ("gap", 0.0)]
     right = [("gap", 0.0), chain("xr1r"), ("gap", width(cells, [chain("xrbs")])), chain("xr2r")]
-    # Substrate ties sit between the sink pieces and beside the gain stage, because no n+ active may lie
-    # more than 20 um from one (LU.b).
+    # Substrate ties sit between the sink pieces and beside the gain stage, and strips run across the
+    # mirror rows and under the followers, because no part of an n+ active may lie more than 20 um from
+    # one (LU.b).
     middle = [item for i, sink in enumerate(sinks) for item in (("tap", "vss"), ("mos", f"sinks{i}", *sink))][1:]
     edge = width(cells, left) + PART_GAP + width(cells, middle) / 2
     gate_items = [chain("xrl"), chain("xlp1"), chain("xlp2"), chain("xrbb"), chain("xrb", flip=True)]
@@ -377,6 +392,12 @@ def build(library):
         y += depth(below)
         mirrors.append(row(nets, cells, items, centred(items), y, below, above, {"vss": sides}))
         y = mirrors[-1].top + ROW_GAP
+        if i == 1:
+            # A substrate tie strip between the second and third rows, strapped to the ring: the ring
+            # alone is 34 um below the first row, and its sides reach only the rows' ends.
+            y = mirrors[-1].top + TIE_GAP
+            tie(nets, min(m.x0 for m in mirrors), max(m.x1 for m in mirrors), y, sides)
+            y += TIE + TIE_GAP
 
     # sinks and filters
     below = ["vss", "sa", "sb", "st", "fa", "fr", "det", "detref"]
@@ -389,10 +410,11 @@ def build(library):
             place(name, u if sign > 0 else -u - CAPS[name][2], y + TAB_DROP)
     filter_top = y + TAB_DROP + CAPS["xc1a"][2] + MIM_EDGE
 
-    # followers
+    # followers, over a substrate tie strip: the sink row's ties leave the row's top corners 25 um away
     items = [("mos", "followers", *followers)]
+    tie(nets, centred(items), -centred(items), pair.top + TIE_GAP, sides)
     below = ["vdd", "sa", "sb", "st"]
-    y += depth(below)
+    y = pair.top + TIE + 2 * TIE_GAP + depth(below)
     follow = row(nets, cells, items, centred(items), y, below, ["d1", "gb", "gr", "vdd"])
     y = follow.top + ROW_GAP
 

@@ -20,7 +20,8 @@ on a fresh clone of commit 84626e2 (the noise, intercept and EVM benches, the R3
 environment); runs P1 (``make typ``), E1 (``make evm-memory``) and M5 (``make model``) are on the same
 commit. Run S29 is `.ci/run` on a fresh clone of commit 53dd616, with the output detector drawn,
 extracted and on the driver's output; runs X1 to X5 are the detector's design runs, named in the
-design notes.
+design notes. Run S31 is `.ci/run` on a fresh clone of commit b01620e, with substrate tie strips in
+the detector's layout and its typical law refitted.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +229,7 @@ design notes.
      - plots said to come from one run were written by others
      - datasheet
      - ``make plots RUN=NAME`` writes the run's name into every plot from that run's folders
-     - the datasheet's plots from run S29 and the split's from run M5, each titled with its run;
+     - the datasheet's plots from run S31 and the split's from run M5, each titled with its run;
        the titles say that every block with transistors is extracted
    * - R28
      - a series switch in B's coupling path moves with drive and loads the input stage
@@ -320,7 +321,9 @@ design notes.
        extracted, before the couplings were folded): 46.4 to 66.1 MHz at the top, 51.0 to 93.0 MHz at
        the bottom, ripple 0.009 to 0.038%; run S29 (``.ci/run`` on a fresh clone of 53dd616, the
        driver's ``detect`` bench at the four corners): 47.4 to 66.5 MHz at the top, 50.9 to 92.8 MHz
-       at the bottom, ripple 0.014 to 0.051%
+       at the bottom, ripple 0.014 to 0.051%; run S31 (the same on commit b01620e, with the
+       detector's tie strips): 46.5 to 67.3 MHz at the top, 50.8 to 92.5 MHz at the bottom, ripple
+       0.014 to 0.050%
    * - D2
      - a passive tap gives about 0.5 mV at -15 dBm against a pair offset of about 1 mV, and the corners
        carry no mismatch
@@ -330,7 +333,8 @@ design notes.
      - run X3 (``signoff sim`` of ``signoff/hd_detect.toml`` with 20 samples, extracted, before the
        couplings were folded), re-read with the committed fit: 33 to 34 dB in every sample, the whole
        bench from -20 to +14 dBm in 19 of them; run S29, the range row of ``signoff/hd_detect.toml``:
-       33 to 34 dB over the 20 samples (least at sample 5), and 34 dB at each corner in the driver
+       33 to 34 dB over the 20 samples (least at sample 5), and 34 dB at each corner in the driver;
+       run S31, the same row: 33 to 34 dB (least at sample 14), and 34 dB at each corner
    * - D3
      - a detector read on the sweep's 8 ns steps reads low at the bottom of its range
      - measurement
@@ -338,4 +342,4 @@ design notes.
        apart held within 0.05 dB; the driver's sweep read through the typical law only on its steps
        held 35 ns or more
      - ``tests/test_detect.py`` (an exponential creep on one step fails, a small one passes); runs X1,
-       X2 and S29 passed the check at every step
+       X2, S29 and S31 passed the check at every step

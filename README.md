@@ -39,21 +39,30 @@ The IP has no clocked logic, so it has no RTL, no OpenROAD flow and no logic fau
 The four transistor blocks are drawn with the kit's PCells (`layout/hd_input.py`, `layout/hd_core.py`,
 `layout/hd_bias.py`, `layout/hd_detect.py`, each with `--png` for its picture in the datasheet). Each passes the kit's
 KLayout DRC and netgen LVS in its own configuration, and every whole-driver bench simulates their Magic
-extractions. The coils, traps and balun have no transistor and stay schematic.
+extractions. Since the kit's deck checks its latch-up rule LU.b (every part of an n+ active within
+20 um of a substrate tie) only for whole actives, `tests/test_latchup.py` measures it on every part;
+all four blocks meet it. The coils, traps and balun have no transistor and stay schematic.
 
 ## Results
 
-Every figure below is from **run S29**: `.ci/run` (its `make test`, so `signoff run` of each
-configuration) on a fresh clone of commit 53dd616, 2026-12-23, with an empty HOME, in its own fresh
-virtual environment from `requirements.txt`, on 8 cores: 1680 s (28 min 0 s) of wall time and 11,193
-core-seconds summed over the benches, exit 0. `haydrive` ends SIGNOFF PASS (every gating row met, the
-start-up fault and the model fault caught, the detector's rows met), and so do `hd_input`, `hd_core`,
+Every figure below is from **run S31**: `.ci/run` (its `make test`, so `signoff run` of each
+configuration) on a fresh clone of commit b01620e, 2026-12-24, with an empty HOME, in its own fresh
+virtual environment from `requirements.txt`, on 8 cores, exit 0 (its times are no measure: another
+CI run shared the cores for most of it; run S30, under Open items, gives the times). `haydrive` ends
+SIGNOFF PASS (every gating row met, the start-up fault and the model fault caught, the detector's rows met), and so do `hd_input`, `hd_core`,
 `hd_bias` and `hd_detect` (DRC, LVS, extraction, each one's row, each one's layout fault caught).
-Against run S27 (commit 84626e2) the output power detector `hd_detect` was added to the driver. It
-senses `out` through a 51 fF tap and drives the pins det and detref. Its loading moves the driver's
-figures slightly. The largest moves are in HD2 at typ (-63.7 to -66.3 dBc in RANGE=hi, -64.0 to
--65.3 dBc in RANGE=lo), in the supply power with no drive (66.2 to 66.9 mW in RANGE=hi, which now
-includes the detector's own 0.58 mA) and in the worst S22 at typ (-6.60 to -6.47 dB in RANGE=hi).
+Run S29 (commit 53dd616) added the output power detector `hd_detect` to the driver against run S27
+(commit 84626e2). It senses `out` through a 51 fF tap and drives the pins det and detref. Its
+loading moved the driver's figures slightly; the largest moves were in HD2 at typ (-63.7 to
+-66.3 dBc in RANGE=hi, -64.0 to -65.3 dBc in RANGE=lo), in the supply power with no drive (66.2 to
+66.9 mW in RANGE=hi, which now includes the detector's own 0.58 mA) and in the worst S22 at typ
+(-6.60 to -6.47 dB in RANGE=hi). Run S31 differs from run S29 by two substrate tie strips in the
+detector's layout (LU.b, above) and its typical law refitted on the new extraction. At their printed
+digits that moved HD2 in RANGE=hi at typ (-66.3 to -66.2 dBc) and at fast_cold (-54.8 to
+-54.9 dBc), two EN=0 figures at fast_cold (the settled supply current, 7.07 to 7.00 uA, and the
+static hv Vds, 2.67 to 2.64 V), the detector's bandwidths and ripple (the least bandwidth 47.4 to
+46.5 MHz, slow_hot) and its mismatch samples, whose draws follow the extracted netlist's device order
+(datasheet); no other figure of the tables moved.
 The transistor figures are from the four extracted blocks, and the model figures
 from the model (`models/hd_core.va`) fitted at the same corner and range, compared with the same
 extracted driver. `make stack` alone runs on the schematic, since it reads device currents by name.
@@ -85,8 +94,8 @@ Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_c
 | project: core idle current, 20 samples, within 10% of typical | 12.19 to 14.90 mA | 12.93 to 14.20 mA | - | met, extracted |
 | project: core idle current sigma/mean, 20 samples | <= 3.3% | 2.38% | - | met, extracted |
 | project: detector range within 1 dB of the corner's own law | >= 25 dB | 34 dB | 34 dB (every corner) | met, extracted |
-| project: detector envelope bandwidth at +10 / -15 dBm | >= 40 MHz | 58.3 / 70.4 MHz | 47.4 / 50.9 MHz (slow_hot) | met, extracted |
-| project: detector carrier ripple at -15 dBm, of its swing | <= 1% | 0.027% | 0.051% (fast_cold) | met, extracted |
+| project: detector envelope bandwidth at +10 / -15 dBm | >= 40 MHz | 58.4 / 70.2 MHz | 46.5 / 50.8 MHz (slow_hot) | met, extracted |
+| project: detector carrier ripple at -15 dBm, of its swing | <= 1% | 0.026% | 0.050% (fast_cold) | met, extracted |
 | project: detector supply current, EN=1 / EN=0 | <= 1 mA / < 1 uA | 0.580 mA / 0.011 uA | 0.783 mA (fast_cold) / 0.035 uA (slow_hot) | met, extracted |
 | project: detector lv device voltages at +16.5 dBm | <= 1.5 V | 1.30 V | 1.44 V (slow_cold) | met, extracted |
 | block: S11 of `hd_input` alone | <= -9 dB | -11.70 dB | -10.98 dB (slow_hot) | met, extracted |
@@ -94,7 +103,7 @@ Corners: typ (tt, 1.2/3.3 V, 25 C), slow_hot (ss, 1.08/3.0 V, 85 C, wcs), slow_c
 | block: `hd_bias` rc to ibi current ratio, 20 samples at typ | +-10% | -4.16% to +0.42% | - | met, extracted |
 | block: `hd_detect` range within 1 dB of its own law, 20 samples at typ | >= 25 dB | 33 to 34 dB | - | met, extracted |
 | stretch: AM-PM both ranges | <= 2 deg | 0.10 / 0.87 deg | 2.19 deg (slow_cold, lo) | missed at slow_cold lo, and further at slow transistors, -20 C, vdd 1.32 V and vddhv 3.0 V |
-| stretch: HD2 at P1dB - 3 dB | <= -40 dBc | -66.3 / -65.3 dBc | -46.7 dBc (slow_cold, lo) | met |
+| stretch: HD2 at P1dB - 3 dB | <= -40 dBc | -66.2 / -65.3 dBc | -46.7 dBc (slow_cold, lo) | met |
 
 The datasheet's figures with no limit, same run, RANGE=hi / RANGE=lo (the datasheet has every corner):
 
@@ -143,13 +152,17 @@ where the model's phase budget misses its 0.25-degree bound against the transist
 model bench's transistor sweep that repeats part of the sweep bench's (R32), and the detector's second
 instance with the envelope compensator, which is not built. CI's two aims (20 min on 8 cores, 6,000
 core-seconds), met in run S27, are missed with the detector in place (run S29: 1680 s, 11,193
-core-seconds), since it adds about half to every transient of the whole driver. The EVM figures are a
-memoryless estimate, which the multitone of run E1 finds 1.2 to 3.4 dB optimistic at the -40 dB point
-(datasheet).
+core-seconds; run S30, `.ci/run` on a fresh clone of commit a4a88d0, which differs from S31's only
+in the typical law's file: 2950 s, 19,881 core-seconds on a slower machine, where the bias block's
+configuration, unchanged since S29, took 735 core-seconds against 495 in a CI run of commit
+763b31b), since the detector adds about half to every transient of the whole driver. The EVM figures
+are a memoryless estimate, which the multitone of run E1 finds 1.2 to 3.4 dB optimistic at the -40 dB point (datasheet). One row is a `tool:` row: the
+kit's DRC deck, which signoff runs, judges its latch-up rule LU.b only for whole actives, so
+`tests/test_latchup.py` stands in and measures every part (all four blocks meet it).
 
 ## Use
 
-Needs: ngspice 45, OpenVAF, KLayout, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
+Needs: ngspice 45, OpenVAF, KLayout, xschem, GNU make and patch, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
 the packages of `requirements.txt` (numpy, scipy, gdstk, matplotlib, scikit-rf, pytest; `.ci/run`
 installs them into a fresh virtual environment), and `signoff`, the project's sign-off command, which draws no
 layout and writes no bench but runs the benches at the corners of the locked limits, checks the drawn

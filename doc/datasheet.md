@@ -9,16 +9,19 @@ sets the idle current by ratio, from a constant-gm reference. A Verilog-A model 
 (`models/hd_core.va`), fitted at each corner and range to the drawn core, stands in for it in the
 records too long for transistors.
 
-Every figure on this page is from run **S29** (`.ci/run`, so `signoff run` of the whole driver's
-configuration and of each drawn block's, on a fresh clone of commit 53dd616 with an empty HOME), with
+Every figure on this page is from run **S31** (`.ci/run`, so `signoff run` of the whole driver's
+configuration and of each drawn block's, on a fresh clone of commit b01620e with an empty HOME), with
 the four transistor blocks (`hd_input`, `hd_core`, `hd_bias`, `hd_detect`) simulated from their
 extracted layouts and the coils, traps and balun from their schematics, unless a line names another
 run or says that it comes from the model. Against run S25 (commit b3d99f2) the bias block gained the
 device that holds `ibi` at EN=0, which moved the EN=0 current, some static device voltages, the
 mismatch samples and a few model figures in their last printed digit (run S27, commit 84626e2). The
-driver then gained the output detector on `out`, which moved the gain by 0.06 dB, the AM-PM by 0.10
-degree, HD2 by 2.6 dB, S22 by 0.13 dB and OIP3 by 0.10 dB at most against run S27, and added 0.7 mW
-of supply power; the noise figure and S11 stayed as they were. The design notes list every move.
+driver then gained the output detector on `out` (run S29, commit 53dd616), which moved the gain by
+0.06 dB, the AM-PM by 0.10 degree, HD2 by 2.6 dB, S22 by 0.13 dB and OIP3 by 0.10 dB at most against
+run S27, and added 0.7 mW of supply power; the noise figure and S11 stayed as they were. The
+detector's layout then gained two substrate tie strips (run S31), which moved HD2 in RANGE=hi by
+0.1 dB at typ and fast_cold, two EN=0 figures at fast_cold and the detector's own figures in their
+last printed digits against run S29. The design notes list every move.
 
 ## Pins
 
@@ -45,39 +48,39 @@ two-section rppd and cap_cmim low-pass. EN=0 turns the reference and the gain st
 
 The law is fitted as 20 log10(det - detref) in dBV, a polynomial of degree 4 in P/10 (P the output
 power in dBm), weighted to least squares in power. The typical law is `benches/detect_typ_law.json`
-(written by `make detect-law`). The figures are from run S29, the driver's `detect` bench on the
+(written by `make detect-law`). The figures are from run S31, the driver's `detect` bench on the
 extracted block at each corner:
 
 | figure | limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | range within 1 dB of the corner's own law (dB) | >= 25 | 34 | 34 | 34 | 34 |
-| envelope bandwidth at +10 dBm (MHz) | >= 40 | 58.3 | 47.4 | 54.0 | 66.5 |
-| envelope bandwidth at -15 dBm (MHz) | >= 40 | 70.4 | 50.9 | 57.9 | 92.8 |
-| carrier ripple at -15 dBm (% of swing) | <= 1 | 0.027 | 0.014 | 0.016 | 0.051 |
+| envelope bandwidth at +10 dBm (MHz) | >= 40 | 58.4 | 46.5 | 54.1 | 67.3 |
+| envelope bandwidth at -15 dBm (MHz) | >= 40 | 70.2 | 50.8 | 57.7 | 92.5 |
+| carrier ripple at -15 dBm (% of swing) | <= 1 | 0.026 | 0.014 | 0.016 | 0.050 |
 | supply current, EN=1 (mA) | <= 1 | 0.580 | 0.419 | 0.411 | 0.783 |
 | supply current, EN=0 (uA) | < 1 | 0.011 | 0.035 | 0.0002 | 0.007 |
 | largest lv device voltage at +16.5 dBm (V) | <= 1.5 | 1.298 | 1.380 | 1.435 | 1.320 |
-| swing of det - detref over the range (mV) | | 170.6 | 142.2 | 154.8 | 199.3 |
-| drift through the typical law at -20 / +14 dBm (dB) | | -0.16 / -0.16 | -1.98 / -4.64 | +0.89 / -2.00 | +0.60 / +1.88 |
+| swing of det - detref over the range (mV) | | 170.7 | 142.3 | 154.8 | 199.4 |
+| drift through the typical law at -20 / +14 dBm (dB) | | -0.16 / -0.17 | -1.98 / -4.64 | +0.89 / -2.00 | +0.59 / +1.88 |
 | largest drift over the range (dB, where) | | +0.21 (+2 dBm) | -6.79 (+11 dBm) | -4.82 (+9 dBm) | +6.26 (+5 dBm) |
 
 The range reaches both ends of the bench (-20 and +14 dBm) at every corner, so the figure is a lower
 bound. Over the 20 mismatch samples at typ (`signoff/hd_detect.toml`, the `detect_law` bench on the
-extracted block) it is 34 dB in 19 samples and 33 dB in one, whose pair offset leaves 0.10 mV of
-det - detref at -20 dBm against 2.4 mV at the typical corner. Over the samples det - detref at
--20 dBm spans 0.10 to 4.69 mV and the swing 168.8 to 173.4 mV.
+extracted block) it is 34 dB in 19 samples and 33 dB in one, whose pair offset leaves 0.51 mV of
+det - detref at -20 dBm against 2.5 mV at the typical corner. Over the samples det - detref at
+-20 dBm spans 0.51 to 4.20 mV and the swing 169.2 to 173.9 mV.
 
 The drift is the error of the power read through the typical law at another corner. It follows the
 followers' conversion gain, which falls at the slow corners and with temperature, and is largest in
 the upper half of the range, where the law flattens. A power loop with no calibration sees it. Read
-through the typical law by the driver's own sweep, the detector tracks the output power within -0.18 dB (RANGE=hi) and -0.55 dB
+through the typical law by the driver's own sweep, the detector tracks the output power within -0.18 dB (RANGE=hi) and -0.54 dB
 (RANGE=lo) at typ over the steps held 35 ns or more, and within -6.7 to +6.5 dB over the corners.
 
 ![hd_detect law](detect.png)
 
 The law at each corner, det - detref against output power (points) with the corner's own fit
-(lines), and the power read back through that fit (run S29, `detect` bench, extracted;
-`make plots RUN=S29`).
+(lines), and the power read back through that fit (run S31, `detect` bench, extracted;
+`make plots RUN=S31`).
 
 The detector changes the driver's gain by 0.026 dB at most, its AM-PM by 0.030 degree and its S22 by
 0.13 dB at typ and slow_cold (`make detect-loading`, design notes). At fast_cold, which the loading
@@ -88,11 +91,11 @@ study leaves out, the same benches give -0.055 dB of gain and +0.093 degree of A
 
 | EN | RANGE | state |
 |---|---|---|
-| 0 | either | reference off, every output gate and `ibi` at vss, vcas held at 1.25 to 1.33 V, 4.3 to 7.1 uA from both supplies |
+| 0 | either | reference off, every output gate and `ibi` at vss, vcas held at 1.25 to 1.33 V (run S6), 4.3 to 7.0 uA from both supplies |
 | 1 | 1 | segments A and B on; every x node raised about 0.25 V above the gate bias by the replica |
 | 1 | 0 | segment B's gates at vss, its cascodes on vcas; the raise is off, so B's idle x node stays within the lv rating |
 
-## Figures (run S29, extracted blocks)
+## Figures (run S31, extracted blocks)
 
 | figure | typ | slow_hot | slow_cold | fast_cold | limit |
 |---|---|---|---|---|---|
@@ -105,14 +108,14 @@ study leaves out, the same benches give -0.055 dB of gain and +0.093 degree of A
 | output P1dB, RANGE=lo (dBm) | 3.61 | 0.58 | 3.22 | 4.97 | |
 | AM-PM to P1dB - 3 dB, RANGE=hi (deg) | 0.10 | 0.69 | 0.48 | 0.21 | <= 4 (stretch 2) |
 | AM-PM to P1dB - 3 dB, RANGE=lo (deg) | 0.87 | 0.35 | 2.19 | 0.99 | <= 4 (stretch 2) |
-| HD2 at P1dB - 3 dB, RANGE=hi (dBc) | -66.3 | -51.1 | -47.4 | -54.8 | stretch -40 |
+| HD2 at P1dB - 3 dB, RANGE=hi (dBc) | -66.2 | -51.1 | -47.4 | -54.9 | stretch -40 |
 | HD2 at P1dB - 3 dB, RANGE=lo (dBc) | -65.3 | -50.3 | -46.7 | -56.5 | stretch -40 |
 | worst differential S11, 2.40-2.50 GHz, both ranges (dB) | -12.43 | -11.33 | -11.72 | -12.95 | <= -9 |
 | least mu, 0.1-10 GHz, both ranges | 1.014 | 1.017 | 1.017 | 1.011 | > 1 |
 | start-up after EN, within 1% (us) | 0.60 | 0.70 | 0.73 | 0.51 | <= 1 |
 | bias settling after RANGE falls / rises, within 1% (us) | 0.25 / 0.12 | 0.29 / 0.15 | 0.24 / 0.24 | 0.24 / 0.09 | <= 1 (project) |
 | supply power, no drive, RANGE=hi / lo (mW) | 66.9 / 44.6 | | | | <= 75 (typ, RANGE=hi) |
-| EN=0 supply current, settled (uA) | 5.53 | 4.44 | 4.34 | 7.07 | |
+| EN=0 supply current, settled (uA) | 5.53 | 4.44 | 4.34 | 7.00 | |
 
 RANGE=lo's AM-PM rises with vdd and falls with vddhv, so within the pin table's ranges it is largest at
 slow transistors, -20 C, vdd 1.32 V and vddhv 3.0 V, where it stays within 4 degrees.
@@ -132,7 +135,7 @@ doubled with it, and its 2320 um pmos hangs on the reference's mirror gate; no r
 from the replica's own nodes. With the bias block extracted, slow_cold's start-up went from 0.62 us
 (run S20) to 0.73 us.
 
-## Phase budget (run S29, extracted blocks)
+## Phase budget (run S31, extracted blocks)
 
 The `sweep` bench splits the AM-PM along the signal path: each term is the change, from -20 dBm
 output to 3 dB below P1dB, of one node's phase against the node before it, reading differential node
@@ -162,7 +165,7 @@ y moves further with the class-AB average current. The output term (the load and
 detector's tap on `out`) leads by 0.06 to 0.11 degree in RANGE=hi and by 0.05 degree at most in
 RANGE=lo. In run S27, before the detector, it was within 0.01 degree.
 
-## Device stress (run S29, extracted blocks)
+## Device stress (run S31, extracted blocks)
 
 The project's own rules: static Vds, Vgs and Vgd of every device of the whole driver within 3.3 V
 (hv) and 1.5 V (lv) at EN=0 and at EN=1 in both ranges (the `stress` bench); RF peak Vds within
@@ -173,7 +176,7 @@ Specification (section 2.4); the kit states no operating rating for that junctio
 
 | device stress (V) | typ | slow_hot | slow_cold | fast_cold | rule |
 |---|---|---|---|---|---|
-| static hv, worst abs(Vds) | 2.39 | 2.17 | 2.28 | 2.67 | 3.3 |
+| static hv, worst abs(Vds) | 2.39 | 2.17 | 2.28 | 2.64 | 3.3 |
 | static hv, worst abs(Vgs) or abs(Vgd) | 2.80 | 2.53 | 2.46 | 3.10 | 3.3 |
 | static lv, worst abs(Vds), abs(Vgs) or abs(Vgd) | 1.27 | 1.34 | 1.22 | 1.32 | 1.5 |
 | RF hv peak 6 dB past P1dB, RANGE=hi / lo | 2.54 / 1.78 | 2.11 / 1.56 | 2.31 / 1.68 | 2.87 / 2.09 | 4.5 |
@@ -181,7 +184,7 @@ Specification (section 2.4); the kit states no operating rating for that junctio
 | hv peak over the whole sweep, RANGE=hi / lo | 2.56 / 1.88 | 2.17 / 1.59 | 2.35 / 1.69 | 2.92 / 2.23 | 5.0 |
 | drain to vss over the whole sweep, RANGE=hi / lo | 5.32 / 4.27 | 4.46 / 3.73 | 4.66 / 3.83 | 6.19 / 4.82 | 12 (breakdown) |
 
-## Noise (run S29, extracted blocks)
+## Noise (run S31, extracted blocks)
 
 The `noise` bench runs `.noise` from the 50-ohm output back to a floating 100-ohm differential
 source, with the source's two 50-ohm resistors and the load noiseless, so the input-referred density
@@ -208,7 +211,7 @@ stays at 290 K. RANGE=lo reads 0.3 to 0.5 dB higher: with 6 dB less gain
 the output stage's share of the output noise rises (its loudest device from -16.3 to -10.9 dB at
 typical). The bench fails a block whose rppd or MOS makes no noise.
 
-## Output match and isolation (run S29, extracted blocks)
+## Output match and isolation (run S31, extracted blocks)
 
 From the `sparam` run, 50-ohm reference at the output and 100-ohm differential at the input.
 
@@ -225,7 +228,7 @@ edge, 2.40 GHz, at every corner, where the output's resistance is 18 to 26 ohm a
 -2 ohm (slow corners) to -35 ohm (fast_cold), read from the Touchstone views of the same run. No limit applies to either figure.
 Isolation is the inverse of the output-to-differential-input transmission.
 
-## Intercept (run S29, extracted blocks)
+## Intercept (run S31, extracted blocks)
 
 The `ip3` bench drives two equal tones at 2.44 GHz +- 5 MHz, -30 and then -25 dBm available each,
 through the whole driver on transistors. IM3 at 2f1 - f2 and 2f2 - f1 is read against the tone
@@ -245,7 +248,7 @@ Both levels sit in the 3:1 region, and the intercept read at -25 dBm agrees with
 within 0.03 dB. OIP3 lies 5.0 (slow_cold) to 8.2 dB (slow_hot) above the output P1dB in RANGE=hi. The model's two-tone
 record (below) uses tones 10 MHz apart and is a separate figure.
 
-## EVM of an 802.11 frame (run S29, extracted blocks)
+## EVM of an 802.11 frame (run S31, extracted blocks)
 
 `haydrive/evm.py` passes a fixed-seed frame of the 20 MHz 802.11 numerology (64-point FFT, 52 used
 tones with four BPSK pilots, 64-QAM on the 48 data tones, 0.8 us guard, 48 symbols, oversampled four
@@ -269,7 +272,7 @@ estimate: what the driver remembers of the envelope is not in it (see the multit
 
 ![EVM against average output power](evm.png)
 
-EVM against average output power, both ranges, four corners (run S29, the `sweep` bench's steps;
+EVM against average output power, both ranges, four corners (run S31, the `sweep` bench's steps;
 extracted blocks). The lines mark -35 and -40 dB.
 
 The estimate is also printed with each law alone. The AM-AM alone reaches -40 dB within 0.1 dB of
@@ -310,20 +313,20 @@ in the subcircuit's order, and the testbench includes `cells/haydrive.sp`.
 ## Curves
 
 The plots are generated files (`haydrive/plots.py`), and each plot's title names its run.
-`make plots RUN=S29` wrote ampm.png, sparam.png, model.png and evm.png from run S29's folders. The
+`make plots RUN=S31` wrote ampm.png, sparam.png, model.png, evm.png and detect.png from run S31's folders. The
 split (split.png) is from the records of `make model` run M5, written by
 `make plots RUN=S27 RECORDS_RUN=M5`.
 
 ![AM-AM and AM-PM](ampm.png)
 
-Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S29, `sweep`
+Gain and output phase against output power at 2.44 GHz, both ranges, four corners (run S31, `sweep`
 bench, the extractor's per-step rows; extracted blocks). The grey band is the +-4 degree limit; AM-PM is
 read from -20 dBm output to 3 dB below each curve's own P1dB.
 
 ![S-parameters and stability](sparam.png)
 
 Transducer gain and differential S11 from 2.0 to 3.0 GHz, and mu from 0.1 to 10 GHz, both ranges, four
-corners (run S29, `sparam` bench; extracted blocks). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
+corners (run S31, `sparam` bench; extracted blocks). The grey band is 2.40-2.50 GHz. The RANGE=hi gain
 peaks at 2.53 GHz at typical and 2.43 GHz at the slow corners, where the kit's MIM is 10% high; the
 band's least gain is the figure that counts (design review R15).
 
@@ -350,7 +353,7 @@ drain-gate and junction capacitance, and from the drain's charge and in-phase cu
 gives rg and cp), less the model's own passives. A fit that does not converge, or whose rms error
 passes its bound, fails the bench:
 
-| fit | bound | worst in run S29 |
+| fit | bound | worst in run S31 |
 |---|---|---|
 | drain current | 8% | 5.96% (upper cascode, slow_cold, hi) |
 | gate charge | 6% | 4.03% (lower cascode, fast_cold, lo) |
@@ -365,7 +368,7 @@ bias block and the detector extracted in both, so its transistor figures equal t
 The locked row compares the two AM-PMs, each read to its own P1dB - 3 dB. Beside it the bench prints the largest
 difference of their phase changes at equal output power over the transistors' own window, and the
 largest difference of their phase budgets, stage by stage at the transistors' P1dB - 3 dB (in
-RANGE=lo without segment B's branch, which carries no signal there). Run S29:
+RANGE=lo without segment B's branch, which carries no signal there). Run S31:
 
 | corner, RANGE | gain (dB), model / transistors | output P1dB (dBm), model / transistors | AM-PM (deg), model / transistors | difference (deg), limit 1 | over the transistors' window (deg) | largest stage difference (deg) |
 |---|---|---|---|---|---|---|
@@ -395,7 +398,7 @@ the typical RANGE=hi idle), so the model's margin in RANGE=hi is what limits suc
 ![model against transistors](model.png)
 
 Output phase against output power, the model's and the transistors' sweeps of the `model` bench,
-each corner, both ranges (run S29).
+each corner, both ranges (run S31).
 
 ## Layout
 
@@ -403,15 +406,19 @@ The four transistor blocks are drawn with gdstk from the kit's PCells. Each pass
 DRC and netgen LVS in its own configuration, with one row on the block alone, and every whole-driver
 bench simulates its Magic extraction with the fingers merged into the schematic's multi-finger
 devices (`layout/merge_fingers.py`). In the netlists of the bias block and the detector the couplings
-under 0.5 fF are folded to ground, each net keeping its capacitance. The pictures are generated by
-each script's `--png`. Figures from run S29 (the same as run S27's for the first three blocks).
+under 0.5 fF are folded to ground, each net keeping its capacitance. The kit's deck flags an n+
+active under its latch-up rule LU.b (any part of an n+ active within 20 um of a substrate tie) only
+when no part of it comes that near, so `tests/test_latchup.py` measures the rule on every part of
+each block's n+ active, with round 20 um reach; all four blocks meet it. The pictures are generated by
+each script's `--png`. Figures from run S31 (the same as runs S27's and S29's for the first three
+blocks).
 
 | block | script | area (um2) | extracted wiring (fF) | own row | worst (limit) |
 |---|---|---|---|---|---|
 | `hd_input` | `layout/hd_input.py` | 42211 | 602 | S11 of the stage alone, 2.40-2.50 GHz | -10.98 dB at slow_hot (<= -9 dB) |
 | `hd_core` | `layout/hd_core.py` | 7916 | 525 | replica tracking | -0.23% to +0.48% over the corners (+-5%) |
 | `hd_bias` | `layout/hd_bias.py` | 120277 | 3151 | rc to ibi current ratio, 20 mismatch samples at typ | -4.16% to +0.42% (+-10%) |
-| `hd_detect` | `layout/hd_detect.py` | 15202 | 611 | range within 1 dB of its own law, 20 mismatch samples at typ | 33 dB in sample 5, 34 dB in the others (>= 25 dB) |
+| `hd_detect` | `layout/hd_detect.py` | 15275 | 621 | range within 1 dB of its own law, 20 mismatch samples at typ | 33 dB in sample 14, 34 dB in the others (>= 25 dB) |
 
 ![hd_input layout](hd_input_layout.png)
 
@@ -451,9 +458,11 @@ stage's gate resistors and low-pass, and the gain stage under the tap MIM at the
 b and their twin are two-finger units in common centroid with a dummy at each end, and their sinks
 follow the same order in the row below, b's odd finger alone between two dummies in the middle. The
 rppd segments of the det filter stand at the left end of the sink row and those of detref at its
-right, their MIMs above them, and a substrate tie ring surrounds the block. The planted layout fault
-straps one of the twin's sink units to follower a's source, which draws without a clash and fails
-LVS.
+right, their MIMs above them, and a substrate tie ring surrounds the block. Inside it, substrate ties
+stand between the sink pieces and beside the gain stage, and contacted tie strips run between the
+second and third mirror rows and under the follower row, so that no part of an n+ active lies more
+than 20 um from a tie (LU.b). The planted layout fault straps one of the twin's sink units to follower
+a's source, which draws without a clash and fails LVS.
 
 ## The traps
 

@@ -744,3 +744,28 @@ committed block (9d45e91).
   ranges, on commit 53dd616's blocks): small-signal gain -0.055 dB in both ranges, the sweep's gain
   -0.054 dB, AM-PM to P1dB - 3 dB +0.093 deg in RANGE=hi (0.112 to 0.205 deg) and +0.009 deg in
   RANGE=lo, S22 +0.10 dB. No run has split the move by device (`signoff/pending`).
+- Failed: latch-up rule LU.b (SG13G2 Layout Rules, section 7.2.2: every part of an n+ active
+  within 20 um of a substrate tie) at the middles of the three mirror rows, 34 um above the ring and
+  out of reach of its sides, and at the sink row between its own ties and the ring; with round
+  20 um reach the follower row's top corners were 24.8 um from the sink row's ties too. Cause: the
+  kit's DRC deck, which signoff's drc check runs, flags an active only when no part of it comes
+  within 20 um of a tie, so the long rows passed there, and the script placed ties only between the
+  sink pieces and beside the gain stage. Fix: contacted tie strips between the second and third
+  mirror rows and under the follower row, strapped to the ring on metal 2; each moves the rows above
+  it up 0.6 um. `tests/test_latchup.py` measures every part of each drawn block's n+ active and finds
+  none beyond reach (run S31); it catches a planted copy without the mirror rows' strip.
+- Moves in run S31 (`.ci/run` on a fresh clone of b01620e: the tie strips, and the typical law
+  refitted by `make detect-law` on the new extraction) against run S29, at their printed digits: HD2
+  at P1dB - 3 dB, RANGE=hi, -66.3 to -66.2 dBc at typ and -54.8 to -54.9 dBc at fast_cold; at
+  fast_cold the settled EN=0 current 7.07 to 7.00 uA and the static hv Vds (the bias block's, at
+  EN=0) 2.67 to 2.64 V; the detector's bandwidth at +10 dBm 58.3, 47.4, 54.0 and 66.5 MHz to 58.4,
+  46.5, 54.1 and 67.3 MHz (typ, slow_hot, slow_cold, fast_cold) and at -15 dBm 70.4, 50.9, 57.9 and
+  92.8 MHz to 70.2, 50.8, 57.7 and 92.5 MHz, its ripple 0.027 to 0.026% at typ and 0.051 to 0.050% at
+  fast_cold, its swing by 0.1 mV, its drift through the typical law by 0.01 dB, and the driver's own
+  reading through that law at typ RANGE=lo -0.55 to -0.54 dB. The extraction of the detector lists
+  its devices in another order, so the same seeds give its mismatch samples other draws: the range
+  over 20 samples is still 33 to 34 dB, now least at sample 14 (0.51 mV of det - detref at -20 dBm)
+  instead of sample 5. The extraction's wiring grew from 611 to 621 fF (st +4 fF, nref +2 fF, pb
+  +1.4 fF) and the area from 15202 to 15275 um2. Every other figure of the README and the datasheet
+  is unchanged. Run S30 (a fresh clone of a4a88d0, the strips with the law before its refit) gave the
+  same figures but the law's drift readings.

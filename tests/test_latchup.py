@@ -55,7 +55,7 @@ def test_every_n_active_within_reach_of_a_tie(block):
 
 def test_a_detector_without_its_mirror_tie_strip_is_caught(tmp_path):
     """The planted patch drops the tie strip across the detector's mirror rows; the copy's layout must
-    then show misses on the mirror rows."""
+    then show at least one LU.b miss (where they lie is not asserted)."""
     shutil.copytree(ROOT / "layout", tmp_path / "layout")
     patch = ROOT / "tests/faults/layout_detect_tie.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
